@@ -1,0 +1,88 @@
+# ----------------------------------------------------------------------------
+# Makefile  Build, fit, simulate and sign off the abicheb macro
+# ----------------------------------------------------------------------------
+
+SHELL      := /bin/bash
+PYTHON     ?= python3
+CURVE      ?= table1
+CONFIG     := signoff/abicheb.toml
+BUILD      := build
+XSCHEMRC   := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+
+LEAVES     := $(basename $(notdir $(wildcard xschem/*.sch)))
+NETLISTS   := $(LEAVES:%=$(BUILD)/xschem/%.spice)
+SEQUENCER  := $(BUILD)/rtl/abicheb_seq.vvp
+
+export PDK := ihp-sg13g2
+
+.PHONY: all netlist rtl fit typ responses corners mc test pytest signoff setup clean
+
+all: netlist rtl
+
+# ============================================================================
+# Netlists
+# ============================================================================
+
+netlist: $(NETLISTS)
+
+# xschem can exit without a netlist when HOME has no .xschem folder.
+$(BUILD)/xschem/%.spice: xschem/%.sch
+	@mkdir -p $(@D) $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' \
+	    -o $(abspath $(@D)) $< > $(BUILD)/xschem/$*.log 2>&1
+	@test -s $@ || { echo "xschem wrote no netlist for $*"; cat $(BUILD)/xschem/$*.log; exit 1; }
+
+# ============================================================================
+# Sequencer for d_cosim
+# ============================================================================
+
+rtl: $(SEQUENCER)
+
+$(SEQUENCER): rtl/abicheb_seq.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -o $@ $<
+
+# ============================================================================
+# Fit and simulation
+# ============================================================================
+
+fit:
+	$(PYTHON) fit/fit.py $(CURVE)
+
+typ: all
+	$(PYTHON) benches/trim.py --corner typ --table
+
+responses: all
+	$(PYTHON) benches/trim.py --corner typ --write-response fit/response_typ.csv
+
+corners: all
+	for corner in typ slow fast; do \
+	    for bench in trim wake droop pm_sum pm_buf loops startup; do \
+	        signoff sim $(CONFIG) $$bench --corner $$corner || exit 1; \
+	    done; \
+	done
+
+mc: all
+	signoff sim $(CONFIG) trim --corner typ --samples 10
+
+# ============================================================================
+# Tests
+# ============================================================================
+
+test: pytest signoff
+
+pytest:
+	$(PYTHON) -m pytest -q fit/tests benches/tests
+
+signoff: all
+	@cat signoff/pending
+	@for config in signoff/*.toml; do \
+	    case $$config in *.limits.toml) continue ;; esac; \
+	    signoff run $$config || exit 1; \
+	done
+
+setup:
+	$(PYTHON) -m pip install -q -r requirements.txt
+
+clean:
+	rm -rf $(BUILD)

@@ -1,0 +1,281 @@
+# ----------------------------------------------------------------------------
+# macro.py  Shared deck building and ngspice runs for macro benches
+# ----------------------------------------------------------------------------
+
+import os
+import re
+import shutil
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "fit"))
+import chebfit  # noqa: E402
+
+LIMITS = ROOT / "signoff" / "abicheb.limits.toml"
+KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
+LEAVES = ["ptat_sensor", "t2_squarer", "t3_multiplier", "coef_ladder",
+          "sum_amp", "ref_buffer", "sh_buffer", "level_shifter"]
+LEVELS = ["tgen_core", "summer", "abicheb"]
+WORDS = ["C0", "C1", "C2", "C3"]
+VREF = 1.2
+TABLE = ROOT / "tests" / "fixtures" / "table1.csv"
+
+# ngspice only warns of these, then goes on with wrong numbers
+FATAL = re.compile(r"(?im)^\s*(error\b|fatal\b|.*timestep too small|.*simulation\(s\) aborted|"
+                   r"warning from checkvalid|.*could not find a valid modelname|.*unable to open)")
+
+
+class BenchError(Exception):
+    """A simulation or a measure that failed, so the bench has no figure."""
+
+
+# ============================================================================
+# Corner
+# ============================================================================
+
+class Corner:
+    """Conditions of one run: the sign-off tool's when it runs the bench, else the locked corner's."""
+
+    def __init__(self, name=None):
+        self.signoff = "SIGNOFF_HEADER" in os.environ
+        if self.signoff:
+            self.name = os.environ["SIGNOFF_CORNER"]
+            self.process = os.environ["SIGNOFF_PROCESS"]
+            self.vdd = float(os.environ["SIGNOFF_VDD"])
+            self.temp = float(os.environ["SIGNOFF_TEMP"])
+            self.vddd = float(os.environ["SIGNOFF_VDDD"])
+            self.res = os.environ["SIGNOFF_RES"]
+            self.cap = os.environ["SIGNOFF_CAP"]
+            self.hbt = os.environ["SIGNOFF_HBT"]
+            self.seed = os.environ.get("SIGNOFF_SEED", "")
+            self.folder = Path(os.environ["SIGNOFF_DIR"])
+            return
+        corners = {entry["name"]: entry for entry in tomllib.loads(LIMITS.read_text())["corner"]}
+        if name not in corners:
+            raise BenchError(f"no corner {name!r}; the locked corners are {', '.join(corners)}")
+        entry = corners[name]
+        self.name, self.process = name, entry["process"]
+        self.vdd, self.temp = float(entry["vdd"]), float(entry["temp"])
+        self.vddd = float(entry["params"]["vddd"])
+        self.res, self.cap, self.hbt = entry["res"], entry["cap"], entry["hbt"]
+        self.seed = ""
+        self.folder = ROOT / "build" / "runs" / name
+        self.folder.mkdir(parents=True, exist_ok=True)
+        shutil.copy(KIT / ".spiceinit", self.folder / ".spiceinit")
+
+    def header(self):
+        """Models, temperature and parameters of the corner."""
+        if self.signoff:
+            lines = [f'.include "{os.environ["SIGNOFF_HEADER"]}"']
+        else:
+            models = KIT / "models"
+            lines = [f".lib {models}/cornerMOShv.lib mos_{self.process}",
+                     f".lib {models}/cornerMOSlv.lib mos_{self.process}",
+                     f".lib {models}/cornerHBT.lib hbt_{self.hbt}",
+                     f".lib {models}/cornerRES.lib res_{self.res}",
+                     f".lib {models}/cornerCAP.lib cap_{self.cap}",
+                     ".option reltol=1e-4 method=gear",
+                     f".temp {self.temp}", f".param vdd={self.vdd} vddd={self.vddd}"]
+        return "\n".join(lines)
+
+    def netlist(self):
+        """Leaf cells as simulated, then the SPICE levels above them."""
+        if self.signoff:
+            lines = [f'.include "{os.environ["SIGNOFF_NETLIST"]}"']
+        else:
+            lines = [f'.include "{ROOT}/build/xschem/{leaf}.spice"' for leaf in LEAVES]
+        lines += [f'.include "{ROOT}/spice/{level}.spice"' for level in LEVELS]
+        return "\n".join(lines)
+
+
+# ============================================================================
+# Decks
+# ============================================================================
+
+def word_bits(codes):
+    """{pin: 0 or 1} of the four coefficient words."""
+    bits = {}
+    for word, code in zip(WORDS, codes):
+        code = int(code)
+        if not 0 <= code <= chebfit.WORD_MAX:
+            raise BenchError(f"word {word} = {code} is out of range")
+        for bit in range(8):
+            bits[f"{word}_{bit}"] = (code >> bit) & 1
+    return bits
+
+
+def word_pins():
+    return " ".join(f"{word}_{bit}" for word in WORDS for bit in range(7, -1, -1))
+
+
+def word_sources(codes):
+    """Static word pins, each driven from VDDA or VSS through 10 kOhm."""
+    lines = []
+    for pin, level in word_bits(codes).items():
+        lines.append(f"v{pin.lower()} s{pin.lower()} 0 {{{'vdd' if level else 0}}}")
+        lines.append(f"r{pin.lower()} s{pin.lower()} {pin} 10k")
+    return "\n".join(lines)
+
+
+def alter_words(codes, vdd):
+    """Control lines that set the word sources to new codes."""
+    return "\n".join(f"alter v{pin.lower()} dc = {vdd if level else 0}" for pin, level in word_bits(codes).items())
+
+
+def supplies():
+    return "\n".join([
+        "vdda vdda 0 {vdd}",
+        "vddd vddd 0 {vddd}",
+        f"vref vref_source 0 {VREF}",
+        "rref vref_source vref 1k",
+    ])
+
+
+# ============================================================================
+# Runs
+# ============================================================================
+
+def run(corner, name, body, control):
+    """Run one deck in the corner's folder and return its log."""
+    deck = corner.folder / f"{name}.sp"
+    deck.write_text("\n".join([f"* {name} at {corner.name}", corner.header(), corner.netlist(), body,
+                               ".control", "set num_threads=1", "set filetype=ascii", control, ".endc", ".end", ""]))
+    environment = dict(os.environ, PDK="ihp-sg13g2")
+    if not corner.signoff:
+        environment["SPICE_USERINIT_DIR"] = str(corner.folder)
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=corner.folder, capture_output=True, text=True,
+                          env=environment, timeout=3600)
+    log = done.stdout + done.stderr
+    (corner.folder / f"{name}.log").write_text(log)
+    problems = [match.group(0).strip() for match in FATAL.finditer(log)]
+    if done.returncode != 0 or problems:
+        raise BenchError(f"ngspice failed in {name}: {(problems or [f'exit code {done.returncode}'])[0][:200]}")
+    return log
+
+
+def read_raw(path):
+    """Every plot of an ASCII raw file as {vector name: array}, in order."""
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"{path.name}: ngspice wrote no results")
+    plots, lines, index = [], path.read_text().splitlines(), 0
+    while index < len(lines):
+        if not lines[index].startswith("Title:"):
+            index += 1
+            continue
+        header = {}
+        while not lines[index].startswith("Variables:"):
+            key, _, value = lines[index].partition(":")
+            header[key.strip()] = value.strip()
+            index += 1
+        count, points = int(header["No. Variables"]), int(header["No. Points"])
+        names = [lines[index + 1 + number].split()[1].lower() for number in range(count)]
+        index += count + 2
+        values = []
+        while len(values) < count * points:
+            if index >= len(lines):
+                raise BenchError(f"{path.name}: the plot is cut short")
+            words = lines[index].split()
+            if words:
+                values.append(float(words[-1].split(",")[0]))
+            index += 1
+        data = np.array(values).reshape(points, count)
+        plots.append({name: data[:, column] for column, name in enumerate(names)})
+    if not plots:
+        raise BenchError(f"{path.name}: no plot in the file")
+    return plots
+
+
+def node_voltage(plot, node):
+    for name in (node.lower(), f"v({node.lower()})"):
+        if name in plot:
+            return plot[name]
+    raise BenchError(f"no vector for node {node}")
+
+
+def npn_nodes(deck):
+    """(collector, base, emitter) node names of every npn13G2 below the deck, as ngspice names them."""
+    definitions, top = {}, []
+    for path in [deck] + _included(deck):
+        _read_subcircuits(Path(path).read_text(errors="replace"), definitions, top)
+    nodes = []
+    _flatten(top, "", {}, definitions, nodes, 0)
+    if not nodes:
+        raise BenchError("the deck holds no npn13G2")
+    return nodes
+
+
+def _included(deck):
+    text = Path(deck).read_text(errors="replace")
+    paths = [Path(match) for match in re.findall(r'(?im)^\.include\s+"?([^"\s]+)"?', text)]
+    found = []
+    for path in paths:
+        if not path.is_absolute():
+            path = Path(deck).parent / path
+        found.append(path)
+        found += _included(path)
+    return found
+
+
+def _read_subcircuits(text, definitions, top):
+    """Instance lines of every .subckt, and the deck's own instances in top."""
+    text = re.sub(r"\n\+", " ", text)
+    inside = None
+    for line in text.splitlines():
+        line = re.sub(r"\s[$;].*", "", line).strip()
+        if not line or line.startswith("*"):
+            continue
+        words = line.split()
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            ports = [word.lower() for word in words[2:] if "=" not in word and word.lower() != "params:"]
+            inside = definitions.setdefault(words[1].lower(), (ports, []))[1]
+        elif keyword == ".ends":
+            inside = None
+        elif keyword.startswith("x"):
+            (top if inside is None else inside).append(words)
+
+
+def _flatten(instances, path, mapping, definitions, nodes, depth):
+    if depth > 20:
+        raise BenchError("the subcircuits nest more than 20 deep")
+    for words in instances:
+        plain = [word for word in words if "=" not in word and word.lower() != "params:"]
+        name, cell, connections = plain[0].lower(), plain[-1].lower(), [word.lower() for word in plain[1:-1]]
+        names = [node if node in ("0", "gnd") else mapping.get(node, f"{path}{node}") for node in connections]
+        if cell == "npn13g2":
+            nodes.append(tuple(names[:3]))
+        elif cell in definitions:
+            ports, inner = definitions[cell]
+            _flatten(inner, f"{path}{name}.", dict(zip(ports, names)), definitions, nodes, depth + 1)
+
+
+def junction_extremes(plot, nodes):
+    """Largest VCE and largest VBC over every npn13G2 and every point of a plot."""
+    vce = max(float(np.max(_voltage(plot, c) - _voltage(plot, e))) for c, _, e in nodes)
+    vbc = max(float(np.max(_voltage(plot, b) - _voltage(plot, c))) for c, b, _ in nodes)
+    return vce, vbc
+
+
+def _voltage(plot, node):
+    return np.zeros(len(next(iter(plot.values())))) if node in ("0", "gnd") else node_voltage(plot, node)
+
+
+# ============================================================================
+# Target
+# ============================================================================
+
+def target():
+    """Chebyshev coefficients of the minimax cubic of table1."""
+    temperature, vctrl = chebfit.read_curve(TABLE)
+    coefficients, _ = chebfit.target_cubic(temperature, vctrl)
+    return coefficients
+
+
+def report(name, value, digits=3):
+    print(f"{name} = {value:.{digits}f}")

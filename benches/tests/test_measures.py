@@ -1,0 +1,129 @@
+# ----------------------------------------------------------------------------
+# test_measures.py  Known answers of the bench measures
+# ----------------------------------------------------------------------------
+
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+BENCHES = Path(__file__).resolve().parent.parent
+CASES = BENCHES.parent / "tests" / "cases"
+sys.path.insert(0, str(BENCHES))
+import macro  # noqa: E402
+import trim  # noqa: E402
+import wake  # noqa: E402
+from macro import BenchError  # noqa: E402
+
+
+# ============================================================================
+# Raw files and listings
+# ============================================================================
+
+def test_raw_file_known_values():
+    plot = macro.read_raw(CASES / "sweep_ascii.txt")[0]
+    assert np.allclose(plot["temp-sweep"], [-30, 25, 75])
+    assert np.allclose(macro.node_voltage(plot, "vctrl"), [1.75, 2.0, 2.75])
+    assert np.allclose(macro.node_voltage(plot, "xdut.q1c"), [1.9, 1.8, 1.7])
+
+
+@pytest.mark.parametrize("case", ["missing_ascii.txt", "sweep_cut_ascii.txt"])
+def test_raw_file_missing_or_cut_fails(case):
+    with pytest.raises(BenchError):
+        macro.read_raw(CASES / case)
+
+
+def test_unknown_node_fails():
+    plot = macro.read_raw(CASES / "sweep_ascii.txt")[0]
+    with pytest.raises(BenchError):
+        macro.node_voltage(plot, "nowhere")
+
+
+def test_npn_nodes_through_the_hierarchy():
+    nodes = macro.npn_nodes(CASES / "npn_deck.sp")
+    assert nodes == [("xdut.q1c", "xdut.q1b", "xdut.q1e"), ("xdut.q2c", "xdut.q1b", "0"),
+                     ("xdut.xcore.c", "vref", "xdut.q1e")]
+
+
+def test_deck_without_npn_fails():
+    with pytest.raises(BenchError):
+        macro.npn_nodes(CASES / "npn_none.sp")
+
+
+def test_junction_extremes_pick_the_worst_device_in_either_order():
+    plot = macro.read_raw(CASES / "sweep_ascii.txt")[0]
+    nodes = [("xdut.q1c", "xdut.q1b", "xdut.q1e"), ("xdut.q2c", "xdut.q1b", "0")]
+    for order in (nodes, nodes[::-1]):
+        vce, vbc = macro.junction_extremes(plot, order)
+        assert vce == pytest.approx(1.9)
+        assert vbc == pytest.approx(0.1)
+
+
+# ============================================================================
+# Wake measures
+# ============================================================================
+
+def test_crossing_interpolates_and_keeps_sense():
+    time = np.array([0.0, 1.0, 2.0, 3.0])
+    values = np.array([0.0, 1.0, 0.0, 1.0])
+    assert wake.crossing(time, values, 0.25, True, 0.0) == pytest.approx(0.25)
+    assert wake.crossing(time, values, 0.25, False, 0.0) == pytest.approx(1.75)
+    assert wake.crossing(time, values, 0.25, True, 1.0) == pytest.approx(2.25)
+    with pytest.raises(BenchError):
+        wake.crossing(time, values, 2.0, True, 0.0)
+
+
+def test_settling_time_of_a_known_exponential():
+    time = np.linspace(0, 20e-6, 20001)
+    values = 2.0 * (1 - np.exp(-time / 1e-6))
+    settled = wake.settled_at(time, values, 19e-6, 2e-3, 0.0)
+    assert settled == pytest.approx(1e-6 * np.log(2.0 / 2e-3), rel=2e-3)
+
+
+def test_settling_sees_a_late_excursion():
+    time = np.linspace(0, 20e-6, 2001)
+    values = np.full_like(time, 1.0)
+    values[(time > 12e-6) & (time < 13e-6)] = 1.01
+    assert wake.settled_at(time, values, 19e-6, 2e-3, 0.0) == pytest.approx(13e-6, abs=2e-8)
+
+
+def test_average_current_known_answer():
+    time = np.linspace(0, 10e-6, 101)
+    current = np.where(time < 5e-6, 100e-6, 300e-6)
+    assert wake.average(time, current, (0, 4e-6)) == pytest.approx(100e-6)
+    assert wake.average(time, current, (6e-6, 10e-6)) == pytest.approx(300e-6)
+    with pytest.raises(BenchError):
+        wake.average(time, current, (20e-6, 30e-6))
+
+
+@pytest.mark.parametrize("sign", [1.0, -1.0])
+def test_excursion_takes_magnitude_of_either_sign(sign):
+    time = np.linspace(0, 4e-6, 4001)
+    values = 2.0 + sign * np.where((time > 1e-6) & (time < 1.5e-6), 3e-3, 0.0) + sign * np.where(time > 2e-6, 1e-3, 0.0)
+    assert wake.excursion(time, values, 1e-6, 2e-6) == pytest.approx(3e-3)
+
+
+# ============================================================================
+# Trim sets
+# ============================================================================
+
+def test_stepped_sets_move_one_word_towards_target():
+    sets, steps, recentre = trim.stepped_sets([128, 128, 128, 128], [140, 208, 167, 52])
+    assert sets[0] == [176, 128, 128, 128] and steps[0] == 48
+    assert sets[1][1] == 176 and sets[3][3] == 80 and steps[3] == -48
+    assert recentre[1] == 0 and recentre[3] == 0
+
+
+def test_stepped_set_turns_back_at_range_end():
+    sets, steps, _ = trim.stepped_sets([230, 128, 128, 20], [255, 128, 128, 0])
+    assert sets[0][0] == 182 and steps[0] == -48
+    assert sets[3][3] == 68 and steps[3] == 48
+
+
+def test_word_bits_known_and_out_of_range():
+    bits = macro.word_bits([1, 128, 255, 0])
+    assert bits["C0_0"] == 1 and bits["C0_7"] == 0 and bits["C1_7"] == 1 and bits["C1_6"] == 0
+    assert sum(bits[f"C2_{bit}"] for bit in range(8)) == 8 and sum(bits[f"C3_{bit}"] for bit in range(8)) == 0
+    with pytest.raises(BenchError):
+        macro.word_bits([256, 0, 0, 0])

@@ -1,0 +1,191 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# wake.py  Whole macro with its sequencer over two bursts
+# ----------------------------------------------------------------------------
+
+import argparse
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import macro  # noqa: E402
+import trim  # noqa: E402
+from macro import BenchError, chebfit  # noqa: E402
+
+SEQUENCER = macro.ROOT / "build" / "rtl" / "abicheb_seq.vvp"
+
+# Timeline, seconds
+RESET_END = 2e-6
+WAKE_1 = (5e-6, 45e-6)
+WAKE_2 = 145e-6
+RESET_RELEASED = 180e-6
+BURSTS = ((WAKE_1[0], WAKE_1[1] - 0.1e-6), (WAKE_2, RESET_RELEASED - 0.1e-6))
+STOP = 195e-6
+SETTLE_BAND = 2e-3
+STEP_WINDOW = 2e-6
+IDLE_WINDOW = (120e-6, 140e-6)
+ACTIVE_WINDOW = (172e-6, 178e-6)
+
+
+# ============================================================================
+# Deck
+# ============================================================================
+
+def body(codes):
+    """Macro, sequencer in d_cosim, and the host's clock, reset and wake."""
+    edge = "5n"
+    wake = (f"pwl(0 0 {WAKE_1[0]} 0 {WAKE_1[0] + 5e-9} {{vddd}} {WAKE_1[1]} {{vddd}} {WAKE_1[1] + 5e-9} 0 "
+            f"{WAKE_2} 0 {WAKE_2 + 5e-9} {{vddd}})")
+    reset = (f"pwl(0 0 {RESET_END} 0 {RESET_END + 5e-9} {{vddd}} {RESET_RELEASED} {{vddd}} "
+             f"{RESET_RELEASED + 5e-9} 0)")
+    return "\n".join([
+        macro.supplies(),
+        macro.word_sources(codes),
+
+        "* Host clock, reset and wake through their source resistance",
+        f"vclk clk_source 0 pulse(0 {{vddd}} 0.5u {edge} {edge} 0.495u 1u)",
+        "rclk clk_source clk 200",
+        f"vrst rst_source 0 {reset}",
+        "rrst rst_source rst_n 200",
+        f"vwake wake_source 0 {wake}",
+        "rwake wake_source wake 200",
+
+        "* Sequencer",
+        "ainputs [clk rst_n wake] [clk_d rst_n_d wake_d] logic_in",
+        ".model logic_in adc_bridge in_low={vddd/2} in_high={vddd/2}",
+        "asequencer [clk_d rst_n_d wake_d] [en_d hold_d ready_d] sequencer",
+        '.model sequencer d_cosim simulation="ivlng" sim_args=["sequencer.vvp"]',
+        "alow [en_d ready_d] [en_o ready_o] logic_low",
+        ".model logic_low dac_bridge out_low=0 out_high={vddd} out_undef=0 t_rise=1n t_fall=1n",
+        "ahigh [hold_d] [hold_o] logic_high",
+        ".model logic_high dac_bridge out_low=0 out_high={vddd} out_undef={vddd} t_rise=1n t_fall=1n",
+        "ren_out en_o en 2k",
+        "rhold_out hold_o hold 2k",
+        "rready_out ready_o ready 2k",
+        "cready ready 0 20f",
+
+        "* Macro and varactor",
+        f"xdut vdda vddd 0 vref en hold {macro.word_pins()} vctrl abicheb",
+        "cvaractor vctrl 0 20p",
+
+        "* The held node has no DC path, so the operating point starts it empty",
+        ".ic v(vctrl)=0",
+    ])
+
+
+def transient(corner, codes, nodes):
+    # ngspice lowers the case of a path in sim_args, so the model is linked into the run folder
+    if not SEQUENCER.is_file():
+        raise BenchError(f"{SEQUENCER.relative_to(macro.ROOT)} is missing; 'make rtl' builds it")
+    link = corner.folder / "sequencer.vvp"
+    link.unlink(missing_ok=True)
+    link.symlink_to(SEQUENCER)
+    saved = ["v(vctrl)", "v(wake)", "v(hold)", "v(en)", "i(vdda)"]
+    saved += sorted({f"v({node})" for triple in nodes for node in triple if node != "0"})
+    control = [f"save {' '.join(saved)}", f"tran 10n {STOP} 0 50n", "write wake.raw"]
+    macro.run(corner, "wake", body(codes), "\n".join(control))
+    return macro.read_raw(corner.folder / "wake.raw")[0]
+
+
+# ============================================================================
+# Measures
+# ============================================================================
+
+def crossing(time, values, level, rising, after):
+    """First time after 'after' that values cross level in the given sense."""
+    above = values > level
+    for index in range(1, len(time)):
+        if time[index] > after and above[index] != above[index - 1] and above[index] == rising:
+            fraction = (level - values[index - 1]) / (values[index] - values[index - 1])
+            return time[index - 1] + fraction * (time[index] - time[index - 1])
+    raise BenchError(f"no {'rising' if rising else 'falling'} crossing of {level:.3f} V after {after * 1e6:.1f} us")
+
+
+def settled_at(time, values, final_time, band, start):
+    """Last time before final_time that values lay outside final +/- band."""
+    final = float(np.interp(final_time, time, values))
+    window = (time >= start) & (time <= final_time)
+    outside = np.nonzero(window & (np.abs(values - final) > band))[0]
+    return start if len(outside) == 0 else float(time[outside[-1] + 1])
+
+
+def average(time, values, window):
+    inside = (time >= window[0]) & (time <= window[1])
+    if inside.sum() < 2:
+        raise BenchError(f"no points between {window[0] * 1e6:.0f} and {window[1] * 1e6:.0f} us")
+    return float(np.trapezoid(values[inside], time[inside]) / (time[inside][-1] - time[inside][0]))
+
+
+def excursion(time, values, start, length):
+    before = float(np.interp(start - 10e-9, time, values))
+    inside = (time >= start) & (time <= start + length)
+    return float(np.max(np.abs(values[inside] - before)))
+
+
+def measure(plot, vddd, corner_temperature):
+    time = plot["time"]
+    vctrl = macro.node_voltage(plot, "vctrl")
+    hold = macro.node_voltage(plot, "hold")
+    level = vddd / 2
+
+    # Wake-up on the first burst after reset and on a later one
+    wake_us = []
+    for start, final in BURSTS:
+        release = crossing(time, hold, level, False, start)
+        settle = settled_at(time, vctrl, final, SETTLE_BAND, start)
+        wake_us.append((max(release, settle) - start) * 1e6)
+
+    # Release step on the later burst, reset step in the released state
+    release = crossing(time, hold, level, False, WAKE_2)
+    release_step = excursion(time, vctrl, release, STEP_WINDOW)
+    reset_step = excursion(time, vctrl, RESET_RELEASED, STOP - RESET_RELEASED - 1e-6)
+
+    # Settled VCTRL against the fitted cubic
+    settled = float(np.interp(BURSTS[1][1], time, vctrl))
+    goal = float(chebfit.evaluate_cubic(macro.target(), [corner_temperature])[0])
+
+    supply = -plot["i(vdda)"]
+    return {
+        "wake_us": max(wake_us),
+        "wake_first_us": wake_us[0],
+        "wake_later_us": wake_us[1],
+        "release_step_mv": 1e3 * release_step,
+        "reset_step_mv": 1e3 * reset_step,
+        "vctrl_error_mv": 1e3 * abs(settled - goal),
+        "i_active_ua": 1e6 * average(time, supply, ACTIVE_WINDOW),
+        "i_pd_na": 1e9 * average(time, supply, IDLE_WINDOW),
+    }
+
+
+# ============================================================================
+# Bench
+# ============================================================================
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Trim, then run the macro and its sequencer over two bursts.")
+    parser.add_argument("--corner", help="a locked corner, when run outside the sign-off tool")
+    arguments = parser.parse_args(argv)
+
+    try:
+        corner = macro.Corner(arguments.corner)
+        words, fit = trim.trim(corner, trim.typical_words())
+        nodes = fit["nodes"]
+        plot = transient(corner, words, nodes)
+        figures = measure(plot, corner.vddd, corner.temp)
+        vce, _ = macro.junction_extremes(plot, nodes)
+    except BenchError as problem:
+        print(f"wake: {problem}", file=sys.stderr)
+        return 1
+
+    for index, word in enumerate(words):
+        print(f"word_c{index} = {word}")
+    for name, value in figures.items():
+        macro.report(name, value, 3)
+    macro.report("vce_max_v", vce)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,35 @@
+v {xschem version=3.4.7 file_version=1.2}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+T {@symname} -49.5 -6 0 0 0.3 0.3 {}
+T {@name} 135 -62 0 0 0.2 0.2 {}
+P 4 5 130 -50 -130 -50 -130 50 130 50 130 -50 {}
+B 5 147.5 -42.5 152.5 -37.5 {name=VDDA dir=inout}
+L 7 130 -40 150 -40 {}
+T {VDDA} 125 -44 0 1 0.2 0.2 {}
+B 5 147.5 -22.5 152.5 -17.5 {name=VSS dir=inout}
+L 7 130 -20 150 -20 {}
+T {VSS} 125 -24 0 1 0.2 0.2 {}
+B 5 -152.5 -42.5 -147.5 -37.5 {name=ENA dir=in}
+L 4 -150 -40 -130 -40 {}
+T {ENA} -125 -44 0 0 0.2 0.2 {}
+B 5 -152.5 -22.5 -147.5 -17.5 {name=ENAB dir=in}
+L 4 -150 -20 -130 -20 {}
+T {ENAB} -125 -24 0 0 0.2 0.2 {}
+B 5 -152.5 -2.5 -147.5 2.5 {name=NBIAS dir=in}
+L 4 -150 0 -130 0 {}
+T {NBIAS} -125 -4 0 0 0.2 0.2 {}
+B 5 -152.5 17.5 -147.5 22.5 {name=DUMP dir=in}
+L 4 -150 20 -130 20 {}
+T {DUMP} -125 16 0 0 0.2 0.2 {}
+B 5 147.5 -2.5 152.5 2.5 {name=SUM dir=inout}
+L 7 130 0 150 0 {}
+T {SUM} 125 -4 0 1 0.2 0.2 {}
+B 5 147.5 17.5 152.5 22.5 {name=RFB dir=inout}
+L 7 130 20 150 20 {}
+T {RFB} 125 16 0 1 0.2 0.2 {}
+B 5 147.5 37.5 152.5 42.5 {name=VOUT dir=out}
+L 4 130 40 150 40 {}
+T {VOUT} 125 36 0 1 0.2 0.2 {}
