@@ -15,7 +15,7 @@ SEQUENCER  := $(BUILD)/rtl/abicheb_seq.vvp
 
 export PDK := ihp-sg13g2
 
-.PHONY: all netlist rtl fit typ responses corners mc test pytest signoff setup clean
+.PHONY: all netlist rtl fit typ words responses corners mc test pytest signoff setup clean
 
 all: netlist rtl
 
@@ -26,7 +26,7 @@ all: netlist rtl
 netlist: $(NETLISTS)
 
 # xschem can exit without a netlist when HOME has no .xschem folder.
-$(BUILD)/xschem/%.spice: xschem/%.sch
+$(BUILD)/xschem/%.spice: xschem/%.sch xschem/%.sym
 	@mkdir -p $(@D) $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' \
 	    -o $(abspath $(@D)) $< > $(BUILD)/xschem/$*.log 2>&1
@@ -51,6 +51,9 @@ fit:
 
 typ: all
 	$(PYTHON) benches/trim.py --corner typ --table
+
+words: all
+	$(PYTHON) benches/trim.py --corner typ --write-words fit/words_typical.txt
 
 responses: all
 	$(PYTHON) benches/trim.py --corner typ --write-response fit/response_typ.csv

@@ -279,3 +279,67 @@ def target():
 
 def report(name, value, digits=3):
     print(f"{name} = {value:.{digits}f}")
+
+
+# ============================================================================
+# Output levels
+# ============================================================================
+
+def released(codes, top="abicheb", extra=""):
+    """The macro enabled and released with static words, VCTRL into the varactor."""
+    return "\n".join([
+        supplies(),
+        word_sources(codes),
+        "ven en_source 0 {vddd}",
+        "ren en_source en 1k",
+        "vhold hold_source 0 0",
+        "rhold hold_source hold 1k",
+        f"xdut vdda vddd 0 vref en hold {word_pins()} vctrl {extra} {top}".replace("  ", " "),
+        "cvaractor vctrl 0 20p",
+    ])
+
+
+def operating_points(corner, name, word_sets):
+    """VCTRL at the corner's temperature for each word set, one operating point each."""
+    control = []
+    for index, codes in enumerate(word_sets):
+        if index:
+            control.append(alter_words(codes, corner.vdd))
+        control += ["op", f"print v(vctrl)"]
+    log = run(corner, name, released(word_sets[0]), "\n".join(control))
+    values = [float(value) for value in re.findall(r"(?m)^v\(vctrl\) = (\S+)", log)]
+    if len(values) != len(word_sets):
+        raise BenchError(f"{name}: {len(values)} operating points for {len(word_sets)} word sets")
+    return values
+
+
+def level_words(corner, goal_v, base):
+    """Words that put VCTRL near goal_v at the corner's temperature.
+
+    The word whose term is largest at this temperature moves first, then C0
+    takes up the rest from measured gains.
+    """
+    x = float(chebfit.normalised(corner.temp))
+    terms = np.abs(chebfit.chebyshev_terms([x])[0])
+    word = 1 + int(np.argmax(terms[1:]))
+    sets = [list(base), _moved(base, 0), _moved(base, word)]
+    start, with_c0, with_word = operating_points(corner, f"level_{goal_v:.2f}_gain", sets)
+    gain_c0 = (with_c0 - start) / (sets[1][0] - base[0])
+    gain_word = (with_word - start) / (sets[2][word] - base[word])
+    if abs(gain_c0) < 1e-4 or abs(gain_word) < 1e-4:
+        raise BenchError(f"the words barely move VCTRL ({gain_c0 * 1e3:.2f} and {gain_word * 1e3:.2f} mV per code)")
+
+    codes = list(base)
+    codes[word] = int(np.clip(round(base[word] + (goal_v - start) / gain_word), 0, chebfit.WORD_MAX))
+    rest = goal_v - (start + gain_word * (codes[word] - base[word]))
+    codes[0] = int(np.clip(round(base[0] + rest / gain_c0), 0, chebfit.WORD_MAX))
+    reached = operating_points(corner, f"level_{goal_v:.2f}_check", [codes])[0]
+    codes[0] = int(np.clip(round(codes[0] + (goal_v - reached) / gain_c0), 0, chebfit.WORD_MAX))
+    return codes
+
+
+def _moved(codes, word):
+    moved = list(codes)
+    step = chebfit.WORD_STEP
+    moved[word] = moved[word] + step if moved[word] + step <= chebfit.WORD_MAX else moved[word] - step
+    return moved

@@ -12,8 +12,8 @@ pm_sum: loop gain of the summing amplifier
 .include ../spice/summer.spice
 .include word_source.spice
 
-* At x = 1 the C1 word alone spans the output range. Set low puts VOUT at
-* 1.10 V and set top at 3.07 V.
+* At x = 1 the C1 word spans the output range, and C0 places the low set at
+* 1.10 V and the top set at 3.07 V at typical.
 .param vdd    = 3.3
 .param vref   = 1.2
 .param x      = 1
@@ -87,6 +87,10 @@ Cload vout 0    1p
 * Sweep anchor, so that the output level comes from a DC measure
 Vanchor anchor 0 0
 Ranchor anchor 0 1k
+
+* Without a start near the loop's solution the operating point can fail at
+* slow, because the stand-in sources have no compliance.
+.nodeset v(vout)=2.1 v(xsummer.sum)=1.2 v(xsummer.dump)=1.2
 
 .option reltol=1e-4 method=gear
 

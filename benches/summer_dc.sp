@@ -80,6 +80,10 @@ Cload vout 0 1p
 Vanchor anchor 0 0
 Ranchor anchor 0 1k
 
+* Without a start near the loop's solution the operating point can fail at
+* slow, because the stand-in sources have no compliance.
+.nodeset v(vout)=2.1 v(xsummer.sum)=1.2 v(xsummer.dump)=1.2
+
 .option reltol=1e-4 method=gear
 
 .control

@@ -14,7 +14,10 @@ import macro  # noqa: E402
 from macro import BenchError, chebfit  # noqa: E402
 
 TEMPERATURES = np.arange(-30.0, 75.1, 5.0)
-SWEEP = "dc temp -30 75 5"
+
+# The sweep runs downwards, because the operating point converges far more
+# easily at 75 C and each colder point then starts from its neighbour.
+SWEEP = "dc temp 75 -30 -5"
 RANGE = (1.10, 3.07)
 MARGIN = 0.1
 MIDSCALE = [128, 128, 128, 128]
@@ -50,8 +53,16 @@ def sweeps(corner, name, word_sets, analysis=SWEEP):
             control.append(macro.alter_words(codes, corner.vdd))
         control += [analysis, f"write {name}_{index}.raw"]
     macro.run(corner, name, body(word_sets[0]), "\n".join(control))
-    plots = [macro.read_raw(corner.folder / f"{name}_{index}.raw")[0] for index in range(len(word_sets))]
+    plots = [rising(macro.read_raw(corner.folder / f"{name}_{index}.raw")[0]) for index in range(len(word_sets))]
     return plots, macro.npn_nodes(corner.folder / f"{name}.sp")
+
+
+def rising(plot):
+    """A swept plot in order of rising temperature."""
+    if "temp-sweep" not in plot:
+        return plot
+    order = np.argsort(plot["temp-sweep"])
+    return {name: values[order] for name, values in plot.items()}
 
 
 def vctrl(plot):

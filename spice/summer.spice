@@ -7,7 +7,7 @@
 + C1_7 C1_6 C1_5 C1_4 C1_3 C1_2 C1_1 C1_0
 + C2_7 C2_6 C2_5 C2_4 C2_3 C2_2 C2_1 C2_0
 + C3_7 C3_6 C3_5 C3_4 C3_3 C3_2 C3_1 C3_0
-+ VOUT RFB
++ VOUT RFB DUMP SENSE
 
 * ============================================================================
 * Bias and common-mode sinks
@@ -22,13 +22,14 @@ xmbias    IBSUM IBSUM SBIAS VSS sg13_hv_nmos w=4u    l=8u    ng=1 m=1
 xrbias    SBIAS VSS   VSS   rppd w=0.5u  l=20u b=15 m=1
 xmbiasoff IBSUM ENAB  VSS   VSS sg13_hv_nmos w=1u    l=0.45u ng=1 m=1
 
-* The T3 pair carries a common mode of 6.7 I0, which would lift its ladder
-* inputs to 2.3 V at typical and 2.5 V at slow. Sink 4 I0 from each side
-* ahead of the ladders, so that both inputs stay below 1.9 V.
-xmt3p     T3P   IBSUM ST3P  VSS sg13_hv_nmos w=16u   l=8u    ng=4 m=1
-xrt3p     ST3P  VSS   VSS   rppd w=2.19u l=20u b=15 m=1
-xmt3n     T3N   IBSUM ST3N  VSS sg13_hv_nmos w=16u   l=8u    ng=4 m=1
-xrt3n     ST3N  VSS   VSS   rppd w=2.19u l=20u b=15 m=1
+* The T3 pair carries a common mode of 5.25 I0, which would lift its ladder
+* inputs to 2.0 V at typical and higher at slow. Sink 2.6 I0 from each side
+* ahead of the ladders, so that both inputs stay below 1.8 V and the pair
+* keeps 2.65 I0 of common mode into the ladders.
+xmt3p     T3P   IBSUM ST3P  VSS sg13_hv_nmos w=12u   l=8u    ng=3 m=1
+xrt3p     ST3P  VSS   VSS   rppd w=1.365u l=20u b=15 m=1
+xmt3n     T3N   IBSUM ST3N  VSS sg13_hv_nmos w=12u   l=8u    ng=3 m=1
+xrt3n     ST3N  VSS   VSS   rppd w=1.365u l=20u b=15 m=1
 
 * The SUM sink of 6.9 I0 faces 6.16 I0 of common mode at mid-scale words,
 * which puts VOUT near 2.1 V.
@@ -55,7 +56,7 @@ xladder_t3n VDDA VSS T3N SUM DUMP C3_7 C3_6 C3_5 C3_4 C3_3 C3_2 C3_1 C3_0 coef_l
 * ============================================================================
 
 xamp VDDA VSS ENA ENAB IBSUM DUMP SUM RFB VOUT sum_amp
-xref VDDA VSS ENA ENAB IBSUM VREF DUMP ref_buffer
+xref VDDA VSS ENA ENAB IBSUM VREF DUMP SENSE ref_buffer
 
 * Wire estimates
 cw_sum  SUM  VSS 30f

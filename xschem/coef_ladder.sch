@@ -7,56 +7,56 @@ E {}
 T {------------------------------------------------------------
 coef_ladder.sch  8-bit R-2R current divider with steering
 ------------------------------------------------------------} -400 -560 0 0 0.4 0.4 {}
-T {2R upper unit} 30 -160 0 0 0.2 0.2 {}
+T {2R upper unit, 52 kOhm} 30 -160 0 0 0.2 0.2 {}
 T {2R lower unit} 30 0 0 0 0.2 0.2 {}
 T {W/L 44, 115 ohm on, INL < 0.05 LSB} -40 200 0 0 0.2 0.2 {}
 T {same as SUM switch} 160 200 0 0 0.2 0.2 {}
 T {static inverter, minimum} -40 400 0 0 0.2 0.2 {}
 T {static inverter, minimum} -40 560 0 0 0.2 0.2 {}
-T {series R unit} 230 -360 0 0 0.2 0.2 {}
-T {2R upper unit} 450 -160 0 0 0.2 0.2 {}
+T {R, one 52 kOhm unit} 230 -360 0 0 0.2 0.2 {}
+T {2R upper unit, 52 kOhm} 450 -160 0 0 0.2 0.2 {}
 T {2R lower unit} 450 0 0 0 0.2 0.2 {}
 T {W/L 44, 115 ohm on, INL < 0.05 LSB} 380 200 0 0 0.2 0.2 {}
 T {same as SUM switch} 580 200 0 0 0.2 0.2 {}
 T {static inverter, minimum} 380 400 0 0 0.2 0.2 {}
 T {static inverter, minimum} 380 560 0 0 0.2 0.2 {}
-T {series R unit} 650 -360 0 0 0.2 0.2 {}
-T {2R upper unit} 870 -160 0 0 0.2 0.2 {}
+T {R, one 52 kOhm unit} 650 -360 0 0 0.2 0.2 {}
+T {2R upper unit, 52 kOhm} 870 -160 0 0 0.2 0.2 {}
 T {2R lower unit} 870 0 0 0 0.2 0.2 {}
 T {W/L 44, 115 ohm on, INL < 0.05 LSB} 800 200 0 0 0.2 0.2 {}
 T {same as SUM switch} 1000 200 0 0 0.2 0.2 {}
 T {static inverter, minimum} 800 400 0 0 0.2 0.2 {}
 T {static inverter, minimum} 800 560 0 0 0.2 0.2 {}
-T {series R unit} 1070 -360 0 0 0.2 0.2 {}
-T {2R upper unit} 1290 -160 0 0 0.2 0.2 {}
+T {R, one 52 kOhm unit} 1070 -360 0 0 0.2 0.2 {}
+T {2R upper unit, 52 kOhm} 1290 -160 0 0 0.2 0.2 {}
 T {2R lower unit} 1290 0 0 0 0.2 0.2 {}
 T {W/L 44, 115 ohm on, INL < 0.05 LSB} 1220 200 0 0 0.2 0.2 {}
 T {same as SUM switch} 1420 200 0 0 0.2 0.2 {}
 T {static inverter, minimum} 1220 400 0 0 0.2 0.2 {}
 T {static inverter, minimum} 1220 560 0 0 0.2 0.2 {}
-T {series R unit} 1490 -360 0 0 0.2 0.2 {}
-T {2R upper unit} 1710 -160 0 0 0.2 0.2 {}
+T {R, one 52 kOhm unit} 1490 -360 0 0 0.2 0.2 {}
+T {2R upper unit, 52 kOhm} 1710 -160 0 0 0.2 0.2 {}
 T {2R lower unit} 1710 0 0 0 0.2 0.2 {}
 T {W/L 44, 115 ohm on, INL < 0.05 LSB} 1640 200 0 0 0.2 0.2 {}
 T {same as SUM switch} 1840 200 0 0 0.2 0.2 {}
 T {static inverter, minimum} 1640 400 0 0 0.2 0.2 {}
 T {static inverter, minimum} 1640 560 0 0 0.2 0.2 {}
-T {series R unit} 1910 -360 0 0 0.2 0.2 {}
-T {2R upper unit} 2130 -160 0 0 0.2 0.2 {}
+T {R, one 52 kOhm unit} 1910 -360 0 0 0.2 0.2 {}
+T {2R upper unit, 52 kOhm} 2130 -160 0 0 0.2 0.2 {}
 T {2R lower unit} 2130 0 0 0 0.2 0.2 {}
 T {W/L 44, 115 ohm on, INL < 0.05 LSB} 2060 200 0 0 0.2 0.2 {}
 T {same as SUM switch} 2260 200 0 0 0.2 0.2 {}
 T {static inverter, minimum} 2060 400 0 0 0.2 0.2 {}
 T {static inverter, minimum} 2060 560 0 0 0.2 0.2 {}
-T {series R unit} 2330 -360 0 0 0.2 0.2 {}
-T {2R upper unit} 2550 -160 0 0 0.2 0.2 {}
+T {R, one 52 kOhm unit} 2330 -360 0 0 0.2 0.2 {}
+T {2R upper unit, 52 kOhm} 2550 -160 0 0 0.2 0.2 {}
 T {2R lower unit} 2550 0 0 0 0.2 0.2 {}
 T {W/L 44, 115 ohm on, INL < 0.05 LSB} 2480 200 0 0 0.2 0.2 {}
 T {same as SUM switch} 2680 200 0 0 0.2 0.2 {}
 T {static inverter, minimum} 2480 400 0 0 0.2 0.2 {}
 T {static inverter, minimum} 2480 560 0 0 0.2 0.2 {}
-T {series R unit} 2750 -360 0 0 0.2 0.2 {}
-T {2R upper unit} 2970 -160 0 0 0.2 0.2 {}
+T {R, one 52 kOhm unit} 2750 -360 0 0 0.2 0.2 {}
+T {2R upper unit, 52 kOhm} 2970 -160 0 0 0.2 0.2 {}
 T {2R lower unit} 2970 0 0 0 0.2 0.2 {}
 T {W/L 44, 115 ohm on, INL < 0.05 LSB} 2900 200 0 0 0.2 0.2 {}
 T {same as SUM switch} 3100 200 0 0 0.2 0.2 {}

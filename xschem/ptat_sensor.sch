@@ -13,7 +13,7 @@ T {The loop forces VREF across R_R.
 I0 = VREF/R_R, about 2.85 uA at typical.} -60 -230 0 0 0.2 0.2 {}
 T {R_R, the unit rppd} 150 -110 0 0 0.2 0.2 {}
 T {wide pair, low offset} 150 90 0 0 0.2 0.2 {}
-T {matches M1} 150 290 0 0 0.2 0.2 {}
+T {matches M1, gate on SENSE, which the level above joins to RTOP so a bench can break the loop} 150 290 0 0 0.2 0.2 {}
 T {load mirror} 150 490 0 0 0.2 0.2 {}
 T {load mirror} 150 690 0 0 0.2 0.2 {}
 T {tail, half the core current} 150 890 0 0 0.2 0.2 {}
@@ -150,8 +150,10 @@ C {iopin.sym} -560 -370 0 0 {name=p14 lab=NG0}
 C {iopin.sym} -560 -340 0 0 {name=p15 lab=PG0}
 C {iopin.sym} -560 -310 0 0 {name=p16 lab=VPC}
 C {iopin.sym} -560 -280 0 0 {name=p17 lab=VNC}
+C {iopin.sym} -560 -250 0 0 {name=p18 lab=RTOP}
+C {ipin.sym} -560 -220 0 0 {name=p19 lab=SENSE}
 C {sg13g2_pr/rppd.sym} 0 -100 0 0 {name=R1 w=0.5e-6 l=20e-6 model=rppd body=VSS spiceprefix=X b=39 m=1}
-C {lab_pin.sym} 0 -130 0 1 {name=l1 lab=rtop}
+C {lab_pin.sym} 0 -130 0 1 {name=l1 lab=RTOP}
 C {lab_pin.sym} 0 -70 0 1 {name=l2 lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 100 0 0 {name=M1 l=2u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 70 0 1 {name=l3 lab=oa1}
@@ -160,7 +162,7 @@ C {lab_pin.sym} 20 130 0 1 {name=l5 lab=otail}
 C {lab_pin.sym} 20 100 0 1 {name=l6 lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 300 0 0 {name=M2 l=2u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 270 0 1 {name=l7 lab=oaout}
-C {lab_pin.sym} -20 300 0 0 {name=l8 lab=rtop}
+C {lab_pin.sym} -20 300 0 0 {name=l8 lab=SENSE}
 C {lab_pin.sym} 20 330 0 1 {name=l9 lab=otail}
 C {lab_pin.sym} 20 300 0 1 {name=l10 lab=VSS}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 500 0 0 {name=M3 l=8u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -181,7 +183,7 @@ C {lab_pin.sym} 20 900 0 1 {name=l22 lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 1100 0 0 {name=M6 l=2u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1070 0 1 {name=l23 lab=PG0}
 C {lab_pin.sym} -20 1100 0 0 {name=l24 lab=oaout}
-C {lab_pin.sym} 20 1130 0 1 {name=l25 lab=rtop}
+C {lab_pin.sym} 20 1130 0 1 {name=l25 lab=RTOP}
 C {lab_pin.sym} 20 1100 0 1 {name=l26 lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 560 -100 0 0 {name=C1 model=cap_cmim w=26e-6 l=26e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 560 -130 0 1 {name=l27 lab=oaout}
@@ -602,5 +604,5 @@ C {lab_pin.sym} 10060 900 0 0 {name=l356 lab=ENAB}
 C {lab_pin.sym} 10100 930 0 1 {name=l357 lab=VSS}
 C {lab_pin.sym} 10100 900 0 1 {name=l358 lab=VSS}
 C {devices/capa.sym} 10080 1100 0 0 {name=C4 m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 10080 1070 0 1 {name=l359 lab=rtop}
+C {lab_pin.sym} 10080 1070 0 1 {name=l359 lab=RTOP}
 C {lab_pin.sym} 10080 1130 0 1 {name=l360 lab=VSS}

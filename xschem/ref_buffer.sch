@@ -8,11 +8,11 @@ T {------------------------------------------------------------
 ref_buffer.sch  Holds DUMP at VREF and sinks the dump
 ------------------------------------------------------------} -400 -560 0 0 0.4 0.4 {}
 T {unit of the IBSUM diode, I0} -40 240 0 0 0.2 0.2 {}
-T {degeneration of the IBSUM diode} 50 440 0 0 0.2 0.2 {}
+T {0.48 V, as the IBSUM diode} 50 440 0 0 0.2 0.2 {}
 T {PMOS unit} -40 40 0 0 0.2 0.2 {}
 T {power-down pull-up} -40 -160 0 0 0.2 0.2 {}
 T {tail 2 I0} 360 -160 0 0 0.2 0.2 {}
-T {pair, DUMP side} 260 40 0 0 0.2 0.2 {}
+T {pair, sense side; SENSE is joined to DUMP one level up so a bench can break the loop} 260 40 0 0 0.2 0.2 {}
 T {pair, VREF side} 560 40 0 0 0.2 0.2 {}
 T {mirror at unit density} 260 240 0 0 0.2 0.2 {}
 T {mirror at unit density} 560 240 0 0 0.2 0.2 {}
@@ -30,6 +30,7 @@ C {ipin.sym} -400 -380 0 0 {name=p4 lab=ENAB}
 C {ipin.sym} -400 -360 0 0 {name=p5 lab=NBIAS}
 C {ipin.sym} -400 -340 0 0 {name=p6 lab=VREF}
 C {iopin.sym} -400 -320 0 0 {name=p7 lab=DUMP}
+C {ipin.sym} -400 -300 0 0 {name=p8 lab=SENSE}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 200 0 0 {name=MB1 l=8u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 170 0 1 {name=l1 lab=PBIAS}
 C {lab_pin.sym} -20 200 0 0 {name=l2 lab=NBIAS}
@@ -55,7 +56,7 @@ C {lab_pin.sym} 420 -170 0 1 {name=l17 lab=TAIL}
 C {lab_pin.sym} 420 -200 0 1 {name=l18 lab=VDDA}
 C {sg13g2_pr/sg13_hv_pmos.sym} 300 0 0 0 {name=MP1 l=2u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 -30 0 1 {name=l19 lab=TAIL}
-C {lab_pin.sym} 280 0 0 0 {name=l20 lab=DUMP}
+C {lab_pin.sym} 280 0 0 0 {name=l20 lab=SENSE}
 C {lab_pin.sym} 320 30 0 1 {name=l21 lab=MIRROR}
 C {lab_pin.sym} 320 0 0 1 {name=l22 lab=TAIL}
 C {sg13g2_pr/sg13_hv_pmos.sym} 600 0 0 0 {name=MP2 l=2u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}

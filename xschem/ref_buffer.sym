@@ -4,26 +4,29 @@ format="@name @pinlist @symname"
 template="name=x1"
 }
 T {@symname} -63 -6 0 0 0.3 0.3 {}
-T {@name} 135 -52 0 0 0.2 0.2 {}
-P 4 5 130 -40 -130 -40 -130 40 130 40 130 -40 {}
-B 5 147.5 -32.5 152.5 -27.5 {name=VDDA dir=inout}
-L 7 130 -30 150 -30 {}
-T {VDDA} 125 -34 0 1 0.2 0.2 {}
-B 5 147.5 -12.5 152.5 -7.5 {name=VSS dir=inout}
-L 7 130 -10 150 -10 {}
-T {VSS} 125 -14 0 1 0.2 0.2 {}
-B 5 -152.5 -32.5 -147.5 -27.5 {name=ENA dir=in}
-L 4 -150 -30 -130 -30 {}
-T {ENA} -125 -34 0 0 0.2 0.2 {}
-B 5 -152.5 -12.5 -147.5 -7.5 {name=ENAB dir=in}
-L 4 -150 -10 -130 -10 {}
-T {ENAB} -125 -14 0 0 0.2 0.2 {}
-B 5 -152.5 7.5 -147.5 12.5 {name=NBIAS dir=in}
-L 4 -150 10 -130 10 {}
-T {NBIAS} -125 6 0 0 0.2 0.2 {}
-B 5 -152.5 27.5 -147.5 32.5 {name=VREF dir=in}
-L 4 -150 30 -130 30 {}
-T {VREF} -125 26 0 0 0.2 0.2 {}
-B 5 147.5 7.5 152.5 12.5 {name=DUMP dir=inout}
-L 7 130 10 150 10 {}
-T {DUMP} 125 6 0 1 0.2 0.2 {}
+T {@name} 135 -62 0 0 0.2 0.2 {}
+P 4 5 130 -50 -130 -50 -130 50 130 50 130 -50 {}
+B 5 147.5 -42.5 152.5 -37.5 {name=VDDA dir=inout}
+L 7 130 -40 150 -40 {}
+T {VDDA} 125 -44 0 1 0.2 0.2 {}
+B 5 147.5 -22.5 152.5 -17.5 {name=VSS dir=inout}
+L 7 130 -20 150 -20 {}
+T {VSS} 125 -24 0 1 0.2 0.2 {}
+B 5 -152.5 -42.5 -147.5 -37.5 {name=ENA dir=in}
+L 4 -150 -40 -130 -40 {}
+T {ENA} -125 -44 0 0 0.2 0.2 {}
+B 5 -152.5 -22.5 -147.5 -17.5 {name=ENAB dir=in}
+L 4 -150 -20 -130 -20 {}
+T {ENAB} -125 -24 0 0 0.2 0.2 {}
+B 5 -152.5 -2.5 -147.5 2.5 {name=NBIAS dir=in}
+L 4 -150 0 -130 0 {}
+T {NBIAS} -125 -4 0 0 0.2 0.2 {}
+B 5 -152.5 17.5 -147.5 22.5 {name=VREF dir=in}
+L 4 -150 20 -130 20 {}
+T {VREF} -125 16 0 0 0.2 0.2 {}
+B 5 147.5 -2.5 152.5 2.5 {name=DUMP dir=inout}
+L 7 130 0 150 0 {}
+T {DUMP} 125 -4 0 1 0.2 0.2 {}
+B 5 -152.5 37.5 -147.5 42.5 {name=SENSE dir=in}
+L 4 -150 40 -130 40 {}
+T {SENSE} -125 36 0 0 0.2 0.2 {}

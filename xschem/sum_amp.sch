@@ -8,7 +8,7 @@ T {------------------------------------------------------------
 sum_amp.sch  Two-stage Miller summing amplifier with R_F
 ------------------------------------------------------------} -400 -560 0 0 0.4 0.4 {}
 T {unit of the IBSUM diode, I0} -40 240 0 0 0.2 0.2 {}
-T {degeneration of the IBSUM diode} 50 440 0 0 0.2 0.2 {}
+T {0.48 V, as the IBSUM diode} 50 440 0 0 0.2 0.2 {}
 T {PMOS unit, 1 V at I0} -40 40 0 0 0.2 0.2 {}
 T {power-down pull-up} -40 -160 0 0 0.2 0.2 {}
 T {I0 into the CASP resistor} 260 40 0 0 0.2 0.2 {}
@@ -21,15 +21,15 @@ T {large area for 1/f noise} 860 40 0 0 0.2 0.2 {}
 T {matches MP1} 1160 40 0 0 0.2 0.2 {}
 T {cascode, own well} 860 240 0 0 0.2 0.2 {}
 T {cascode, own well} 1160 240 0 0 0.2 0.2 {}
-T {cascode} 860 440 0 0 0.2 0.2 {}
-T {cascode} 1160 440 0 0 0.2 0.2 {}
+T {cascode, low VGS for OUT1 headroom} 860 440 0 0 0.2 0.2 {}
+T {cascode, low VGS for OUT1 headroom} 1160 440 0 0 0.2 0.2 {}
 T {low gm and large area for noise} 860 640 0 0 0.2 0.2 {}
 T {low gm and large area for noise} 1160 640 0 0 0.2 0.2 {}
 T {power-down pull-down} 1460 640 0 0 0.2 0.2 {}
 T {6 I0, 0.2 V drop at 3.07 V} 1760 40 0 0 0.2 0.2 {}
 T {gm 0.17 mS sets the output pole} 1760 440 0 0 0.2 0.2 {}
 T {moves the RHP zero out} 2130 140 0 0 0.2 0.2 {}
-T {1 pF, loop crossover near 200 kHz} 2130 340 0 0 0.2 0.2 {}
+T {0.75 pF, loop crossover near 250 kHz} 2130 340 0 0 0.2 0.2 {}
 T {R_F, the geometry of R_R} 2430 140 0 0 0.2 0.2 {}
 T {wire estimate} 2730 140 0 0 0.2 0.2 {}
 T {wire estimate} 2930 140 0 0 0.2 0.2 {}
@@ -148,7 +148,7 @@ C {lab_pin.sym} 1820 400 0 1 {name=l78 lab=VSS}
 C {sg13g2_pr/rppd.sym} 2100 100 0 0 {name=RZ w=1e-6 l=10e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2100 70 0 1 {name=l79 lab=VOUT}
 C {lab_pin.sym} 2100 130 0 1 {name=l80 lab=ZERO}
-C {sg13g2_pr/cap_cmim.sym} 2100 300 0 0 {name=CC model=cap_cmim w=26e-6 l=26e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2100 300 0 0 {name=CC model=cap_cmim w=22.5e-6 l=22.5e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2100 270 0 1 {name=l81 lab=ZERO}
 C {lab_pin.sym} 2100 330 0 1 {name=l82 lab=OUT1}
 C {sg13g2_pr/rppd.sym} 2400 100 0 0 {name=RF w=0.5e-6 l=20e-6 model=rppd body=VSS spiceprefix=X b=39 m=1}

@@ -1,0 +1,91 @@
+noise: output noise of VCTRL, released, at the typical words
+* ----------------------------------------------------------------------------
+* noise.sp  Output noise of the whole macro from .noise
+* ----------------------------------------------------------------------------
+
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_tt
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerHBT.lib hbt_typ
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
+.include ../build/xschem/ptat_sensor.spice
+.include ../build/xschem/t2_squarer.spice
+.include ../build/xschem/t3_multiplier.spice
+.include ../build/xschem/coef_ladder.spice
+.include ../build/xschem/sum_amp.spice
+.include ../build/xschem/ref_buffer.spice
+.include ../build/xschem/sh_buffer.spice
+.include ../build/xschem/level_shifter.spice
+.include ../spice/tgen_core.spice
+.include ../spice/summer.spice
+.include ../spice/abicheb.spice
+.include word_source.spice
+
+.param vdd  = 3.3
+.param vddd = 1.2
+
+* Words fitted at typical (fit/words_typical.txt)
+.param c0 = 128 c1 = 208 c2 = 168 c3 = 52
+.option reltol=1e-4 method=gear
+
+* ============================================================================
+* Supplies, host inputs and words
+* ============================================================================
+Vdda  vdda      0 {vdd}
+Vddd  vddd      0 {vddd}
+Vref  vref_host 0 dc 1.2
+Rref  vref_host vref 1k
+Ven   en_host   0 {vddd}
+Ren   en_host   en 1k
+Vhold hold_host 0 0
+Rhold hold_host hold 1k
+xw0 C0_7 C0_6 C0_5 C0_4 C0_3 C0_2 C0_1 C0_0 word_source code={c0} level={vdd}
+xw1 C1_7 C1_6 C1_5 C1_4 C1_3 C1_2 C1_1 C1_0 word_source code={c1} level={vdd}
+xw2 C2_7 C2_6 C2_5 C2_4 C2_3 C2_2 C2_1 C2_0 word_source code={c2} level={vdd}
+xw3 C3_7 C3_6 C3_5 C3_4 C3_3 C3_2 C3_1 C3_0 word_source code={c3} level={vdd}
+
+* ============================================================================
+* Macro and varactor
+* ============================================================================
+xdut vdda vddd 0 vref en hold
++ C0_7 C0_6 C0_5 C0_4 C0_3 C0_2 C0_1 C0_0
++ C1_7 C1_6 C1_5 C1_4 C1_3 C1_2 C1_1 C1_0
++ C2_7 C2_6 C2_5 C2_4 C2_3 C2_2 C2_1 C2_0
++ C3_7 C3_6 C3_5 C3_4 C3_3 C3_2 C3_1 C3_0
++ vctrl abicheb
+Cvaractor vctrl 0 20p
+
+* ============================================================================
+* Resistor noise check
+* ============================================================================
+* The r3_cmc resistors must show thermal noise, or every figure here is low.
+* One rppd unit, biased at I0, is compared with 4kTR.
+Ibias  0 rn 2.75u
+Xrn    rn 0 0 rppd w=0.5e-6 l=20e-6 b=39 m=1
+Crn    rn 0 1f
+
+.control
+set num_threads=1
+op
+let vctrl_v = v(vctrl)
+let rppd_ohm = v(rn)/2.75e-6
+print vctrl_v
+
+* ============================================================================
+* Band of the specification and the wide band
+* ============================================================================
+noise v(vctrl) vref dec 20 10 100k
+let vn_uvrms = 1e6*noise2.onoise_total
+noise v(vctrl) vref dec 20 10 10meg
+let vn_wide_uvrms = 1e6*noise3.onoise_total
+print vn_uvrms vn_wide_uvrms
+
+* ============================================================================
+* Thermal noise of rppd
+* ============================================================================
+noise v(rn) ibias dec 1 1k 1k
+let expected = sqrt(4*1.380649e-23*(273.15 + temper)*rppd_ohm)
+let rppd_noise_ratio = noise5.onoise_spectrum[0]/expected
+print rppd_noise_ratio
+.endc
+
+.end
