@@ -86,11 +86,12 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
 
     try:
-        corner = macro.Corner(arguments.corner)
+        corner = macro.Corner(arguments.corner, arguments.group)
         base = trim.typical_words()
+        start, gains = macro.word_gains(corner, base)
         results = {}
         for level, goal in LEVELS.items():
-            codes = macro.level_words(corner, goal, base)
+            codes = macro.level_words(corner, goal, base, start, gains)
             results[level] = (codes, *loop_gain(corner, level, codes, GROUPS[arguments.group]))
     except BenchError as problem:
         print(f"loopgain: {problem}", file=sys.stderr)

@@ -41,7 +41,7 @@ class BenchError(Exception):
 class Corner:
     """Conditions of one run: the sign-off tool's when it runs the bench, else the locked corner's."""
 
-    def __init__(self, name=None):
+    def __init__(self, name=None, label=None):
         self.signoff = "SIGNOFF_HEADER" in os.environ
         if self.signoff:
             self.name = os.environ["SIGNOFF_CORNER"]
@@ -64,7 +64,7 @@ class Corner:
         self.vddd = float(entry["params"]["vddd"])
         self.res, self.cap, self.hbt = entry["res"], entry["cap"], entry["hbt"]
         self.seed = ""
-        self.folder = ROOT / "build" / "runs" / name
+        self.folder = ROOT / "build" / "runs" / f"{label or Path(sys.argv[0]).stem}_{name}"
         self.folder.mkdir(parents=True, exist_ok=True)
         shutil.copy(KIT / ".spiceinit", self.folder / ".spiceinit")
 
@@ -313,28 +313,36 @@ def operating_points(corner, name, word_sets):
     return values
 
 
-def level_words(corner, goal_v, base):
+def word_gains(corner, base):
+    """VCTRL at the base words and its change per code of each word, at the corner's temperature."""
+    sets = [list(base)] + [_moved(base, word) for word in range(4)]
+    values = operating_points(corner, "word_gains", sets)
+    gains = [(values[word + 1] - values[0]) / (sets[word + 1][word] - base[word]) for word in range(4)]
+    if max(abs(gain) for gain in gains) < 1e-4:
+        raise BenchError("no word moves VCTRL by 0.1 mV per code")
+    return values[0], gains
+
+
+def level_words(corner, goal_v, base, start, gains):
     """Words that put VCTRL near goal_v at the corner's temperature.
 
-    The word whose term is largest at this temperature moves first, then C0
-    takes up the rest from measured gains.
+    The words move in order of falling gain, each as far as the goal needs or
+    its range allows, and one more operating point corrects with the finest
+    word that has room.
     """
-    x = float(chebfit.normalised(corner.temp))
-    terms = np.abs(chebfit.chebyshev_terms([x])[0])
-    word = 1 + int(np.argmax(terms[1:]))
-    sets = [list(base), _moved(base, 0), _moved(base, word)]
-    start, with_c0, with_word = operating_points(corner, f"level_{goal_v:.2f}_gain", sets)
-    gain_c0 = (with_c0 - start) / (sets[1][0] - base[0])
-    gain_word = (with_word - start) / (sets[2][word] - base[word])
-    if abs(gain_c0) < 1e-4 or abs(gain_word) < 1e-4:
-        raise BenchError(f"the words barely move VCTRL ({gain_c0 * 1e3:.2f} and {gain_word * 1e3:.2f} mV per code)")
+    codes = _spend(list(base), goal_v - start, gains, reverse=True)
+    reached = operating_points(corner, f"level_{goal_v:.2f}", [codes])[0]
+    return _spend(codes, goal_v - reached, gains, reverse=False)
 
-    codes = list(base)
-    codes[word] = int(np.clip(round(base[word] + (goal_v - start) / gain_word), 0, chebfit.WORD_MAX))
-    rest = goal_v - (start + gain_word * (codes[word] - base[word]))
-    codes[0] = int(np.clip(round(base[0] + rest / gain_c0), 0, chebfit.WORD_MAX))
-    reached = operating_points(corner, f"level_{goal_v:.2f}_check", [codes])[0]
-    codes[0] = int(np.clip(round(codes[0] + (goal_v - reached) / gain_c0), 0, chebfit.WORD_MAX))
+
+def _spend(codes, change, gains, reverse):
+    """Move the words to change VCTRL, largest gain first or smallest first."""
+    for word in sorted(range(4), key=lambda index: abs(gains[index]), reverse=reverse):
+        if abs(change) < 1e-3 or abs(gains[word]) < 1e-5:
+            continue
+        moved = int(np.clip(round(codes[word] + change / gains[word]), 0, chebfit.WORD_MAX))
+        change -= gains[word] * (moved - codes[word])
+        codes[word] = moved
     return codes
 
 

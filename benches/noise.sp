@@ -24,7 +24,7 @@ noise: output noise of VCTRL, released, at the typical words
 .param vddd = 1.2
 
 * Words fitted at typical (fit/words_typical.txt)
-.param c0 = 128 c1 = 208 c2 = 168 c3 = 52
+.param c0 = 93 c1 = 204 c2 = 165 c3 = 54
 .option reltol=1e-4 method=gear
 
 * ============================================================================
@@ -32,7 +32,7 @@ noise: output noise of VCTRL, released, at the typical words
 * ============================================================================
 Vdda  vdda      0 {vdd}
 Vddd  vddd      0 {vddd}
-Vref  vref_host 0 dc 1.2
+Vref  vref_host 0 dc 1.2 ac 1
 Rref  vref_host vref 1k
 Ven   en_host   0 {vddd}
 Ren   en_host   en 1k
@@ -58,10 +58,14 @@ Cvaractor vctrl 0 20p
 * Resistor noise check
 * ============================================================================
 * The r3_cmc resistors must show thermal noise, or every figure here is low.
-* One rppd unit, biased at I0, is compared with 4kTR.
-Ibias  0 rn 2.75u
+* One rppd unit, biased at I0, is compared with an ideal resistor that is
+* set to its value after the operating point.
+Ibias  0 rn dc 2.75u ac 1
 Xrn    rn 0 0 rppd w=0.5e-6 l=20e-6 b=39 m=1
 Crn    rn 0 1f
+Iideal 0 ri dc 2.75u ac 1
+Rideal ri 0 400k
+Cri    ri 0 1f
 
 .control
 set num_threads=1
@@ -69,22 +73,27 @@ op
 let vctrl_v = v(vctrl)
 let rppd_ohm = v(rn)/2.75e-6
 print vctrl_v
+alter rideal = $&rppd_ohm
 
 * ============================================================================
 * Band of the specification and the wide band
 * ============================================================================
-noise v(vctrl) vref dec 20 10 100k
-let vn_uvrms = 1e6*noise2.onoise_total
-noise v(vctrl) vref dec 20 10 10meg
-let vn_wide_uvrms = 1e6*noise3.onoise_total
-print vn_uvrms vn_wide_uvrms
+* Each noise run leaves its integrated plot current, so each total is read
+* right after its run.
+noise v(vctrl) Vref dec 20 10 100k
+let vn_uvrms = 1e6*onoise_total
+print vn_uvrms
+noise v(vctrl) Vref dec 20 10 10meg
+let vn_wide_uvrms = 1e6*onoise_total
+print vn_wide_uvrms
 
 * ============================================================================
 * Thermal noise of rppd
 * ============================================================================
-noise v(rn) ibias dec 1 1k 1k
-let expected = sqrt(4*1.380649e-23*(273.15 + temper)*rppd_ohm)
-let rppd_noise_ratio = noise5.onoise_spectrum[0]/expected
+noise v(rn) Ibias dec 1 1k 10k
+set rppd_total = "$&onoise_total"
+noise v(ri) Iideal dec 1 1k 10k
+let rppd_noise_ratio = $rppd_total/onoise_total
 print rppd_noise_ratio
 .endc
 

@@ -32,7 +32,7 @@ Renab  enab_ls   enab 1k
 * ============================================================================
 * Generator and its loads
 * ============================================================================
-Xcore  vdda 0 vref ena enab t1p t1n t2p t2n t3p t3n ic0 ibsum tgen_core
+Xcore  vdda 0 vref ena enab t1p t1n t2p t2n t3p t3n ic0 ibsum rtop rtop tgen_core
 
 Vret   ret    0 1.2
 Xlt1p  t1p    ret 0 rhigh w=2e-6 l=74e-6 b=0 m=1

@@ -73,7 +73,7 @@ Xsummer vdda 0 vref ena enab ibsum t1p t1n t2p t2n t3p t3n ic0
 + c1_7 c1_6 c1_5 c1_4 c1_3 c1_2 c1_1 c1_0
 + c2_7 c2_6 c2_5 c2_4 c2_3 c2_2 c2_1 c2_0
 + c3_7 c3_6 c3_5 c3_4 c3_3 c3_2 c3_1 c3_0
-+ vout vout summer
++ vout vout dump dump summer
 Cload vout 0 1p
 
 * Sweep anchor, so that every figure comes from a DC measure

@@ -30,7 +30,7 @@ Renab  enab_ls   enab 1k
 * ============================================================================
 * Generator
 * ============================================================================
-Xcore vdda 0 vref ena enab t1p t1n t2p t2n t3p t3n ic0 ibsum tgen_core
+Xcore vdda 0 vref ena enab t1p t1n t2p t2n t3p t3n ic0 ibsum rtop rtop tgen_core
 
 * ============================================================================
 * Ladder inputs and summer bias diode

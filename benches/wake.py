@@ -17,6 +17,7 @@ from macro import BenchError, chebfit  # noqa: E402
 SEQUENCER = macro.ROOT / "build" / "rtl" / "abicheb_seq.vvp"
 
 # Timeline, seconds
+RAMP = 1e-6
 RESET_END = 2e-6
 WAKE_1 = (5e-6, 45e-6)
 WAKE_2 = 145e-6
@@ -41,7 +42,11 @@ def body(codes):
     reset = (f"pwl(0 0 {RESET_END} 0 {RESET_END + 5e-9} {{vddd}} {RESET_RELEASED} {{vddd}} "
              f"{RESET_RELEASED + 5e-9} 0)")
     return "\n".join([
-        macro.supplies(),
+        "* Supplies and reference ramp up from zero, so no operating point is needed",
+        f"vdda vdda 0 pwl(0 0 {RAMP} {{vdd}})",
+        f"vddd vddd 0 pwl(0 0 {RAMP} {{vddd}})",
+        f"vref vref_source 0 pwl(0 0 {RAMP} {macro.VREF})",
+        "rref vref_source vref 1k",
         macro.word_sources(codes),
 
         "* Host clock, reset and wake through their source resistance",
@@ -69,9 +74,6 @@ def body(codes):
         "* Macro and varactor",
         f"xdut vdda vddd 0 vref en hold {macro.word_pins()} vctrl abicheb",
         "cvaractor vctrl 0 20p",
-
-        "* The held node has no DC path, so the operating point starts it empty",
-        ".ic v(vctrl)=0",
     ])
 
 
@@ -84,7 +86,7 @@ def transient(corner, codes, nodes):
     link.symlink_to(SEQUENCER)
     saved = ["v(vctrl)", "v(wake)", "v(hold)", "v(en)", "i(vdda)"]
     saved += sorted({f"v({node})" for triple in nodes for node in triple if node != "0"})
-    control = [f"save {' '.join(saved)}", f"tran 10n {STOP} 0 50n", "write wake.raw"]
+    control = [f"save {' '.join(saved)}", f"tran 10n {STOP} 0 50n uic", "write wake.raw"]
     macro.run(corner, "wake", body(codes), "\n".join(control))
     return macro.read_raw(corner.folder / "wake.raw")[0]
 

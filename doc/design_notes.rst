@@ -81,3 +81,73 @@ at 15 times the load, give 76 dB to 82 dB.
 
 Body effect raised the VGS of the VREF-driven bias device to 0.77 V, giving
 1.4 uA instead of 2 uA. The bias resistor was cut from 312 kOhm to 208 kOhm.
+
+3 Summing path
+==============
+
+3.1 Mid-scale output at 3.06 V
+------------------------------
+
+The first summer put VOUT at 3.06 V with every word at mid-scale. The sink
+fingers were 6.9 um wide against a 2 um diode. Equal fingers, with the ratio
+set in the degeneration resistors, bring VOUT to 2.09 V with stand-in term
+currents.
+
+3.2 T3 ladder inputs above 2.3 V
+--------------------------------
+
+The T3 pair fed 20.6 uA into a 52.5 kOhm ladder, which put its input at
+2.28 V at typical and about 2.5 V at slow. A sink on each T3 line ahead of the
+ladders takes part of the common mode.
+
+3.3 Output noise of the summer
+------------------------------
+
+The sinks copy the IBSUM diode about eleven times into SUM, and the first cut
+gave 1.95 mV rms from 10 Hz to 100 kHz. Degeneration of 0.48 V in rppd on the
+diode and every sink, a larger input pair and a low-gm mirror brought the
+summer alone to 0.50 mV rms.
+
+3.4 A bent rppd with the wrong ratio
+------------------------------------
+
+A wide rppd with 15 bends gave a ratio of 5.9 instead of 6.8, because the
+model adds bend length in proportion to width. The sink widths are solved with
+the bend term included.
+
+4 Whole macro
+=============
+
+4.1 T3 common mode lower than planned
+-------------------------------------
+
+The first whole-macro run put VCTRL at 3.26 V with mid-scale words, against
+about 2.1 V planned. The T3 pair carries 5.25 I0 of common mode per side, not
+the 6.66 I0 for which the T3 sinks (4 I0) had been sized, so too little
+current reached SUM and the summing loop sat at its rail. The T3 sinks are now
+2.6 I0, and mid-scale words give 2.28 V at typical.
+
+4.2 Temperature sweeps that would not converge
+----------------------------------------------
+
+A DC sweep of the whole macro from -30 C upwards needed gmin stepping at
+every point and took over 10 minutes for three points. The operating point
+converges in about 15 s at 75 C, and each colder point then converges from
+its neighbour, so every sweep now runs from 75 C down to -30 C. A sweep of
+22 points takes about 15 s.
+
+4.3 Wake bench without an operating point
+-----------------------------------------
+
+With EN low and HOLD high at time zero, every bias is off and VCTRL has no DC
+path, and the operating point failed even with source stepping. The wake
+bench now ramps VDDA, VDDD and VREF from zero in 1 us and starts the
+transient from zero, as a real power-up does.
+
+4.4 Collector-emitter voltage during wake-up
+--------------------------------------------
+
+The wake bench at typical shows 1.44 V across a quad transistor of the
+squarer (collector cn, emitter e1) for about 1 us, 6 us after EN rises,
+while the tails are still coming up and the collector cascode is already
+biased. Every DC figure stays below 0.83 V. This is listed as open.

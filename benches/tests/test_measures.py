@@ -127,3 +127,29 @@ def test_word_bits_known_and_out_of_range():
     assert sum(bits[f"C2_{bit}"] for bit in range(8)) == 8 and sum(bits[f"C3_{bit}"] for bit in range(8)) == 0
     with pytest.raises(BenchError):
         macro.word_bits([256, 0, 0, 0])
+
+
+# ============================================================================
+# Level words and sweep order
+# ============================================================================
+
+def test_spend_moves_largest_gain_first_and_clips():
+    gains = [4.7e-3, 1.0e-3, -4.6e-3, 1.4e-3]
+    codes = macro._spend([93, 204, 165, 54], -1.0, gains, reverse=True)
+    assert codes[0] == 0 and codes[2] == 255
+    reached = sum(gain * (new - old) for gain, new, old in zip(gains, codes, [93, 204, 165, 54]))
+    assert reached == pytest.approx(-1.0, abs=1e-3)
+
+
+def test_spend_sign_follows_gain():
+    up = macro._spend([128, 128, 128, 128], 0.047, [4.7e-3, 0, 0, 0], reverse=True)
+    down = macro._spend([128, 128, 128, 128], 0.047, [-4.7e-3, 0, 0, 0], reverse=True)
+    assert up[0] == 138 and down[0] == 118
+
+
+def test_rising_orders_a_downward_sweep():
+    plot = {"temp-sweep": np.array([75.0, 25.0, -30.0]), "v(vctrl)": np.array([2.7, 2.0, 1.8])}
+    ordered = trim.rising(plot)
+    assert list(ordered["temp-sweep"]) == [-30.0, 25.0, 75.0]
+    assert list(ordered["v(vctrl)"]) == [1.8, 2.0, 2.7]
+    assert trim.rising({"time": np.array([1.0, 0.0])})["time"][0] == 1.0
