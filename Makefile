@@ -15,7 +15,7 @@ SEQUENCER  := $(BUILD)/rtl/abicheb_seq.vvp
 
 export PDK := ihp-sg13g2
 
-.PHONY: all netlist rtl fit typ words responses corners mc test pytest signoff setup clean
+.PHONY: all netlist rtl fit typ words responses blocks corners mc test pytest signoff setup clean
 
 all: netlist rtl
 
@@ -49,7 +49,7 @@ $(SEQUENCER): rtl/abicheb_seq.sv
 fit:
 	$(PYTHON) fit/fit.py $(CURVE)
 
-typ: all
+typ: setup all
 	$(PYTHON) benches/trim.py --corner typ --table
 
 words: all
@@ -57,6 +57,16 @@ words: all
 
 responses: all
 	$(PYTHON) benches/trim.py --corner typ --write-response fit/response_typ.csv
+
+# Block benches use the kit's models directly, at typical.
+blocks: netlist
+	@mkdir -p $(BUILD)/blocks
+	@cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit $(BUILD)/blocks/
+	@for deck in terms summer_dc sh_step; do \
+	    (cd benches && SPICE_USERINIT_DIR=$(abspath $(BUILD)/blocks) ngspice -b $$deck.sp) \
+	        > $(BUILD)/blocks/$$deck.log 2>&1 || { echo "$$deck failed"; exit 1; }; \
+	    echo "== $$deck"; grep -E '^[a-z_0-9]+ += ' $(BUILD)/blocks/$$deck.log; \
+	done
 
 corners: all
 	for corner in typ slow fast; do \
@@ -74,7 +84,7 @@ mc: all
 
 test: pytest signoff
 
-pytest:
+pytest: setup
 	$(PYTHON) -m pytest -q fit/tests benches/tests
 
 signoff: all

@@ -151,3 +151,29 @@ The wake bench at typical shows 1.44 V across a quad transistor of the
 squarer (collector cn, emitter e1) for about 1 us, 6 us after EN rises,
 while the tails are still coming up and the collector cascode is already
 biased. Every DC figure stays below 0.83 V. This is listed as open.
+
+4.5 Synthesis error over mismatch, first attempt
+------------------------------------------------
+
+The first cut misses the synthesis error over ten fixed-seed mismatch samples
+at typical (trim bench, schematic). Seven samples fail the block runs because
+a sweep comes within 0.1 V of the output range, and the other three give
+16.7 mV, 27.3 mV and 36.7 mV. The kit's npn13G2 mismatch model spreads equal
+devices widely (four at one VBE gave current ratios of 0.80 to 1.16), which
+moves the sensor's x by up to 0.5 and gives each Gilbert quad an offset. A
+quad offset multiplies (1 - w^2), which is quartic in x, so no word removes
+it. MOS mismatch alone moved x by less than 0.05. The fix needs larger or
+parallel quad devices, or a sensor whose ratio does not rest on single
+transistors, and the trim's block runs must follow an offset x. This is the
+first of the attempts that the row needs before it can be called out of
+reach.
+
+4.6 Release step at the top of the range on slow
+------------------------------------------------
+
+At 61 C on slow, where VCTRL sits at 3.04 V, the held value is good to 0.1 mV
+over the power-down, but VCTRL jumps 13.8 mV within 0.5 us of the release and
+settles back within 5 us (wake bench, schematic). At -9 C the step is 1.8 mV
+and at the corner temperatures 0.77 mV to 2.89 mV. The bench saves VCTRL only,
+so the buffer's state before the release is not known yet. The case is kept
+as the project's own rows wake_up_range_ends and release_step_range_ends.

@@ -74,7 +74,8 @@ covers it.
      - medium
      - A sampled-noise line in the release-step budget, computed from the
        noise bench.
-     - noise bench (vn_uvrms and the total to 10 MHz)
+     - noise bench (vn_uvrms and the total to 10 MHz); the first cut gives
+       3.0 mV rms, so the line is not met and is listed as pending
    * - R8
      - A summing amplifier that loses gain near the top of the output range
        adds an error that the trim cannot remove.
@@ -104,8 +105,9 @@ A second reading of the plan and the specification gave the cases below.
      - high
      - The T2 span is 1.15 V (T2 pair 1.5 I0 (1 +/- 0.32 T2)), which holds
        the word in range up to d = 0.16.
-     - trim bench over mismatch samples; a trim at both VREF limits is not
-       built yet and is listed as pending
+     - trim bench over mismatch samples, which the first cut misses for
+       other reasons; a trim at both VREF limits is not built yet and is
+       listed as pending
    * - S2
      - A first burst aborted after a few cycles leaves a partly charged
        capacitor, and the next burst trusts it and releases late with ready.
@@ -120,4 +122,6 @@ A second reading of the plan and the specification gave the cases below.
        and 3.04 V near 61 C on slow).
      - medium
      - Run the wake bench on slow also at -9 C and 61 C with trimmed words.
-     - listed as pending until the wake bench runs there
+       The case holds: the release step is 13.8 mV at 61 C.
+     - own rows wake_up_range_ends and release_step_range_ends; the release
+       step there is listed as pending

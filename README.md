@@ -31,13 +31,30 @@ then releases the hold.
 
 ## Results
 
-The table gives the figures of the first cut. Every figure comes from
-ngspice on the schematic netlists (no layout is extracted yet) and names the
-bench that made it; the signoff runs in CI judge the same benches at every
-corner. doc/datasheet.rst gives the corners, and signoff/pending lists every
-row that is not met or not built.
+The table gives the figures of the first cut from `signoff run
+signoff/abicheb.toml`, with each figure's bench. Every figure comes from
+ngspice on the schematic netlists with estimated wire loads; no layout is
+extracted yet. doc/datasheet.rst gives the corners and the figures at each of
+them, and signoff/pending lists every row that is not met or not built.
 
-RESULTS_TABLE
+| Row | Limit | Worst of typ, slow, fast | Bench |
+|---|---|---|---|
+| Synthesis error after trim | 30 mV | 6.31 mV (slow) | trim |
+| Synthesis error, stretch at typ | 12.5 mV | 5.04 mV | trim |
+| Synthesis error over 10 mismatch samples | 30 mV | not met: 7 samples clip, 3 give 16.7 to 36.7 mV | trim |
+| Untrimmed error, typical words | reported | 38.1 mV (slow) | trim |
+| Settled VCTRL with the sequencer acting | 30 mV | 5.12 mV (slow) | wake |
+| Largest VCE of an npn13G2, DC | 1.2 V | 0.83 V | trim |
+| Wake-up | 20 us | 17.5 us (typ) | wake |
+| Release step | 3 mV | 2.89 mV (typ); 13.8 mV at 61 C on slow, not met | wake |
+| Hold droop over 1 ms, fast | 10 mV | 0.38 mV | droop |
+| Phase margin, summing loop | 55 deg | 84.5 deg (typ) | pm_sum |
+| Phase margin, buffer into 20 pF | 55 deg | 92.5 deg (fast) | pm_buf |
+| Phase margin, other loops | 55 deg | 59.8 deg (fast) | loops |
+| Start-up, PTAT current over its operating point | 0.99 to 1.01 | 1.000 | startup |
+| Active current at typ | 300 uA | 193 uA | wake |
+| Power-down current at typ | 200 nA | 0.23 nA | wake |
+| Output noise 10 Hz to 100 kHz at typ | reported | 3.0 mV rms | noise |
 
 ## Tools
 
