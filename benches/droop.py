@@ -64,8 +64,8 @@ def main(argv=None):
         print(f"droop: {problem}", file=sys.stderr)
         return 1
 
-    for level, (change, start) in changes.items():
-        macro.report(f"vctrl_{level}_v", start)
+    for level, (change, held) in changes.items():
+        macro.report(f"vctrl_{level}_v", held)
         macro.report(f"droop_{level}_mv", 1e3 * change)
     macro.report("droop_mv", 1e3 * max(abs(change) for change, _ in changes.values()))
     return 0
