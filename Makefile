@@ -15,7 +15,7 @@ SEQUENCER  := $(BUILD)/rtl/abicheb_seq.vvp
 
 export PDK := ihp-sg13g2
 
-.PHONY: all netlist rtl fit typ words responses blocks corners mc test pytest signoff setup clean
+.PHONY: all netlist rtl fit typ plots words responses blocks corners mc test pytest signoff setup clean
 
 all: netlist rtl
 
@@ -51,6 +51,11 @@ fit:
 
 typ: setup all
 	$(PYTHON) benches/trim.py --corner typ --table
+
+# The plot reads the final sweep that make typ leaves in build/runs.
+plots: typ
+	$(PYTHON) -m pip install -q matplotlib
+	$(PYTHON) doc/plot_vctrl.py
 
 words: all
 	$(PYTHON) benches/trim.py --corner typ --write-words fit/words_typical.txt

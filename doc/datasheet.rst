@@ -135,6 +135,15 @@ and 54 (fit/words_typical.txt).
 5 Characteristics
 =================
 
+The figure shows VCTRL of the trimmed macro at typical against the target
+cubic and Table 1, with the synthesis error below it. It comes from the final
+sweep of the trim bench on the schematic netlists and is drawn by
+`make plots` (doc/plot_vctrl.py).
+
+.. image:: vctrl_typ.png
+   :width: 480
+
+
 The table below gives each row of the specification with the worst figure
 over the corners typ (tt, 3.3 V, 27 C), slow (ss, 3.3 V, -30 C, wcs
 passives) and fast (ff, 3.6 V, 75 C, bcs passives). Every figure comes from

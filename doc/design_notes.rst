@@ -177,3 +177,12 @@ settles back within 5 us (wake bench, schematic). At -9 C the step is 1.8 mV
 and at the corner temperatures 0.77 mV to 2.89 mV. The bench saves VCTRL only,
 so the buffer's state before the release is not known yet. The case is kept
 as the project's own rows wake_up_range_ends and release_step_range_ends.
+
+5 Continuous integration
+========================
+
+The whole of .ci/run on a clean clone, with an empty HOME, took 1129 s on
+8 cores: set-up, netlists and tests take under a minute, and the signoff
+run takes the rest, 1097 s of it in the spec check. Its critical path is the
+wake bench, which trims before its transient, at the slow corner and at the
+two temperatures of the range ends.

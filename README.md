@@ -75,8 +75,10 @@ make test    # the fit and measure tests, then signoff on every configuration
 Other targets: `make fit CURVE=table1` fits the target cubic of a curve in
 tests/fixtures and the four words for the typical response in
 fit/response_typ.csv, `make corners` runs each bench at each corner,
-`make mc` runs the trim over ten mismatch samples, and `make words` and
-`make responses` regenerate the committed typical words and response.
+`make mc` runs the trim over ten mismatch samples, `make blocks` runs the
+block benches, `make plots` draws doc/vctrl_typ.png from the typical run, and
+`make words` and `make responses` regenerate the committed typical words and
+response.
 
 ## Layout of the project
 
