@@ -294,7 +294,7 @@ def released(codes, top="abicheb", extra=""):
         "ren en_source en 1k",
         "vhold hold_source 0 0",
         "rhold hold_source hold 1k",
-        f"xdut vdda vddd 0 vref en hold {word_pins()} vctrl {extra} {top}".replace("  ", " "),
+        " ".join(filter(None, ["xdut vdda vddd 0 vref en hold", word_pins(), "vctrl", extra, top])),
         "cvaractor vctrl 0 20p",
     ])
 
@@ -305,7 +305,7 @@ def operating_points(corner, name, word_sets):
     for index, codes in enumerate(word_sets):
         if index:
             control.append(alter_words(codes, corner.vdd))
-        control += ["op", f"print v(vctrl)"]
+        control += ["op", "print v(vctrl)"]
     log = run(corner, name, released(word_sets[0]), "\n".join(control))
     values = [float(value) for value in re.findall(r"(?m)^v\(vctrl\) = (\S+)", log)]
     if len(values) != len(word_sets):

@@ -31,20 +31,6 @@ SPANS = np.array([1.2, 2.88, 1.152, 1.382])
 # Decks
 # ============================================================================
 
-def body(codes):
-    """The macro released and enabled, with static words."""
-    return "\n".join([
-        macro.supplies(),
-        macro.word_sources(codes),
-        "ven en_source 0 {vddd}",
-        "ren en_source en 1k",
-        "vhold hold_source 0 0",
-        "rhold hold_source hold 1k",
-        f"xdut vdda vddd 0 vref en hold {macro.word_pins()} vctrl abicheb",
-        "cvaractor vctrl 0 20p",
-    ])
-
-
 def sweeps(corner, name, word_sets, analysis=SWEEP):
     """One DC run for each word set. Returns the plots and the npn13G2 nodes."""
     control = []
@@ -52,7 +38,7 @@ def sweeps(corner, name, word_sets, analysis=SWEEP):
         if index:
             control.append(macro.alter_words(codes, corner.vdd))
         control += [analysis, f"write {name}_{index}.raw"]
-    macro.run(corner, name, body(word_sets[0]), "\n".join(control))
+    macro.run(corner, name, macro.released(word_sets[0]), "\n".join(control))
     plots = [rising(macro.read_raw(corner.folder / f"{name}_{index}.raw")[0]) for index in range(len(word_sets))]
     return plots, macro.npn_nodes(corner.folder / f"{name}.sp")
 
