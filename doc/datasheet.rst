@@ -12,7 +12,7 @@ abicheb datasheet
 abicheb synthesises the varactor control voltage VCTRL of a TCXO on IHP
 SG13G2. A 1:8 npn13G2 delta-VBE sensor gives the normalised temperature
 x = (T - 22.5 C)/52.5 K as the current pair T1 = 1.5 I0 (1 +/- 0.8 x), where
-I0 = VREF/R_R is about 2.85 uA. A Gilbert squarer forms
+I0 = VREF/R_R is 2.85 uA at typical (terms bench, schematic). A Gilbert squarer forms
 T2 = 1.5 I0 (1 +/- 0.32 T2(x)) from two copies of T1, and a second Gilbert
 cell forms the T3 pair from T1 and T2 with the T1 share subtracted. Each pair
 drives two rhigh R-2R ladders steered by a coefficient word, a constant
@@ -97,7 +97,8 @@ released state opens the switch before the buffer can disturb VCTRL.
 ========================
 
 The words weight the terms with the full-scale spans below, from the design
-currents and R_F = R_R (summing path benches with stand-in currents).
+currents and R_F = R_R (summer_dc bench on the schematic, with stand-in term
+currents).
 
 .. list-table::
    :header-rows: 1
@@ -129,8 +130,8 @@ spans 1.129 V to 3.035 V and lies up to 111.6 mV from the table. The trim
 steps each word by 48 codes from mid-scale in DC temperature sweeps, fits the
 four words by the five-point exchange at the table's fourteen temperatures,
 searches the neighbouring integer words, corrects C0 at 25 C against the
-affine model and searches again. The words fitted at typical are 93, 204, 165
-and 54 (fit/words_typical.txt).
+affine model and searches again. The words fitted at typical by the trim
+bench on the schematic are 93, 204, 165 and 54 (fit/words_typical.txt).
 
 5 Characteristics
 =================
@@ -275,7 +276,7 @@ the simulated and estimated lines.
      - Origin
    * - Droop over the 100 us power-down of the wake bench
      - below 0.1 mV
-     - wake bench, schematic
+     - wake bench at 61 C on slow, schematic
    * - Unsettled output, charge injection and feedthrough
      - 0.77 mV to 2.89 mV
      - wake bench release step, schematic
@@ -289,8 +290,9 @@ the simulated and estimated lines.
 The noise bench gives 3.0 mV rms at VCTRL from 10 Hz to 100 kHz and 4.0 mV rms
 to 10 MHz at typical. Two samples of that noise differ by far more than the
 1 mV that the budget allows, so the release step with noise is not met. The
-sources are not broken down yet; the summer alone gave 0.50 mV rms in its
-block bench with stand-in term currents.
+sources are not broken down yet; the summer alone gave 0.50 mV rms in a
+.noise run with stand-in term currents on its schematic, which is not kept in
+the project.
 
 7 Verification
 ==============

@@ -6,8 +6,10 @@
 abicheb design notes
 ====================
 
-Each note gives a failure met while designing, its cause and the fix. Figures
-come from schematic simulation in ngspice unless a note says otherwise.
+Each note gives a failure met while designing, its cause and the fix. Every
+figure comes from ngspice on the schematic netlists, and each note names the
+bench that gave it. Block benches marked as replaced were design decks with
+stand-in sources that the whole-macro benches have since replaced.
 
 1 Temperature-term generator
 ============================
@@ -32,13 +34,13 @@ the multiplier cubes it. About 1 % of u^2, taken from the squarer's fold, is
 now fed back into the sensor's T1P gate line. The reference cascodes also
 went into triode at the current extremes, which put an x^4 error into u, so
 the reference VDS was raised to 0.36 V. The residual is now 1.3 nA at
-typical and 7 nA at slow.
+typical and 7 nA at slow (terms bench).
 
 1.3 Start-up that never fired
 -----------------------------
 
-A VREF-gated device injecting into the core's base line could lift it to
-only 0.68 V, below VGS + VBE, so the core stayed off. A later version took
+In the startup bench a VREF-gated device injecting into the core's base line
+could lift it to only 0.68 V, below VGS + VBE, so the core stayed off. A later version took
 the cascode bias from the core itself, so the cascodes were still off during
 the kick. The cascode bias now comes from VREF, and the start-up senses the
 Q1 branch.
@@ -46,8 +48,17 @@ Q1 branch.
 1.4 Multiplier fold without headroom at slow
 --------------------------------------------
 
-The T3 fold node sat at 1.5 V at -30 C on slow, which left the collector
+In the terms bench the T3 fold node sat at 1.5 V at -30 C on slow, which left the collector
 cascode 0.3 V. The fold fingers were doubled.
+
+1.5 Start-up bench that killed its own core
+-------------------------------------------
+
+The startup bench first put .nodeset on every core node for its started
+operating point. ngspice takes nodesets as the initial state of a transient
+with uic too, so the ramp began in a false state and the core died. Only the
+two low core nodes (q2e and q1b) are now set, and the start-up sense node
+still starts at zero.
 
 2 Hold path
 ===========
@@ -59,7 +70,7 @@ The first interlock clamps were series stacks (NMOS on ENAB and HOLDA, PMOS
 on ENA and HOLDAB). In normal operation both devices of each stack are off,
 so the midpoint had no DC path, gmin and source stepping failed, and ngspice
 fell back to a transient operating point. One static NOR and an inverter now
-drive single clamp devices.
+drive single clamp devices (buffer block decks, replaced).
 
 2.2 Held value lost on wake
 ---------------------------
@@ -67,20 +78,23 @@ drive single clamp devices.
 A transmission-gate mux that chose the pull-down signal shorted HOLDA to
 ground for about 2 ns at each ENA edge. HOLDA dipped to 0.7 V, the switch's
 PMOS turned on, and VCTRL was tied to the grounded buffer output, an error of
-3.9 mV at 3.07 V. The NOR drives gates only, and the held error is 0.1 mV.
+3.9 mV at 3.07 V. The NOR drives gates only, and the held error is 0.1 mV
+(sh_step bench).
 
 2.3 Low buffer gain at the top of the range
 -------------------------------------------
 
 With 2 um by 1 um loads the output device left saturation at 0.23 V and the
 gain fell to 59 dB at 3.07 V. Loads of 10 um by 1 um, with the output device
-at 15 times the load, give 76 dB to 82 dB.
+at 15 times the load, give 76 dB to 82 dB (buffer loop-gain block deck,
+replaced; the pm_buf bench on the whole macro gives 76 dB at typical).
 
 2.4 Low buffer bias
 -------------------
 
 Body effect raised the VGS of the VREF-driven bias device to 0.77 V, giving
-1.4 uA instead of 2 uA. The bias resistor was cut from 312 kOhm to 208 kOhm.
+1.4 uA instead of 2 uA (sh_step bench). The bias resistor was cut from
+312 kOhm to 208 kOhm.
 
 3 Summing path
 ==============
@@ -91,13 +105,13 @@ Body effect raised the VGS of the VREF-driven bias device to 0.77 V, giving
 The first summer put VOUT at 3.06 V with every word at mid-scale. The sink
 fingers were 6.9 um wide against a 2 um diode. Equal fingers, with the ratio
 set in the degeneration resistors, bring VOUT to 2.09 V with stand-in term
-currents.
+currents (summer_dc bench).
 
 3.2 T3 ladder inputs above 2.3 V
 --------------------------------
 
 The T3 pair fed 20.6 uA into a 52.5 kOhm ladder, which put its input at
-2.28 V at typical and about 2.5 V at slow. A sink on each T3 line ahead of the
+2.28 V at typical and about 2.5 V at slow (summer_dc bench). A sink on each T3 line ahead of the
 ladders takes part of the common mode.
 
 3.3 Output noise of the summer
@@ -106,7 +120,9 @@ ladders takes part of the common mode.
 The sinks copy the IBSUM diode about eleven times into SUM, and the first cut
 gave 1.95 mV rms from 10 Hz to 100 kHz. Degeneration of 0.48 V in rppd on the
 diode and every sink, a larger input pair and a low-gm mirror brought the
-summer alone to 0.50 mV rms.
+summer alone to 0.50 mV rms. These figures come from a .noise run of the
+summer with stand-in term currents that is not kept in the project; the
+noise bench gives the whole macro.
 
 3.4 A bent rppd with the wrong ratio
 ------------------------------------
@@ -114,6 +130,35 @@ summer alone to 0.50 mV rms.
 A wide rppd with 15 bends gave a ratio of 5.9 instead of 6.8, because the
 model adds bend length in proportion to width. The sink widths are solved with
 the bend term included.
+
+3.5 Summer operating point at slow
+----------------------------------
+
+After the degeneration change the summer_dc bench's operating point failed
+at slow, and one pseudo-transient run did not end within 15 minutes. The
+stand-in term currents had no compliance. .nodeset on VOUT, SUM and DUMP
+fixed the block bench.
+
+3.6 Power-down current taken too early
+--------------------------------------
+
+The summer's power-down current read +30 nA from .op and -26 nA at 5 us of a
+transient, because SUM and DUMP float and take about 200 us to settle. The
+summer_dc bench averages from 250 us to 300 us.
+
+3.7 Cascode at the edge of saturation
+-------------------------------------
+
+Once the mirror grew to 4 um by 16 um, the diode-side PMOS cascode of the
+summing amplifier had only 0.12 V at fast (summer_dc bench). CASP was raised
+to 0.6 V and the CASN margin cut to 0.18 V.
+
+3.8 Summing loop too slow
+-------------------------
+
+A first Miller capacitor of 3.75 pF put the crossover at 49 kHz (summing
+loop-gain block deck, replaced), too slow for the 10 us settling budget. It is
+0.75 pF now, and the pm_sum bench gives 198 kHz at typical.
 
 4 Whole macro
 =============
@@ -125,7 +170,8 @@ The first whole-macro run put VCTRL at 3.26 V with mid-scale words, against
 about 2.1 V planned. The T3 pair carries 5.25 I0 of common mode per side, not
 the 6.66 I0 for which the T3 sinks (4 I0) had been sized, so too little
 current reached SUM and the summing loop sat at its rail. The T3 sinks are now
-2.6 I0, and mid-scale words give 2.28 V at typical.
+2.6 I0, and mid-scale words give 2.28 V at typical (an operating point of
+the trim bench's deck at mid-scale words).
 
 4.2 Temperature sweeps that would not converge
 ----------------------------------------------
@@ -177,6 +223,15 @@ settles back within 5 us (wake bench, schematic). At -9 C the step is 1.8 mV
 and at the corner temperatures 0.77 mV to 2.89 mV. The bench saves VCTRL only,
 so the buffer's state before the release is not known yet. The case is kept
 as the project's own rows wake_up_range_ends and release_step_range_ends.
+
+4.7 A new port that the netlist left out
+----------------------------------------
+
+The sense ports added to ptat_sensor and ref_buffer for the loop benches did
+not reach the netlist. xschem takes the port order of a schematic from its
+symbol, and make_symbol does not overwrite an existing symbol. The symbols
+were deleted and made again, and the Makefile now rebuilds a netlist when its
+symbol changes.
 
 5 Continuous integration
 ========================

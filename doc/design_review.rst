@@ -44,9 +44,9 @@ covers it.
        the trim fits clipped responses.
      - high
      - Block runs step each word by 48 codes from mid-scale, re-centre C0,
-       and fail any sweep within 0.1 V of a range end. Stability decks run at
+       and fail any sweep within 0.1 V of a range end. Stability benches run at
        word sets for 1.10 V and 3.07 V.
-     - trim bench (check_range), pm_sum and pm_buf decks
+     - trim bench (check_range), pm_sum and pm_buf benches
    * - R4
      - Correcting C0 at 25 C against the target doubles a T4-shaped residual
        of 10 mV to 19.8 mV.
@@ -82,7 +82,7 @@ covers it.
      - medium
      - Open-loop gain of at least 80 dB at both ends of the output range on
        slow.
-     - pm_sum deck, dc_gain_db at both word sets
+     - pm_sum bench, dc_gain_db at both word sets
 
 2 Second review
 ===============
