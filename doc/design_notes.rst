@@ -236,8 +236,8 @@ symbol changes.
 5 Continuous integration
 ========================
 
-The whole of .ci/run on a clean clone, with an empty HOME, took 1129 s on
+The whole of .ci/run on a clean clone, with an empty HOME, took 1152 s on
 8 cores: set-up, netlists and tests take under a minute, and the signoff
-run takes the rest, 1097 s of it in the spec check. Its critical path is the
+run takes the rest, 1110 s of it in the spec check. Its critical path is the
 wake bench, which trims before its transient, at the slow corner and at the
 two temperatures of the range ends.
