@@ -15,7 +15,7 @@ SEQUENCER  := $(BUILD)/rtl/abicheb_seq.vvp
 
 export PDK := ihp-sg13g2
 
-.PHONY: all netlist rtl fit typ plots words responses blocks corners mc test pytest signoff setup clean
+.PHONY: all netlist rtl fit typ plots words responses blocks corners mc vref crossings sensor-mc test pytest signoff setup clean
 
 all: netlist rtl
 
@@ -82,6 +82,26 @@ corners: all
 
 mc: all
 	signoff sim $(CONFIG) trim --corner typ --samples 10
+
+# Block benches at the crossings of the corners, failures recorded and not fatal
+crossings: all
+	@mkdir -p $(BUILD)/crossings
+	@for corner in slow_hot fast_cold slow_bcs fast_wcs; do \
+	    for bench in terms startup summer_dc sh_step; do \
+	        signoff sim benches/crossings.toml $$bench --corner $$corner \
+	            > $(BUILD)/crossings/$${bench}_$$corner.log 2>&1 || echo "$$bench at $$corner: failed"; \
+	        grep -E "^$$bench $$corner:" $(BUILD)/crossings/$${bench}_$$corner.log; \
+	    done; \
+	done
+
+# Trim at both ends of the host reference's tolerance, each corner in its own folder
+vref: all
+	@for vref in 1.188 1.212; do \
+	    for corner in typ slow fast; do \
+	        echo "== trim at VREF $$vref V, $$corner"; \
+	        $(PYTHON) benches/trim.py --corner $$corner --vref $$vref || echo "trim at VREF $$vref V, $$corner: failed"; \
+	    done; \
+	done
 
 # ============================================================================
 # Tests

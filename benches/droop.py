@@ -22,12 +22,12 @@ POWER_DOWN = 1e-3
 STOP = DISABLE_AT + POWER_DOWN
 
 
-def body(codes):
+def body(x0, codes):
     """Settled and released, then held and powered down as the sequencer does."""
     edge = 2e-9
     return "\n".join([
         macro.supplies(),
-        macro.word_sources(codes),
+        macro.word_sources(codes, x0),
         f"ven en_source 0 pwl(0 {{vddd}} {DISABLE_AT} {{vddd}} {DISABLE_AT + edge} 0)",
         "ren en_source en 1k",
         f"vhold hold_source 0 pwl(0 0 {HOLD_AT} 0 {HOLD_AT + edge} {{vddd}})",
@@ -37,9 +37,9 @@ def body(codes):
     ])
 
 
-def droop(corner, level, codes):
+def droop(corner, level, x0, codes):
     control = ["save v(vctrl)", f"tran 20n {STOP} 0 2u", f"write droop_{level}.raw"]
-    macro.run(corner, f"droop_{level}", body(codes), "\n".join(control))
+    macro.run(corner, f"droop_{level}", body(x0, codes), "\n".join(control))
     plot = macro.read_raw(corner.folder / f"droop_{level}.raw")[0]
     time, vctrl = plot["time"], macro.node_voltage(plot, "vctrl")
     if time[-1] < STOP * 0.999:
@@ -55,11 +55,11 @@ def main(argv=None):
 
     try:
         corner = macro.Corner(arguments.corner)
-        base = trim.typical_words()
-        start, gains = macro.word_gains(corner, base)
+        x0, base = trim.typical_words()
+        start, gains = macro.word_gains(corner, base, x0)
         changes = {}
         for level, goal in LEVELS.items():
-            changes[level] = droop(corner, level, macro.level_words(corner, goal, base, start, gains))
+            changes[level] = droop(corner, level, x0, macro.level_words(corner, goal, base, start, gains, x0))
     except BenchError as problem:
         print(f"droop: {problem}", file=sys.stderr)
         return 1

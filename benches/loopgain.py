@@ -20,9 +20,11 @@ PAIRS = {
     "summing":   ("sum_out", "sum_rfb"),
     "buffer":    ("buf_out", "buf_fb"),
     "unit":      ("unit_rtop", "unit_sense"),
+    "ptat":      ("ptat_out", "ptat_sense"),
+    "curvature": ("curv_out", "curv_sense"),
     "reference": ("ref_dump", "ref_sense"),
 }
-GROUPS = {"pm_sum": ["summing"], "pm_buf": ["buffer"], "loops": ["unit", "reference"]}
+GROUPS = {"pm_sum": ["summing"], "pm_buf": ["buffer"], "loops": ["unit", "ptat", "curvature", "reference"]}
 
 # Open-loop gain of the amplifier inside a loop, from the same AC run
 AMPLIFIERS = {
@@ -35,15 +37,15 @@ AMPLIFIERS = {
 # Deck
 # ============================================================================
 
-def body(codes):
+def body(x0, codes):
     """abicheb_core with every loop closed by a 0 V source that can inject."""
     pins = " ".join(f"{output} {sense}" for output, sense in PAIRS.values())
-    lines = [macro.released(codes, "abicheb_core", pins)]
+    lines = [macro.released(codes, "abicheb_core", pins, x0)]
     lines += [f"vloop_{name} {sense} {output} dc 0 ac 0" for name, (output, sense) in PAIRS.items()]
     return "\n".join(lines)
 
 
-def loop_gain(corner, level, codes, loops):
+def loop_gain(corner, level, x0, codes, loops):
     """Phase margin and low-frequency gain of each loop, one AC run each."""
     control = ["op", "print v(vctrl)"]
     for name in loops:
@@ -61,7 +63,7 @@ def loop_gain(corner, level, codes, loops):
             f"echo {name}_result $&crossing $&phase_at $&low_gain $&amplifier_gain",
             f"alter @vloop_{name}[acmag] = 0",
         ]
-    log = macro.run(corner, f"loops_{level}", body(codes), "\n".join(control))
+    log = macro.run(corner, f"loops_{level}", body(x0, codes), "\n".join(control))
     found = {}
     for name in loops:
         match = re.search(rf"(?m)^{name}_result (\S+) (\S+) (\S+) (\S+)\s*$", log)
@@ -85,12 +87,12 @@ def main(argv=None):
 
     try:
         corner = macro.Corner(arguments.corner, arguments.group)
-        base = trim.typical_words()
-        start, gains = macro.word_gains(corner, base)
+        x0, base = trim.typical_words()
+        start, gains = macro.word_gains(corner, base, x0)
         results = {}
         for level, goal in LEVELS.items():
-            codes = macro.level_words(corner, goal, base, start, gains)
-            results[level] = (codes, *loop_gain(corner, level, codes, GROUPS[arguments.group]))
+            codes = macro.level_words(corner, goal, base, start, gains, x0)
+            results[level] = (codes, *loop_gain(corner, level, x0, codes, GROUPS[arguments.group]))
     except BenchError as problem:
         print(f"loopgain: {problem}", file=sys.stderr)
         return 1

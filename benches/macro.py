@@ -22,6 +22,9 @@ LEAVES = ["ptat_sensor", "t2_squarer", "t3_multiplier", "coef_ladder",
           "sum_amp", "ref_buffer", "sh_buffer", "level_shifter"]
 LEVELS = ["tgen_core", "summer", "abicheb"]
 WORDS = ["C0", "C1", "C2", "C3"]
+X0_BITS = 6
+X0_MAX = 2 ** X0_BITS - 1
+X0_MID = 32
 VREF = 1.2
 TABLE = ROOT / "tests" / "fixtures" / "table1.csv"
 
@@ -97,9 +100,12 @@ class Corner:
 # Decks
 # ============================================================================
 
-def word_bits(codes):
-    """{pin: 0 or 1} of the four coefficient words."""
-    bits = {}
+def word_bits(codes, x0=None):
+    """{pin: 0 or 1} of the sensor-zero word and the four coefficient words."""
+    x0 = X0_MID if x0 is None else int(x0)
+    if not 0 <= x0 <= X0_MAX:
+        raise BenchError(f"word X0 = {x0} is out of range")
+    bits = {f"X0_{bit}": (x0 >> bit) & 1 for bit in range(X0_BITS)}
     for word, code in zip(WORDS, codes):
         code = int(code)
         if not 0 <= code <= chebfit.WORD_MAX:
@@ -110,21 +116,23 @@ def word_bits(codes):
 
 
 def word_pins():
-    return " ".join(f"{word}_{bit}" for word in WORDS for bit in range(7, -1, -1))
+    pins = [f"X0_{bit}" for bit in range(X0_BITS - 1, -1, -1)]
+    return " ".join(pins + [f"{word}_{bit}" for word in WORDS for bit in range(7, -1, -1)])
 
 
-def word_sources(codes):
+def word_sources(codes, x0=None):
     """Static word pins, each driven from VDDA or VSS through 10 kOhm."""
     lines = []
-    for pin, level in word_bits(codes).items():
+    for pin, level in word_bits(codes, x0).items():
         lines.append(f"v{pin.lower()} s{pin.lower()} 0 {{{'vdd' if level else 0}}}")
         lines.append(f"r{pin.lower()} s{pin.lower()} {pin} 10k")
     return "\n".join(lines)
 
 
-def alter_words(codes, vdd):
+def alter_words(codes, vdd, x0=None):
     """Control lines that set the word sources to new codes."""
-    return "\n".join(f"alter v{pin.lower()} dc = {vdd if level else 0}" for pin, level in word_bits(codes).items())
+    return "\n".join(f"alter v{pin.lower()} dc = {vdd if level else 0}"
+                     for pin, level in word_bits(codes, x0).items())
 
 
 def supplies():
@@ -285,11 +293,11 @@ def report(name, value, digits=3):
 # Output levels
 # ============================================================================
 
-def released(codes, top="abicheb", extra=""):
+def released(codes, top="abicheb", extra="", x0=None):
     """The macro enabled and released with static words, VCTRL into the varactor."""
     return "\n".join([
         supplies(),
-        word_sources(codes),
+        word_sources(codes, x0),
         "ven en_source 0 {vddd}",
         "ren en_source en 1k",
         "vhold hold_source 0 0",
@@ -299,31 +307,31 @@ def released(codes, top="abicheb", extra=""):
     ])
 
 
-def operating_points(corner, name, word_sets):
+def operating_points(corner, name, word_sets, x0):
     """VCTRL at the corner's temperature for each word set, one operating point each."""
     control = []
     for index, codes in enumerate(word_sets):
         if index:
-            control.append(alter_words(codes, corner.vdd))
+            control.append(alter_words(codes, corner.vdd, x0))
         control += ["op", "print v(vctrl)"]
-    log = run(corner, name, released(word_sets[0]), "\n".join(control))
+    log = run(corner, name, released(word_sets[0], x0=x0), "\n".join(control))
     values = [float(value) for value in re.findall(r"(?m)^v\(vctrl\) = (\S+)", log)]
     if len(values) != len(word_sets):
         raise BenchError(f"{name}: {len(values)} operating points for {len(word_sets)} word sets")
     return values
 
 
-def word_gains(corner, base):
+def word_gains(corner, base, x0):
     """VCTRL at the base words and its change per code of each word, at the corner's temperature."""
     sets = [list(base)] + [_moved(base, word) for word in range(4)]
-    values = operating_points(corner, "word_gains", sets)
+    values = operating_points(corner, "word_gains", sets, x0)
     gains = [(values[word + 1] - values[0]) / (sets[word + 1][word] - base[word]) for word in range(4)]
     if max(abs(gain) for gain in gains) < 1e-4:
         raise BenchError("no word moves VCTRL by 0.1 mV per code")
     return values[0], gains
 
 
-def level_words(corner, goal_v, base, start, gains):
+def level_words(corner, goal_v, base, start, gains, x0):
     """Words that put VCTRL near goal_v at the corner's temperature.
 
     The words move in order of falling gain, each as far as the goal needs or
@@ -331,7 +339,7 @@ def level_words(corner, goal_v, base, start, gains):
     word that has room.
     """
     codes = _spend(list(base), goal_v - start, gains, reverse=True)
-    reached = operating_points(corner, f"level_{goal_v:.2f}", [codes])[0]
+    reached = operating_points(corner, f"level_{goal_v:.2f}", [codes], x0)[0]
     return _spend(codes, goal_v - reached, gains, reverse=False)
 
 

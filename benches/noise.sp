@@ -1,12 +1,13 @@
-noise: output noise of VCTRL, released, at the typical words
+noise: output noise of VCTRL and of the buffer output, released, at the typical words
 * ----------------------------------------------------------------------------
 * noise.sp  Output noise of the whole macro from .noise
 * ----------------------------------------------------------------------------
 
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_tt
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerHBT.lib hbt_typ
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
+.lib cornerMOShv.lib mos_tt
+.lib cornerMOSlv.lib mos_tt
+.lib cornerHBT.lib hbt_typ
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
 .include ../build/xschem/ptat_sensor.spice
 .include ../build/xschem/t2_squarer.spice
 .include ../build/xschem/t3_multiplier.spice
@@ -23,21 +24,24 @@ noise: output noise of VCTRL, released, at the typical words
 .param vdd  = 3.3
 .param vddd = 1.2
 
-* Words fitted at typical (fit/words_typical.txt)
-.param c0 = 93 c1 = 204 c2 = 165 c3 = 54
+* Codes of fit/words_typical.txt, which a test holds equal
+.param x0 = 32 c0 = 93 c1 = 204 c2 = 165 c3 = 54
 .option reltol=1e-4 method=gear
 
 * ============================================================================
 * Supplies, host inputs and words
 * ============================================================================
+* The host's reference has 0.2 uV per root hertz. A 2.41 MOhm source
+* resistor has that thermal noise at 27 C, and VREF draws no DC current.
 Vdda  vdda      0 {vdd}
 Vddd  vddd      0 {vddd}
 Vref  vref_host 0 dc 1.2 ac 1
-Rref  vref_host vref 1k
+Rref  vref_host vref 2.41meg
 Ven   en_host   0 {vddd}
 Ren   en_host   en 1k
 Vhold hold_host 0 0
 Rhold hold_host hold 1k
+xwx0 x0_7 x0_6 X0_5 X0_4 X0_3 X0_2 X0_1 X0_0 word_source code={x0} level={vdd}
 xw0 C0_7 C0_6 C0_5 C0_4 C0_3 C0_2 C0_1 C0_0 word_source code={c0} level={vdd}
 xw1 C1_7 C1_6 C1_5 C1_4 C1_3 C1_2 C1_1 C1_0 word_source code={c1} level={vdd}
 xw2 C2_7 C2_6 C2_5 C2_4 C2_3 C2_2 C2_1 C2_0 word_source code={c2} level={vdd}
@@ -47,6 +51,7 @@ xw3 C3_7 C3_6 C3_5 C3_4 C3_3 C3_2 C3_1 C3_0 word_source code={c3} level={vdd}
 * Macro and varactor
 * ============================================================================
 xdut vdda vddd 0 vref en hold
++ X0_5 X0_4 X0_3 X0_2 X0_1 X0_0
 + C0_7 C0_6 C0_5 C0_4 C0_3 C0_2 C0_1 C0_0
 + C1_7 C1_6 C1_5 C1_4 C1_3 C1_2 C1_1 C1_0
 + C2_7 C2_6 C2_5 C2_4 C2_3 C2_2 C2_1 C2_0
@@ -76,13 +81,21 @@ print vctrl_v
 alter rideal = $&rppd_ohm
 
 * ============================================================================
-* Band of the specification and the wide band
+* Band of the specification, with each device's share
 * ============================================================================
 * Each noise run leaves its integrated plot current, so each total is read
-* right after its run.
-noise v(vctrl) Vref dec 20 10 100k
+* right after its run. The shares go to a file for noise_shares.py.
+noise v(vctrl) Vref dec 20 10 100k 1
 let vn_uvrms = 1e6*onoise_total
 print vn_uvrms
+print all > noise_vctrl.txt
+
+* ============================================================================
+* Buffer output ahead of R_H, and the wide band
+* ============================================================================
+noise v(xdut.vbuf) Vref dec 20 10 100k
+let vn_buffer_uvrms = 1e6*onoise_total
+print vn_buffer_uvrms
 noise v(vctrl) Vref dec 20 10 10meg
 let vn_wide_uvrms = 1e6*onoise_total
 print vn_wide_uvrms

@@ -23,6 +23,15 @@ MARGIN = 0.1
 MIDSCALE = [128, 128, 128, 128]
 WORDS_TYPICAL = macro.ROOT / "fit" / "words_typical.txt"
 
+# Sensor zero. x is 5.63 (T/Tz - 1) for a PTAT scale set by its zero Tz, and
+# each X0 code moves the zero of x by 1/64 in x.
+KELVIN = 273.15
+CENTRE_K = chebfit.T_CENTRE_C + KELVIN
+LEVER = CENTRE_K / chebfit.T_HALF_SPAN_K
+X0_WEIGHT = 1 / 64
+X0_TOLERANCE = 0.008
+X0_PASSES = 3
+
 # Full-scale spans of the words at VCTRL, volts, used only to re-centre C0
 SPANS = np.array([1.2, 2.88, 1.152, 1.382])
 
@@ -31,14 +40,14 @@ SPANS = np.array([1.2, 2.88, 1.152, 1.382])
 # Decks
 # ============================================================================
 
-def sweeps(corner, name, word_sets, analysis=SWEEP):
+def sweeps(corner, name, word_sets, x0, analysis=SWEEP):
     """One DC run for each word set. Returns the plots and the npn13G2 nodes."""
     control = []
     for index, codes in enumerate(word_sets):
         if index:
-            control.append(macro.alter_words(codes, corner.vdd))
+            control.append(macro.alter_words(codes, corner.vdd, x0))
         control += [analysis, f"write {name}_{index}.raw"]
-    macro.run(corner, name, macro.released(word_sets[0]), "\n".join(control))
+    macro.run(corner, name, macro.released(word_sets[0], x0=x0), "\n".join(control))
     plots = [rising(macro.read_raw(corner.folder / f"{name}_{index}.raw")[0]) for index in range(len(word_sets))]
     return plots, macro.npn_nodes(corner.folder / f"{name}.sp")
 
@@ -89,24 +98,86 @@ def stepped_sets(nominal, towards):
     return sets, steps, recentre
 
 
-def typical_words():
-    if not WORDS_TYPICAL.is_file():
-        raise BenchError(f"{WORDS_TYPICAL.name} is missing; 'make words' writes it at typical")
-    for line in WORDS_TYPICAL.read_text().splitlines():
+def typical_words(path=WORDS_TYPICAL):
+    """X0 and the four words fitted once at typical."""
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"{path.name} is missing; 'make words' writes it at typical")
+    for line in path.read_text().splitlines():
         if line.strip() and not line.startswith("#"):
-            words = [int(word) for word in line.split()]
-            if len(words) == 4:
-                return words
-    raise BenchError(f"{WORDS_TYPICAL.name} holds no four words")
+            try:
+                words = [int(word) for word in line.split()]
+            except ValueError:
+                raise BenchError(f"{path.name}: '{line.strip()}' is not five codes") from None
+            if len(words) != 5:
+                raise BenchError(f"{path.name}: '{line.strip()}' is not five codes")
+            macro.word_bits(words[1:], words[0])
+            return words[0], words[1:]
+    raise BenchError(f"{path.name} holds no codes")
+
+
+# ============================================================================
+# Sensor zero
+# ============================================================================
+
+def zero_crossing(temperature, values):
+    """Temperature of the one sign change of values, linear between points."""
+    temperature = np.asarray(temperature, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if len(temperature) != len(values) or len(values) < 2 or not np.all(np.isfinite(values)):
+        raise BenchError("the T1 term has no usable points")
+    changes = np.nonzero(np.signbit(values[:-1]) != np.signbit(values[1:]))[0]
+    if len(changes) != 1:
+        raise BenchError(f"the T1 term changes sign {len(changes)} times over the sweep, not once")
+    index = int(changes[0])
+    fraction = values[index] / (values[index] - values[index + 1])
+    return float(temperature[index] + fraction * (temperature[index + 1] - temperature[index]))
+
+
+def x_offset(zero_c):
+    """x at the centre temperature when the zero of x lies at zero_c."""
+    return LEVER * (CENTRE_K / (zero_c + KELVIN) - 1)
+
+
+def next_x0(code, offset):
+    """The X0 code that moves the zero of x back by offset."""
+    return int(np.clip(code + round(offset / X0_WEIGHT), 0, macro.X0_MAX))
 
 
 def trim(corner, towards):
-    """Block runs, fit, search, C0 correction. Returns the words and the figures of the fit."""
+    """X0, block runs, fit, search, C0 correction. Returns X0, the words and the figures of the fit."""
     nominal = list(MIDSCALE)
     sets, steps, recentre = stepped_sets(nominal, towards)
-    plots, nodes = sweeps(corner, "blocks", [nominal] + sets)
-    for plot, codes in zip(plots, [nominal] + sets):
-        check_range(plot, f"the sweep at words {codes}")
+    every_plot = []
+
+    # Sensor zero: the T1 term alone from C1 stepped, then X0 and a confirming pair
+    code, passes = macro.X0_MID, []
+    for attempt in range(X0_PASSES):
+        plots, nodes = sweeps(corner, f"zero_{attempt}", [nominal, sets[0], sets[1]], code)
+        for plot, codes in zip(plots, [nominal, sets[0], sets[1]]):
+            check_range(plot, f"the sweep at X0 {code} and words {codes}")
+        every_plot += plots
+        gain_c0 = (vctrl(plots[1]) - vctrl(plots[0])) / steps[0]
+        term = vctrl(plots[2]) - vctrl(plots[0]) - recentre[1] * gain_c0
+        offset = x_offset(zero_crossing(TEMPERATURES, term))
+        passes.append((code, offset, plots))
+        if abs(offset) <= X0_TOLERANCE and attempt:
+            break
+        moved = next_x0(code, offset)
+        if moved == code:
+            break
+        if attempt and abs(offset) > abs(passes[-2][1]):
+            raise BenchError(f"X0 {passes[-2][0]} to {code} moved the zero of x away, "
+                             f"from {passes[-2][1]:+.4f} to {offset:+.4f}")
+        code = moved
+    code, offset, zero_plots = passes[-1]
+
+    # Remaining block runs at that X0
+    plots, nodes = sweeps(corner, "blocks", [sets[2], sets[3]], code)
+    for plot, codes in zip(plots, [sets[2], sets[3]]):
+        check_range(plot, f"the sweep at X0 {code} and words {codes}")
+    every_plot += plots
+    plots = zero_plots + plots
 
     # Affine response of VCTRL in the words
     base = vctrl(plots[0])
@@ -124,21 +195,26 @@ def trim(corner, towards):
     words, _, residual = chebfit.trim(fitted, chebfit.evaluate_cubic(coefficients, TEMPERATURES[rows]))
 
     # C0 correction against the model at 25 C, then the search again
-    point, _ = sweeps(corner, "correction", [list(words)], "dc temp 25 25 1")
+    point, _ = sweeps(corner, "correction", [list(words)], code, "dc temp 25 25 1")
     chebfit.correct_constant(fitted, words, float(vctrl(point[0])[0]), 25.0)
     words, model_error = chebfit.search_words(fitted, chebfit.evaluate_cubic(coefficients, TEMPERATURES[rows]), words)
 
-    extremes = [macro.junction_extremes(plot, nodes) for plot in plots]
-    return [int(word) for word in words], {"fit_residual": residual, "model_error": model_error, "response": response,
-                                          "vce": max(vce for vce, _ in extremes), "vbc": max(vbc for _, vbc in extremes),
-                                          "nodes": nodes}
+    extremes = [macro.junction_extremes(plot, nodes) for plot in every_plot]
+    return code, [int(word) for word in words], {
+        "fit_residual": residual, "model_error": model_error, "response": response,
+        "x_offset": offset, "x0_passes": len(passes), "first_offset": passes[0][1],
+        "vce": max(vce for vce, _ in extremes), "vbc": max(vbc for _, vbc in extremes), "nodes": nodes}
 
 
 def final_sweeps(corner, word_sets):
-    plots, nodes = sweeps(corner, "final", word_sets)
+    """Final sweeps, each word set a pair (X0, words)."""
     target = chebfit.evaluate_cubic(macro.target(), TEMPERATURES)
-    errors = [vctrl(plot) - target for plot in plots]
-    extremes = [macro.junction_extremes(plot, nodes) for plot in plots]
+    plots, errors, extremes = [], [], []
+    for index, (x0, codes) in enumerate(word_sets):
+        found, nodes = sweeps(corner, f"final_{index}", [codes], x0)
+        plots.append(found[0])
+        errors.append(vctrl(found[0]) - target)
+        extremes.append(macro.junction_extremes(found[0], nodes))
     return plots, errors, extremes
 
 
@@ -152,14 +228,21 @@ def main(argv=None):
     parser.add_argument("--table", action="store_true", help="print VCTRL against the target")
     parser.add_argument("--write-words", help="write the trimmed words to this file")
     parser.add_argument("--write-response", help="write the affine response to this file")
+    parser.add_argument("--vref", type=float, help="host reference in volts, when run outside the sign-off tool")
     arguments = parser.parse_args(argv)
 
     try:
-        corner = macro.Corner(arguments.corner)
+        label = None
+        if arguments.vref is not None:
+            if arguments.corner is None or not 1.1 <= arguments.vref <= 1.3:
+                raise BenchError("--vref needs --corner and a value near 1.2 V")
+            macro.VREF = arguments.vref
+            label = f"trim_vref_{arguments.vref:.3f}"
+        corner = macro.Corner(arguments.corner, label)
         writing = bool(arguments.write_words)
-        towards = typical_words() if WORDS_TYPICAL.is_file() else [140, 200, 170, 60]
-        words, fit = trim(corner, towards)
-        sets = [words] if writing else [words, typical_words()]
+        towards = typical_words()[1] if WORDS_TYPICAL.is_file() else [140, 200, 170, 60]
+        code, words, fit = trim(corner, towards)
+        sets = [(code, words)] if writing else [(code, words), typical_words()]
         plots, errors, extremes = final_sweeps(corner, sets)
     except BenchError as problem:
         print(f"trim: {problem}", file=sys.stderr)
@@ -168,8 +251,12 @@ def main(argv=None):
     error = float(np.max(np.abs(errors[0])))
     vce = max(fit["vce"], *(vce for vce, _ in extremes))
     vbc = max(fit["vbc"], *(vbc for _, vbc in extremes))
+    print(f"vref_v = {macro.VREF:.4f}")
+    print(f"x0_code = {code}")
     for index, word in enumerate(words):
         print(f"word_c{index} = {word}")
+    macro.report("x_offset", fit["x_offset"], 4)
+    macro.report("x_offset_first", fit["first_offset"], 4)
     macro.report("error_mv", 1e3 * error, 2)
     if not writing:
         macro.report("untrimmed_error_mv", 1e3 * float(np.max(np.abs(errors[1]))), 2)
@@ -186,11 +273,12 @@ def main(argv=None):
         Path(arguments.write_words).write_text(
             "# words_typical.txt  Coefficient words fitted at typical\n"
             "# Generated by 'make words' (benches/trim.py --corner typ --write-words); do not edit.\n"
-            "# C0 C1 C2 C3\n" + " ".join(str(word) for word in words) + "\n")
+            "# X0 C0 C1 C2 C3\n" + " ".join(str(word) for word in [code, *words]) + "\n")
     if arguments.write_response:
         response = fit["response"]
         lines = ["# response_typ.csv  Affine response of VCTRL at typical",
                  "# Generated by 'make responses' (benches/trim.py --corner typ --write-response); do not edit.",
+                 f"# x0 {code}",
                  "# words " + " ".join(str(int(word)) for word in response.words),
                  "temperature_c,nominal_v,gain_c0_v,gain_c1_v,gain_c2_v,gain_c3_v"]
         lines += [",".join(f"{value:.6g}" for value in (temperature, nominal, *gains))

@@ -16,25 +16,31 @@ from macro import BenchError, chebfit  # noqa: E402
 
 SEQUENCER = macro.ROOT / "build" / "rtl" / "abicheb_seq.vvp"
 
-# Timeline, seconds
+# Timeline, seconds. The first burst after reset holds ready for 400 cycles
+# while the buffer charges the hold capacitor through R_H.
 RAMP = 1e-6
 RESET_END = 2e-6
-WAKE_1 = (5e-6, 45e-6)
-WAKE_2 = 145e-6
-RESET_RELEASED = 180e-6
+WAKE_1 = (5e-6, 440e-6)
+WAKE_2 = 540e-6
+RESET_RELEASED = 590e-6
 BURSTS = ((WAKE_1[0], WAKE_1[1] - 0.1e-6), (WAKE_2, RESET_RELEASED - 0.1e-6))
-STOP = 195e-6
+STOP = 605e-6
 SETTLE_BAND = 2e-3
 STEP_WINDOW = 2e-6
-IDLE_WINDOW = (120e-6, 140e-6)
-ACTIVE_WINDOW = (172e-6, 178e-6)
+IDLE_WINDOW = (515e-6, 535e-6)
+ACTIVE_WINDOW = (582e-6, 588e-6)
+
+# Nodes inside the macro: the buffer output ahead of the hold switch and R_H,
+# and the summing amplifier's output
+BUFFER = "xdut.vbuf"
+SUMMING = "xdut.vsum"
 
 
 # ============================================================================
 # Deck
 # ============================================================================
 
-def body(codes):
+def body(x0, codes):
     """Macro, sequencer in d_cosim, and the host's clock, reset and wake."""
     edge = "5n"
     wake = (f"pwl(0 0 {WAKE_1[0]} 0 {WAKE_1[0] + 5e-9} {{vddd}} {WAKE_1[1]} {{vddd}} {WAKE_1[1] + 5e-9} 0 "
@@ -47,7 +53,7 @@ def body(codes):
         f"vddd vddd 0 pwl(0 0 {RAMP} {{vddd}})",
         f"vref vref_source 0 pwl(0 0 {RAMP} {macro.VREF})",
         "rref vref_source vref 1k",
-        macro.word_sources(codes),
+        macro.word_sources(codes, x0),
 
         "* Host clock, reset and wake through their source resistance",
         f"vclk clk_source 0 pulse(0 {{vddd}} 0.5u {edge} {edge} 0.495u 1u)",
@@ -77,17 +83,17 @@ def body(codes):
     ])
 
 
-def transient(corner, codes, nodes):
+def transient(corner, x0, codes, nodes):
     # ngspice lowers the case of a path in sim_args, so the model is linked into the run folder
     if not SEQUENCER.is_file():
         raise BenchError(f"{SEQUENCER.relative_to(macro.ROOT)} is missing; 'make rtl' builds it")
     link = corner.folder / "sequencer.vvp"
     link.unlink(missing_ok=True)
     link.symlink_to(SEQUENCER)
-    saved = ["v(vctrl)", "v(wake)", "v(hold)", "v(en)", "i(vdda)"]
+    saved = ["v(vctrl)", "v(wake)", "v(hold)", "v(en)", "v(ready)", f"v({BUFFER})", f"v({SUMMING})", "i(vdda)"]
     saved += sorted({f"v({node})" for triple in nodes for node in triple if node != "0"})
     control = [f"save {' '.join(saved)}", f"tran 10n {STOP} 0 50n uic", "write wake.raw"]
-    macro.run(corner, "wake", body(codes), "\n".join(control))
+    macro.run(corner, "wake", body(x0, codes), "\n".join(control))
     return macro.read_raw(corner.folder / "wake.raw")[0]
 
 
@@ -120,28 +126,46 @@ def average(time, values, window):
     return float(np.trapezoid(values[inside], time[inside]) / (time[inside][-1] - time[inside][0]))
 
 
-def excursion(time, values, start, length):
+def excursion(time, values, start, length, final=None):
+    """Largest departure from the value just before start, within length or towards final."""
     before = float(np.interp(start - 10e-9, time, values))
     inside = (time >= start) & (time <= start + length)
-    return float(np.max(np.abs(values[inside] - before)))
+    if inside.sum() < 2:
+        raise BenchError(f"no points in the {length * 1e6:.1f} us after {start * 1e6:.1f} us")
+    largest = float(np.max(np.abs(values[inside] - before)))
+    return largest if final is None else max(largest, abs(final - before))
 
 
 def measure(plot, vddd, corner_temperature):
     time = plot["time"]
     vctrl = macro.node_voltage(plot, "vctrl")
     hold = macro.node_voltage(plot, "hold")
+    ready = macro.node_voltage(plot, "ready")
+    buffer = macro.node_voltage(plot, BUFFER)
+    summing = macro.node_voltage(plot, SUMMING)
     level = vddd / 2
+    if time[-1] < STOP * 0.999:
+        raise BenchError(f"the transient stopped at {time[-1] * 1e6:.1f} us")
 
-    # Wake-up on the first burst after reset and on a later one
+    # Wake-up on the first burst after reset and on a later one, on the buffer output
     wake_us = []
     for start, final in BURSTS:
         release = crossing(time, hold, level, False, start)
-        settle = settled_at(time, vctrl, final, SETTLE_BAND, start)
+        settle = settled_at(time, buffer, final, SETTLE_BAND, start)
         wake_us.append((max(release, settle) - start) * 1e6)
 
-    # Release step on the later burst, reset step in the released state
+    # First burst: VCTRL behind R_H must have settled when ready rises
+    first_ready = crossing(time, ready, level, True, WAKE_1[0])
+    first_final = float(np.interp(BURSTS[0][1], time, vctrl))
+    first_ready_error = abs(float(np.interp(first_ready, time, vctrl)) - first_final)
+
+    # Release step on the later burst. R_H turns a step into a 40 us
+    # exponential, so the excursion also counts the buffer's settled value.
     release = crossing(time, hold, level, False, WAKE_2)
-    release_step = excursion(time, vctrl, release, STEP_WINDOW)
+    buffer_final = float(np.interp(BURSTS[1][1], time, buffer))
+    release_step = excursion(time, vctrl, release, STEP_WINDOW, buffer_final)
+    summing_final = float(np.interp(BURSTS[1][1], time, summing))
+    summing_at_release = float(np.interp(release, time, summing))
     reset_step = excursion(time, vctrl, RESET_RELEASED, STOP - RESET_RELEASED - 1e-6)
 
     # Settled VCTRL against the fitted cubic
@@ -153,7 +177,10 @@ def measure(plot, vddd, corner_temperature):
         "wake_us": max(wake_us),
         "wake_first_us": wake_us[0],
         "wake_later_us": wake_us[1],
+        "first_ready_us": (first_ready - WAKE_1[0]) * 1e6,
+        "first_ready_vctrl_mv": 1e3 * first_ready_error,
         "release_step_mv": 1e3 * release_step,
+        "vsum_release_mv": 1e3 * abs(summing_at_release - summing_final),
         "reset_step_mv": 1e3 * reset_step,
         "vctrl_error_mv": 1e3 * abs(settled - goal),
         "i_active_ua": 1e6 * average(time, supply, ACTIVE_WINDOW),
@@ -172,15 +199,16 @@ def main(argv=None):
 
     try:
         corner = macro.Corner(arguments.corner)
-        words, fit = trim.trim(corner, trim.typical_words())
+        x0, words, fit = trim.trim(corner, trim.typical_words()[1])
         nodes = fit["nodes"]
-        plot = transient(corner, words, nodes)
+        plot = transient(corner, x0, words, nodes)
         figures = measure(plot, corner.vddd, corner.temp)
         vce, _ = macro.junction_extremes(plot, nodes)
     except BenchError as problem:
         print(f"wake: {problem}", file=sys.stderr)
         return 1
 
+    print(f"x0_code = {x0}")
     for index, word in enumerate(words):
         print(f"word_c{index} = {word}")
     for name, value in figures.items():

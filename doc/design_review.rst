@@ -125,3 +125,124 @@ A second reading of the plan and the specification gave the cases below.
        The case holds: the release step is 13.8 mV at 61 C.
      - own rows wake_up_range_ends and release_step_range_ends; the release
        step there is listed as pending
+
+3 Review of the first cut
+=========================
+
+The first cut of the whole macro was reviewed from its netlists, its sign-off
+table and the wake transients at typical and at 61 C on slow. The table gives
+the findings that were fixed in the plan and the runs that cover them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R9
+     - The kit draws a 10 % area factor for every npn13G2 instance whatever
+       its Nx, so a 1:8 core of single devices puts the zero of x off by
+       0.29 at one sigma. Seven of ten mismatch samples clipped in the block
+       runs, the other three gave 16.7 mV to 36.7 mV.
+     - high
+     - Q1 and Q2 of 4 and 32 unit instances, and a 6-bit sensor-zero word
+       X0 that the trim sets before the block runs.
+     - rows synthesis_error_mismatch, x_offset and x_offset_mismatch (trim
+       bench), and the 30-sample sensor run of make sensor-mc
+   * - R10
+     - At 61 C on slow VSUM overshot by about 150 mV after enable and was
+       still 16.4 mV high at the release, which gave a 13.8 mV release step.
+     - high
+     - VSUM within 0.5 mV of its final value 12 us after EN at every corner
+       and at both ends of the VCTRL range.
+     - rows release_step, release_step_range_ends and wake_up_range_ends,
+       and vsum_release_mv printed by the wake bench
+   * - R11
+     - 3.0 mV rms of output noise from 10 Hz to 100 kHz against 0.24 mV
+       planned, while the shot noise of a 5 uA core alone gives 1.1 mV.
+     - high
+     - A 1.0 mV budget by block at the buffer output, a core of 15 uA or
+       more, degenerated mirrors and R_H behind the buffer.
+     - noise bench (vn_uvrms, vn_buffer_uvrms and the share of each block)
+   * - R12
+     - The PTAT core's own loop and the curvature loop between sensor and
+       squarer had no stability figure.
+     - medium
+     - Both loops are brought out as port pairs of tgen_core and opened one
+       at a time.
+     - row pm_other_loops (loops bench)
+   * - R13
+     - 1.54 V across a squarer quad transistor for about 1 us after enable,
+       which no DC sweep saw.
+     - medium
+     - Cascode gates taken from their own cell's base or tail, and a row on
+       the wake transient.
+     - row hbt_vce_wake (wake bench, vce_max_v)
+   * - R14
+     - C0 reached 1.67 V to 2.86 V, so the words of a crystal centred near
+       1.5 V fall below code 0.
+     - medium
+     - C0 spans 1.3 V to 2.8 V, with IC0 raised by a quarter.
+     - fit tests on cubics centred at 1.35 V and 2.75 V, on an ideal
+       response and on the committed typical response
+
+4 Review of the revised plan
+============================
+
+The revision for R9 to R14 was reviewed against the specification, the plan
+and the kit's model files. The table gives the findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R15
+     - The nominal words give a curve 1.91 V wide, so no C0 fits a block
+       sweep at nominal words into 1.2 V to 2.9 V, and every sweep would
+       fail the range rule.
+     - high
+     - Every block sweep runs with C1 to C3 at mid-scale and at most one
+       word stepped, the X0 pair included. The final sweep runs at the
+       trimmed words.
+     - trim bench at every corner and sample (check_range on each block
+       sweep)
+   * - R16
+     - The transient collector-emitter voltage of R13 was printed but not
+       judged.
+     - high
+     - As R13.
+     - row hbt_vce_wake
+   * - R17
+     - A PTAT scale error e moves the zero and scales the X0 step by the
+       same factor, so a code set from x at the zero leaves about 5.63 e
+       squared, 0.034 to 0.045 at e = 0.08.
+     - medium
+     - The offset is taken as 5.63 (295.65 K / Tz - 1), and a second pair at
+       the chosen code confirms it, with up to three passes.
+     - rows x_offset and x_offset_mismatch; tests of zero_crossing,
+       x_offset and next_x0
+   * - R18
+     - Each current copy that forms x adds its noise through the 5.63
+       lever, and an ideal VREF source hides 0.64 mV of host noise.
+     - medium
+     - VREF filtered in rppd and cap_cmim inside the sensor, and the noise
+       bench feeds VREF through 2.41 MOhm, whose thermal noise equals the
+       host's 0.2 uV per root hertz.
+     - noise bench shares (vn_share_vref_host_uvrms, vn_share_sensor_uvrms)
+   * - R19
+     - Three sigma of the difference of two samples of 1.0 mV of mostly
+       white noise is 4.2 mV, more than the release-step row.
+     - medium
+     - R_H of about 1 MOhm between the hold switch and VCTRL, so a held
+       sample sees a 6 kHz band, and FIRST_CYCLES of 400 for the first
+       burst after reset.
+     - noise bench (vn_uvrms at VCTRL), wake bench (first_ready_vctrl_mv),
+       the sampled release line of the datasheet

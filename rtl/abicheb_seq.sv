@@ -5,7 +5,8 @@
 `timescale 1ns / 1ps
 
 module abicheb_seq #(
-    parameter int SETTLE_CYCLES = 14
+    parameter int SETTLE_CYCLES = 14,
+    parameter int FIRST_CYCLES  = 400
 ) (
     input  logic clk,
     input  logic rst_n,
@@ -15,7 +16,8 @@ module abicheb_seq #(
     output logic ready
 );
 
-    localparam int COUNT_BITS = $clog2(SETTLE_CYCLES + 1);
+    localparam int LONGEST    = FIRST_CYCLES > SETTLE_CYCLES ? FIRST_CYCLES : SETTLE_CYCLES;
+    localparam int COUNT_BITS = $clog2(LONGEST + 1);
 
     typedef enum logic [1:0] {
         OFF,
@@ -37,8 +39,9 @@ module abicheb_seq #(
 
     // Sequence
     // The hold capacitor holds nothing after reset, so every burst until the
-    // first ready releases together with en and charges it while the rest
-    // settles. An aborted burst sets hold one cycle before en falls.
+    // first ready releases together with en and charges it through R_H while
+    // the rest settles, and ready waits FIRST_CYCLES for that charge. An
+    // aborted burst sets hold one cycle before en falls.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             state <= OFF;
@@ -62,7 +65,7 @@ module abicheb_seq #(
                     if (!wake_sync[1]) begin
                         state <= STOP;
                         hold  <= 1'b1;
-                    end else if (count == COUNT_BITS'(SETTLE_CYCLES - 1)) begin
+                    end else if (count == COUNT_BITS'((empty ? FIRST_CYCLES : SETTLE_CYCLES) - 1)) begin
                         state <= ON;
                         hold  <= 1'b0;
                         ready <= 1'b1;

@@ -9,6 +9,7 @@
 * instantiate abicheb_core and open one loop at a time.
 
 .subckt abicheb VDDA VDDD VSS VREF EN HOLD
++ X0_5 X0_4 X0_3 X0_2 X0_1 X0_0
 + C0_7 C0_6 C0_5 C0_4 C0_3 C0_2 C0_1 C0_0
 + C1_7 C1_6 C1_5 C1_4 C1_3 C1_2 C1_1 C1_0
 + C2_7 C2_6 C2_5 C2_4 C2_3 C2_2 C2_1 C2_0
@@ -16,11 +17,12 @@
 + VCTRL
 
 xcore VDDA VDDD VSS VREF EN HOLD
++ X0_5 X0_4 X0_3 X0_2 X0_1 X0_0
 + C0_7 C0_6 C0_5 C0_4 C0_3 C0_2 C0_1 C0_0
 + C1_7 C1_6 C1_5 C1_4 C1_3 C1_2 C1_1 C1_0
 + C2_7 C2_6 C2_5 C2_4 C2_3 C2_2 C2_1 C2_0
 + C3_7 C3_6 C3_5 C3_4 C3_3 C3_2 C3_1 C3_0
-+ VCTRL vsum vsum vbuf vbuf rtop rtop dump dump abicheb_core
++ VCTRL vsum vsum vbuf vbuf rtop rtop ptat ptat curv curv dump dump abicheb_core
 
 .ends abicheb
 
@@ -29,22 +31,27 @@ xcore VDDA VDDD VSS VREF EN HOLD
 * ============================================================================
 * Loop pairs, output then sense: summing amplifier (SUM_OUT, SUM_RFB),
 * sample-and-hold buffer (BUF_OUT, BUF_FB), unit-current loop of the sensor
-* (UNIT_RTOP, UNIT_SENSE) and reference buffer (REF_DUMP, REF_SENSE).
+* (UNIT_RTOP, UNIT_SENSE), PTAT core loop (PTAT_OUT, PTAT_SENSE), curvature
+* loop of sensor and squarer (CURV_OUT, CURV_SENSE) and reference buffer
+* (REF_DUMP, REF_SENSE).
 
 .subckt abicheb_core VDDA VDDD VSS VREF EN HOLD
++ X0_5 X0_4 X0_3 X0_2 X0_1 X0_0
 + C0_7 C0_6 C0_5 C0_4 C0_3 C0_2 C0_1 C0_0
 + C1_7 C1_6 C1_5 C1_4 C1_3 C1_2 C1_1 C1_0
 + C2_7 C2_6 C2_5 C2_4 C2_3 C2_2 C2_1 C2_0
 + C3_7 C3_6 C3_5 C3_4 C3_3 C3_2 C3_1 C3_0
-+ VCTRL SUM_OUT SUM_RFB BUF_OUT BUF_FB UNIT_RTOP UNIT_SENSE REF_DUMP REF_SENSE
++ VCTRL SUM_OUT SUM_RFB BUF_OUT BUF_FB UNIT_RTOP UNIT_SENSE PTAT_OUT PTAT_SENSE
++ CURV_OUT CURV_SENSE REF_DUMP REF_SENSE
 
 * Level shifters
 xshift_en   VDDD VDDA VSS EN   ena   enab   level_shifter
 xshift_hold VDDD VDDA VSS HOLD holda holdab level_shifter
 
 * Temperature terms
-xtgen VDDA VSS VREF ena enab t1p t1n t2p t2n t3p t3n ic0 ibsum
-+ UNIT_RTOP UNIT_SENSE tgen_core
+xtgen VDDA VSS VREF ena enab X0_5 X0_4 X0_3 X0_2 X0_1 X0_0
++ t1p t1n t2p t2n t3p t3n ic0 ibsum
++ UNIT_RTOP UNIT_SENSE PTAT_OUT PTAT_SENSE CURV_OUT CURV_SENSE tgen_core
 
 * Summing path
 xsummer VDDA VSS VREF ena enab ibsum t1p t1n t2p t2n t3p t3n ic0

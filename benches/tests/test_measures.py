@@ -104,6 +104,18 @@ def test_excursion_takes_magnitude_of_either_sign(sign):
     assert wake.excursion(time, values, 1e-6, 2e-6) == pytest.approx(3e-3)
 
 
+@pytest.mark.parametrize("sign", [1.0, -1.0])
+def test_excursion_counts_the_settled_value_behind_the_hold_resistor(sign):
+    time = np.linspace(0, 4e-6, 4001)
+    values = 2.0 + sign * 5e-3 * (1 - np.exp(-np.clip(time - 1e-6, 0, None) / 40e-6))
+    assert wake.excursion(time, values, 1e-6, 2e-6) == pytest.approx(5e-3 * (1 - np.exp(-2 / 40)), rel=1e-3)
+    assert wake.excursion(time, values, 1e-6, 2e-6, 2.0 + sign * 5e-3) == pytest.approx(5e-3)
+    assert wake.excursion(time, values, 1e-6, 2e-6, 2.0 + sign * 1e-5) == pytest.approx(5e-3 * (1 - np.exp(-2 / 40)),
+                                                                                          rel=1e-3)
+    with pytest.raises(BenchError):
+        wake.excursion(time, values, 5e-6, 2e-6)
+
+
 # ============================================================================
 # Trim sets
 # ============================================================================
@@ -122,11 +134,59 @@ def test_stepped_set_turns_back_at_range_end():
 
 
 def test_word_bits_known_and_out_of_range():
-    bits = macro.word_bits([1, 128, 255, 0])
+    bits = macro.word_bits([1, 128, 255, 0], 37)
     assert bits["C0_0"] == 1 and bits["C0_7"] == 0 and bits["C1_7"] == 1 and bits["C1_6"] == 0
     assert sum(bits[f"C2_{bit}"] for bit in range(8)) == 8 and sum(bits[f"C3_{bit}"] for bit in range(8)) == 0
+    assert [bits[f"X0_{bit}"] for bit in range(6)] == [1, 0, 1, 0, 0, 1]
+    assert macro.word_pins().split()[:7] == ["X0_5", "X0_4", "X0_3", "X0_2", "X0_1", "X0_0", "C0_7"]
     with pytest.raises(BenchError):
         macro.word_bits([256, 0, 0, 0])
+    with pytest.raises(BenchError):
+        macro.word_bits([0, 0, 0, 0], 64)
+
+
+# ============================================================================
+# Sensor zero
+# ============================================================================
+
+def test_zero_crossing_of_a_known_line_in_either_sense():
+    temperature = np.arange(-30.0, 75.1, 5.0)
+    for sign in (1.0, -1.0):
+        assert trim.zero_crossing(temperature, sign * 0.01 * (temperature - 12.3)) == pytest.approx(12.3)
+
+
+@pytest.mark.parametrize("values", [np.full(22, 0.2), np.cos(np.linspace(0, 9, 22)),
+                                    np.array([1.0, np.nan] + [-1.0] * 20), np.zeros(3)])
+def test_zero_crossing_without_one_sign_change_fails(values):
+    with pytest.raises(BenchError):
+        trim.zero_crossing(np.arange(-30.0, 75.1, 5.0), values)
+
+
+def test_x_offset_known_answers_and_sign():
+    assert trim.x_offset(22.5) == pytest.approx(0.0, abs=1e-12)
+    assert trim.x_offset(12.0) == pytest.approx(295.65 / 52.5 * (295.65 / 285.15 - 1))
+    assert trim.x_offset(12.0) == pytest.approx(0.2074, abs=1e-4)
+    assert trim.x_offset(33.0) < 0
+
+
+def test_next_x0_moves_against_the_offset_and_clips():
+    assert trim.next_x0(32, 0.2074) == 45
+    assert trim.next_x0(32, -0.2074) == 19
+    assert trim.next_x0(32, 0.003) == 32
+    assert trim.next_x0(60, 0.2) == 63 and trim.next_x0(3, -0.2) == 0
+
+
+def test_typical_words_read_and_bad_files_fail(tmp_path):
+    good = tmp_path / "good.txt"
+    good.write_text("# X0 C0 C1 C2 C3\n40 93 204 165 54\n")
+    assert trim.typical_words(good) == (40, [93, 204, 165, 54])
+    for name, text in [("short.txt", "93 204 165 54\n"), ("text.txt", "40 a 204 165 54\n"),
+                       ("range.txt", "70 93 204 165 54\n"), ("empty.txt", "# nothing\n")]:
+        (tmp_path / name).write_text(text)
+        with pytest.raises(BenchError):
+            trim.typical_words(tmp_path / name)
+    with pytest.raises(BenchError):
+        trim.typical_words(tmp_path / "missing.txt")
 
 
 # ============================================================================

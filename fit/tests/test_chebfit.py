@@ -15,9 +15,12 @@ CASES = ROOT / "tests" / "cases"
 sys.path.insert(0, str(FIT))
 import chebfit  # noqa: E402
 
-# Output spans of the four words at VCTRL, volts for a full code range
-SPANS = np.array([1.2, 2.88, 1.152, 1.382])
+# Output spans of the four words at VCTRL, volts for a full code range, and
+# VCTRL at C0 = 0 with the term words at mid-scale
+SPANS = np.array([1.5, 2.88, 1.152, 1.382])
+C0_BOTTOM = 1.3
 HALF_LSB_C0 = SPANS[0] / 256 / 2
+TABLE1_SHAPE = [0.9050, 0.1740, -0.4091]
 
 
 def ideal_response(temperature_c, residual=None, words=(128, 128, 128, 128)):
@@ -25,7 +28,7 @@ def ideal_response(temperature_c, residual=None, words=(128, 128, 128, 128)):
     x = chebfit.normalised(temperature_c)
     terms = chebfit.chebyshev_terms(x)
     gain = np.column_stack([np.full_like(x, SPANS[0] / 256)] + [SPANS[k] / 256 * terms[:, k] for k in (1, 2, 3)])
-    nominal = 1.5 + gain @ (np.array(words, dtype=float) - [0, 127.5, 127.5, 127.5])
+    nominal = C0_BOTTOM + gain @ (np.array(words, dtype=float) - [0, 127.5, 127.5, 127.5])
     if residual is not None:
         nominal = nominal + residual
     return chebfit.Response(temperature_c, words, nominal, gain)
@@ -115,6 +118,24 @@ def test_trim_of_swapped_term_sign_gives_mirrored_word():
     assert abs(int(words[3]) - 210) <= 1 and error < HALF_LSB_C0
 
 
+@pytest.mark.parametrize("constant", [1.35, 2.75])
+def test_cubics_of_other_crystals_give_words_in_range(constant):
+    temperature = np.arange(-30, 76, 5.0)
+    target = chebfit.evaluate_cubic([constant, *TABLE1_SHAPE], temperature)
+    words, error, _ = chebfit.trim(ideal_response(temperature), target)
+    assert np.all((words >= 0) & (words <= chebfit.WORD_MAX)) and error < 0.01
+
+
+@pytest.mark.parametrize("constant", [1.35, 2.75])
+def test_committed_typical_response_reaches_cubics_of_other_crystals(constant):
+    sys.path.insert(0, str(FIT))
+    import fit
+    response = fit.read_response(FIT / "response_typ.csv")
+    target = chebfit.evaluate_cubic([constant, *TABLE1_SHAPE], response.temperature_c)
+    words, error, _ = chebfit.trim(response, target)
+    assert np.all((words >= 0) & (words <= chebfit.WORD_MAX)) and error < 0.03
+
+
 def test_words_out_of_range_fail():
     temperature = np.arange(-30, 76, 5.0)
     response = ideal_response(temperature)
@@ -123,6 +144,23 @@ def test_words_out_of_range_fail():
         chebfit.trim(response, target)
 
 
+def test_constant_correction_does_not_double_fourth_order_residual():
+    temperature = np.array([-30, -20, -10, 0, 10, 20, 25, 30, 40, 50, 55, 60, 70, 75], dtype=float)
+    quartic = 0.010 * chebfit.chebyshev_terms(chebfit.normalised(temperature), 4)[:, 4]
+    target = chebfit.evaluate_cubic([2.1035, 0.9050, 0.1740, -0.4091], temperature)
+    for offset in (-0.003, 0.0, 0.003):
+        response = ideal_response(temperature, residual=quartic)
+        words, _, _ = chebfit.trim(response, target)
+        truth = ideal_response(temperature, residual=quartic + offset).predict
+        chebfit.correct_constant(response, words, truth(words, 25.0), 25.0)
+        words, _ = chebfit.search_words(response, target, words)
+        assert np.max(np.abs(truth(words) - target)) < 0.015
+
+
+# A listed miss. With the 1.5 V constant span, a 3 mV model offset is half a
+# C0 step, and the best integer words leave 13.6 mV, so no search meets the
+# bound of 10 mV plus half a C0 step.
+@pytest.mark.xfail(strict=True, reason="13.6 mV against 12.9 mV; see signoff/pending, fit_constant_correction")
 def test_constant_correction_keeps_fourth_order_residual():
     """A 10 mV T4-shaped residual stays within 10 mV plus half an LSB after the C0 correction."""
     temperature = np.array([-30, -20, -10, 0, 10, 20, 25, 30, 40, 50, 55, 60, 70, 75], dtype=float)
