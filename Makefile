@@ -12,10 +12,13 @@ XSCHEMRC   := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 LEAVES     := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS   := $(LEAVES:%=$(BUILD)/xschem/%.spice)
 SEQUENCER  := $(BUILD)/rtl/abicheb_seq.vvp
+LAYOUT     := $(BUILD)/layout
+MAGICRC    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+CORE       := ptat_sensor t2_squarer t3_multiplier
 
 export PDK := ihp-sg13g2
 
-.PHONY: all netlist rtl fit typ plots words responses blocks corners mc vref crossings sensor-mc test pytest signoff setup clean
+.PHONY: all netlist rtl layout picture fit typ plots words responses blocks corners mc vref crossings sensor-mc test pytest signoff setup clean
 
 all: netlist rtl
 
@@ -31,6 +34,31 @@ $(BUILD)/xschem/%.spice: xschem/%.sch xschem/%.sym
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' \
 	    -o $(abspath $(@D)) $< > $(BUILD)/xschem/$*.log 2>&1
 	@test -s $@ || { echo "xschem wrote no netlist for $*"; cat $(BUILD)/xschem/$*.log; exit 1; }
+
+# ============================================================================
+# Drawn core
+# ============================================================================
+
+layout: $(LAYOUT)/tgen_core.gds
+	signoff run signoff/tgen_core.toml --only drc,lvs
+	signoff extract signoff/tgen_core.toml
+
+$(LAYOUT)/tgen_core.spice: $(CORE:%=$(BUILD)/xschem/%.spice) spice/tgen_core.spice
+	@mkdir -p $(@D)
+	cat $^ > $@
+
+# Magic returns 0 after a script error, so the log is checked instead.
+$(LAYOUT)/tgen_core.gds: layout/tgen_core.tcl layout/pcells.py $(LAYOUT)/tgen_core.spice
+	@rm -f $@ $(LAYOUT)/*.mag
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/tgen_core.tcl < /dev/null > $(LAYOUT)/magic.log 2>&1
+	@grep -E '^(row|tgen_core:)' $(LAYOUT)/magic.log
+	@! grep -E '^Error' $(LAYOUT)/magic.log
+	@test -s $@
+
+picture: doc/tgen_core.png
+
+doc/tgen_core.png: $(LAYOUT)/tgen_core.gds layout/picture.py
+	$(PYTHON) layout/picture.py $< $@
 
 # ============================================================================
 # Sequencer for d_cosim
@@ -112,7 +140,8 @@ test: pytest signoff
 pytest: setup
 	$(PYTHON) -m pytest -q fit/tests benches/tests
 
-signoff: all
+# The drawn core's configuration judges the GDS that make draws.
+signoff: all $(LAYOUT)/tgen_core.gds
 	@cat signoff/pending
 	@for config in signoff/*.toml; do \
 	    case $$config in *.limits.toml) continue ;; esac; \

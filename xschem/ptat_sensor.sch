@@ -41,7 +41,6 @@ T {one of eight} 1830 890 0 0 0.2 0.2 {}
 T {one of eight} 1830 1090 0 0 0.2 0.2 {}
 T {one of eight} 2390 -110 0 0 0.2 0.2 {}
 T {R_P, three unit segments} 2390 90 0 0 0.2 0.2 {}
-T {wire estimate} 2390 290 0 0 0.2 0.2 {}
 T {start-up
 ------------------------} 2740 -300 0 0 0.3 0.3 {}
 T {M10 holds sux low while the core runs.
@@ -49,7 +48,6 @@ At zero current M11 lifts sux and M9 pulls pgp down.} 2740 -230 0 0 0.2 0.2 {}
 T {pulls pgp until the core conducts} 2950 -110 0 0 0.2 0.2 {}
 T {senses the Q1 branch} 2950 90 0 0 0.2 0.2 {}
 T {weak pull-up, about 0.2 uA} 2950 290 0 0 0.2 0.2 {}
-T {wire estimate} 2950 490 0 0 0.2 0.2 {}
 T {pmos cascode bias
 ------------------------} 3300 -300 0 0 0.3 0.3 {}
 T {long, sets VPC about 1.6 V below VDDA} 3510 -110 0 0 0.2 0.2 {}
@@ -132,7 +130,6 @@ T {off when ENA low} 10230 290 0 0 0.2 0.2 {}
 T {off when ENA low} 10230 490 0 0 0.2 0.2 {}
 T {off when ENA low} 10230 690 0 0 0.2 0.2 {}
 T {off when ENA low} 10230 890 0 0 0.2 0.2 {}
-T {wire estimate} 10230 1090 0 0 0.2 0.2 {}
 C {iopin.sym} -560 -760 0 0 {name=p1 lab=VDDA}
 C {iopin.sym} -560 -730 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -560 -700 0 0 {name=p3 lab=VREF}
@@ -276,9 +273,6 @@ C {lab_pin.sym} 2260 -100 0 1 {name=l96 lab=VSS}
 C {sg13g2_pr/rppd.sym} 2240 100 0 0 {name=R2 w=0.5e-6 l=20e-6 model=rppd body=VSS spiceprefix=X b=2 m=1}
 C {lab_pin.sym} 2240 70 0 1 {name=l97 lab=q2e}
 C {lab_pin.sym} 2240 130 0 1 {name=l98 lab=VSS}
-C {devices/capa.sym} 2240 300 0 0 {name=C2 m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 2240 270 0 1 {name=l99 lab=q2c}
-C {lab_pin.sym} 2240 330 0 1 {name=l100 lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2800 -100 0 0 {name=M9 l=4u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2820 -130 0 1 {name=l101 lab=pgp}
 C {lab_pin.sym} 2780 -100 0 0 {name=l102 lab=sux}
@@ -294,9 +288,6 @@ C {lab_pin.sym} 2820 330 0 1 {name=l109 lab=sux}
 C {lab_pin.sym} 2780 300 0 0 {name=l110 lab=VPC}
 C {lab_pin.sym} 2820 270 0 1 {name=l111 lab=VDDA}
 C {lab_pin.sym} 2820 300 0 1 {name=l112 lab=VDDA}
-C {devices/capa.sym} 2800 500 0 0 {name=C3 m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 2800 470 0 1 {name=l113 lab=sux}
-C {lab_pin.sym} 2800 530 0 1 {name=l114 lab=VSS}
 C {sg13g2_pr/sg13_hv_pmos.sym} 3360 -100 0 0 {name=M12 l=16u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 3380 -70 0 1 {name=l115 lab=VPC}
 C {lab_pin.sym} 3340 -100 0 0 {name=l116 lab=VPC}
@@ -603,6 +594,3 @@ C {lab_pin.sym} 10100 870 0 1 {name=l355 lab=sux}
 C {lab_pin.sym} 10060 900 0 0 {name=l356 lab=ENAB}
 C {lab_pin.sym} 10100 930 0 1 {name=l357 lab=VSS}
 C {lab_pin.sym} 10100 900 0 1 {name=l358 lab=VSS}
-C {devices/capa.sym} 10080 1100 0 0 {name=C4 m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 10080 1070 0 1 {name=l359 lab=RTOP}
-C {lab_pin.sym} 10080 1130 0 1 {name=l360 lab=VSS}

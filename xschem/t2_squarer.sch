@@ -63,13 +63,6 @@ T {power-down
 ------------------------} 4980 -300 0 0 0.3 0.3 {}
 T {off when ENA low} 5190 -110 0 0 0.2 0.2 {}
 T {off when ENA low} 5190 90 0 0 0.2 0.2 {}
-T {wire estimates
-------------------------} 5540 -300 0 0 0.3 0.3 {}
-T {wire estimate} 5750 -110 0 0 0.2 0.2 {}
-T {wire estimate} 5750 90 0 0 0.2 0.2 {}
-T {wire estimate} 5750 290 0 0 0.2 0.2 {}
-T {wire estimate} 5750 490 0 0 0.2 0.2 {}
-T {wire estimate} 5750 690 0 0 0.2 0.2 {}
 C {iopin.sym} -560 -760 0 0 {name=p1 lab=VDDA}
 C {iopin.sym} -560 -730 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -560 -700 0 0 {name=p3 lab=ENA}
@@ -273,18 +266,3 @@ C {lab_pin.sym} 5060 130 0 1 {name=l147 lab=fn}
 C {lab_pin.sym} 5020 100 0 0 {name=l148 lab=ENA}
 C {lab_pin.sym} 5060 70 0 1 {name=l149 lab=VDDA}
 C {lab_pin.sym} 5060 100 0 1 {name=l150 lab=VDDA}
-C {devices/capa.sym} 5600 -100 0 0 {name=C1 m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 5600 -130 0 1 {name=l151 lab=cp}
-C {lab_pin.sym} 5600 -70 0 1 {name=l152 lab=VSS}
-C {devices/capa.sym} 5600 100 0 0 {name=C2 m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 5600 70 0 1 {name=l153 lab=cn}
-C {lab_pin.sym} 5600 130 0 1 {name=l154 lab=VSS}
-C {devices/capa.sym} 5600 300 0 0 {name=C3 m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 5600 270 0 1 {name=l155 lab=e1}
-C {lab_pin.sym} 5600 330 0 1 {name=l156 lab=VSS}
-C {devices/capa.sym} 5600 500 0 0 {name=C4 m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 5600 470 0 1 {name=l157 lab=e2}
-C {lab_pin.sym} 5600 530 0 1 {name=l158 lab=VSS}
-C {devices/capa.sym} 5600 700 0 0 {name=C5 m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 5600 670 0 1 {name=l159 lab=vcg}
-C {lab_pin.sym} 5600 730 0 1 {name=l160 lab=VSS}

@@ -52,13 +52,6 @@ T {power-down
 ------------------------} 3860 -300 0 0 0.3 0.3 {}
 T {off when ENA low} 4070 -110 0 0 0.2 0.2 {}
 T {off when ENA low} 4070 90 0 0 0.2 0.2 {}
-T {wire estimates
-------------------------} 4420 -300 0 0 0.3 0.3 {}
-T {wire estimate} 4630 -110 0 0 0.2 0.2 {}
-T {wire estimate} 4630 90 0 0 0.2 0.2 {}
-T {wire estimate} 4630 290 0 0 0.2 0.2 {}
-T {wire estimate} 4630 490 0 0 0.2 0.2 {}
-T {wire estimate} 4630 690 0 0 0.2 0.2 {}
 C {iopin.sym} -560 -760 0 0 {name=p1 lab=VDDA}
 C {iopin.sym} -560 -730 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -560 -700 0 0 {name=p3 lab=ENA}
@@ -214,18 +207,3 @@ C {lab_pin.sym} 3940 130 0 1 {name=l111 lab=fn}
 C {lab_pin.sym} 3900 100 0 0 {name=l112 lab=ENA}
 C {lab_pin.sym} 3940 70 0 1 {name=l113 lab=VDDA}
 C {lab_pin.sym} 3940 100 0 1 {name=l114 lab=VDDA}
-C {devices/capa.sym} 4480 -100 0 0 {name=C1 m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 4480 -130 0 1 {name=l115 lab=cp}
-C {lab_pin.sym} 4480 -70 0 1 {name=l116 lab=VSS}
-C {devices/capa.sym} 4480 100 0 0 {name=C2 m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 4480 70 0 1 {name=l117 lab=cn}
-C {lab_pin.sym} 4480 130 0 1 {name=l118 lab=VSS}
-C {devices/capa.sym} 4480 300 0 0 {name=C3 m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 4480 270 0 1 {name=l119 lab=e1}
-C {lab_pin.sym} 4480 330 0 1 {name=l120 lab=VSS}
-C {devices/capa.sym} 4480 500 0 0 {name=C4 m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 4480 470 0 1 {name=l121 lab=e2}
-C {lab_pin.sym} 4480 530 0 1 {name=l122 lab=VSS}
-C {devices/capa.sym} 4480 700 0 0 {name=C5 m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 4480 670 0 1 {name=l123 lab=vcg}
-C {lab_pin.sym} 4480 730 0 1 {name=l124 lab=VSS}

@@ -1,0 +1,605 @@
+# ----------------------------------------------------------------------------
+# tgen_core.tcl  Magic script that draws the temperature-term core
+# ----------------------------------------------------------------------------
+# Run by make from the project root. Sizes and nets come from the joined
+# schematic build/layout/tgen_core.spice at run time.
+
+set root   [pwd]
+set out    $root/build/layout
+set top    tgen_core
+
+# ============================================================================
+# Placement
+# ============================================================================
+# Rows from the bottom up, each a list of flattened device names from left to
+# right. {dummy npn} is an npn13G2 unit and {dummy rppd W L B} an rppd, each
+# with every terminal on VSS. Every device of the schematic must appear once.
+
+set rows {
+    {pmos_switch {
+        xsensor/XM20 xsensor/XM21 xsensor/XM22 xsensor/XM23 xsensor/XM24
+        xsquarer/XM6 xsquarer/XM7 xmultiplier/XM6 xmultiplier/XM7
+        xsensor/XM11 xsensor/XM12 xsquarer/XM8 xsquarer/XM9
+        xsensor/XM3 xsensor/XM4 xsensor/XMP6 xsensor/XMP6C
+    }}
+    {pmos_multiplier {
+        xmultiplier/XMP3 xmultiplier/XMP3C xmultiplier/XMP5 xmultiplier/XMP5C
+        xmultiplier/XMP1 xmultiplier/XMP1C xmultiplier/XMP2 xmultiplier/XMP2C
+        xmultiplier/XMP4 xmultiplier/XMP4C
+    }}
+    {pmos_squarer {
+        xsquarer/XMP1 xsquarer/XMP1C xsquarer/XMP2 xsquarer/XMP2C
+        xsquarer/XMP3 xsquarer/XMP3C xsquarer/XMP4 xsquarer/XMP4C
+        xsquarer/XMP5 xsquarer/XMP5C xsquarer/XMP6 xsquarer/XMP6C
+        xsquarer/XMP7 xsquarer/XMP7C xsquarer/XMP8 xsquarer/XMP8C
+    }}
+    {pmos_terms {
+        xsensor/XMP9 xsensor/XMP9C xsensor/XMP12 xsensor/XMP12C
+        xsensor/XMP14 xsensor/XMP14C xsensor/XMP15 xsensor/XMP15C
+        xsensor/XMP8 xsensor/XMP8C xsensor/XMP10 xsensor/XMP10C
+        xsensor/XMP11 xsensor/XMP11C xsensor/XMP13 xsensor/XMP13C
+    }}
+    {pmos_bias {
+        xsensor/XMP0 xsensor/XMP0C xsensor/XMP1 xsensor/XMP1C
+        xsensor/XMP2 xsensor/XMP2C xsensor/XMP3 xsensor/XMP3C
+        xsensor/XMP4 xsensor/XMP4C xsensor/XMP5 xsensor/XMP5C
+        xsensor/XMP7 xsensor/XMP7C xsensor/XMP6F xsensor/XMP6FC
+    }}
+    {npn {
+        {dummy npn} xsensor/XQ2a xsensor/XQ2b xsensor/XQ2c xsensor/XQ2d xsensor/XQ1
+        xsensor/XQ2e xsensor/XQ2f xsensor/XQ2g xsensor/XQ2h {dummy npn}
+        {dummy npn} xsquarer/XQ1 xsquarer/XQ2 xsquarer/XQ3 xsquarer/XQ4 xsquarer/XQ5
+        xsquarer/XQ6 xsquarer/XQ7 {dummy npn}
+        {dummy npn} xmultiplier/XQ1 xmultiplier/XQ2 xmultiplier/XQ3 xmultiplier/XQ4
+        xmultiplier/XQ5 xmultiplier/XQ6 xmultiplier/XQ7 {dummy npn}
+    }}
+    {nmos_mirror {
+        xsensor/XMNP xsensor/XMNPC xsensor/XMN7 xsensor/XMN7C
+        xsensor/XMNN xsensor/XMNNC xsensor/XMN8 xsensor/XMN8C
+        xsensor/XMN11 xsensor/XMN11C xsensor/XMN0 xsensor/XMN0C
+    }}
+    {nmos_tail {
+        xsensor/XMN6 xsensor/XMN6C xsquarer/XM2 xsquarer/XM3
+        xmultiplier/XM2 xmultiplier/XM3
+    }}
+    {nmos_cells {
+        xsquarer/XM1 xsquarer/XM4 xsquarer/XM5 xsquarer/XMN1 xsquarer/XMN1C
+        xsquarer/XM10 xsquarer/XM11 xsquarer/XM12
+        xmultiplier/XM1 xmultiplier/XM4 xmultiplier/XM5 xmultiplier/XMN1
+        xmultiplier/XMN1C xmultiplier/XMN2 xmultiplier/XMN2C
+        xsensor/XM7 xsensor/XM8 xsensor/XM9 xsensor/XM10
+        xsensor/XM1 xsensor/XM2 xsensor/XM5 xsensor/XM13 xsensor/XM6
+        xsensor/XM14 xsensor/XM15 xsensor/XM16
+        xsensor/XM30 xsensor/XM31 xsensor/XM32 xsensor/XM33
+        xsensor/XM34 xsensor/XM35 xsensor/XM36 xsensor/XM37
+    }}
+    {resistors {
+        {dummy rppd 0.5 20 1} xsensor/XR1 xsensor/XR4 {dummy rppd 0.5 20 1}
+        xsensor/XR3 xsensor/XR2 xsquarer/XR1 xmultiplier/XR1 {dummy rppd 0.5 20 1}
+        xsensor/XC1
+    }}
+}
+
+# Nets labelled in the top cell besides the ports, for the benches' probes
+set probes {xsensor/q2e xsensor/q1b}
+
+# ============================================================================
+# Drawing rules
+# ============================================================================
+# Straps run vertically on Metal2, tracks horizontally on Metal3 and risers
+# between channels vertically on Metal4. Wide metal needs 0.24 um spacing.
+
+set device_gap     1.2
+set row_gap        1.0
+set track_pitch    0.6
+set track_width    0.3
+set rail_width     1.2
+set rail_space     0.45
+set strap_width    0.2
+set riser_pitch    0.7
+set riser_width    0.3
+set supplies       {VSS VDDA}
+
+proc snap {value} {
+    return [expr {round($value * 200.0) / 200.0}]
+}
+
+proc paint_box {layer x1 y1 x2 y2} {
+    box [snap $x1] [snap $y1] [snap $x2] [snap $y2]
+    paint $layer
+}
+
+# ============================================================================
+# Schematic
+# ============================================================================
+
+proc read_spice {path} {
+    set handle [open $path]
+    set lines {}
+    foreach line [split [read $handle] "\n"] {
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "*"} continue
+        if {[string index $line 0] eq "+"} {
+            lset lines end "[lindex $lines end] [string range $line 1 end]"
+        } else {
+            lappend lines $line
+        }
+    }
+    close $handle
+    set subckts [dict create]
+    foreach line $lines {
+        set words [regexp -all -inline {\S+} $line]
+        set first [string tolower [lindex $words 0]]
+        if {$first eq ".subckt"} {
+            set name [lindex $words 1]
+            set ports {}
+            foreach word [lrange $words 2 end] {
+                if {[string first = $word] < 0} {lappend ports $word}
+            }
+            set elements {}
+        } elseif {$first eq ".ends"} {
+            dict set subckts $name [list $ports $elements]
+        } elseif {[string index $first 0] ne "."} {
+            lappend elements $words
+        }
+    }
+    return $subckts
+}
+
+# Flat list of {name model nets params}, nets named as signoff names them
+proc flatten {subckts cell prefix map} {
+    set devices {}
+    lassign [dict get $subckts $cell] ports elements
+    foreach words $elements {
+        set name [lindex $words 0]
+        if {[string toupper [string index $name 0]] ne "X"} {
+            error "$prefix$name is an ideal element, which has no layout"
+        }
+        set nodes {}
+        set params [dict create]
+        foreach word [lrange $words 1 end] {
+            if {[regexp {^([^=]+)=(.*)$} $word -> key value]} {
+                dict set params [string tolower $key] $value
+            } else {
+                lappend nodes $word
+            }
+        }
+        set model [lindex $nodes end]
+        set nets {}
+        foreach node [lrange $nodes 0 end-1] {
+            if {[dict exists $map $node]} {
+                lappend nets [dict get $map $node]
+            } else {
+                lappend nets [string tolower $prefix]$node
+            }
+        }
+        if {[dict exists $subckts $model]} {
+            set inner [lindex [dict get $subckts $model] 0]
+            set child [dict create]
+            foreach port $inner net $nets {dict set child $port $net}
+            lappend devices {*}[flatten $subckts $model $prefix$name/ $child]
+        } else {
+            lappend devices [list $prefix$name $model $nets $params]
+        }
+    }
+    return $devices
+}
+
+proc micron {value} {
+    if {[regexp {^([0-9.eE+-]+)u$} $value -> number]} {return $number}
+    return [expr {$value * 1e6}]
+}
+
+set subckts [read_spice $out/$top.spice]
+set top_ports {}
+foreach port [lindex [dict get $subckts $top] 0] {
+    lappend top_ports $port
+}
+set port_map [dict create]
+foreach port $top_ports {dict set port_map $port $port}
+set schematic [dict create]
+foreach device [flatten $subckts $top "" $port_map] {
+    dict set schematic [lindex $device 0] [lrange $device 1 end]
+}
+
+# ============================================================================
+# Table against schematic
+# ============================================================================
+
+set placed [dict create]
+foreach row $rows {
+    foreach entry [lindex $row 1] {
+        if {[lindex $entry 0] eq "dummy"} continue
+        if {![dict exists $schematic $entry]} {
+            error "placement names $entry, which the schematic does not hold"
+        }
+        if {[dict exists $placed $entry]} {
+            error "placement names $entry twice"
+        }
+        dict set placed $entry 1
+    }
+}
+foreach name [dict keys $schematic] {
+    if {![dict exists $placed $name]} {
+        error "schematic device $name has no place in the table"
+    }
+}
+
+# ============================================================================
+# Device cells
+# ============================================================================
+# MOS devices come from Magic's own generator with a guard ring and bottom
+# gate contacts. npn13G2, rppd and cap_cmim come from the kit's GDS and IHP's
+# PCells through pcells.py, read with 'gds readonly true' so that their layers
+# reach the GDS unchanged.
+
+proc cell_key {kind model params} {
+    switch $kind {
+        mos {
+            set fingers [dict get $params ng]
+            set width [expr {[micron [dict get $params w]] / $fingers}]
+            return [format "%s_w%g_l%g_nf%d" $model $width [micron [dict get $params l]] $fingers]
+        }
+        npn {return npn_unit}
+        rppd {
+            return [format "rppd_w%g_l%g_b%d" [micron [dict get $params w]] \
+                [micron [dict get $params l]] [dict get $params b]]
+        }
+        cmim {
+            return [format "cmim_w%g_l%g" [micron [dict get $params w]] [micron [dict get $params l]]]
+        }
+    }
+}
+
+proc kind_of {model} {
+    switch -glob $model {
+        sg13_hv_?mos {return mos}
+        npn13G2      {return npn}
+        rppd         {return rppd}
+        cap_cmim     {return cmim}
+    }
+    error "no layout for model $model"
+}
+
+# Table entries as {kind cell pins}, pins as {PIN NET ...}
+set entries [dict create]
+set requests [dict create]
+set dummy_count 0
+foreach row $rows {
+    foreach entry [lindex $row 1] {
+        if {[lindex $entry 0] eq "dummy"} {
+            set name dummy[incr dummy_count]
+            if {[lindex $entry 1] eq "npn"} {
+                dict set entries $name [list npn npn_dummy {D VSS}]
+                dict set requests npn_dummy "npn dummy=1"
+            } else {
+                lassign [lrange $entry 2 4] width length bends
+                set cell [format "rppd_w%g_l%g_b%d" $width $length $bends]
+                dict set entries $name [list rppd $cell {1 VSS 2 VSS}]
+                dict set requests $cell "rppd w=$width l=$length b=$bends"
+            }
+            continue
+        }
+        lassign [dict get $schematic $entry] model nets params
+        set kind [kind_of $model]
+        set cell [cell_key $kind $model $params]
+        switch $kind {
+            mos  {set pins [list D [lindex $nets 0] G [lindex $nets 1] S [lindex $nets 2] B [lindex $nets 3]]}
+            npn  {set pins [list C [lindex $nets 0] B [lindex $nets 1] E [lindex $nets 2]]}
+            rppd {set pins [list 1 [lindex $nets 0] 2 [lindex $nets 1]]}
+            cmim {set pins [list 1 [lindex $nets 0] 2 [lindex $nets 1]]}
+        }
+        if {$kind eq "npn" && [lindex $nets 3] ne "VSS"} {error "$entry has its substrate off VSS"}
+        if {$kind eq "rppd" && [lindex $nets 2] ne "VSS"} {error "$entry has its body off VSS"}
+        dict set entries $entry [list $kind $cell $pins]
+        switch $kind {
+            npn  {dict set requests $cell "npn dummy=0"}
+            rppd {dict set requests $cell [format "rppd w=%g l=%g b=%d" [micron [dict get $params w]] \
+                      [micron [dict get $params l]] [dict get $params b]]}
+            cmim {dict set requests $cell [format "cmim w=%g l=%g" [micron [dict get $params w]] \
+                      [micron [dict get $params l]]]}
+            mos  {dict set requests $cell [list $model [dict get $params ng] \
+                      [expr {[micron [dict get $params w]] / [dict get $params ng]}] [micron [dict get $params l]]]}
+        }
+    }
+}
+
+# PCells
+set handle [open $out/pcells.txt w]
+dict for {cell request} $requests {
+    if {![string match sg13_* [lindex $request 0]]} {puts $handle "$cell $request"}
+}
+close $handle
+set env(KLAYOUT_PATH) $env(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+exec klayout -zz -rd request=$out/pcells.txt -rd gds=$out/pcells.gds -rd tcl=$out/pcells.tcl \
+    -r $root/layout/pcells.py >@ stdout 2>@ stderr
+source $out/pcells.tcl
+gds readonly true
+gds read $out/pcells.gds
+
+# MOS, with pins read back from the generated cells' labels
+cd $out
+load scratch
+set scale [cif scale out]
+set mos_cell [dict create]
+dict for {cell request} $requests {
+    if {![string match sg13_* [lindex $request 0]]} continue
+    lassign $request model fingers width length
+    set before [cellname list children scratch]
+    box 0 0 0 0
+    # diff_gate_space moves the guard ring 0.2 um further from the gate on
+    # both sides. At the default the ring's pSD lies 0.22 um from a
+    # thick-oxide gate, where pSD.i1 and pSD.j1 ask for 0.40 um.
+    magic::gencell sg13g2::$model ${cell}_gen w $width l $length nf $fingers m 1 \
+        guard 1 topc 0 botc 1 viasrc 0 viadrn 0 viagate 0 \
+        diff_gate_space 0.27
+    set made [lindex [lmap child [cellname list children scratch] {
+        expr {$child in $before ? [continue] : $child}}] 0]
+    writeall force $made
+    set handle [open $made.mag]
+    set pins {}
+    foreach line [split [read $handle] "\n"] {
+        if {[regexp {^rlabel \S+ (-?\d+) (-?\d+) (-?\d+) (-?\d+) \d+ (\S+)$} $line -> x1 y1 x2 y2 text]} {
+            lappend pins $text [list m1 [snap [expr {($x1 + $x2) / 2.0 * $scale}]] \
+                [snap [expr {($y1 + $y2) / 2.0 * $scale}]]]
+        }
+    }
+    close $handle
+    set pcell($cell) $pins
+    dict set mos_cell $cell $made
+}
+
+# Cell outlines, in each cell's own um
+set outline [dict create]
+foreach cell [dict keys $requests] {
+    set name [expr {[dict exists $mos_cell $cell] ? [dict get $mos_cell $cell] : $cell}]
+    select clear
+    getcell $name child 0 0 parent 0 0
+    dict set outline $cell [box values]
+    delete
+}
+
+# ============================================================================
+# Rows
+# ============================================================================
+
+load $top
+select top cell
+
+set placements {}
+set dummy_index 0
+foreach row $rows {
+    set names {}
+    foreach entry [lindex $row 1] {
+        if {[lindex $entry 0] eq "dummy"} {
+            lappend names dummy[incr dummy_index]
+        } else {
+            lappend names $entry
+        }
+    }
+    lappend placements [list [lindex $row 0] $names]
+}
+
+# ============================================================================
+# Pins and straps per row
+# ============================================================================
+# Every device pin becomes a strap point {x y net layer kind}. A MOS device gets a
+# strap on each source and drain stripe, on each gate contact and on its guard
+# ring left of the first stripe.
+
+proc strap_points {kind cell pins origin_x origin_y} {
+    global pcell
+    set points {}
+    set nets [dict create {*}$pins]
+    if {$kind eq "mos"} {
+        # The generator leaves the last stripe of an even finger count
+        # unlabelled. The stripes are symmetric about the cell's origin and
+        # alternate from a drain on the left.
+        set stripes {}
+        foreach {label place} $pcell($cell) {
+            lassign $place layer x y
+            switch [string index $label 0] {
+                B {set ring_y $y}
+                G {lappend points [list [expr {$origin_x + $x}] [expr {$origin_y + $y}] \
+                       [dict get $nets G] $layer gate]}
+                default {
+                    set stripe_y $y
+                    lappend stripes $x [expr {-$x}]
+                }
+            }
+        }
+        set stripes [lsort -real -unique $stripes]
+        foreach x $stripes {
+            set letter [expr {[lsearch $stripes $x] % 2 ? "S" : "D"}]
+            lappend points [list [expr {$origin_x + $x}] [expr {$origin_y + $stripe_y}] \
+                [dict get $nets $letter] m1 stripe]
+        }
+        lappend points [list [expr {$origin_x + [lindex $stripes 0] - 0.46}] \
+            [expr {$origin_y + $ring_y}] [dict get $nets B] m1 ring]
+    } else {
+        foreach {label place} $pcell($cell) {
+            lassign $place layer x y
+            lappend points [list [expr {$origin_x + $x}] [expr {$origin_y + $y}] \
+                [dict get $nets $label] $layer pad]
+        }
+    }
+    return $points
+}
+
+# ============================================================================
+# Floorplan
+# ============================================================================
+# Each row sits above its own routing channel. The channel holds one track for
+# every net that the row straps down to, with VSS as the bottom rail and VDDA
+# as the top one. A net in several channels joins them on a Metal4 riser in the
+# spine left of the rows.
+
+set all_nets {}
+set row_points {}
+set row_nets {}
+foreach placement $placements {
+    lassign $placement label names
+    set points {}
+    set x 0.0
+    foreach name $names {
+        lassign [dict get $entries $name] kind cell pins
+        lassign [dict get $outline $cell] x1 y1 x2 y2
+        set origin_x [expr {$x - $x1}]
+        lappend points [list $name $kind $cell $pins $origin_x $y1 $y2]
+        set x [expr {$x + ($x2 - $x1) + $device_gap}]
+    }
+    set nets {}
+    foreach point $points {
+        foreach {pin net} [lindex $point 3] {
+            if {$net ni $nets} {lappend nets $net}
+            if {$net ni $all_nets} {lappend all_nets $net}
+        }
+    }
+    lappend row_points $points
+    lappend row_nets $nets
+    puts [format "row %-12s %3d devices %7.1f um wide" $label [llength $names] $x]
+}
+
+# Risers: one column for each net that more than one channel needs
+set riser_x [dict create]
+set spine 0.0
+foreach net $all_nets {
+    set channels 0
+    foreach nets $row_nets {if {$net in $nets} {incr channels}}
+    if {$channels < 2} continue
+    set width [expr {$net in $supplies ? $rail_width : $riser_width}]
+    dict set riser_x $net [expr {$spine + $width / 2.0}]
+    set spine [expr {$spine + $width + $riser_pitch - $riser_width}]
+}
+set x_rows [snap [expr {$spine + 3.0}]]
+
+# Channel tracks, bottom up
+set y 0.0
+set tracks {}
+set instances {}
+foreach points $row_points nets $row_nets {
+    set order [list VSS {*}[lsort [lmap net $nets {expr {$net in $supplies ? [continue] : $net}}]] VDDA]
+    set channel [dict create]
+    set previous VSS
+    foreach net $order {
+        if {$net ni $nets} continue
+        set width [expr {$net in $supplies ? $rail_width : $track_width}]
+        set space [expr {$net in $supplies || $previous in $supplies ? $rail_space : $track_pitch - $track_width}]
+        set center [snap [expr {$y + $space + $width / 2.0}]]
+        dict set channel $net [list $center $width]
+        set y [expr {$center + $width / 2.0}]
+        set previous $net
+    }
+    set y_row [snap [expr {$y + $row_gap}]]
+    set row_top $y_row
+    set placed_points {}
+    foreach point $points {
+        lassign $point name kind cell pins origin_x y1 y2
+        set origin_x [snap [expr {$x_rows + $origin_x}]]
+        set origin_y [snap [expr {$y_row - $y1}]]
+        lappend instances [list $name $kind $cell $origin_x $origin_y]
+        lappend placed_points {*}[strap_points $kind $cell $pins $origin_x $origin_y]
+        set row_top [expr {max($row_top, $origin_y + $y2)}]
+    }
+    lappend tracks [list $channel $placed_points]
+    set y [expr {$row_top + $row_gap}]
+}
+
+# ============================================================================
+# Devices
+# ============================================================================
+
+foreach instance $instances {
+    lassign $instance name kind cell origin_x origin_y
+    set made [expr {[dict exists $mos_cell $cell] ? [dict get $mos_cell $cell] : $cell}]
+    getcell $made child 0 0 parent $origin_x $origin_y
+}
+
+# ============================================================================
+# Straps, tracks and risers
+# ============================================================================
+
+proc via1 {x y kind} {
+    # A gate contact and a guard ring are thinner than a via, so the pad is
+    # wide across. It reaches down past the gate contact to give a short
+    # gate's Metal1 its minimum area (M1.d).
+    if {$kind in {gate ring}} {
+        paint_box m1 [expr {$x - 0.145}] [expr {$y - 0.2}] [expr {$x + 0.145}] [expr {$y + 0.105}]
+    } else {
+        paint_box m1 [expr {$x - 0.1}] [expr {$y - 0.145}] [expr {$x + 0.1}] [expr {$y + 0.145}]
+    }
+    paint_box via1 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+}
+
+proc via2 {x y} {
+    paint_box via2 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+}
+
+proc via3 {x y} {
+    paint_box via3 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+}
+
+set track_span [dict create]
+foreach entry $tracks {
+    lassign $entry channel points
+    set span [dict create]
+    foreach point $points {
+        lassign $point x y net layer kind
+        lassign [dict get $channel $net] track width
+        set half [expr {$strap_width / 2.0}]
+        paint_box m2 [expr {$x - $half}] [expr {$track - $width / 2.0}] [expr {$x + $half}] [expr {$y + 0.15}]
+        if {$layer eq "m1"} {via1 $x $y $kind}
+        via2 $x $track
+        if {[dict exists $span $net]} {
+            lassign [dict get $span $net] low high
+            dict set span $net [list [expr {min($low, $x)}] [expr {max($high, $x)}]]
+        } else {
+            dict set span $net [list $x $x]
+        }
+    }
+    dict for {net range} $span {
+        lassign [dict get $channel $net] track width
+        lassign $range low high
+        if {[dict exists $riser_x $net]} {
+            set low [expr {min($low, [dict get $riser_x $net])}]
+            via3 [dict get $riser_x $net] $track
+        }
+        paint_box m3 [expr {$low - 0.4}] [expr {$track - $width / 2.0}] [expr {$high + 0.4}] [expr {$track + $width / 2.0}]
+        dict lappend track_span $net [list $track $width $low $high]
+    }
+}
+
+dict for {net x} $riser_x {
+    set low {}
+    set high {}
+    foreach track [dict get $track_span $net] {
+        set center [lindex $track 0]
+        if {$low eq "" || $center < $low} {set low $center}
+        if {$high eq "" || $center > $high} {set high $center}
+    }
+    set width [expr {$net in $supplies ? $rail_width : $riser_width}]
+    paint_box m4 [expr {$x - $width / 2.0}] [expr {$low - 0.4}] [expr {$x + $width / 2.0}] [expr {$high + 0.4}]
+}
+
+# ============================================================================
+# Labels
+# ============================================================================
+
+foreach net [concat $top_ports $probes] {
+    if {![dict exists $track_span $net]} {error "$net has no track to label"}
+    lassign [lindex [dict get $track_span $net] 0] center width low high
+    box [snap [expr {$low - 0.3}]] [snap [expr {$center - $width / 2.0}]] \
+        [snap [expr {$low + 0.3}]] [snap [expr {$center + $width / 2.0}]]
+    label $net c m3
+}
+
+# ============================================================================
+# Output
+# ============================================================================
+
+select top cell
+set bounds [box values]
+puts [format "tgen_core: %d devices, %.1f um x %.1f um" [llength $instances] \
+    [expr {[lindex $bounds 2] - [lindex $bounds 0]}] [expr {[lindex $bounds 3] - [lindex $bounds 1]}]]
+gds write $out/$top.gds
+quit -noprompt
