@@ -21,6 +21,9 @@ KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" 
 LEAVES = ["ptat_sensor", "t2_squarer", "t3_multiplier", "coef_ladder",
           "sum_amp", "ref_buffer", "sh_buffer", "level_shifter"]
 LEVELS = ["tgen_core", "summer", "abicheb"]
+
+# The sign-off tool supplies tgen_core, extracted from its layout
+DRAWN = ["tgen_core"]
 WORDS = ["C0", "C1", "C2", "C3"]
 X0_BITS = 6
 X0_MAX = 2 ** X0_BITS - 1
@@ -87,12 +90,14 @@ class Corner:
         return "\n".join(lines)
 
     def netlist(self):
-        """Leaf cells as simulated, then the SPICE levels above them."""
+        """Cells as simulated, then the SPICE levels above them."""
         if self.signoff:
             lines = [f'.include "{os.environ["SIGNOFF_NETLIST"]}"']
+            levels = [level for level in LEVELS if level not in DRAWN]
         else:
             lines = [f'.include "{ROOT}/build/xschem/{leaf}.spice"' for leaf in LEAVES]
-        lines += [f'.include "{ROOT}/spice/{level}.spice"' for level in LEVELS]
+            levels = LEVELS
+        lines += [f'.include "{ROOT}/spice/{level}.spice"' for level in levels]
         return "\n".join(lines)
 
 

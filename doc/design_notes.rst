@@ -233,7 +233,55 @@ symbol, and make_symbol does not overwrite an existing symbol. The symbols
 were deleted and made again, and the Makefile now rebuilds a netlist when its
 symbol changes.
 
-5 Continuous integration
+5 Drawn core
+============
+
+5.1 Last stripe without a strap
+-------------------------------
+
+Magic's MOS generator labels no terminal on the last stripe of a device with
+an even finger count, so the first drawing left one drain without its strap
+and LVS failed. The script now takes the stripes as symmetric about the
+device's centre. The same slip is kept as the planted layout fault
+(layout_unlabelled_stripe).
+
+5.2 Select spacing at the guard ring
+------------------------------------
+
+With a guard ring and gate contacts at the bottom, the ring's pSD sat 0.22 um
+from the thick-oxide gates, and the kit's deck reported 407 errors of rules
+pSD.i, pSD.i1, pSD.j and pSD.j1. The generator call now sets diff_gate_space
+to 0.27 um.
+
+5.3 Gate contact pads below the minimum metal area
+--------------------------------------------------
+
+The 0.5 um pad of a gate contact and its via broke rule M1.d. The pad now
+reaches further down.
+
+5.4 MOS from the kit's PCells
+-----------------------------
+
+IHP's KLayout MOS PCells draw no gate contact and no body tie, so the MOS
+devices come from Magic's generator, whose w is per finger while the
+schematic's w is the total. rppd and cap_cmim come from the PCells.
+
+5.5 Straps across the npn13G2 emitter pad
+-----------------------------------------
+
+The kit's npn13G2 cell has a Metal2 emitter pad across its base and collector
+bars, so a strap from an upper unit cannot pass a lower one. The bars are
+carried sideways on Metal1, and each npn row has a routing channel of its
+own.
+
+5.6 Magic's exit status
+-----------------------
+
+Magic exits with 0 after an error in its Tcl script, so a broken drawing
+looked built. The Makefile runs it without standard input and fails on any
+line of its log that starts with Error.
+
+6 Continuous integration
 ========================
 
 The whole of .ci/run on a clean clone, with an empty HOME, took 1152 s on
