@@ -60,6 +60,38 @@ with uic too, so the ramp began in a false state and the core died. Only the
 two low core nodes (q2e and q1b) are now set, and the start-up sense node
 still starts at zero.
 
+1.6 Fold diodes starved by degeneration
+---------------------------------------
+
+Once the fold mirrors got rppd degeneration, the squarer's fold diode sat at
+0.71 V and a quad transistor saturated, because VPC at 1.57 V left 0.12 V
+across the main devices (terms bench, typical). VPC was lowered to about
+1.32 V, the cascodes were cut to l = 1 um, and the core mirror and its
+cascodes were widened.
+
+1.7 T1 residual from sinks in triode
+------------------------------------
+
+After the same change the T1 pair kept 186 nA after the best cubic at
+-30 C. The sinks into NGP and their cascodes left saturation where the NGP
+current is small. VNC was lowered from 1.43 V to 1.18 V and the NGP and NGN
+degeneration cut from 11 to 6 segments (terms bench).
+
+1.8 Enable deck that lost its VREF filter
+-----------------------------------------
+
+A transient from a powered-down operating point did not converge, and a
+start with uic emptied the VREF filter through the internal node of its
+cap_cmim. The enable deck (terms_wake) now starts enabled and cycles EN.
+
+1.9 Charge kick into the filtered VREF
+--------------------------------------
+
+The I0 loop crept by 0.04 % with the 25 us time constant of the VREF filter
+after each enable, because the gates on the filtered line took charge from
+its capacitor (terms_wake bench, typical). The VPC bias gate was moved to the
+raw VREF and the opamp's input pair made smaller, which left 0.014 %.
+
 2 Hold path
 ===========
 
