@@ -92,6 +92,33 @@ after each enable, because the gates on the filtered line took charge from
 its capacitor (terms_wake bench, typical). The VPC bias gate was moved to the
 raw VREF and the opamp's input pair made smaller, which left 0.014 %.
 
+1.10 NGP overshoot at enable
+----------------------------
+
+With the opamp's tail taken from the PTAT core, I0 could only start after the
+core, so the PTAT copy drove NGP to 2.76 V at enable. The quad tails then drew
+more than the PMOS fold could give, the fold fell to 0.5 V, a quad collector
+went 0.81 V below its base, and the T pairs took about 80 us to recover
+(terms_wake bench, typical). Taking the opamp's tail and VNC from PMOS copies
+on VPC, and the start-up pull-up's gate from PG0, made I0 lead the core and
+removed the overshoot. With the VREF filter cut to about 2 us, the outputs
+reached 0.02 % of final 11.7 us to 13.9 us after enable at the corners.
+
+1.11 One cascode bias for two lines
+-----------------------------------
+
+In the 16 uA core the NG0 line needs VNC of about 1.18 V at typical, while
+the T1 diodes at 0.15 I0 need it below 0.97 V, because NGN falls to 0.52 V at
+75 C on fast. Every value of the NG0 degeneration traded one corner against
+another: the T3 residual after the best cubic was 66 mV at slow with
+33 segments, 51 mV at fast with 39 and 260 mV at fast with 45 (terms bench,
+mV at VCTRL). Shorter copies (L of 6 um) settled within 8.1 us but raised T3
+to 245 mV at fast, because their Early effect varies with u. A separate
+cascode gate for the T1 diodes left no bias that kept diode and cascode
+saturated over the full current range. The 16 uA core with degeneration on
+every mirror was set aside, and the core was rebuilt from the first cut with
+the smallest changes that the review asks for.
+
 2 Hold path
 ===========
 
