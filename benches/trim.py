@@ -18,6 +18,7 @@ TEMPERATURES = np.arange(-30.0, 75.1, 5.0)
 # The sweep runs downwards, because the operating point converges far more
 # easily at 75 C and each colder point then starts from its neighbour.
 SWEEP = "dc temp 75 -30 -5"
+WARM_START = "dc temp 75 75 1"
 RANGE = (1.10, 3.07)
 MARGIN = 0.1
 MIDSCALE = [128, 128, 128, 128]
@@ -41,13 +42,20 @@ SPANS = np.array([1.2, 2.88, 1.152, 1.382])
 # ============================================================================
 
 def sweeps(corner, name, word_sets, x0, analysis=SWEEP):
-    """One DC run for each word set. Returns the plots and the npn13G2 nodes."""
+    """One DC run for each word set. Returns the plots and the npn13G2 nodes.
+
+    A deck that starts away from mid-scale words first solves the mid-scale
+    point at 75 C and moves the words from there, because the extracted core
+    found no operating point from scratch at the trimmed words.
+    """
     control = []
+    if list(word_sets[0]) != MIDSCALE:
+        control += [WARM_START, macro.alter_words(word_sets[0], corner.vdd, x0)]
     for index, codes in enumerate(word_sets):
         if index:
             control.append(macro.alter_words(codes, corner.vdd, x0))
         control += [analysis, f"write {name}_{index}.raw"]
-    macro.run(corner, name, macro.released(word_sets[0], x0=x0), "\n".join(control))
+    macro.run(corner, name, macro.released(MIDSCALE, x0=x0), "\n".join(control))
     plots = [rising(macro.read_raw(corner.folder / f"{name}_{index}.raw")[0]) for index in range(len(word_sets))]
     return plots, macro.npn_nodes(corner.folder / f"{name}.sp")
 
