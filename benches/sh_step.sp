@@ -3,9 +3,9 @@ sh_step: settling of the sample-and-hold buffer and its release step
 * sh_step.sp  Buffer settling and release step
 * ----------------------------------------------------------------------------
 
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_tt
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
+.lib cornerMOShv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
 .include ../build/xschem/level_shifter.spice
 .include ../build/xschem/sh_buffer.spice
 
@@ -50,7 +50,9 @@ Cvar2  vctrl2 0 20p
 * Hold, power-down and release
 * ============================================================================
 * Buffers 3 and 4 hold at 5 us, power down from 6 us to 106 us, wake and
-* release 14 us later, as the sequencer does on a later burst.
+* release 14 us later, as the sequencer does on a later burst. R_H turns
+* any difference between the held and the driven value into a 40 us
+* exponential, so the step is taken over 150 us after the release.
 Ven2   en2_s   0 PWL(0 {vddd} 6u {vddd} 6.002u 0 106u 0 106.002u {vddd})
 Ren2   en2_s   en2   1k
 Vhold  hold_s  0 PWL(0 0 5u 0 5.002u {vddd} 120u {vddd} 120.002u 0)
@@ -66,6 +68,22 @@ Vin4   in4_s 0 {vtop}
 Rin4   in4_s in4 100
 X4     vdda 0 vref ena2 enab2 holda holdab in4 out4 out4 vctrl4 sh_buffer
 Cvar4  vctrl4 0 20p
+
+* ============================================================================
+* Droop
+* ============================================================================
+* Buffers 7 and 8 hold at 5 us and stay powered down for 1 ms.
+Ven7   en7_s   0 PWL(0 {vddd} 6u {vddd} 6.002u 0)
+Ren7   en7_s   en7   1k
+Vhold7 hold7_s 0 PWL(0 0 5u 0 5.002u {vddd})
+Rhold7 hold7_s hold7 1k
+Xen7   vddd vdda 0 en7   ena7   enab7   level_shifter
+Xhold7 vddd vdda 0 hold7 holda7 holdab7 level_shifter
+
+X7     vdda 0 vref ena7 enab7 holda7 holdab7 in3 out7 out7 vctrl7 sh_buffer
+Cvar7  vctrl7 0 20p
+X8     vdda 0 vref ena7 enab7 holda7 holdab7 in4 out8 out8 vctrl8 sh_buffer
+Cvar8  vctrl8 0 20p
 
 * ============================================================================
 * Reset in the released state
@@ -90,8 +108,8 @@ Cvar6  vctrl6 0 20p
 
 .control
 set num_threads=1
-save v(out1) v(out2) v(out3) v(out4) v(vctrl3) v(vctrl4) v(vctrl5) v(vctrl6)
-tran 5n 150u 0 20n
+save v(out1) v(out2) v(out3) v(out4) v(vctrl3) v(vctrl4) v(vctrl5) v(vctrl6) v(vctrl7) v(vctrl8) i(vdda)
+tran 5n 1.01m 0 50n
 
 * settling after the steps
 meas tran f1u find v(out1) at=55u
@@ -128,10 +146,10 @@ meas tran h3 find v(vctrl3) at=119.9u
 meas tran h4 find v(vctrl4) at=119.9u
 let r3 = v(vctrl3) - h3
 let r4 = v(vctrl4) - h4
-meas tran r3max max r3 from=120u to=150u
-meas tran r3min min r3 from=120u to=150u
-meas tran r4max max r4 from=120u to=150u
-meas tran r4min min r4 from=120u to=150u
+meas tran r3max max r3 from=120u to=270u
+meas tran r3min min r3 from=120u to=270u
+meas tran r4max max r4 from=120u to=270u
+meas tran r4min min r4 from=120u to=270u
 let release_low_mv = 1000*max(abs(r3max), abs(r3min))
 let release_top_mv = 1000*max(abs(r4max), abs(r4min))
 print release_low_mv release_top_mv
@@ -149,10 +167,20 @@ let reset_en_first_mv = 1000*max(abs(r5max), abs(r5min))
 let reset_together_mv = 1000*max(abs(r6max), abs(r6min))
 print reset_en_first_mv reset_together_mv
 
+* droop over 1 ms of power-down
+meas tran d7a find v(vctrl7) at=6u
+meas tran d7b find v(vctrl7) at=1.006m
+meas tran d8a find v(vctrl8) at=6u
+meas tran d8b find v(vctrl8) at=1.006m
+let droop_low_mv = 1000*abs(d7b - d7a)
+let droop_top_mv = 1000*abs(d8b - d8a)
+print droop_low_mv droop_top_mv
+
 let settle_closed = max(settle_up_closed_us, settle_down_closed_us)
 let settle_open = max(settle_up_open_us, settle_down_open_us)
 let settle_us = max(settle_closed, settle_open)
 let release_step_mv = max(release_low_mv, release_top_mv)
-print settle_us release_step_mv
+let droop_mv = max(droop_low_mv, droop_top_mv)
+print settle_us release_step_mv droop_mv
 .endc
 .end

@@ -3,9 +3,9 @@ summer_dc: DC figures of the summing path
 * summer_dc.sp  DC figures of the summing path at its corner
 * ----------------------------------------------------------------------------
 
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_tt
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
+.lib cornerMOShv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
 .include ../build/xschem/coef_ladder.spice
 .include ../build/xschem/sum_amp.spice
 .include ../build/xschem/ref_buffer.spice
@@ -44,13 +44,13 @@ Xrr   rr    0 0 rppd w=0.5u l=20u b=39 m=1
 Vret  ret   0 {vref}
 
 Fbias ibsum vgen Vrr 1
-Fic0  ic0   vgen Vrr 1
+Fic0  ic0   vgen Vrr 1.25
 Ft1p  t1p   vgen Vrr {1.5*(1 + 0.8*x)}
 Ft1n  t1n   vgen Vrr {1.5*(1 - 0.8*x)}
 Ft2p  t2p   vgen Vrr {1.5*(1 + 0.32*t2)}
 Ft2n  t2n   vgen Vrr {1.5*(1 - 0.32*t2)}
-Ft3p  t3p   vgen Vrr {4.5*(1.48 + 0.128*t3)}
-Ft3n  t3n   vgen Vrr {4.5*(1.48 - 0.128*t3)}
+Ft3p  t3p   vgen Vrr {5.25 + 0.576*t3}
+Ft3n  t3n   vgen Vrr {5.25 - 0.576*t3}
 Rbias ibsum ret 20meg
 Ric0  ic0   ret 20meg
 Rt1p  t1p   ret 20meg
@@ -82,7 +82,7 @@ Ranchor anchor 0 1k
 
 * Without a start near the loop's solution the operating point can fail at
 * slow, because the stand-in sources have no compliance.
-.nodeset v(vout)=2.1 v(xsummer.sum)=1.2 v(xsummer.dump)=1.2
+.nodeset v(vout)=2.1 v(xsummer.sum)=1.2 v(dump)=1.2
 
 .option reltol=1e-4 method=gear
 
@@ -93,7 +93,7 @@ set num_threads=1
 destroy all
 dc Vanchor 0 1 1
 let vout_v  = v(vout)
-let off_uv  = 1e6*(v(xsummer.sum) - v(xsummer.dump))
+let off_uv  = 1e6*(v(xsummer.sum) - v(dump))
 let idd_ua  = -1e6*i(vdda)
 let vin_max = v(t3p)
 foreach node t3n t1p t1n t2p t2n ic0
@@ -112,6 +112,27 @@ if mid > 0
   echo "sum_dump_offset_uv = $&off"
   echo "i_vdda_ua = $&idd"
   echo "ladder_in_max_v = $&vin"
+end
+
+* C0 span with the term words at mid-scale
+foreach code 0 255
+  alterparam c0 = $code
+  reset
+  destroy all
+  dc Vanchor 0 1 1
+  let vw = -1
+  meas dc vw find v(vout) at=0
+  set span_$code = "$&vw"
+end
+alterparam c0 = 128
+reset
+let vl = $span_0
+let vh = $span_255
+if vl > 0
+  if vh > 0
+    echo "c0_low_v = $&vl"
+    echo "c0_top_v = $&vh"
+  end
 end
 
 * Code weights from codes 96 and 160 of one word, the others at mid-scale

@@ -31,10 +31,10 @@ xrt3p     ST3P  VSS   VSS   rppd w=1.365u l=20u b=15 m=1
 xmt3n     T3N   IBSUM ST3N  VSS sg13_hv_nmos w=12u   l=8u    ng=3 m=1
 xrt3n     ST3N  VSS   VSS   rppd w=1.365u l=20u b=15 m=1
 
-* The SUM sink of 6.9 I0 faces 6.16 I0 of common mode at mid-scale words,
-* which puts VOUT near 2.1 V.
+* The SUM sink of 6.98 I0 faces 5.65 I0 of term common mode at mid-scale
+* words, so C0 with IC0 = 1.25 I0 spans 1.3 V to 2.8 V.
 xmsink    SUM   IBSUM SSINK VSS sg13_hv_nmos w=28u   l=8u    ng=7 m=1
-xrsink    SSINK VSS   VSS   rppd w=4.21u l=20u b=15 m=1
+xrsink    SSINK VSS   VSS   rppd w=4.2u  l=20u b=15 m=1
 
 * ============================================================================
 * Coefficient ladders

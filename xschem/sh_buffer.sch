@@ -21,7 +21,7 @@ T {tail 4 uA} 1640 320 0 0 0.2 0.2 {}
 T {15 times M4 for zero systematic offset} 2060 320 0 0 0.2 0.2 {}
 T {30 uA sets the falling slew into 40 pF} -40 580 0 0 0.2 0.2 {}
 T {20k puts the zero onto the output pole} 380 580 0 0 0.2 0.2 {}
-T {4 pF sets the crossover near 1 MHz} 800 580 0 0 0.2 0.2 {}
+T {4 pF sets the crossover near 2 MHz into R_H} 800 580 0 0 0.2 0.2 {}
 T {NOR of ENA and HOLDAB} 1220 580 0 0 0.2 0.2 {}
 T {NOR of ENA and HOLDAB} 1640 580 0 0 0.2 0.2 {}
 T {NOR of ENA and HOLDAB} 2060 580 0 0 0.2 0.2 {}
@@ -41,6 +41,8 @@ T {wire estimate} -40 1360 0 0 0.2 0.2 {}
 T {wire estimate} 380 1360 0 0 0.2 0.2 {}
 T {wire estimate} 800 1360 0 0 0.2 0.2 {}
 T {wire estimate} 1220 1360 0 0 0.2 0.2 {}
+T {R_H, 1 MOhm in four units, 4 kHz with 40 pF. One 680 um unit stops the operating point at slow.} 1640 1620 0 0 0.2 0.2 {}
+T {wire estimate} 2060 1360 0 0 0.2 0.2 {}
 C {iopin.sym} -400 -400 0 0 {name=p1 lab=VDDA}
 C {iopin.sym} -400 -380 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -400 -360 0 0 {name=p3 lab=VREF}
@@ -174,12 +176,12 @@ C {lab_pin.sym} 20 1040 0 1 {name=l94 lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 420 1040 0 0 {name=MS1 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 400 1040 0 0 {name=l95 lab=HOLDAB}
 C {lab_pin.sym} 440 1010 0 1 {name=l96 lab=OUT}
-C {lab_pin.sym} 440 1070 0 1 {name=l97 lab=VCTRL}
+C {lab_pin.sym} 440 1070 0 1 {name=l97 lab=HMID}
 C {lab_pin.sym} 440 1040 0 1 {name=l98 lab=VSS}
 C {sg13g2_pr/sg13_hv_pmos.sym} 840 1040 0 0 {name=MS2 l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 1040 0 0 {name=l99 lab=HOLDA}
 C {lab_pin.sym} 860 1070 0 1 {name=l100 lab=OUT}
-C {lab_pin.sym} 860 1010 0 1 {name=l101 lab=VCTRL}
+C {lab_pin.sym} 860 1010 0 1 {name=l101 lab=HMID}
 C {lab_pin.sym} 860 1040 0 1 {name=l102 lab=VDDA}
 C {sg13g2_pr/cap_cmim.sym} 1260 1040 0 0 {name=CH model=cap_cmim w=57.7e-6 l=57.7e-6 m=4 spiceprefix=X}
 C {lab_pin.sym} 1260 1010 0 1 {name=l103 lab=VCTRL}
@@ -202,3 +204,18 @@ C {lab_pin.sym} 840 1330 0 1 {name=l114 lab=VSS}
 C {devices/capa.sym} 1260 1300 0 0 {name=CW6 m=1 value=5f footprint=1206 device="wire estimate"}
 C {lab_pin.sym} 1260 1270 0 1 {name=l115 lab=NB}
 C {lab_pin.sym} 1260 1330 0 1 {name=l116 lab=VSS}
+C {sg13g2_pr/rhigh.sym} 1680 1560 0 0 {name=RH1 w=1e-6 l=170e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1680 1530 0 1 {name=l121 lab=HMID}
+C {lab_pin.sym} 1680 1590 0 1 {name=l122 lab=H1}
+C {sg13g2_pr/rhigh.sym} 1820 1560 0 0 {name=RH2 w=1e-6 l=170e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1820 1530 0 1 {name=l123 lab=H1}
+C {lab_pin.sym} 1820 1590 0 1 {name=l124 lab=H2}
+C {sg13g2_pr/rhigh.sym} 1960 1560 0 0 {name=RH3 w=1e-6 l=170e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1960 1530 0 1 {name=l125 lab=H2}
+C {lab_pin.sym} 1960 1590 0 1 {name=l126 lab=H3}
+C {sg13g2_pr/rhigh.sym} 2100 1560 0 0 {name=RH4 w=1e-6 l=170e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2100 1530 0 1 {name=l127 lab=H3}
+C {lab_pin.sym} 2100 1590 0 1 {name=l128 lab=VCTRL}
+C {devices/capa.sym} 2100 1300 0 0 {name=CW7 m=1 value=5f footprint=1206 device="wire estimate"}
+C {lab_pin.sym} 2100 1270 0 1 {name=l119 lab=HMID}
+C {lab_pin.sym} 2100 1330 0 1 {name=l120 lab=VSS}

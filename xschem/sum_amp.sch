@@ -16,8 +16,8 @@ T {20 segments, 0.6 V at I0} 350 240 0 0 0.2 0.2 {}
 T {I0 into the CASN stack} 560 40 0 0 0.2 0.2 {}
 T {6 segments, 0.18 V drain margin} 650 240 0 0 0.2 0.2 {}
 T {tracks the mirror VGS} 560 440 0 0 0.2 0.2 {}
-T {tail 2 I0} 960 -160 0 0 0.2 0.2 {}
-T {large area for 1/f noise} 860 40 0 0 0.2 0.2 {}
+T {tail 3 I0} 960 -160 0 0 0.2 0.2 {}
+T {weak inversion, large area for 1/f noise} 860 40 0 0 0.2 0.2 {}
 T {matches MP1} 1160 40 0 0 0.2 0.2 {}
 T {cascode, own well} 860 240 0 0 0.2 0.2 {}
 T {cascode, own well} 1160 240 0 0 0.2 0.2 {}
@@ -29,8 +29,9 @@ T {power-down pull-down} 1460 640 0 0 0.2 0.2 {}
 T {6 I0, 0.2 V drop at 3.07 V} 1760 40 0 0 0.2 0.2 {}
 T {gm 0.17 mS sets the output pole} 1760 440 0 0 0.2 0.2 {}
 T {moves the RHP zero out} 2130 140 0 0 0.2 0.2 {}
-T {0.75 pF, loop crossover near 250 kHz} 2130 340 0 0 0.2 0.2 {}
+T {0.45 pF, loop speed at a noise gain of 46} 2130 340 0 0 0.2 0.2 {}
 T {R_F, the geometry of R_R} 2430 140 0 0 0.2 0.2 {}
+T {0.5 pF, lead against the pole of the ladders at SUM for every word} 2630 340 0 0 0.2 0.2 {}
 T {wire estimate} 2730 140 0 0 0.2 0.2 {}
 T {wire estimate} 2930 140 0 0 0.2 0.2 {}
 T {wire estimate} 3130 140 0 0 0.2 0.2 {}
@@ -85,17 +86,17 @@ C {lab_pin.sym} 620 370 0 1 {name=l27 lab=CASN_R}
 C {lab_pin.sym} 580 400 0 0 {name=l28 lab=CASN_R}
 C {lab_pin.sym} 620 430 0 1 {name=l29 lab=VSS}
 C {lab_pin.sym} 620 400 0 1 {name=l30 lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1000 -200 0 0 {name=MP5 l=4u w=16u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1000 -200 0 0 {name=MP5 l=4u w=24u ng=3 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 -230 0 1 {name=l31 lab=VDDA}
 C {lab_pin.sym} 980 -200 0 0 {name=l32 lab=PBIAS}
 C {lab_pin.sym} 1020 -170 0 1 {name=l33 lab=TAIL}
 C {lab_pin.sym} 1020 -200 0 1 {name=l34 lab=VDDA}
-C {sg13g2_pr/sg13_hv_pmos.sym} 900 0 0 0 {name=MP1 l=4u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 900 0 0 0 {name=MP1 l=2u w=80u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 -30 0 1 {name=l35 lab=TAIL}
 C {lab_pin.sym} 880 0 0 0 {name=l36 lab=SUM}
 C {lab_pin.sym} 920 30 0 1 {name=l37 lab=P1}
 C {lab_pin.sym} 920 0 0 1 {name=l38 lab=TAIL}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1200 0 0 0 {name=MP2 l=4u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 0 0 0 {name=MP2 l=2u w=80u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 -30 0 1 {name=l39 lab=TAIL}
 C {lab_pin.sym} 1180 0 0 0 {name=l40 lab=DUMP}
 C {lab_pin.sym} 1220 30 0 1 {name=l41 lab=P2}
@@ -148,12 +149,15 @@ C {lab_pin.sym} 1820 400 0 1 {name=l78 lab=VSS}
 C {sg13g2_pr/rppd.sym} 2100 100 0 0 {name=RZ w=1e-6 l=10e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2100 70 0 1 {name=l79 lab=VOUT}
 C {lab_pin.sym} 2100 130 0 1 {name=l80 lab=ZERO}
-C {sg13g2_pr/cap_cmim.sym} 2100 300 0 0 {name=CC model=cap_cmim w=22.5e-6 l=22.5e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2100 300 0 0 {name=CC model=cap_cmim w=17.3e-6 l=17.3e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2100 270 0 1 {name=l81 lab=ZERO}
 C {lab_pin.sym} 2100 330 0 1 {name=l82 lab=OUT1}
 C {sg13g2_pr/rppd.sym} 2400 100 0 0 {name=RF w=0.5e-6 l=20e-6 model=rppd body=VSS spiceprefix=X b=39 m=1}
 C {lab_pin.sym} 2400 70 0 1 {name=l83 lab=RFB}
 C {lab_pin.sym} 2400 130 0 1 {name=l84 lab=SUM}
+C {sg13g2_pr/cap_cmim.sym} 2600 300 0 0 {name=CF model=cap_cmim w=18.4e-6 l=18.4e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 2600 270 0 1 {name=l97 lab=RFB}
+C {lab_pin.sym} 2600 330 0 1 {name=l98 lab=SUM}
 C {devices/capa.sym} 2700 100 0 0 {name=CW1 m=1 value=5f footprint=1206 device="wire estimate"}
 C {lab_pin.sym} 2700 70 0 1 {name=l85 lab=OUT1}
 C {lab_pin.sym} 2700 130 0 1 {name=l86 lab=VSS}
