@@ -216,8 +216,46 @@ to 0.6 V and the CASN margin cut to 0.18 V.
 -------------------------
 
 A first Miller capacitor of 3.75 pF put the crossover at 49 kHz (summing
-loop-gain block deck, replaced), too slow for the 10 us settling budget. It is
-0.75 pF now, and the pm_sum bench gives 198 kHz at typical.
+loop-gain block deck, replaced), too slow for the 10 us settling budget. It
+was cut to 0.75 pF, which gave 198 kHz at typical in the pm_sum bench.
+
+3.9 Summing node still moving at the release
+--------------------------------------------
+
+At 61 C on slow the summing node settled with a 1.46 us time constant after
+the core's currents had settled, so it was still 16.4 mV high 14 us after EN
+(a transient of the core, summer and buffer on their schematics). At the
+words there the ladders set a noise gain of 46, not the 20 of the plan, and
+the loop crossed over at 109 kHz. The reference buffer, the sinks' bias and
+the ladder switches were not the cause. The input pair is now 80 um by 2 um
+in eight fingers in weak inversion, the tail carries 3 I0, and the Miller
+capacitor is 0.45 pF.
+
+3.10 Phase margin lost at other words
+-------------------------------------
+
+The faster amplifier alone gave 48.7 degrees at 3.07 V on typical, because
+the ladders and the input pair put a pole near 1.8 MHz on SUM (summer_loop
+bench). A 0.1 pF phase-lead capacitor from RFB to SUM fixed the range-end
+words but left 19 to 46 degrees at other valid words, since the noise gain
+runs from about 3 to 48 with the words. CF is 0.5 pF, which gives 55 to
+79 degrees at the extreme word sets on slow and fast, and raises the slowest
+closed-loop time constant at the typical words from 0.49 us to 0.66 us.
+
+3.11 Hold resistor without an operating point
+---------------------------------------------
+
+R_H drawn as one rhigh unit 680 um long made the operating point fail at
+slow. R_H is four units of 1 um by 170 um in series (1.006 MOhm, sh_step
+bench). The summer_settle bench takes a transient operating point of 800 us,
+because R_H and 40 pF need about 20 time constants.
+
+3.12 Amplifier gain at the top of the range
+-------------------------------------------
+
+The 3 I0 tail cut the amplifier's open-loop gain at 3.07 V on typical from
+97 dB to 89 dB (summer_loop bench), still above the 80 dB that the summing
+path needs.
 
 4 Whole macro
 =============
@@ -276,12 +314,13 @@ reach.
 4.6 Release step at the top of the range on slow
 ------------------------------------------------
 
-At 61 C on slow, where VCTRL sits at 3.04 V, the held value is good to 0.1 mV
-over the power-down, but VCTRL jumps 13.8 mV within 0.5 us of the release and
-settles back within 5 us (wake bench, schematic). At -9 C the step is 1.8 mV
-and at the corner temperatures 0.77 mV to 2.89 mV. The bench saves VCTRL only,
-so the buffer's state before the release is not known yet. The case is kept
-as the project's own rows wake_up_range_ends and release_step_range_ends.
+At 61 C on slow, where VCTRL sits at 3.04 V, the held value was good to
+0.1 mV over the power-down, but VCTRL jumped 13.8 mV within 0.5 us of the
+release and settled back within 5 us (wake bench, schematic). The buffer
+output was 17.9 mV high at the release while the switch gates moved cleanly,
+so the step was the unsettled summing node of note 3.9 and not charge
+injection. With the faster summing loop and R_H the same transient gives
+0.02 mV.
 
 4.7 A new port that the netlist left out
 ----------------------------------------
@@ -339,6 +378,28 @@ own.
 Magic exits with 0 after an error in its Tcl script, so a broken drawing
 looked built. The Makefile runs it without standard input and fails on any
 line of its log that starts with Error.
+
+5.7 A script procedure that hid a Magic command
+-----------------------------------------------
+
+A procedure of the script named units hid Magic's own command of that name,
+which the MOS generator calls, so every generator call failed and the MOS
+cells came out empty. The procedure was renamed.
+
+5.8 Two rows on one channel
+---------------------------
+
+Mirroring every other row so that two rows share a routing channel made the
+core 436 um by 495 um, but the straps of both rows met inside the channel
+(34 errors of rule M2.b and one of V2.b) and extraction hung. Every row keeps
+a channel of its own.
+
+5.9 Wells of PMOS with their own body
+-------------------------------------
+
+The generator's NWell reaches 0.77 um past the cell outline, so the wells of
+neighbouring PMOS merge at the 1.2 um device gap. A PMOS whose body is not
+on VDDA is now placed 3.5 um from its neighbours.
 
 6 Continuous integration
 ========================
