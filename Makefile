@@ -116,11 +116,15 @@ crossings: all
 	@mkdir -p $(BUILD)/crossings
 	@for corner in slow_hot fast_cold slow_bcs fast_wcs; do \
 	    for bench in terms startup summer_dc sh_step; do \
-	        signoff sim benches/crossings.toml $$bench --corner $$corner \
+	        signoff sim benches/blocks.toml $$bench --corner $$corner \
 	            > $(BUILD)/crossings/$${bench}_$$corner.log 2>&1 || echo "$$bench at $$corner: failed"; \
 	        grep -E "^$$bench $$corner:" $(BUILD)/crossings/$${bench}_$$corner.log; \
 	    done; \
 	done
+
+# Zero of x over 30 mismatch samples of the core alone, X0 at code 32
+sensor-mc: all
+	signoff sim benches/blocks.toml terms --corner typ --samples 30
 
 # Trim at both ends of the host reference's tolerance, each corner in its own folder
 vref: all
