@@ -2,18 +2,24 @@
 
 abicheb is a hard macro for IHP SG13G2 that synthesises the varactor control
 voltage VCTRL of a temperature-compensated crystal oscillator. A PTAT sensor
-and two translinear Gilbert cells give the Chebyshev-shaped terms T1, T2 and
-T3 of temperature as differential current pairs. Four 8-bit coefficient words
-weight the constant and the three terms through rhigh R-2R ladders into one
-summing amplifier, and a sample-and-hold buffer drives the varactor and holds
-VCTRL on a cap_cmim capacitor while a duty-cycled radio powers the macro down.
-A SystemVerilog sequencer enables the bias, waits for the buffer to settle and
-then releases the hold.
+of 4 against 32 npn13G2 units and two translinear Gilbert cells give the
+Chebyshev-shaped terms T1, T2 and T3 of temperature as differential current
+pairs, and a 6-bit sensor-zero word X0 moves the zero of temperature back
+where mismatch has moved it. Four 8-bit coefficient words weight the constant
+and the three terms through rhigh R-2R ladders into one summing amplifier,
+and a sample-and-hold buffer drives the varactor through a hold switch and
+a 1 MOhm rhigh resistor R_H, holding VCTRL on a cap_cmim capacitor while a
+duty-cycled radio powers the macro down. A SystemVerilog sequencer enables
+the bias, waits for the buffer to settle and then releases the hold. The
+sensor and both Gilbert cells form the drawn core tgen_core, which is
+simulated as extracted from its layout.
 
 ```
+                 X0
+                 |
             +-------------+  T1 pair   +-------------+
  VREF ----->| ptat_sensor |----------->| t2_squarer  |
-            |  (1:8 npn)  |--+         +-------------+
+            | (4:32 npn)  |--+         +-------------+
             +-------------+  |  T1, T2 pairs  |
                  | T1 pair   +------->+---------------+
                  |                    | t3_multiplier |
@@ -23,10 +29,10 @@ then releases the hold.
  C0..C3 --->| summer: 7 coef_ladder, sum_amp, ref_buffer |
             +--------------------------------------------+
                                  | VSUM
-                           +-----------+  hold switch  +----------+
-                           | sh_buffer |---------------| 20 pF    |--> VCTRL
-                           +-----------+               | cap_cmim |
- wake, clk --> abicheb_seq --> level_shifter (EN, HOLD)    +----------+
+                           +-----------+ hold switch, R_H +----------+
+                           | sh_buffer |------------------| 20 pF    |--> VCTRL
+                           +-----------+                  | cap_cmim |
+ wake, clk --> abicheb_seq --> level_shifter (EN, HOLD)     +----------+
 ```
 
 ## Results
@@ -62,8 +68,9 @@ The project needs the `signoff` command of this machine, which judges every
 row of the specification from the project's own benches. Only a last line of
 SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is
 listed in signoff/pending. It also needs ngspice 45 with the kit's OSDI
-models, xschem, Icarus Verilog and Verilator, with PDK_ROOT pointing at the
-IHP SG13G2 kit, and Python 3.11 with numpy and pytest.
+models, xschem, Magic and KLayout, Icarus Verilog and Verilator, with
+PDK_ROOT pointing at the IHP SG13G2 kit, and Python 3.11 with numpy and
+pytest.
 
 On a fresh machine:
 
@@ -72,13 +79,17 @@ make typ     # the whole macro at typical, trimmed, against the target cubic
 make test    # the fit and measure tests, then signoff on every configuration
 ```
 
-Other targets: `make fit CURVE=table1` fits the target cubic of a curve in
-tests/fixtures and the four words for the typical response in
-fit/response_typ.csv, `make corners` runs each bench at each corner,
-`make mc` runs the trim over ten mismatch samples, `make blocks` runs the
-block benches, `make plots` draws doc/vctrl_typ.png from the typical run, and
-`make words` and `make responses` regenerate the committed typical words and
-response.
+Other targets: `make layout` draws tgen_core in Magic, checks it and
+extracts it, and `make picture` draws doc/tgen_core.png. `make fit
+CURVE=table1` fits the target cubic of a curve in tests/fixtures and the four
+words for the typical response in fit/response_typ.csv. `make corners` runs
+each bench at each corner, `make mc` runs the trim over ten mismatch samples,
+`make vref` runs the trim at both ends of the reference's tolerance,
+`make crossings` runs the block benches at the crossings of the corners, and
+`make sensor-mc` gives the spread of the zero of temperature over 30
+mismatch samples. `make blocks` runs the block benches at typical, `make
+plots` draws doc/vctrl_typ.png from the typical run, and `make words` and
+`make responses` regenerate the committed typical words and response.
 
 ## Layout of the project
 
@@ -86,9 +97,10 @@ response.
 |---|---|
 | xschem/ | leaf schematics and symbols |
 | spice/ | tgen_core, summer and abicheb levels |
+| layout/ | Magic script of the drawn core tgen_core |
 | benches/ | ngspice decks and command benches, with their tests |
 | rtl/ | the wake-up sequencer |
 | fit/ | Chebyshev exchange fit and word trim, with tests |
-| signoff/ | configuration, locked limits and the pending list |
-| doc/ | datasheet, design notes and design review |
-| tests/ | test inputs written here (cases) and typed in from elsewhere (fixtures) |
+| signoff/ | configurations, locked limits and the pending list |
+| doc/ | datasheet, design notes, design review and plots |
+| tests/ | test inputs written here (cases), typed in from elsewhere (fixtures), planted faults |
