@@ -3,10 +3,10 @@ startup: PTAT core current after a supply ramp from zero
 * startup.sp  Start-up of tgen_core on a supply ramp
 * ----------------------------------------------------------------------------
 
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_tt
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerHBT.lib hbt_typ
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
+.lib cornerMOShv.lib mos_tt
+.lib cornerHBT.lib hbt_typ
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
 .include ../build/xschem/ptat_sensor.spice
 .include ../build/xschem/t2_squarer.spice
 .include ../build/xschem/t3_multiplier.spice
@@ -29,10 +29,20 @@ Rena   vdda      ena 1k
 Venab  enab_ls   0 0
 Renab  enab_ls   enab 1k
 
+* X0 at code 32
+Rx5    vdda      x5 10k
+Rx4    0         x4 10k
+Rx3    0         x3 10k
+Rx2    0         x2 10k
+Rx1    0         x1 10k
+Rx0    0         x0 10k
+
 * ============================================================================
 * Generator and its loads
 * ============================================================================
-Xcore  vdda 0 vref ena enab t1p t1n t2p t2n t3p t3n ic0 ibsum rtop rtop tgen_core
+* The loop pairs are closed by wires, as in the macro.
+Xcore  vdda 0 vref ena enab x5 x4 x3 x2 x1 x0 t1p t1n t2p t2n t3p t3n ic0
++      ibsum rtop rtop ptat ptat curv curv tgen_core
 
 Vret   ret    0 1.2
 Xlt1p  t1p    ret 0 rhigh w=2e-6 l=74e-6 b=0 m=1
@@ -47,7 +57,7 @@ Xbias  ibsum  ibsum 0 0 sg13_hv_nmos w=2u l=4u ng=1 m=1
 * Started state of the core at typical. A transient with uic takes these
 * values as its initial state, so only the two low nodes are set and the
 * start-up sense node q1b2 still starts at zero.
-.nodeset v(xcore.xsensor.q2e)=0.055 v(xcore.xsensor.q1b)=0.68
+.nodeset v(xcore.xsensor.q2e)=0.055 v(xcore.xsensor.q1b)=0.64
 
 .control
 set num_threads=1

@@ -3,10 +3,10 @@ terms: T1, T2 and T3 pairs of tgen_core over temperature
 * terms.sp  Term outputs of tgen_core from -30 C to 75 C
 * ----------------------------------------------------------------------------
 
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_tt
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerHBT.lib hbt_typ
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
+.lib cornerMOShv.lib mos_tt
+.lib cornerHBT.lib hbt_typ
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
 .include ../build/xschem/ptat_sensor.spice
 .include ../build/xschem/t2_squarer.spice
 .include ../build/xschem/t3_multiplier.spice
@@ -30,7 +30,21 @@ Renab  enab_ls   enab 1k
 * ============================================================================
 * Generator
 * ============================================================================
-Xcore vdda 0 vref ena enab t1p t1n t2p t2n t3p t3n ic0 ibsum rtop rtop tgen_core
+* X0 starts at code 32. The loop pairs are closed by wires, as in the macro.
+Vx5   sx5 0 {vdd}
+Vx4   sx4 0 0
+Vx3   sx3 0 0
+Vx2   sx2 0 0
+Vx1   sx1 0 0
+Vx0   sx0 0 0
+Rx5   sx5 x5 10k
+Rx4   sx4 x4 10k
+Rx3   sx3 x3 10k
+Rx2   sx2 x2 10k
+Rx1   sx1 x1 10k
+Rx0   sx0 x0 10k
+Xcore vdda 0 vref ena enab x5 x4 x3 x2 x1 x0 t1p t1n t2p t2n t3p t3n ic0 ibsum
++     rtop rtop ptat ptat curv curv tgen_core
 
 * ============================================================================
 * Ladder inputs and summer bias diode
@@ -45,6 +59,7 @@ Vt2n   t2n    t2n_l 0
 Vt3p   t3p    t3p_l 0
 Vt3n   t3n    t3n_l 0
 Vic0   ic0    ic0_l 0
+Vibs   ibsum  ibsum_l 0
 Xlt1p  t1p_l  ret 0 rhigh w=2e-6 l=74e-6 b=0 m=1
 Xlt1n  t1n_l  ret 0 rhigh w=2e-6 l=74e-6 b=0 m=1
 Xlt2p  t2p_l  ret 0 rhigh w=2e-6 l=74e-6 b=0 m=1
@@ -52,23 +67,24 @@ Xlt2n  t2n_l  ret 0 rhigh w=2e-6 l=74e-6 b=0 m=1
 Xlt3p  t3p_l  ret 0 rhigh w=2e-6 l=74e-6 b=0 m=1
 Xlt3n  t3n_l  ret 0 rhigh w=2e-6 l=74e-6 b=0 m=1
 Xlic0  ic0_l  ret 0 rhigh w=2e-6 l=74e-6 b=0 m=1
-Xbias  ibsum  ibsum 0 0 sg13_hv_nmos w=2u l=4u ng=1 m=1
+Xbias  ibsum_l ibsum_l 0 0 sg13_hv_nmos w=2u l=4u ng=1 m=1
 
 .control
 set num_threads=1
 
-dc temp -30 75 1
+dc temp 75 -30 -1
 
 * ============================================================================
 * Spans and common modes
 * ============================================================================
 let n      = length(i(vt1p))
-let x      = (vector(n) - 52.5)/52.5
-let i0     = i(vic0)
+let x      = (52.5 - vector(n))/52.5
+let i0     = i(vibs)
 let d1     = i(vt1p) - i(vt1n)
 let d2     = i(vt2p) - i(vt2n)
 let d3     = i(vt3p) - i(vt3n)
 let i0_ua       = mean(i0)*1e6
+let ic0_i0      = mean(i(vic0)/i0)
 let t1_span_ua  = (vecmax(d1) - vecmin(d1))*1e6
 let t2_span_ua  = (vecmax(d2) - vecmin(d2))*1e6
 let t3_span_ua  = (vecmax(d3) - vecmin(d3))*1e6
@@ -119,7 +135,6 @@ let vcek = vecmax(v(xcore.t1dp) - v(xcore.xsquarer.lift))
 let vce = (vce + vcek + abs(vce - vcek))/2
 let vcek = vecmax(v(xcore.t1dn) - v(xcore.xsquarer.lift))
 let vce = (vce + vcek + abs(vce - vcek))/2
-let vcek = vecmax(v(xcore.xsquarer.qrb) - v(xcore.xsquarer.lift))
 let vce = (vce + vcek + abs(vce - vcek))/2
 let vcek = vecmax(v(xcore.xsquarer.cp) - v(xcore.xsquarer.e1))
 let vce = (vce + vcek + abs(vce - vcek))/2
@@ -141,7 +156,6 @@ let vcek = vecmax(v(xcore.t2dp) - v(xcore.xmultiplier.lift))
 let vce = (vce + vcek + abs(vce - vcek))/2
 let vcek = vecmax(v(xcore.t2dn) - v(xcore.xmultiplier.lift))
 let vce = (vce + vcek + abs(vce - vcek))/2
-let vcek = vecmax(v(xcore.xmultiplier.qrb) - v(xcore.xmultiplier.lift))
 let vce = (vce + vcek + abs(vce - vcek))/2
 let vcek = vecmax(v(xcore.xmultiplier.cp) - v(xcore.xmultiplier.e1))
 let vce = (vce + vcek + abs(vce - vcek))/2
@@ -165,10 +179,39 @@ let vbc_max_v = vbc
 * ============================================================================
 * Report
 * ============================================================================
-print i0_ua i_vdda_ua x_gain x_offset
+print i0_ua ic0_i0 i_vdda_ua x_gain x_offset
 print t1_span_ua t1_cm_ua t2_span_ua t2_cm_ua t3_span_ua t3_cm_ua
 print t1_resid_na t2_resid_na t3_resid_na
 print vce_max_v vbc_max_v
+
+* ============================================================================
+* Span of X0
+* ============================================================================
+* The zero of x is where the T1 pair balances. At codes 0 and 63 the pair
+* clips near one end, so the straight fit above does not apply there.
+let vdd_now = v(vdda)[0]
+set vdd_level = $&vdd_now
+alter vx5 dc = 0
+dc temp 75 -30 -1
+let d1 = i(vt1p) - i(vt1n)
+meas dc t_zero_0 when d1=0
+set zero_0 = $&t_zero_0
+alter vx4 dc = $vdd_level
+alter vx3 dc = $vdd_level
+alter vx2 dc = $vdd_level
+alter vx1 dc = $vdd_level
+alter vx0 dc = $vdd_level
+alter vx5 dc = $vdd_level
+dc temp 75 -30 -1
+let d1 = i(vt1p) - i(vt1n)
+meas dc t_zero_63 when d1=0
+let t_zero_0 = $zero_0
+if t_zero_0 > -30 and t_zero_63 > -30
+  let x_zero_code0  = (t_zero_0 - 22.5)/52.5
+  let x_zero_code63 = (t_zero_63 - 22.5)/52.5
+  let x0_step = (x_zero_code63 - x_zero_code0)/63
+  print x_zero_code0 x_zero_code63 x0_step
+end
 .endc
 
 .end

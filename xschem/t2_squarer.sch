@@ -12,12 +12,10 @@ T {log diodes
 T {log diode} 150 -110 0 0 0.2 0.2 {}
 T {log diode} 150 90 0 0 0.2 0.2 {}
 T {shared emitter lift, about 0.42 V} 150 290 0 0 0.2 0.2 {}
-T {cascode gate replica
+T {cascode gate
 ------------------------} 500 -300 0 0 0.3 0.3 {}
-T {I0/2 into the replica} 710 -110 0 0 0.2 0.2 {}
+T {I0/2 into the followers} 710 -110 0 0 0.2 0.2 {}
 T {cascode, fingers as mirror} 710 90 0 0 0.2 0.2 {}
-T {vcg sits one VGS above a quad base} 710 290 0 0 0.2 0.2 {}
-T {replica of quad base} 710 490 0 0 0.2 0.2 {}
 T {quad and tails
 ------------------------} 1060 -300 0 0 0.3 0.3 {}
 T {quad, unit emitter} 1270 -110 0 0 0.2 0.2 {}
@@ -53,16 +51,17 @@ T {cascode, fingers as mirror} 4070 -110 0 0 0.2 0.2 {}
 T {curvature correction
 ------------------------} 4420 -300 0 0 0.3 0.3 {}
 T {The npn ideality rises with temperature and bends the core current.
-About 1 % of u squared is taken from NGP to keep x straight.} 4420 -230 0 0 0.2 0.2 {}
+About 1 % of u squared goes to the sensor (CURV), which takes it from NGP.} 4420 -230 0 0 0.2 0.2 {}
 T {long, 1/20 of the fold current} 4630 -110 0 0 0.2 0.2 {}
-T {cascode, one finger} 4630 90 0 0 0.2 0.2 {}
-T {five fingers, M11 takes one} 4630 290 0 0 0.2 0.2 {}
-T {one finger} 4630 490 0 0 0.2 0.2 {}
-T {cascode, one finger} 4630 690 0 0 0.2 0.2 {}
+T {cascode, into the sensor} 4630 90 0 0 0.2 0.2 {}
 T {power-down
 ------------------------} 4980 -300 0 0 0.3 0.3 {}
 T {off when ENA low} 5190 -110 0 0 0.2 0.2 {}
 T {off when ENA low} 5190 90 0 0 0.2 0.2 {}
+T {vcg sits one PMOS VGS above the lower base, so the collector
+cascodes cannot rise ahead of the quad while the bias comes up.} 500 -230 0 0 0.2 0.2 {}
+T {follows its base, body on source} 710 290 0 0 0.2 0.2 {}
+T {the lower base wins} 710 490 0 0 0.2 0.2 {}
 C {iopin.sym} -560 -760 0 0 {name=p1 lab=VDDA}
 C {iopin.sym} -560 -730 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -560 -700 0 0 {name=p3 lab=ENA}
@@ -78,6 +77,7 @@ C {opin.sym} -560 -430 0 0 {name=p12 lab=T2P}
 C {opin.sym} -560 -400 0 0 {name=p13 lab=T2N}
 C {opin.sym} -560 -370 0 0 {name=p14 lab=T2DP}
 C {opin.sym} -560 -340 0 0 {name=p15 lab=T2DN}
+C {opin.sym} -560 -310 0 0 {name=p16 lab=CURV}
 C {sg13g2_pr/npn13G2.sym} 0 -100 0 0 {name=Q1 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 20 -130 0 1 {name=l1 lab=T1DP}
 C {lab_pin.sym} -20 -100 0 0 {name=l2 lab=T1DP}
@@ -101,16 +101,6 @@ C {lab_pin.sym} 580 130 0 1 {name=l15 lab=vcg}
 C {lab_pin.sym} 540 100 0 0 {name=l16 lab=VPC}
 C {lab_pin.sym} 580 70 0 1 {name=l17 lab=x_p1}
 C {lab_pin.sym} 580 100 0 1 {name=l18 lab=VDDA}
-C {sg13g2_pr/sg13_hv_nmos.sym} 560 300 0 0 {name=M1 l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 580 270 0 1 {name=l19 lab=vcg}
-C {lab_pin.sym} 540 300 0 0 {name=l20 lab=vcg}
-C {lab_pin.sym} 580 330 0 1 {name=l21 lab=qrb}
-C {lab_pin.sym} 580 300 0 1 {name=l22 lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 560 500 0 0 {name=Q3 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 580 470 0 1 {name=l23 lab=qrb}
-C {lab_pin.sym} 540 500 0 0 {name=l24 lab=qrb}
-C {lab_pin.sym} 580 530 0 1 {name=l25 lab=lift}
-C {lab_pin.sym} 580 500 0 1 {name=l26 lab=VSS}
 C {sg13g2_pr/npn13G2.sym} 1120 -100 0 0 {name=Q4 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 1140 -130 0 1 {name=l27 lab=cp}
 C {lab_pin.sym} 1100 -100 0 0 {name=l28 lab=T1DP}
@@ -237,25 +227,10 @@ C {lab_pin.sym} 4460 -100 0 0 {name=l124 lab=fp}
 C {lab_pin.sym} 4500 -130 0 1 {name=l125 lab=VDDA}
 C {lab_pin.sym} 4500 -100 0 1 {name=l126 lab=VDDA}
 C {sg13g2_pr/sg13_hv_pmos.sym} 4480 100 0 0 {name=M9 l=2u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 4500 130 0 1 {name=l127 lab=fbn}
+C {lab_pin.sym} 4500 130 0 1 {name=l127 lab=CURV}
 C {lab_pin.sym} 4460 100 0 0 {name=l128 lab=VPC}
 C {lab_pin.sym} 4500 70 0 1 {name=l129 lab=x_m8}
 C {lab_pin.sym} 4500 100 0 1 {name=l130 lab=VDDA}
-C {sg13g2_pr/sg13_hv_nmos.sym} 4480 300 0 0 {name=M10 l=8u w=10u ng=5 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 4500 270 0 1 {name=l131 lab=fbn}
-C {lab_pin.sym} 4460 300 0 0 {name=l132 lab=fbn}
-C {lab_pin.sym} 4500 330 0 1 {name=l133 lab=VSS}
-C {lab_pin.sym} 4500 300 0 1 {name=l134 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 4480 500 0 0 {name=M11 l=8u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 4500 470 0 1 {name=l135 lab=y_m11}
-C {lab_pin.sym} 4460 500 0 0 {name=l136 lab=fbn}
-C {lab_pin.sym} 4500 530 0 1 {name=l137 lab=VSS}
-C {lab_pin.sym} 4500 500 0 1 {name=l138 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 4480 700 0 0 {name=M12 l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 4500 670 0 1 {name=l139 lab=NGP}
-C {lab_pin.sym} 4460 700 0 0 {name=l140 lab=VNC}
-C {lab_pin.sym} 4500 730 0 1 {name=l141 lab=y_m11}
-C {lab_pin.sym} 4500 700 0 1 {name=l142 lab=VSS}
 C {sg13g2_pr/sg13_hv_pmos.sym} 5040 -100 0 0 {name=M6 l=0.5u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 5060 -70 0 1 {name=l143 lab=fp}
 C {lab_pin.sym} 5020 -100 0 0 {name=l144 lab=ENA}
@@ -266,3 +241,13 @@ C {lab_pin.sym} 5060 130 0 1 {name=l147 lab=fn}
 C {lab_pin.sym} 5020 100 0 0 {name=l148 lab=ENA}
 C {lab_pin.sym} 5060 70 0 1 {name=l149 lab=VDDA}
 C {lab_pin.sym} 5060 100 0 1 {name=l150 lab=VDDA}
+C {sg13g2_pr/sg13_hv_pmos.sym} 560 300 0 0 {name=MF1 l=3u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 580 330 0 1 {name=l1001 lab=lift}
+C {lab_pin.sym} 540 300 0 0 {name=l1002 lab=T1DP}
+C {lab_pin.sym} 580 270 0 1 {name=l1003 lab=vcg}
+C {lab_pin.sym} 580 300 0 1 {name=l1004 lab=vcg}
+C {sg13g2_pr/sg13_hv_pmos.sym} 560 500 0 0 {name=MF2 l=3u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 580 530 0 1 {name=l1005 lab=lift}
+C {lab_pin.sym} 540 500 0 0 {name=l1006 lab=T1DN}
+C {lab_pin.sym} 580 470 0 1 {name=l1007 lab=vcg}
+C {lab_pin.sym} 580 500 0 1 {name=l1008 lab=vcg}

@@ -51,3 +51,6 @@ T {T2DP} 125 26 0 1 0.2 0.2 {}
 B 5 147.5 47.5 152.5 52.5 {name=T2DN dir=out}
 L 4 130 50 150 50 {}
 T {T2DN} 125 46 0 1 0.2 0.2 {}
+B 5 147.5 67.5 152.5 72.5 {name=CURV dir=out}
+L 4 130 70 150 70 {}
+T {CURV} 125 66 0 1 0.2 0.2 {}

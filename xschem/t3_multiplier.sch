@@ -12,12 +12,10 @@ T {log diodes
 T {log diode} 150 -110 0 0 0.2 0.2 {}
 T {log diode} 150 90 0 0 0.2 0.2 {}
 T {shared emitter lift, about 0.42 V} 150 290 0 0 0.2 0.2 {}
-T {cascode gate replica
+T {cascode gate
 ------------------------} 500 -300 0 0 0.3 0.3 {}
-T {I0/2 into the replica} 710 -110 0 0 0.2 0.2 {}
+T {I0/2 into the followers} 710 -110 0 0 0.2 0.2 {}
 T {cascode, fingers as mirror} 710 90 0 0 0.2 0.2 {}
-T {vcg sits one VGS above a quad base} 710 290 0 0 0.2 0.2 {}
-T {replica of quad base} 710 490 0 0 0.2 0.2 {}
 T {quad and tails
 ------------------------} 1060 -300 0 0 0.3 0.3 {}
 T {quad, unit emitter} 1270 -110 0 0 0.2 0.2 {}
@@ -52,6 +50,10 @@ T {power-down
 ------------------------} 3860 -300 0 0 0.3 0.3 {}
 T {off when ENA low} 4070 -110 0 0 0.2 0.2 {}
 T {off when ENA low} 4070 90 0 0 0.2 0.2 {}
+T {vcg sits one PMOS VGS above the lower base, so the collector
+cascodes cannot rise ahead of the quad while the bias comes up.} 500 -230 0 0 0.2 0.2 {}
+T {follows its base, body on source} 710 290 0 0 0.2 0.2 {}
+T {the lower base wins} 710 490 0 0 0.2 0.2 {}
 C {iopin.sym} -560 -760 0 0 {name=p1 lab=VDDA}
 C {iopin.sym} -560 -730 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -560 -700 0 0 {name=p3 lab=ENA}
@@ -87,16 +89,6 @@ C {lab_pin.sym} 580 130 0 1 {name=l15 lab=vcg}
 C {lab_pin.sym} 540 100 0 0 {name=l16 lab=VPC}
 C {lab_pin.sym} 580 70 0 1 {name=l17 lab=x_p1}
 C {lab_pin.sym} 580 100 0 1 {name=l18 lab=VDDA}
-C {sg13g2_pr/sg13_hv_nmos.sym} 560 300 0 0 {name=M1 l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 580 270 0 1 {name=l19 lab=vcg}
-C {lab_pin.sym} 540 300 0 0 {name=l20 lab=vcg}
-C {lab_pin.sym} 580 330 0 1 {name=l21 lab=qrb}
-C {lab_pin.sym} 580 300 0 1 {name=l22 lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 560 500 0 0 {name=Q3 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 580 470 0 1 {name=l23 lab=qrb}
-C {lab_pin.sym} 540 500 0 0 {name=l24 lab=qrb}
-C {lab_pin.sym} 580 530 0 1 {name=l25 lab=lift}
-C {lab_pin.sym} 580 500 0 1 {name=l26 lab=VSS}
 C {sg13g2_pr/npn13G2.sym} 1120 -100 0 0 {name=Q4 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 1140 -130 0 1 {name=l27 lab=cp}
 C {lab_pin.sym} 1100 -100 0 0 {name=l28 lab=T2DP}
@@ -207,3 +199,13 @@ C {lab_pin.sym} 3940 130 0 1 {name=l111 lab=fn}
 C {lab_pin.sym} 3900 100 0 0 {name=l112 lab=ENA}
 C {lab_pin.sym} 3940 70 0 1 {name=l113 lab=VDDA}
 C {lab_pin.sym} 3940 100 0 1 {name=l114 lab=VDDA}
+C {sg13g2_pr/sg13_hv_pmos.sym} 560 300 0 0 {name=MF1 l=3u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 580 330 0 1 {name=l1001 lab=lift}
+C {lab_pin.sym} 540 300 0 0 {name=l1002 lab=T2DP}
+C {lab_pin.sym} 580 270 0 1 {name=l1003 lab=vcg}
+C {lab_pin.sym} 580 300 0 1 {name=l1004 lab=vcg}
+C {sg13g2_pr/sg13_hv_pmos.sym} 560 500 0 0 {name=MF2 l=3u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 580 530 0 1 {name=l1005 lab=lift}
+C {lab_pin.sym} 540 500 0 0 {name=l1006 lab=T2DN}
+C {lab_pin.sym} 580 470 0 1 {name=l1007 lab=vcg}
+C {lab_pin.sym} 580 500 0 1 {name=l1008 lab=vcg}
