@@ -46,7 +46,12 @@ def body(x0, codes):
 
 
 def loop_gain(corner, level, x0, codes, loops):
-    """Phase margin and low-frequency gain of each loop, one AC run each."""
+    """Phase margin and low-frequency gain of each loop, one AC run each.
+
+    A loop whose gain stays below 0 dB at every frequency has no crossing and
+    no phase margin. It is stable whatever its phase, and its margin is the
+    peak gain, reported as a gain margin.
+    """
     control = ["op", "print v(vctrl)"]
     for name in loops:
         output, sense = PAIRS[name]
@@ -55,24 +60,48 @@ def loop_gain(corner, level, x0, codes, loops):
             "ac dec 40 1 1g",
             f"let gain = db(-v({output})/v({sense}))",
             f"let phase = cph(-v({output})/v({sense}))*180/pi",
-            "meas ac crossing when gain=0 fall=1",
-            "meas ac phase_at find phase at=crossing",
             "let low_gain = gain[0]",
+            "let peak_gain = vecmax(gain)",
             f"let amplifier = db({AMPLIFIERS.get(name, f'-v({output})/v({sense})')})",
             "let amplifier_gain = amplifier[0]",
-            f"echo {name}_result $&crossing $&phase_at $&low_gain $&amplifier_gain",
+            "let crossing = -1",
+            "let phase_at = 0",
+            "if peak_gain ge 0",
+            "  meas ac crossing when gain=0 fall=1",
+            "  meas ac phase_at find phase at=crossing",
+            f"  echo {name}_result $&crossing $&phase_at $&low_gain $&amplifier_gain $&peak_gain",
+            "else",
+            f"  echo {name}_result none none $&low_gain $&amplifier_gain $&peak_gain",
+            "end",
             f"alter @vloop_{name}[acmag] = 0",
         ]
     log = macro.run(corner, f"loops_{level}", body(x0, codes), "\n".join(control))
     found = {}
     for name in loops:
-        match = re.search(rf"(?m)^{name}_result (\S+) (\S+) (\S+) (\S+)\s*$", log)
-        if not match:
-            raise BenchError(f"the {name} loop at the {level} end has no crossing")
-        crossing, phase, low, amplifier = (float(value) for value in match.groups())
-        found[name] = {"crossing_hz": crossing, "pm_deg": 180 + phase, "loop_gain_db": low, "dc_gain_db": amplifier}
+        found[name] = read_result(log, name, level)
     vctrl = float(re.search(r"(?m)^v\(vctrl\) = (\S+)", log)[1])
     return found, vctrl
+
+
+def read_result(log, name, level):
+    """Figures of one loop from its echo line."""
+    match = re.search(rf"(?m)^{name}_result (\S+) (\S+) (\S+) (\S+) (\S+)\s*$", log)
+    if not match:
+        raise BenchError(f"the {name} loop at the {level} end printed no result")
+    crossing, phase = match.group(1), match.group(2)
+    try:
+        low, amplifier, peak = (float(value) for value in match.groups()[2:])
+    except ValueError:
+        raise BenchError(f"the {name} loop at the {level} end printed '{match.group(0).strip()}'") from None
+    figures = {"loop_gain_db": low, "dc_gain_db": amplifier, "peak_gain_db": peak}
+    if crossing == "none":
+        if peak >= 0:
+            raise BenchError(f"the {name} loop at the {level} end reaches {peak:.1f} dB but has no crossing")
+        return dict(figures, crossing_hz=None, pm_deg=None)
+    crossing, phase = float(crossing), float(phase)
+    if crossing <= 0:
+        raise BenchError(f"the {name} loop at the {level} end has no measured crossing")
+    return dict(figures, crossing_hz=crossing, pm_deg=180 + phase)
 
 
 # ============================================================================
@@ -101,10 +130,16 @@ def main(argv=None):
     for level, (codes, loops, vctrl) in results.items():
         macro.report(f"vctrl_{level}_v", vctrl)
         for name, figures in loops.items():
-            macro.report(f"{name}_{level}_pm_deg", figures["pm_deg"], 1)
-            macro.report(f"{name}_{level}_crossing_khz", figures["crossing_hz"] / 1e3, 1)
+            if figures["pm_deg"] is None:
+                macro.report(f"{name}_{level}_gain_margin_db", -figures["peak_gain_db"], 1)
+            else:
+                macro.report(f"{name}_{level}_pm_deg", figures["pm_deg"], 1)
+                macro.report(f"{name}_{level}_crossing_khz", figures["crossing_hz"] / 1e3, 1)
+                margins.append(figures["pm_deg"])
             macro.report(f"{name}_{level}_loop_gain_db", figures["loop_gain_db"], 1)
-            margins.append(figures["pm_deg"])
+    if not margins:
+        print("loopgain: no loop of the group crosses 0 dB, so there is no phase margin to judge", file=sys.stderr)
+        return 1
     if arguments.group == "loops":
         macro.report("pm_min_deg", min(margins), 1)
     else:

@@ -119,6 +119,46 @@ saturated over the full current range. The 16 uA core with degeneration on
 every mirror was set aside, and the core was rebuilt from the first cut with
 the smallest changes that the review asks for.
 
+1.12 Splitter that followed NGP
+-------------------------------
+
+The X0 DAC divides a 0.6 I0 sink into 64 common-gate units. With units 4 um
+long, the voltage of NGP (0.66 V to 0.78 V over temperature) moved the split,
+and the T3 residual after the best cubic rose to 17 nA to 20 nA (terms bench).
+Units 16 um long brought it to about 1.2 nA.
+
+1.13 Splitter that slowed VNC
+-----------------------------
+
+The long splitter gates on VNC slowed that line, and T1P was 530 % off its
+final value 6 us after enable (an enable transient of the core alone). The
+splitter now has its own copy of the VNC branch (net vncx), which gave back
+the first cut's settling (8 % against 5.4 % at 6 us).
+
+1.14 X0 span too wide
+---------------------
+
+A DAC sized on 0.75 I0 spanned about +/-0.62 in x, because the T1 pair
+carries 0.8 x. It is sized on 0.6 I0, and codes 0 and 63 put the zero of x at
+-0.480 and +0.488 at typical, a step 1.6 % under 1/64 (terms bench).
+
+1.15 Trim that swung between two codes
+--------------------------------------
+
+The trim moved between codes 31 and 32 with offsets of +0.0083 and -0.0084,
+just outside the x_offset row. The MSB step was 1.065 LSB, because the half
+that a clear bit dumps sits at VDDA. The MSB unit was narrowed to 31.94 um
+and the zero now sits just above code 31.5 (trim bench).
+
+1.16 Core loops below unity gain
+--------------------------------
+
+The loop-gain bench found no crossing in the PTAT core's loop (-9.7 dB at DC,
+the positive feedback of the delta-VBE cell) or in the curvature loop (about
+-58 dB), and stopped with an error. Such a loop is stable whatever its phase.
+The bench now reports its peak gain as a gain margin and takes the phase
+margin of the other loops.
+
 2 Hold path
 ===========
 

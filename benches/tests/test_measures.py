@@ -12,6 +12,7 @@ BENCHES = Path(__file__).resolve().parent.parent
 CASES = BENCHES.parent / "tests" / "cases"
 sys.path.insert(0, str(BENCHES))
 import macro  # noqa: E402
+import loopgain  # noqa: E402
 import trim  # noqa: E402
 import wake  # noqa: E402
 from macro import BenchError  # noqa: E402
@@ -213,3 +214,28 @@ def test_rising_orders_a_downward_sweep():
     assert list(ordered["temp-sweep"]) == [-30.0, 25.0, 75.0]
     assert list(ordered["v(vctrl)"]) == [1.8, 2.0, 2.7]
     assert trim.rising({"time": np.array([1.0, 0.0])})["time"][0] == 1.0
+
+
+# ============================================================================
+# Loop gain results
+# ============================================================================
+
+def test_loop_result_with_a_crossing():
+    log = "v(vctrl) = 2.1\nunit_result 1.5e+05 -118.5 42.0 85.0 42.0\n"
+    figures = loopgain.read_result(log, "unit", "low")
+    assert figures["crossing_hz"] == pytest.approx(1.5e5)
+    assert figures["pm_deg"] == pytest.approx(61.5)
+    assert figures["loop_gain_db"] == pytest.approx(42.0)
+
+
+def test_loop_below_unity_gain_has_no_phase_margin():
+    figures = loopgain.read_result("ptat_result none none -9.7 -9.7 -9.5\n", "ptat", "top")
+    assert figures["pm_deg"] is None and figures["peak_gain_db"] == pytest.approx(-9.5)
+
+
+@pytest.mark.parametrize("line", ["ptat_result none none -9.7 -9.7 0.4", "unit_result -1 0 42.0 85.0 42.0",
+                                  "unit_result 1e5 -120 x 85 42", "other_result 1e5 -120 42 85 42"])
+def test_loop_result_without_a_valid_crossing_fails(line):
+    name = line.split("_result")[0] if not line.startswith("other") else "unit"
+    with pytest.raises(BenchError):
+        loopgain.read_result(line + "\n", name, "low")
