@@ -351,6 +351,18 @@ transistors, and the trim's block runs must follow an offset x. This is the
 first of the attempts that the row needs before it can be called out of
 reach.
 
+4.5.1 Synthesis error over mismatch, second attempt
+---------------------------------------------------
+
+With Q1 and Q2 of 4 and 32 unit instances and the X0 word, every one of the
+ten fixed seeds at typical runs its block sweeps without clipping, X0 brings
+the zero of x within -0.0026 to +0.0067, and the synthesis error after trim
+lies between 11.4 mV and 29.4 mV (trim bench over ten seeds, schematic,
+signoff sim). The worst sample meets the 30 mV row by 0.6 mV. The spread that
+is left comes from the Gilbert quads, which are still single devices, so the
+next step is quads of unit instances. Without X0 the same seeds give 230 mV
+to 1289 mV with the typical words (untrimmed_error_mv).
+
 4.6 Release step at the top of the range on slow
 ------------------------------------------------
 
