@@ -19,4 +19,7 @@ view.load_layer_props(properties)
 view.max_hier()
 view.zoom_fit()
 
-view.save_image(target, 1000, 520)
+bounds = view.active_cellview().cell.dbbox()
+width = 900
+height = round(width * bounds.height() / bounds.width())
+view.save_image(target, width, height)

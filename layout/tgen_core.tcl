@@ -13,69 +13,122 @@ set top    tgen_core
 # ============================================================================
 # Rows from the bottom up, each a list of flattened device names from left to
 # right. {dummy npn} is an npn13G2 unit and {dummy rppd W L B} an rppd, each
-# with every terminal on VSS. Every device of the schematic must appear once.
+# with every terminal on VSS. Every device of the schematic must appear once,
+# or a device with m units once for each unit. Rows start at the riser spine
+# rather than being centred, which cut the wiring capacitance from 13.3 pF to
+# 10.9 pF.
 
 set rows {
     {pmos_switch {
         xsensor/XM20 xsensor/XM21 xsensor/XM22 xsensor/XM23 xsensor/XM24
         xsquarer/XM6 xsquarer/XM7 xmultiplier/XM6 xmultiplier/XM7
-        xsensor/XM11 xsensor/XM12 xsquarer/XM8 xsquarer/XM9
-        xsensor/XM3 xsensor/XM4 xsensor/XMP6 xsensor/XMP6C
+        xsensor/XMD5 xsensor/XMD4 xsensor/XMD3 xsensor/XMD2 xsensor/XMD1 xsensor/XMD0
+        xsensor/XM3 xsensor/XM4 xsensor/XM11 xsensor/XM12 xsquarer/XM8 xsquarer/XM9
+        xsquarer/XMF1 xsquarer/XMF2 xmultiplier/XMF1 xmultiplier/XMF2
     }}
     {pmos_multiplier {
-        xmultiplier/XMP3 xmultiplier/XMP3C xmultiplier/XMP5 xmultiplier/XMP5C
-        xmultiplier/XMP1 xmultiplier/XMP1C xmultiplier/XMP2 xmultiplier/XMP2C
-        xmultiplier/XMP4 xmultiplier/XMP4C
+        xmultiplier/XMP3 xmultiplier/XMP3C xmultiplier/XMP2 xmultiplier/XMP2C
+        xmultiplier/XMP1 xmultiplier/XMP1C
+        xmultiplier/XMP4 xmultiplier/XMP4C xmultiplier/XMP5 xmultiplier/XMP5C
     }}
     {pmos_squarer {
-        xsquarer/XMP1 xsquarer/XMP1C xsquarer/XMP2 xsquarer/XMP2C
-        xsquarer/XMP3 xsquarer/XMP3C xsquarer/XMP4 xsquarer/XMP4C
-        xsquarer/XMP5 xsquarer/XMP5C xsquarer/XMP6 xsquarer/XMP6C
-        xsquarer/XMP7 xsquarer/XMP7C xsquarer/XMP8 xsquarer/XMP8C
+        xsquarer/XMP4 xsquarer/XMP4C xsquarer/XMP2 xsquarer/XMP2C
+        xsquarer/XMP3 xsquarer/XMP3C xsquarer/XMP5 xsquarer/XMP5C
+        xsquarer/XMP1 xsquarer/XMP1C
+        xsquarer/XMP8 xsquarer/XMP8C xsquarer/XMP6 xsquarer/XMP6C
+        xsquarer/XMP7 xsquarer/XMP7C
     }}
     {pmos_terms {
-        xsensor/XMP9 xsensor/XMP9C xsensor/XMP12 xsensor/XMP12C
-        xsensor/XMP14 xsensor/XMP14C xsensor/XMP15 xsensor/XMP15C
-        xsensor/XMP8 xsensor/XMP8C xsensor/XMP10 xsensor/XMP10C
-        xsensor/XMP11 xsensor/XMP11C xsensor/XMP13 xsensor/XMP13C
+        xsensor/XMP9 xsensor/XMP9C xsensor/XMP8 xsensor/XMP8C
+        xsensor/XMP10 xsensor/XMP10C xsensor/XMP13 xsensor/XMP13C
+        xsensor/XMP11 xsensor/XMP11C xsensor/XMP12 xsensor/XMP12C
     }}
     {pmos_bias {
-        xsensor/XMP0 xsensor/XMP0C xsensor/XMP1 xsensor/XMP1C
-        xsensor/XMP2 xsensor/XMP2C xsensor/XMP3 xsensor/XMP3C
-        xsensor/XMP4 xsensor/XMP4C xsensor/XMP5 xsensor/XMP5C
-        xsensor/XMP7 xsensor/XMP7C xsensor/XMP6F xsensor/XMP6FC
+        xsensor/XMP1 xsensor/XMP1C xsensor/XMP2 xsensor/XMP2C
+        xsensor/XMP0 xsensor/XMP0C xsensor/XMP3 xsensor/XMP3C
+        xsensor/XMP4 xsensor/XMP4C xsensor/XMP4X xsensor/XMP4XC
+        xsensor/XMP5 xsensor/XMP5C xsensor/XMP7 xsensor/XMP7C
     }}
-    {npn {
-        {dummy npn} xsensor/XQ2a xsensor/XQ2b xsensor/XQ2c xsensor/XQ2d xsensor/XQ1
-        xsensor/XQ2e xsensor/XQ2f xsensor/XQ2g xsensor/XQ2h {dummy npn}
-        {dummy npn} xsquarer/XQ1 xsquarer/XQ2 xsquarer/XQ3 xsquarer/XQ4 xsquarer/XQ5
-        xsquarer/XQ6 xsquarer/XQ7 {dummy npn}
-        {dummy npn} xmultiplier/XQ1 xmultiplier/XQ2 xmultiplier/XQ3 xmultiplier/XQ4
-        xmultiplier/XQ5 xmultiplier/XQ6 xmultiplier/XQ7 {dummy npn}
+    {pmos_core {
+        xsensor/XMP14 xsensor/XMP14C xsensor/XMP6 xsensor/XMP6C
+        xsensor/XMP6F xsensor/XMP6FC xsensor/XMP15 xsensor/XMP15C
+    }}
+    {npn_ring {
+        {dummy npn} {dummy npn} {dummy npn} {dummy npn}
+        {dummy npn} {dummy npn} {dummy npn} {dummy npn}
+    }}
+    {npn_quad {
+        {dummy npn} xsquarer/XQ7 xsquarer/XQ5 xsquarer/XQ2
+        xmultiplier/XQ2 xmultiplier/XQ7 xmultiplier/XQ5 {dummy npn}
+    }}
+    {npn_quad {
+        {dummy npn} xsquarer/XQ4 xsquarer/XQ6 xsquarer/XQ1
+        xmultiplier/XQ1 xmultiplier/XQ4 xmultiplier/XQ6 {dummy npn}
+    }}
+    {npn_ring {
+        {dummy npn} {dummy npn} {dummy npn} {dummy npn}
+        {dummy npn} {dummy npn} {dummy npn} {dummy npn}
+    }}
+    {npn_sensor {
+        {dummy npn} xsensor/XQ2_01 xsensor/XQ2_02 xsensor/XQ2_03
+        xsensor/XQ2_04 xsensor/XQ2_05 xsensor/XQ2_06 {dummy npn}
+    }}
+    {npn_sensor {
+        {dummy npn} xsensor/XQ2_07 xsensor/XQ2_08 xsensor/XQ1a
+        xsensor/XQ2_09 xsensor/XQ2_10 xsensor/XQ2_11 {dummy npn}
+    }}
+    {npn_sensor {
+        {dummy npn} xsensor/XQ2_12 xsensor/XQ2_13 xsensor/XQ2_14
+        xsensor/XQ2_15 xsensor/XQ1b xsensor/XQ2_16 {dummy npn}
+    }}
+    {npn_sensor {
+        {dummy npn} xsensor/XQ2_17 xsensor/XQ1c xsensor/XQ2_18
+        xsensor/XQ2_19 xsensor/XQ2_20 xsensor/XQ2_21 {dummy npn}
+    }}
+    {npn_sensor {
+        {dummy npn} xsensor/XQ2_22 xsensor/XQ2_23 xsensor/XQ2_24
+        xsensor/XQ1d xsensor/XQ2_25 xsensor/XQ2_26 {dummy npn}
+    }}
+    {npn_sensor {
+        {dummy npn} xsensor/XQ2_27 xsensor/XQ2_28 xsensor/XQ2_29
+        xsensor/XQ2_30 xsensor/XQ2_31 xsensor/XQ2_32 {dummy npn}
+    }}
+    {npn_ring {
+        {dummy npn} {dummy npn} {dummy npn} {dummy npn}
+        {dummy npn} {dummy npn} {dummy npn} {dummy npn}
     }}
     {nmos_mirror {
         xsensor/XMNP xsensor/XMNPC xsensor/XMN7 xsensor/XMN7C
-        xsensor/XMNN xsensor/XMNNC xsensor/XMN8 xsensor/XMN8C
+        xsensor/XMN8 xsensor/XMN8C xsensor/XMNN xsensor/XMNNC
         xsensor/XMN11 xsensor/XMN11C xsensor/XMN0 xsensor/XMN0C
     }}
     {nmos_tail {
-        xsensor/XMN6 xsensor/XMN6C xsquarer/XM2 xsquarer/XM3
-        xmultiplier/XM2 xmultiplier/XM3
+        xsquarer/XM2 xsquarer/XM3 xmultiplier/XM2 xmultiplier/XM3
+        xsensor/XM40
     }}
     {nmos_cells {
-        xsquarer/XM1 xsquarer/XM4 xsquarer/XM5 xsquarer/XMN1 xsquarer/XMN1C
-        xsquarer/XM10 xsquarer/XM11 xsquarer/XM12
-        xmultiplier/XM1 xmultiplier/XM4 xmultiplier/XM5 xmultiplier/XMN1
-        xmultiplier/XMN1C xmultiplier/XMN2 xmultiplier/XMN2C
-        xsensor/XM7 xsensor/XM8 xsensor/XM9 xsensor/XM10
-        xsensor/XM1 xsensor/XM2 xsensor/XM5 xsensor/XM13 xsensor/XM6
-        xsensor/XM14 xsensor/XM15 xsensor/XM16
-        xsensor/XM30 xsensor/XM31 xsensor/XM32 xsensor/XM33
+        xsquarer/XM4 xsquarer/XM5 xmultiplier/XM4 xmultiplier/XM5
+        xsquarer/XMN1 xsquarer/XMN1C xmultiplier/XMN1 xmultiplier/XMN1C
+        xmultiplier/XMN2 xmultiplier/XMN2C
+        xsensor/XMN6 xsensor/XMN6C xsensor/XMN6F xsensor/XMN6FC
+        xsensor/XM7 xsensor/XM8 xsensor/XM9 xsensor/XM10 xsensor/XM1 xsensor/XM2
+        xsensor/XM5 xsensor/XM6 xsensor/XM13 xsensor/XM15 xsensor/XM16
+        xsensor/XM41 xsensor/XM42 xsensor/XM14 xsensor/XM14X
+    }}
+    {nmos_switch {
+        xsensor/XM30 xsensor/XM31 xsensor/XM32 xsensor/XM33 xsensor/XM33X
         xsensor/XM34 xsensor/XM35 xsensor/XM36 xsensor/XM37
+        xsensor/XMS5 xsensor/XMS4 xsensor/XMS3 xsensor/XMS2 xsensor/XMS1 xsensor/XMS0
+        xsensor/XMX4 xsensor/XMX3 xsensor/XMX2 xsensor/XMX1 xsensor/XMX0 xsensor/XMXT
+    }}
+    {sensor_zero {
+        {dummy rppd 0.5 20 39} xsensor/XR4 xsensor/XR1 {dummy rppd 0.5 20 39}
+        xsensor/XMNX xsensor/XMX5
     }}
     {resistors {
-        {dummy rppd 0.5 20 1} xsensor/XR1 xsensor/XR4 {dummy rppd 0.5 20 1}
-        xsensor/XR3 xsensor/XR2 xsquarer/XR1 xmultiplier/XR1 {dummy rppd 0.5 20 1}
+        {dummy rppd 0.5 20 23} xsensor/XR3 xsensor/XR3X {dummy rppd 0.5 20 23}
+        {dummy rppd 0.5 20 6} xsquarer/XR1 xmultiplier/XR1 {dummy rppd 0.5 20 6}
+        {dummy rppd 0.5 20 2} xsensor/XR2 {dummy rppd 0.5 20 2}
         xsensor/XC1
     }}
 }
@@ -90,13 +143,15 @@ set probes {xsensor/q2e xsensor/q1b}
 # between channels vertically on Metal4. Wide metal needs 0.24 um spacing.
 
 set device_gap     1.2
+set well_gap       3.5
 set row_gap        1.0
-set track_pitch    0.6
+set track_pitch    0.55
 set track_width    0.3
 set rail_width     1.2
 set rail_space     0.45
 set strap_width    0.2
-set riser_pitch    0.7
+set riser_pitch    0.55
+set riser_clear    1.2
 set riser_width    0.3
 set supplies       {VSS VDDA}
 
@@ -206,6 +261,11 @@ foreach device [flatten $subckts $top "" $port_map] {
 # Table against schematic
 # ============================================================================
 
+proc unit_count {schematic name} {
+    set params [lindex [dict get $schematic $name] 2]
+    return [expr {[dict exists $params m] ? [dict get $params m] : 1}]
+}
+
 set placed [dict create]
 foreach row $rows {
     foreach entry [lindex $row 1] {
@@ -213,15 +273,16 @@ foreach row $rows {
         if {![dict exists $schematic $entry]} {
             error "placement names $entry, which the schematic does not hold"
         }
-        if {[dict exists $placed $entry]} {
-            error "placement names $entry twice"
-        }
-        dict set placed $entry 1
+        dict incr placed $entry
     }
 }
 foreach name [dict keys $schematic] {
     if {![dict exists $placed $name]} {
         error "schematic device $name has no place in the table"
+    }
+    set count [dict get $placed $name]
+    if {$count != 1 && $count != [unit_count $schematic $name]} {
+        error "placement names $name $count times for [unit_count $schematic $name] units"
     }
 }
 
@@ -233,12 +294,30 @@ foreach name [dict keys $schematic] {
 # PCells through pcells.py, read with 'gds readonly true' so that their layers
 # reach the GDS unchanged.
 
+# The generator rounds a finger width to 10 nm, which would lose a trimmed
+# total width. Such a device is drawn as two cells side by side, the last
+# finger taking the remainder, and LVS merges them again.
+proc mos_parts {params} {
+    set fingers [dict get $params ng]
+    set total [micron [dict get $params w]]
+    set width [expr {round($total / $fingers * 100.0) / 100.0}]
+    if {abs($width * $fingers - $total) < 1e-6 || $fingers == 1} {
+        return [list [list $fingers $width]]
+    }
+    return [list [list [expr {$fingers - 1}] $width] \
+        [list 1 [expr {round(($total - ($fingers - 1) * $width) * 100.0) / 100.0}]]]
+}
+
+# Cells of one device, a MOS device possibly in two parts
 proc cell_key {kind model params} {
     switch $kind {
         mos {
-            set fingers [dict get $params ng]
-            set width [expr {[micron [dict get $params w]] / $fingers}]
-            return [format "%s_w%g_l%g_nf%d" $model $width [micron [dict get $params l]] $fingers]
+            set cells {}
+            foreach part [mos_parts $params] {
+                lassign $part fingers width
+                lappend cells [format "%s_w%g_l%g_nf%d" $model $width [micron [dict get $params l]] $fingers]
+            }
+            return $cells
         }
         npn {return npn_unit}
         rppd {
@@ -261,14 +340,17 @@ proc kind_of {model} {
     error "no layout for model $model"
 }
 
-# Table entries as {kind cell pins}, pins as {PIN NET ...}
+# Table entries as {kind cell pins}, pins as {PIN NET ...}, one for each unit
 set entries [dict create]
 set requests [dict create]
-set dummy_count 0
+set placements {}
+set serial 0
 foreach row $rows {
+    set names {}
     foreach entry [lindex $row 1] {
         if {[lindex $entry 0] eq "dummy"} {
-            set name dummy[incr dummy_count]
+            set name unit[incr serial]
+            lappend names $name
             if {[lindex $entry 1] eq "npn"} {
                 dict set entries $name [list npn npn_dummy {D VSS}]
                 dict set requests npn_dummy "npn dummy=1"
@@ -282,7 +364,7 @@ foreach row $rows {
         }
         lassign [dict get $schematic $entry] model nets params
         set kind [kind_of $model]
-        set cell [cell_key $kind $model $params]
+        set cells [cell_key $kind $model $params]
         switch $kind {
             mos  {set pins [list D [lindex $nets 0] G [lindex $nets 1] S [lindex $nets 2] B [lindex $nets 3]]}
             npn  {set pins [list C [lindex $nets 0] B [lindex $nets 1] E [lindex $nets 2]]}
@@ -291,17 +373,29 @@ foreach row $rows {
         }
         if {$kind eq "npn" && [lindex $nets 3] ne "VSS"} {error "$entry has its substrate off VSS"}
         if {$kind eq "rppd" && [lindex $nets 2] ne "VSS"} {error "$entry has its body off VSS"}
-        dict set entries $entry [list $kind $cell $pins]
+        set copies [expr {[dict get $placed $entry] == 1 ? [unit_count $schematic $entry] : 1}]
+        for {set copy 0} {$copy < $copies} {incr copy} {
+            foreach cell $cells {
+                set name unit[incr serial]
+                lappend names $name
+                dict set entries $name [list $kind $cell $pins]
+            }
+        }
+        set cell [lindex $cells 0]
         switch $kind {
             npn  {dict set requests $cell "npn dummy=0"}
             rppd {dict set requests $cell [format "rppd w=%g l=%g b=%d" [micron [dict get $params w]] \
                       [micron [dict get $params l]] [dict get $params b]]}
             cmim {dict set requests $cell [format "cmim w=%g l=%g" [micron [dict get $params w]] \
                       [micron [dict get $params l]]]}
-            mos  {dict set requests $cell [list $model [dict get $params ng] \
-                      [expr {[micron [dict get $params w]] / [dict get $params ng]}] [micron [dict get $params l]]]}
+            mos  {
+                foreach cell $cells part [mos_parts $params] {
+                    dict set requests $cell [list $model {*}$part [micron [dict get $params l]]]
+                }
+            }
         }
     }
+    lappend placements [list [lindex $row 0] $names]
 }
 
 # PCells
@@ -360,25 +454,11 @@ foreach cell [dict keys $requests] {
 }
 
 # ============================================================================
-# Rows
+# Top cell
 # ============================================================================
 
 load $top
 select top cell
-
-set placements {}
-set dummy_index 0
-foreach row $rows {
-    set names {}
-    foreach entry [lindex $row 1] {
-        if {[lindex $entry 0] eq "dummy"} {
-            lappend names dummy[incr dummy_index]
-        } else {
-            lappend names $entry
-        }
-    }
-    lappend placements [list [lindex $row 0] $names]
-}
 
 # ============================================================================
 # Pins and straps per row
@@ -441,9 +521,17 @@ foreach placement $placements {
     lassign $placement label names
     set points {}
     set x 0.0
+    set well {}
     foreach name $names {
         lassign [dict get $entries $name] kind cell pins
         lassign [dict get $outline $cell] x1 y1 x2 y2
+        # The generator's NWell reaches past the cell outline, so neighbouring
+        # PMOS wells merge. A well on another net is set apart by NW.b1.
+        set body [expr {[string match sg13_hv_pmos* $cell] ? [dict get $pins B] : ""}]
+        if {$body ne "" && $well ne "" && $body ne $well} {
+            set x [expr {$x + $well_gap - $device_gap}]
+        }
+        set well $body
         set origin_x [expr {$x - $x1}]
         lappend points [list $name $kind $cell $pins $origin_x $y1 $y2]
         set x [expr {$x + ($x2 - $x1) + $device_gap}]
@@ -460,23 +548,10 @@ foreach placement $placements {
     puts [format "row %-12s %3d devices %7.1f um wide" $label [llength $names] $x]
 }
 
-# Risers: one column for each net that more than one channel needs
-set riser_x [dict create]
-set spine 0.0
-foreach net $all_nets {
-    set channels 0
-    foreach nets $row_nets {if {$net in $nets} {incr channels}}
-    if {$channels < 2} continue
-    set width [expr {$net in $supplies ? $rail_width : $riser_width}]
-    dict set riser_x $net [expr {$spine + $width / 2.0}]
-    set spine [expr {$spine + $width + $riser_pitch - $riser_width}]
-}
-set x_rows [snap [expr {$spine + 3.0}]]
-
 # Channel tracks, bottom up
 set y 0.0
-set tracks {}
-set instances {}
+set channels {}
+set row_bases {}
 foreach points $row_points nets $row_nets {
     set order [list VSS {*}[lsort [lmap net $nets {expr {$net in $supplies ? [continue] : $net}}]] VDDA]
     set channel [dict create]
@@ -491,7 +566,50 @@ foreach points $row_points nets $row_nets {
         set previous $net
     }
     set y_row [snap [expr {$y + $row_gap}]]
-    set row_top $y_row
+    set height 0.0
+    foreach point $points {
+        lassign $point name kind cell pins origin_x y1 y2
+        set height [expr {max($height, $y2 - $y1)}]
+    }
+    lappend channels $channel
+    lappend row_bases $y_row
+    set y [expr {$y_row + $height + $row_gap}]
+}
+
+# Risers in the spine left of the rows, one for each net that more than one
+# channel needs. Nets whose spans do not overlap share a column.
+set spans {}
+foreach net $all_nets {
+    set centers {}
+    foreach channel $channels {
+        if {[dict exists $channel $net]} {lappend centers [lindex [dict get $channel $net] 0]}
+    }
+    if {[llength $centers] < 2 || $net in $supplies} continue
+    lappend spans [list $net [tcl::mathfunc::min {*}$centers] [tcl::mathfunc::max {*}$centers]]
+}
+set riser_x [dict create]
+set spine 0.0
+foreach net $supplies {
+    dict set riser_x $net [expr {$spine + $rail_width / 2.0}]
+    set spine [expr {$spine + $rail_width + $riser_pitch - $riser_width}]
+}
+set column_tops {}
+foreach span [lsort -real -index 1 $spans] {
+    lassign $span net low high
+    set column 0
+    while {$column < [llength $column_tops] && [lindex $column_tops $column] > $low - $riser_clear} {
+        incr column
+    }
+    if {$column == [llength $column_tops]} {lappend column_tops $high} else {lset column_tops $column $high}
+    dict set riser_x $net [expr {$spine + $column * $riser_pitch + $riser_width / 2.0}]
+}
+set spine [expr {$spine + [llength $column_tops] * $riser_pitch}]
+set x_rows [snap [expr {$spine + 3.0}]]
+
+# Rows
+set tracks {}
+set instances {}
+foreach points $row_points channel $channels y_row $row_bases {
     set placed_points {}
     foreach point $points {
         lassign $point name kind cell pins origin_x y1 y2
@@ -499,10 +617,8 @@ foreach points $row_points nets $row_nets {
         set origin_y [snap [expr {$y_row - $y1}]]
         lappend instances [list $name $kind $cell $origin_x $origin_y]
         lappend placed_points {*}[strap_points $kind $cell $pins $origin_x $origin_y]
-        set row_top [expr {max($row_top, $origin_y + $y2)}]
     }
     lappend tracks [list $channel $placed_points]
-    set y [expr {$row_top + $row_gap}]
 }
 
 # ============================================================================
