@@ -453,6 +453,39 @@ The generator's NWell reaches 0.77 um past the cell outline, so the wells of
 neighbouring PMOS merge at the 1.2 um device gap. A PMOS whose body is not
 on VDDA is now placed 3.5 um from its neighbours.
 
+5.10 Wiring capacitance across empty rows
+-----------------------------------------
+
+With the rows centred on the widest one, every track with a riser ran across
+the empty space beside the 62 um wide npn array, and the core carried
+13.3 pF of wiring capacitance. Rows now start at the riser spine, which gives
+10.9 pF (pex of signoff).
+
+5.11 Trimmed widths rounded by the generator
+--------------------------------------------
+
+The generator rounds each finger to 10 nm, so the MSB unit of the X0 DAC,
+trimmed to 31.94 um in 16 fingers, was drawn 32 um wide, and LVS's tolerance
+of 1 % hid the loss. Such a device is drawn in two parts, 15 fingers of
+2.00 um and one of 1.94 um, which LVS merges back.
+
+5.12 Dummy units in the operating point
+---------------------------------------
+
+The 40 dummy npn13G2 units, all terminals on VSS, are named in
+singular-matrix warnings at the first operating point at 75 C, and dynamic
+gmin stepping clears them every time. A trim deck of the extracted core
+takes 72 s against 28 s on the schematic, most of it from the 568 MOS
+fingers that Magic extracts one by one. No other connection of a dummy
+passes LVS, so the dummies stay.
+
+5.13 Floating rppd bodies
+-------------------------
+
+Magic extracts each rppd body as a node of its own holding 5 fF to 55 fF,
+which signoff ties to ground through 1e15 ohm (15 nodes). The drawing has
+no such floating piece, so they are left as they are.
+
 6 Continuous integration
 ========================
 
