@@ -116,8 +116,10 @@ crossings: all
 	@mkdir -p $(BUILD)/crossings
 	@for corner in slow_hot fast_cold slow_bcs fast_wcs; do \
 	    for bench in terms startup summer_dc sh_step; do \
-	        signoff sim benches/blocks.toml $$bench --corner $$corner \
+	        signoff sim benches/blocks.toml $$bench --corner $$corner --samples 0 \
 	            > $(BUILD)/crossings/$${bench}_$$corner.log 2>&1 || echo "$$bench at $$corner: failed"; \
+	        grep -hE '^ *[a-z_0-9]+ += ' $(BUILD)/signoff/blocks.sim.$$bench/spec/$$bench/$$corner/run.log \
+	            > $(BUILD)/crossings/$${bench}_$$corner.figures 2>/dev/null; \
 	        grep -E "^$$bench $$corner:" $(BUILD)/crossings/$${bench}_$$corner.log; \
 	    done; \
 	done

@@ -18,7 +18,6 @@ TEMPERATURES = np.arange(-30.0, 75.1, 5.0)
 # The sweep runs downwards, because the operating point converges far more
 # easily at 75 C and each colder point then starts from its neighbour.
 SWEEP = "dc temp 75 -30 -5"
-WARM_START = "dc temp 75 75 1"
 RANGE = (1.10, 3.07)
 MARGIN = 0.1
 MIDSCALE = [128, 128, 128, 128]
@@ -45,12 +44,13 @@ def sweeps(corner, name, word_sets, x0, analysis=SWEEP):
     """One DC run for each word set. Returns the plots and the npn13G2 nodes.
 
     A deck that starts away from mid-scale words first solves the mid-scale
-    point at 75 C and moves the words from there, because the extracted core
-    found no operating point from scratch at the trimmed words.
+    point at the analysis's first temperature and moves the words from there,
+    because the extracted core found no operating point from scratch at the
+    trimmed words.
     """
     control = []
     if list(word_sets[0]) != MIDSCALE:
-        control += [WARM_START, macro.alter_words(word_sets[0], corner.vdd, x0)]
+        control += [warm_start(analysis), macro.alter_words(word_sets[0], corner.vdd, x0)]
     for index, codes in enumerate(word_sets):
         if index:
             control.append(macro.alter_words(codes, corner.vdd, x0))
@@ -58,6 +58,14 @@ def sweeps(corner, name, word_sets, x0, analysis=SWEEP):
     macro.run(corner, name, macro.released(MIDSCALE, x0=x0), "\n".join(control))
     plots = [rising(macro.read_raw(corner.folder / f"{name}_{index}.raw")[0]) for index in range(len(word_sets))]
     return plots, macro.npn_nodes(corner.folder / f"{name}.sp")
+
+
+def warm_start(analysis):
+    """A one-point sweep at the first temperature of a DC temperature sweep."""
+    words = analysis.split()
+    if len(words) != 5 or words[:2] != ["dc", "temp"]:
+        raise BenchError(f"'{analysis}' is not a DC temperature sweep")
+    return f"dc temp {words[2]} {words[2]} 1"
 
 
 def rising(plot):

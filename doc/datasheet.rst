@@ -10,17 +10,24 @@ abicheb datasheet
 =============
 
 abicheb synthesises the varactor control voltage VCTRL of a TCXO on IHP
-SG13G2. A 1:8 npn13G2 delta-VBE sensor gives the normalised temperature
-x = (T - 22.5 C)/52.5 K as the current pair T1 = 1.5 I0 (1 +/- 0.8 x), where
-I0 = VREF/R_R is 2.85 uA at typical (terms bench, schematic). A Gilbert squarer forms
-T2 = 1.5 I0 (1 +/- 0.32 T2(x)) from two copies of T1, and a second Gilbert
-cell forms the T3 pair from T1 and T2 with the T1 share subtracted. Each pair
-drives two rhigh R-2R ladders steered by a coefficient word, a constant
-current drives a third ladder, and the summing amplifier turns the current
-into SUM into a voltage across R_F. R_F and R_R are one rppd geometry, so the
-output scale is VREF times a resistor ratio and is flat in temperature. An
-NMOS-input buffer drives the 20 pF varactor through a hold switch onto a
-20 pF cap_cmim, which holds VCTRL while the macro is powered down.
+SG13G2. A delta-VBE sensor of 4 against 32 npn13G2 unit instances gives the
+normalised temperature x = (T - 22.5 C)/52.5 K as the current pair
+T1 = 1.5 I0 (1 +/- 0.8 x), where I0 = VREF/R_R. A 6-bit sensor-zero word X0
+moves the zero of x by (code - 31.5)/64, so the trim can bring back a zero
+that mismatch has moved. A Gilbert squarer forms T2 = 1.5 I0 (1 +/- 0.32 T2)
+from two copies of T1, and a second Gilbert cell forms the T3 pair from T1
+and T2 with the T1 share subtracted. Each pair drives two rhigh R-2R ladders
+steered by a coefficient word, a constant current of 1.25 I0 drives a third
+ladder, and the summing amplifier turns the current into SUM into a voltage
+across R_F. R_F and R_R are one rppd geometry, so the output scale is VREF
+times a resistor ratio and is flat in temperature. An NMOS-input buffer
+drives VCTRL through a hold switch and R_H, a 1 MOhm rhigh resistor, and a
+20 pF cap_cmim holds VCTRL while the macro is powered down.
+
+The sensor and both Gilbert cells form the drawn core tgen_core. Every macro
+figure below comes from ngspice with tgen_core extracted from its layout and
+the rest of the macro on its schematic netlists with estimated wire loads,
+unless it says otherwise.
 
 2 Ports
 =======
@@ -48,7 +55,7 @@ The macro has the ports below. The words are static.
      - ground and substrate
    * - VREF
      - input
-     - 1.2 V
+     - 1.2 V +/- 1 %
      - reference from the host, drives gates only
    * - EN
      - input
@@ -58,6 +65,11 @@ The macro has the ports below. The words are static.
      - input
      - VDDD
      - 1 opens the hold switch
+   * - X0_5 to X0_0
+     - input
+     - VDDA
+     - sensor-zero word, offset binary, moves the zero of x by
+       (code - 31.5)/64
    * - C0_7 to C0_0
      - input
      - VDDA
@@ -69,7 +81,7 @@ The macro has the ports below. The words are static.
    * - VCTRL
      - output
      - 1.10 V to 3.07 V
-     - varactor control voltage into 20 pF
+     - varactor control voltage into 20 pF, through R_H
 
 The sequencer abicheb_seq runs from VDDD on a 1 MHz clock. Its ports are
 clk, rst_n (asynchronous, active low), wake (asynchronous, synchronised in two
@@ -84,21 +96,21 @@ When wake falls it sets hold on the next edge and clears en one cycle later,
 so the switch opens before the buffer loses bias. A burst that ends before
 the count returns to rest with hold set.
 
-The capacitor holds nothing useful after reset. Every burst until the first
-ready therefore clears hold together with en, so the buffer charges the
-capacitor while the rest settles, and ready still waits for the count. An
-aborted burst of this kind sets hold one cycle before en falls.
+The hold capacitor holds nothing useful after reset. Every burst until the
+first ready therefore clears hold together with en, so the buffer charges
+the hold capacitor and the varactor through R_H while the rest settles, and
+ready waits FIRST_CYCLES (400) instead of SETTLE_CYCLES. An aborted burst of
+this kind sets hold one cycle before en falls.
 
 Inside the macro the buffer stays biased whenever HOLD is low, and its
 output pull-down acts only with EN low and HOLD high, so a reset in the
 released state opens the switch before the buffer can disturb VCTRL.
 
-4 Output scale and words
-========================
+4 Output scale, words and trim
+==============================
 
-The words weight the terms with the full-scale spans below, from the design
-currents and R_F = R_R (summer_dc bench on the schematic, with stand-in term
-currents).
+The words weight the terms with the full-scale spans below (summer_dc bench
+on the schematic, with stand-in term currents, at typical).
 
 .. list-table::
    :header-rows: 1
@@ -108,9 +120,9 @@ currents).
      - Span at VCTRL
      - Half LSB
    * - C0
-     - constant
-     - 1.20 V
-     - 2.3 mV
+     - constant, 1.31 V to 2.80 V
+     - 1.49 V
+     - 2.9 mV
    * - C1
      - T1
      - 2.87 V
@@ -124,181 +136,67 @@ currents).
      - 1.38 V
      - 2.7 mV
 
+X0 spans -0.480 to +0.488 in x at typical, a step of 0.0154 (terms bench on
+the schematic).
+
 The target is the minimax cubic of Table 1 of "CCII-based TCXO using a
 Thermistor Network", 2.1035 + 0.9050 T1 + 0.1740 T2 - 0.4091 T3 volts, which
 spans 1.129 V to 3.035 V and lies up to 111.6 mV from the table. The trim
-steps each word by 48 codes from mid-scale in DC temperature sweeps, fits the
-four words by the five-point exchange at the table's fourteen temperatures,
-searches the neighbouring integer words, corrects C0 at 25 C against the
-affine model and searches again. The words fitted at typical by the trim
-bench on the schematic are 93, 204, 165 and 54 (fit/words_typical.txt).
+first sweeps temperature at mid-scale words and with C0 and C1 stepped by
+48 codes, at X0 code 32. The C1 step alone gives the T1 term, whose zero Tz
+sets the offset of x as 5.63 (295.65 K / Tz - 1), and X0 moves by that
+offset in steps of 1/64. A second pair at the new code confirms the offset
+within 0.008, with up to three passes. The C2 and C3 sweeps follow at that
+code. The exchange fits the four words at the table's fourteen temperatures,
+a search over the neighbouring integer words minimises the largest error, and
+C0 is corrected at 25 C against the affine model before a second search.
+The typical X0 and words, fitted by the trim bench on the schematic, are 32,
+128, 204, 164 and 52 (fit/words_typical.txt).
 
 5 Characteristics
 =================
 
 The figure shows VCTRL of the trimmed macro at typical against the target
 cubic and Table 1, with the synthesis error below it. It comes from the final
-sweep of the trim bench on the schematic netlists and is drawn by
-`make plots` (doc/plot_vctrl.py).
+sweep of the trim bench and is drawn by `make plots` (doc/plot_vctrl.py). It
+was drawn from the first cut's schematic run and is not redrawn yet.
 
 .. image:: vctrl_typ.png
    :width: 480
 
-
-The table below gives each row of the specification with the worst figure
-over the corners typ (tt, 3.3 V, 27 C), slow (ss, 3.3 V, -30 C, wcs
-passives) and fast (ff, 3.6 V, 75 C, bcs passives). Every figure comes from
-the signoff run of the first cut on the schematic netlists, with estimated
-wire loads; no layout is extracted yet.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Row
-     - Limit
-     - typ
-     - slow
-     - fast
-     - Bench
-   * - Synthesis error after trim
-     - 30 mV
-     - 5.04 mV
-     - 6.31 mV
-     - 4.39 mV
-     - trim
-   * - Synthesis error after trim, 10 mismatch samples at typ
-     - 30 mV
-     - 16.7 mV to 36.7 mV in 3 samples, 7 clip
-     -
-     -
-     - trim
-   * - Untrimmed error, typical words (reported)
-     -
-     - 5.04 mV
-     - 38.1 mV
-     - 11.6 mV
-     - trim
-   * - Largest VCE of any npn13G2, DC
-     - 1.2 V
-     - 0.83 V
-     - 0.83 V
-     - 0.83 V
-     - trim
-   * - Settled VCTRL against the fitted cubic, sequencer acting
-     - 30 mV
-     - 0.83 mV
-     - 5.12 mV
-     - 4.08 mV
-     - wake
-   * - Wake-up (worse of first and later burst)
-     - 20 us
-     - 17.5 us
-     - 16.5 us
-     - 17.0 us
-     - wake
-   * - Release step
-     - 3 mV
-     - 2.89 mV
-     - 0.77 mV
-     - 2.12 mV
-     - wake
-   * - Step on reset in the released state (reported)
-     -
-     - 0.10 mV
-     - 0.08 mV
-     - 0.14 mV
-     - wake
-   * - Hold droop over 1 ms
-     - 10 mV
-     -
-     -
-     - 0.38 mV
-     - droop
-   * - Active current
-     - 300 uA
-     - 193 uA
-     - 168 uA
-     - 222 uA
-     - wake
-   * - Power-down current
-     - 200 nA
-     - 0.23 nA
-     - 0.13 nA
-     - 4.2 nA
-     - wake
-   * - Phase margin, summing loop
-     - 55 deg
-     - 84.5 deg
-     - 85.2 deg
-     - 88.7 deg
-     - pm_sum
-   * - Phase margin, buffer into 20 pF
-     - 55 deg
-     - 93.6 deg
-     - 92.8 deg
-     - 92.5 deg
-     - pm_buf
-   * - Phase margin, unit-current and reference loops
-     - 55 deg
-     - 64.7 deg
-     - 65.5 deg
-     - 59.8 deg
-     - loops
-   * - PTAT current after a supply ramp, over its operating point
-     - 0.99 to 1.01
-     - 1.000
-     - 1.000
-     - 1.000
-     - startup
-   * - Output noise, 10 Hz to 100 kHz, estimate from .noise
-     -
-     - 3.0 mV rms
-     -
-     -
-     - noise
-
-At the ends of the VCTRL range on slow (-9 C and 61 C) the wake bench gives a wake-up
-of 16.7 us and 19.5 us and a release step of 1.8 mV and 13.8 mV, which misses
-the 3 mV row at 61 C.
+@@CHARACTERISTICS@@
 
 6 Release step and noise
 ========================
 
-Transient simulation in ngspice is noiseless, so the simulated release step
-leaves out sampled noise. The table below gives the release-step budget with
-the simulated and estimated lines.
+@@NOISE@@
 
-.. list-table::
-   :header-rows: 1
+7 Crossings, reference limits and sensor spread
+===============================================
 
-   * - Source
-     - Figure
-     - Origin
-   * - Droop over the 100 us power-down of the wake bench
-     - below 0.1 mV
-     - wake bench at 61 C on slow, schematic
-   * - Unsettled output, charge injection and feedthrough
-     - 0.77 mV to 2.89 mV
-     - wake bench release step, schematic
-   * - Sampled noise, 3 sigma of two samples
-     - not met, see below
-     - noise bench estimate
-   * - Limit
-     - 3 mV
-     - specification
+@@OUTSIDE@@
 
-The noise bench gives 3.0 mV rms at VCTRL from 10 Hz to 100 kHz and 4.0 mV rms
-to 10 MHz at typical. Two samples of that noise differ by far more than the
-1 mV that the budget allows, so the release step with noise is not met. The
-sources are not broken down yet; the summer alone gave 0.50 mV rms in a
-.noise run with stand-in term currents on its schematic, which is not kept in
-the project.
+8 Layout
+========
 
-7 Verification
+The drawn core tgen_core holds the sensor and both Gilbert cells in
+440.6 um by 416.6 um (183,541 um2, tgen_core.area_um2 of the signoff run)
+with 10.9 pF of wiring capacitance. The 4 Q1 units sit in common centroid
+among the 32 Q2 units of a 6 x 6 array, ringed by dummies. The Gilbert quads
+sit cross-coupled in a ringed block of their own, the X0 DAC beside the
+V-to-I resistor, and matched rppd pairs between dummies. The signoff run of
+signoff/tgen_core.toml gives zero DRC errors in the kit's deck, an LVS match
+of 212 devices, and a start-up ratio of 1.000 at typ, slow and fast on the
+extracted core alone.
+
+.. image:: tgen_core.png
+   :width: 400
+
+9 Verification
 ==============
 
 Each row of the specification is judged by the signoff command on the benches
-below. The figures above come from those benches on the schematic netlists.
+below.
 
 .. list-table::
    :header-rows: 1
@@ -308,8 +206,8 @@ below. The figures above come from those benches on the schematic netlists.
      - What it runs
    * - trim
      - command
-     - block runs, exchange fit, search, C0 correction and final sweep from
-       -30 C to 75 C in 5 K steps
+     - X0 passes, block runs, exchange fit, search, C0 correction and final
+       sweep from -30 C to 75 C in 5 K steps
    * - wake
      - command
      - trim, then the macro with the sequencer in d_cosim over two bursts
@@ -324,18 +222,18 @@ below. The figures above come from those benches on the schematic netlists.
    * - startup
      - deck
      - supply ramp from zero with EN high, core current over its started
-       operating point
+       operating point, also on the extracted core alone
    * - noise
      - deck
-     - .noise of VCTRL from 10 Hz to 100 kHz and to 10 MHz, and a check that
-       rppd makes thermal noise
+     - .noise of VCTRL and of the buffer output from 10 Hz to 100 kHz, the
+       share of each block, and a check that rppd makes thermal noise
 
-The block benches terms.sp, summer_dc.sp and sh_step.sp characterise single
-blocks and are run by hand with `make blocks`.
+The block benches terms.sp, summer_dc.sp, summer_settle.sp, summer_loop.sp,
+summer_noise.sp and sh_step.sp characterise single blocks and run by hand
+with `make blocks` or through benches/blocks.toml.
 
-8 Open items
-============
+10 Open items
+=============
 
 signoff/pending lists every row and part that is not met or not built, with
-its reason. The real-number model, the sequencer's own bench, its flow and
-the drawn core are not built yet.
+its reason.

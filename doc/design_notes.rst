@@ -355,13 +355,25 @@ reach.
 ---------------------------------------------------
 
 With Q1 and Q2 of 4 and 32 unit instances and the X0 word, every one of the
-ten fixed seeds at typical runs its block sweeps without clipping, X0 brings
-the zero of x within -0.0026 to +0.0067, and the synthesis error after trim
-lies between 11.4 mV and 29.4 mV (trim bench over ten seeds, schematic,
-signoff sim). The worst sample meets the 30 mV row by 0.6 mV. The spread that
-is left comes from the Gilbert quads, which are still single devices, so the
-next step is quads of unit instances. Without X0 the same seeds give 230 mV
-to 1289 mV with the typical words (untrimmed_error_mv).
+ten fixed seeds at typical runs its block sweeps without clipping, and X0
+brings the zero of x within -0.0044 to +0.0015 (trim bench over ten seeds,
+extracted core, signoff run). The synthesis error after trim lies between
+15.1 mV and 43.9 mV, and two samples miss the 30 mV row (33.7 mV and
+43.9 mV). The same seeds draw other values on the schematic, where the ten
+samples gave 11.4 mV to 29.4 mV. The error that is left comes from the
+Gilbert quads, which are still single devices: a quad offset multiplies
+(1 - w^2), which is quartic in x. The next attempt builds the quads from unit
+instances. Without X0 the same seeds give 235 mV to 713 mV with the typical
+words (untrimmed_error_mv).
+
+4.5.2 A correction point that did not converge
+----------------------------------------------
+
+On the extracted core the final sweep at the trimmed words found no
+operating point at 75 C, and after the fix below the C0 correction point at
+25 C ran into the bench's time limit in one mismatch sample. Each trim deck
+that starts away from mid-scale words now solves the mid-scale point first at
+the temperature where its analysis starts, and moves the words from there.
 
 4.6 Release step at the top of the range on slow
 ------------------------------------------------

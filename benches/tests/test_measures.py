@@ -208,6 +208,14 @@ def test_spend_sign_follows_gain():
     assert up[0] == 138 and down[0] == 118
 
 
+def test_warm_start_at_the_first_temperature():
+    assert trim.warm_start("dc temp 75 -30 -5") == "dc temp 75 75 1"
+    assert trim.warm_start("dc temp 25 25 1") == "dc temp 25 25 1"
+    for analysis in ("tran 1n 1u", "dc temp 75"):
+        with pytest.raises(BenchError):
+            trim.warm_start(analysis)
+
+
 def test_rising_orders_a_downward_sweep():
     plot = {"temp-sweep": np.array([75.0, 25.0, -30.0]), "v(vctrl)": np.array([2.7, 2.0, 1.8])}
     ordered = trim.rising(plot)
