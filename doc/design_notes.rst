@@ -354,12 +354,13 @@ reach.
 4.5.1 Synthesis error over mismatch, second attempt
 ---------------------------------------------------
 
-With Q1 and Q2 of 4 and 32 unit instances and the X0 word, every one of the
-ten fixed seeds at typical runs its block sweeps without clipping, and X0
-brings the zero of x within -0.0044 to +0.0015 (trim bench over ten seeds,
-extracted core, signoff run). The synthesis error after trim lies between
-15.1 mV and 43.9 mV, and two samples miss the 30 mV row (33.7 mV and
-43.9 mV). The same seeds draw other values on the schematic, where the ten
+With Q1 and Q2 of 4 and 32 unit instances and the X0 word, the fixed seeds at
+typical run their block sweeps without clipping (trim bench over ten seeds,
+extracted core, signoff run). In the nine samples that finished, X0 brings
+the zero of x within -0.0044 to +0.0015, and the synthesis error after trim
+lies between 15.1 mV and 43.9 mV, two samples missing the 30 mV row
+(33.7 mV and 43.9 mV). The tenth ran into the bench's time limit (note
+4.5.2). The same seeds draw other values on the schematic, where the ten
 samples gave 11.4 mV to 29.4 mV. The error that is left comes from the
 Gilbert quads, which are still single devices: a quad offset multiplies
 (1 - w^2), which is quartic in x. The next attempt builds the quads from unit
