@@ -174,7 +174,128 @@ was drawn from the first cut's schematic run and is not redrawn yet.
 7 Crossings, reference limits and sensor spread
 ===============================================
 
-@@OUTSIDE@@
+The runs below are make targets outside CI, on the schematic netlists of
+every block. Their results are kept here, misses included.
+
+The block benches ran once at the crossings of the corners (`make
+crossings`): slow and hot (ss, 3.3 V, 75 C, wcs passives), fast and cold at
+low supply (ff, 3.3 V, -30 C, bcs passives), and passives against
+transistors (ss with bcs passives at 3.3 V and -30 C, ff with wcs passives
+at 3.6 V and 75 C). The table gives their figures. Every block works at
+every crossing.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Bench
+     - slow, hot
+     - fast, cold
+     - ss, bcs
+     - ff, wcs
+   * - x gain
+     - terms
+     - 0.996
+     - 1.005
+     - 1.005
+     - 0.994
+   * - x offset at X0 code 32
+     - terms
+     - 0.0155
+     - 0.0016
+     - -0.0009
+     - 0.0218
+   * - X0 step in x
+     - terms
+     - 0.0155
+     - 0.0153
+     - 0.0153
+     - 0.0155
+   * - Largest residual after a cubic, T1/T2/T3
+     - terms
+     - 0.1/1.0/4.2 nA
+     - 0.3/0.5/5.3 nA
+     - 0.1/0.9/3.0 nA
+     - 0.3/0.8/2.8 nA
+   * - Largest VCE and VBC of any npn13G2
+     - terms
+     - 0.81/0.06 V
+     - 0.81/0.05 V
+     - 0.82/0.05 V
+     - 0.80/0.06 V
+   * - Core current after a supply ramp, over its operating point
+     - startup
+     - 1.000
+     - 1.000
+     - 1.000
+     - 1.000
+   * - C0 range at VCTRL
+     - summer_dc
+     - 1.304 V to 2.793 V
+     - 1.315 V to 2.806 V
+     - 1.295 V to 2.785 V
+     - 1.329 V to 2.818 V
+   * - Buffer settling, release step, droop over 1 ms
+     - sh_step
+     - 3.3 us, 0.05 mV, 0.01 mV
+     - 2.0 us, 0.07 mV, 0.00 mV
+     - 2.4 us, 0.06 mV, 0.00 mV
+     - 2.9 us, 0.05 mV, 0.34 mV
+
+The C0 range keeps its 1.49 V span at every crossing but moves by up to
+25 mV, so a crystal whose cubic has a constant within about 30 mV of 1.3 V or
+2.8 V cannot be reached at every corner. This is listed in signoff/pending.
+
+The trim ran at both ends of the reference's tolerance (`make vref`). The
+table gives the X0 code it chose, the offset of x left after it and the
+synthesis error after trim. The error holds at both ends. At 1.212 V on slow
+the offset of x after X0 is 0.0081, just outside the 0.008 that the project
+holds at 1.2 V, and is listed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - VREF
+     - Corner
+     - X0 code
+     - Offset of x
+     - Synthesis error
+   * - 1.188 V
+     - typ
+     - 35
+     - 0.0026
+     - 7.78 mV
+   * - 1.188 V
+     - slow
+     - 34
+     - 0.0073
+     - 5.90 mV
+   * - 1.188 V
+     - fast
+     - 35
+     - 0.0023
+     - 6.48 mV
+   * - 1.212 V
+     - typ
+     - 28
+     - 0.0007
+     - 4.28 mV
+   * - 1.212 V
+     - slow
+     - 27
+     - 0.0081
+     - 6.02 mV
+   * - 1.212 V
+     - fast
+     - 28
+     - 0.0005
+     - 5.23 mV
+
+The core alone ran over 30 fixed mismatch seeds at typical with X0 at code 32
+(`make sensor-mc`). The zero of x lies between -0.360 and +0.201 with a sigma
+of 0.133, inside the X0 range of -0.480 to +0.488. The X0 step spreads from
+0.0142 to 0.0159 in x.
+
 
 8 Layout
 ========
