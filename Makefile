@@ -20,7 +20,7 @@ export PDK := ihp-sg13g2
 
 .PHONY: all netlist rtl layout picture fit typ plots words responses blocks corners mc vref crossings sensor-mc test pytest signoff setup clean
 
-all: netlist rtl
+all: netlist rtl $(LAYOUT)/tgen_core.spice
 
 # ============================================================================
 # Netlists

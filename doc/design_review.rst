@@ -105,17 +105,17 @@ A second reading of the plan and the specification gave the cases below.
      - high
      - The T2 span is 1.15 V (T2 pair 1.5 I0 (1 +/- 0.32 T2)), which holds
        the word in range up to d = 0.16.
-     - trim bench over mismatch samples, which the first cut misses for
-       other reasons; a trim at both VREF limits is not built yet and is
-       listed as pending
+     - trim bench over mismatch samples, and make vref, which trims at
+       1.188 V and 1.212 V at every corner with the T2 word in range
+       (results in the datasheet)
    * - S2
      - A first burst aborted after a few cycles leaves a partly charged
        capacitor, and the next burst trusts it and releases late with ready.
      - high
      - Every burst until the first ready releases with en, and an abort sets
        hold one cycle before en falls.
-     - the sequencer's self-checking bench, not built yet and listed as
-       pending
+     - the sequencer's self-checking bench, not built yet and listed in
+       signoff/pending
    * - S3
      - Wake-up and release step are measured only at the corner
        temperatures, never at the ends of the VCTRL range (1.13 V near -9 C
@@ -123,8 +123,7 @@ A second reading of the plan and the specification gave the cases below.
      - medium
      - Run the wake bench on slow also at -9 C and 61 C with trimmed words.
        The case holds: the release step is 13.8 mV at 61 C.
-     - own rows wake_up_range_ends and release_step_range_ends; the release
-       step there is listed as pending
+     - own rows wake_up_range_ends and release_step_range_ends
 
 3 Review of the first cut
 =========================
@@ -151,7 +150,9 @@ the findings that were fixed in the plan and the runs that cover them.
      - Q1 and Q2 of 4 and 32 unit instances, and a 6-bit sensor-zero word
        X0 that the trim sets before the block runs.
      - rows synthesis_error_mismatch, x_offset and x_offset_mismatch (trim
-       bench), and the 30-sample sensor run of make sensor-mc
+       bench), and the 30-sample sensor run of make sensor-mc. The Gilbert
+       quads are still single devices, and two seeds miss with the extracted
+       core (listed in signoff/pending)
    * - R10
      - At 61 C on slow VSUM overshot by about 150 mV after enable and was
        still 16.4 mV high at the release, which gave a 13.8 mV release step.
@@ -159,21 +160,27 @@ the findings that were fixed in the plan and the runs that cover them.
      - VSUM within 0.5 mV of its final value 12 us after EN at every corner
        and at both ends of the VCTRL range.
      - rows release_step, release_step_range_ends and wake_up_range_ends,
-       and vsum_release_mv printed by the wake bench
+       and vsum_release_mv printed by the wake bench. The faster summing
+       loop settles VSUM by the release, but the core's currents settle
+       too late for 0.5 mV at 12 us (listed in signoff/pending)
    * - R11
      - 3.0 mV rms of output noise from 10 Hz to 100 kHz against 0.24 mV
        planned, while the shot noise of a 5 uA core alone gives 1.1 mV.
      - high
      - A 1.0 mV budget by block at the buffer output, a core of 15 uA or
        more, degenerated mirrors and R_H behind the buffer.
-     - noise bench (vn_uvrms, vn_buffer_uvrms and the share of each block)
+     - noise bench (vn_uvrms, vn_buffer_uvrms and the share of each block).
+       The core still runs at about 5 uA, and 1.43 mV rms at VCTRL is listed
+       in signoff/pending
    * - R12
      - The PTAT core's own loop and the curvature loop between sensor and
        squarer had no stability figure.
      - medium
      - Both loops are brought out as port pairs of tgen_core and opened one
-       at a time.
-     - row pm_other_loops (loops bench)
+       at a time. Neither reaches 0 dB, so each is stable whatever its phase
+       and the bench reports its gain margin.
+     - row pm_other_loops (loops bench), with ptat and curvature gain
+       margins printed
    * - R13
      - 1.54 V across a squarer quad transistor for about 1 us after enable,
        which no DC sweep saw.
@@ -187,7 +194,9 @@ the findings that were fixed in the plan and the runs that cover them.
      - medium
      - C0 spans 1.3 V to 2.8 V, with IC0 raised by a quarter.
      - fit tests on cubics centred at 1.35 V and 2.75 V, on an ideal
-       response and on the committed typical response
+       response and on the committed typical response, and the C0 range of
+       make crossings (listed in signoff/pending where it moves past the
+       ends)
 
 4 Review of the revised plan
 ============================
@@ -233,9 +242,11 @@ and the kit's model files. The table gives the findings.
      - Each current copy that forms x adds its noise through the 5.63
        lever, and an ideal VREF source hides 0.64 mV of host noise.
      - medium
-     - VREF filtered in rppd and cap_cmim inside the sensor, and the noise
-       bench feeds VREF through 2.41 MOhm, whose thermal noise equals the
-       host's 0.2 uV per root hertz.
+     - The noise bench feeds VREF through 2.41 MOhm, whose thermal noise
+       equals the host's 0.2 uV per root hertz. With R_H behind the buffer
+       the host's share at VCTRL is 0.13 mV rms against its 0.30 mV line,
+       so no filter was built into the sensor. A 25 us filter made I0 creep
+       after each enable (design notes 1.9).
      - noise bench shares (vn_share_vref_host_uvrms, vn_share_sensor_uvrms)
    * - R19
      - Three sigma of the difference of two samples of 1.0 mV of mostly
