@@ -158,8 +158,8 @@ The typical X0 and words, fitted by the trim bench on the schematic, are 32,
 
 The figure shows VCTRL of the trimmed macro at typical against the target
 cubic and Table 1, with the synthesis error below it. It comes from the final
-sweep of the trim bench and is drawn by `make plots` (doc/plot_vctrl.py). It
-was drawn from the first cut's schematic run and is not redrawn yet.
+sweep of the trim bench at typical on the schematic (the run of `make
+responses`) and is drawn by `make plots` (doc/plot_vctrl.py).
 
 .. image:: vctrl_typ.png
    :width: 480
@@ -169,7 +169,44 @@ was drawn from the first cut's schematic run and is not redrawn yet.
 6 Release step and noise
 ========================
 
-@@NOISE@@
+Transient simulation in ngspice is noiseless, so the simulated release step
+leaves out sampled noise. The noise bench estimates the noise from .noise at
+typical with the typical words, with the host's 0.2 uV per root hertz on VREF
+given by a 2.41 MOhm source resistor. It gives 1.43 mV rms at VCTRL from
+10 Hz to 100 kHz, and 3.17 mV rms at the buffer output ahead of R_H, against a
+budget of 1.0 mV at the buffer output. The table gives the share of each
+block at VCTRL (noise bench, schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Share at VCTRL, mV rms
+     - Budget, mV rms
+   * - Sensor core, copies that form x, X0 DAC
+     - 1.38
+     - 0.80
+   * - Host reference through VREF
+     - 0.13
+     - 0.30
+   * - Gilbert cells and their folds
+     - 0.24
+     - 0.30
+   * - Ladders, sinks and summing amplifier
+     - 0.26
+     - 0.35
+   * - Buffer
+     - 0.03
+     - 0.05
+
+The sensor's share is above its line because its delta-VBE core still runs
+at about 5 uA. Two samples of 1.43 mV rms differ by 6.1 mV at three sigma,
+so a release onto a value held from an earlier burst can step by more than
+the 3 mV row once noise is counted, although the noiseless wake bench gives
+at most 1.5 mV. Both are listed in signoff/pending. rppd and rhigh make
+thermal noise in the same run (rppd_noise_ratio of 1.01 against an ideal
+resistor).
+
 
 7 Crossings, reference limits and sensor spread
 ===============================================

@@ -18,7 +18,7 @@ import macro  # noqa: E402
 import trim  # noqa: E402
 from macro import chebfit  # noqa: E402
 
-RUN = ROOT / "build" / "runs" / "trim_typ" / "final_0.raw"
+RUN = ROOT / "build" / "runs" / "trim_typ" / "final_0_0.raw"
 OUT = ROOT / "doc" / "vctrl_typ.png"
 
 
