@@ -396,6 +396,29 @@ symbol, and make_symbol does not overwrite an existing symbol. The symbols
 were deleted and made again, and the Makefile now rebuilds a netlist when its
 symbol changes.
 
+4.8 Extracted core that starts late
+-----------------------------------
+
+With tgen_core extracted from its layout, the wake bench gave a wake-up of
+20.2 us, 24.2 us and 20.7 us at typ, slow and fast, a release step of
+14.8 mV at typical, and 1.78 V across an npn13G2 during wake-up. VSUM was
+still 0.79 V from its final value at the release at typical. The same
+benches on the core's schematic give 16.5 us, at most 1.5 mV and 1.03 V
+(signoff sim of the wake bench at every corner). The 10.9 pF of wiring that
+the extraction adds slows the core's start after EN, whose bias lines run
+at microamps. The macro is judged on the core's schematic until the start is
+mended, and the drawn core is judged alone in its own configuration.
+
+4.9 Output noise of the 5 uA core
+---------------------------------
+
+The noise bench gives 1.43 mV rms at VCTRL from 10 Hz to 100 kHz at typical
+and 3.17 mV rms at the buffer output, 1.38 mV of it from the sensor
+(schematic). The budget of 1.0 mV at the buffer output needs a core of 15 uA
+or more with degenerated copies, which the set-aside redesign of notes 1.6
+to 1.11 tried. R_H already brings the host's reference to 0.13 mV rms at
+VCTRL, inside its 0.30 mV line, so the sensor has no VREF filter.
+
 5 Drawn core
 ============
 
