@@ -164,7 +164,158 @@ responses`) and is drawn by `make plots` (doc/plot_vctrl.py).
 .. image:: vctrl_typ.png
    :width: 480
 
-@@CHARACTERISTICS@@
+The table below gives each row of the specification with its figure at the
+corners typ (tt, 3.3 V, 27 C), slow (ss, 3.3 V, -30 C, wcs passives) and
+fast (ff, 3.6 V, 75 C, bcs passives). Every figure comes from the signoff
+run of signoff/abicheb.toml in a clean clone, with tgen_core and every other
+block on its schematic netlist and estimated wire loads (the extracted core
+is judged alone, section 8).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - typ
+     - slow
+     - fast
+     - Bench
+   * - Synthesis error after trim
+     - 30 mV
+     - 5.38 mV
+     - 3.37 mV
+     - 8.43 mV
+     - trim
+   * - Synthesis error after trim, 10 mismatch samples at typ
+     - 30 mV
+     - 11.4 mV to 29.4 mV
+     -
+     -
+     - trim
+   * - Offset of x after X0
+     - +/-0.008
+     - -0.0066
+     - -0.0005
+     - -0.0069
+     - trim
+   * - Offset of x after X0, 10 mismatch samples at typ
+     - +/-0.008
+     - -0.0026 to +0.0067
+     -
+     -
+     - trim
+   * - Untrimmed error, typical words (reported)
+     -
+     - 5.38 mV
+     - 40.4 mV
+     - 19.5 mV
+     - trim
+   * - Largest VCE of any npn13G2, DC sweep
+     - 1.2 V
+     - 0.81 V
+     - 0.81 V
+     - 0.82 V
+     - trim
+   * - Largest VCE of any npn13G2, wake transient
+     - 1.2 V
+     - 0.98 V
+     - 1.03 V
+     - 0.96 V
+     - wake
+   * - Settled VCTRL against the fitted cubic, sequencer acting
+     - 30 mV
+     - 1.42 mV
+     - 1.77 mV
+     - 8.43 mV
+     - wake
+   * - Wake-up (worse of first and later burst)
+     - 20 us
+     - 16.5 us
+     - 16.5 us
+     - 16.5 us
+     - wake
+   * - Release step
+     - 3 mV
+     - 0.07 mV
+     - 1.50 mV
+     - 0.03 mV
+     - wake
+   * - Step on reset in the released state (reported)
+     -
+     - 0.02 mV
+     - 0.02 mV
+     - 0.06 mV
+     - wake
+   * - Hold droop over 1 ms
+     - 10 mV
+     -
+     -
+     - 0.38 mV
+     - droop
+   * - Active current
+     - 300 uA
+     - 198 uA
+     - 174 uA
+     - 229 uA
+     - wake
+   * - Power-down current
+     - 200 nA
+     - 0.25 nA
+     - 0.14 nA
+     - 4.3 nA
+     - wake
+   * - Phase margin, summing loop
+     - 55 deg
+     - 113.9 deg
+     - 100.1 deg
+     - 109.1 deg
+     - pm_sum
+   * - Open-loop gain of the summing amplifier, range ends (reported)
+     - 80 dB
+     - 90.2 dB
+     - 106.2 dB
+     - 95.8 dB
+     - pm_sum
+   * - Phase margin, buffer into R_H and 40 pF
+     - 55 deg
+     - 130.8 deg
+     - 132.8 deg
+     - 129.3 deg
+     - pm_buf
+   * - Phase margin, other loops
+     - 55 deg
+     - 64.3 deg
+     - 66.9 deg
+     - 60.3 deg
+     - loops
+   * - Core current after a supply ramp, over its operating point
+     - 0.99 to 1.01
+     - 1.000
+     - 1.000
+     - 1.000
+     - startup
+   * - Output noise, 10 Hz to 100 kHz, estimate from .noise
+     -
+     - 1.43 mV rms
+     -
+     -
+     - noise
+
+The unit-current and reference loops cross 0 dB and give the phase margins
+above. The PTAT core's loop and the curvature loop stay below 0 dB at every
+frequency, with gain margins of 9.7 dB and 9.9 dB at least, so they are
+stable whatever their phase. At the ends of the VCTRL range on slow (-9 C
+and 61 C) the wake bench gives a wake-up of 16.5 us at both, and a release
+step of 0.67 mV and 0.44 mV. The sensor-zero word X0 is chosen by the trim
+at each corner (codes 31 and 32 here), and the first burst's ready comes
+402.5 us after the wake request with VCTRL behind R_H within 1.1 mV of its
+final value.
+
+With tgen_core extracted from its layout the same benches miss the wake-up,
+release-step and transient VCE rows, because the extracted core starts late
+after EN, and two mismatch samples miss the synthesis error row. These runs
+are described in the design notes (4.5.1 and 4.8) and listed in
+signoff/pending.
 
 6 Release step and noise
 ========================

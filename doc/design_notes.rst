@@ -525,8 +525,9 @@ no such floating piece, so they are left as they are.
 6 Continuous integration
 ========================
 
-The whole of .ci/run on a clean clone, with an empty HOME, took 1152 s on
-8 cores: set-up, netlists and tests take under a minute, and the signoff
-run takes the rest, 1110 s of it in the spec check. Its critical path is the
-wake bench, which trims before its transient, at the slow corner and at the
-two temperatures of the range ends.
+The whole of .ci/run on a clean clone, with the shared folder beside it and an
+empty HOME, took 1808 s on 8 cores: set-up, netlists and tests take about a
+minute, and the signoff run of the macro takes 1656 s in its spec check and
+the drawn core's run about 2.5 minutes. The critical path is the wake bench,
+which trims and then runs 605 us of transient, at the slow corner and at the
+two temperatures of the range ends, which start last.

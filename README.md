@@ -37,30 +37,34 @@ simulated as extracted from its layout.
 
 ## Results
 
-The table gives the figures of the first cut from `signoff run
-signoff/abicheb.toml`, with each figure's bench. Every figure comes from
-ngspice on the schematic netlists with estimated wire loads; no layout is
-extracted yet. doc/datasheet.rst gives the corners and the figures at each of
-them, and signoff/pending lists every row that is not met or not built.
+The table gives the figures of `signoff run signoff/abicheb.toml` in a clean
+clone, with each figure's bench. They come from ngspice with every block on
+its schematic netlist and estimated wire loads. The drawn core tgen_core is
+judged alone on its extracted layout by `signoff run
+signoff/tgen_core.toml` (zero DRC errors, LVS match, start-up 1.000 at every
+corner, 183,541 um2). doc/datasheet.rst gives the figures at each corner and
+the runs outside CI, and signoff/pending lists every row and item that is not
+met or not built, among them the macro's rows on the extracted core.
 
 | Row | Limit | Worst of typ, slow, fast | Bench |
 |---|---|---|---|
-| Synthesis error after trim | 30 mV | 6.31 mV (slow) | trim |
-| Synthesis error, stretch at typ | 12.5 mV | 5.04 mV | trim |
-| Synthesis error over 10 mismatch samples | 30 mV | not met: 7 samples clip, 3 give 16.7 to 36.7 mV | trim |
-| Untrimmed error, typical words | reported | 38.1 mV (slow) | trim |
-| Settled VCTRL with the sequencer acting | 30 mV | 5.12 mV (slow) | wake |
-| Largest VCE of an npn13G2, DC | 1.2 V | 0.83 V | trim |
-| Wake-up | 20 us | 17.5 us (typ) | wake |
-| Release step | 3 mV | 2.89 mV (typ); 13.8 mV at 61 C on slow, not met | wake |
+| Synthesis error after trim | 30 mV | 8.43 mV (fast) | trim |
+| Synthesis error, stretch at typ | 12.5 mV | 5.38 mV | trim |
+| Synthesis error over 10 mismatch samples | 30 mV | 29.4 mV | trim |
+| Offset of x after X0, with mismatch | 0.008 | 0.0069 | trim |
+| Untrimmed error, typical words | reported | 40.4 mV (slow) | trim |
+| Settled VCTRL with the sequencer acting | 30 mV | 8.43 mV (fast) | wake |
+| Largest VCE of an npn13G2, DC and wake transient | 1.2 V | 0.82 V, 1.03 V | trim, wake |
+| Wake-up | 20 us | 16.5 us | wake |
+| Release step | 3 mV | 1.50 mV (slow) | wake |
 | Hold droop over 1 ms, fast | 10 mV | 0.38 mV | droop |
-| Phase margin, summing loop | 55 deg | 84.5 deg (typ) | pm_sum |
-| Phase margin, buffer into 20 pF | 55 deg | 92.5 deg (fast) | pm_buf |
-| Phase margin, other loops | 55 deg | 59.8 deg (fast) | loops |
+| Phase margin, summing loop | 55 deg | 100.1 deg (slow) | pm_sum |
+| Phase margin, buffer into R_H and 40 pF | 55 deg | 129.3 deg (fast) | pm_buf |
+| Phase margin, other loops | 55 deg | 60.3 deg (fast) | loops |
 | Start-up, PTAT current over its operating point | 0.99 to 1.01 | 1.000 | startup |
-| Active current at typ | 300 uA | 193 uA | wake |
-| Power-down current at typ | 200 nA | 0.23 nA | wake |
-| Output noise 10 Hz to 100 kHz at typ | reported | 3.0 mV rms | noise |
+| Active current at typ | 300 uA | 198 uA | wake |
+| Power-down current at typ | 200 nA | 0.25 nA | wake |
+| Output noise 10 Hz to 100 kHz at typ | reported | 1.43 mV rms | noise |
 
 ## Tools
 
