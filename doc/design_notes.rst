@@ -63,6 +63,10 @@ still starts at zero.
 1.6 Fold diodes starved by degeneration
 ---------------------------------------
 
+Notes 1.6 to 1.11 come from a redesign of the core at 16 uA, with rppd
+degeneration on every mirror and a VREF filter, which was set aside (note
+1.11). Notes 1.12 to 1.16 come from the core that ships.
+
 Once the fold mirrors got rppd degeneration, the squarer's fold diode sat at
 0.71 V and a quad transistor saturated, because VPC at 1.57 V left 0.12 V
 across the main devices (terms bench, typical). VPC was lowered to about
@@ -82,15 +86,17 @@ degeneration cut from 11 to 6 segments (terms bench).
 
 A transient from a powered-down operating point did not converge, and a
 start with uic emptied the VREF filter through the internal node of its
-cap_cmim. The enable deck (terms_wake) now starts enabled and cycles EN.
+cap_cmim. The enable deck of that redesign, which is not kept, started
+enabled and cycled EN.
 
 1.9 Charge kick into the filtered VREF
 --------------------------------------
 
 The I0 loop crept by 0.04 % with the 25 us time constant of the VREF filter
 after each enable, because the gates on the filtered line took charge from
-its capacitor (terms_wake bench, typical). The VPC bias gate was moved to the
-raw VREF and the opamp's input pair made smaller, which left 0.014 %.
+its capacitor (an enable transient of the core alone, typical). The VPC bias
+gate was moved to the raw VREF and the opamp's input pair made smaller, which
+left 0.014 %.
 
 1.10 NGP overshoot at enable
 ----------------------------
@@ -98,10 +104,10 @@ raw VREF and the opamp's input pair made smaller, which left 0.014 %.
 With the opamp's tail taken from the PTAT core, I0 could only start after the
 core, so the PTAT copy drove NGP to 2.76 V at enable. The quad tails then drew
 more than the PMOS fold could give, the fold fell to 0.5 V, a quad collector
-went 0.81 V below its base, and the T pairs took about 80 us to recover
-(terms_wake bench, typical). Taking the opamp's tail and VNC from PMOS copies
-on VPC, and the start-up pull-up's gate from PG0, made I0 lead the core and
-removed the overshoot. With the VREF filter cut to about 2 us, the outputs
+went 0.81 V below its base, and the T pairs took about 80 us to recover (an
+enable transient of the core alone, typical). Taking the opamp's tail and VNC
+from PMOS copies on VPC, and the start-up pull-up's gate from PG0, made I0
+lead the core and removed the overshoot. With the VREF filter cut to about 2 us, the outputs
 reached 0.02 % of final 11.7 us to 13.9 us after enable at the corners.
 
 1.11 One cascode bias for two lines
