@@ -17,7 +17,7 @@ sys.path.insert(0, str(ROOT / "fit"))
 import chebfit  # noqa: E402
 
 LIMITS = ROOT / "signoff" / "abicheb.limits.toml"
-KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
+KIT = Path(os.environ.get("PDK_ROOT", "")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
 LEAVES = ["ptat_sensor", "t2_squarer", "t3_multiplier", "coef_ladder",
           "sum_amp", "ref_buffer", "sh_buffer", "level_shifter"]
 LEVELS = ["tgen_core", "summer", "abicheb"]
@@ -70,6 +70,8 @@ class Corner:
         self.vddd = float(entry["params"]["vddd"])
         self.res, self.cap, self.hbt = entry["res"], entry["cap"], entry["hbt"]
         self.seed = ""
+        if not os.environ.get("PDK_ROOT") or not (KIT / ".spiceinit").is_file():
+            raise BenchError("PDK_ROOT does not point at a kit with ihp-sg13g2's ngspice set-up")
         self.folder = ROOT / "build" / "runs" / f"{label or Path(sys.argv[0]).stem}_{name}"
         self.folder.mkdir(parents=True, exist_ok=True)
         shutil.copy(KIT / ".spiceinit", self.folder / ".spiceinit")
