@@ -532,8 +532,9 @@ no such floating piece, so they are left as they are.
 ========================
 
 The whole of .ci/run on a clean clone, with the shared folder beside it and an
-empty HOME, took 1808 s on 8 cores: set-up, netlists and tests take about a
-minute, and the signoff run of the macro takes 1656 s in its spec check and
-the drawn core's run about 2.5 minutes. The critical path is the wake bench,
-which trims and then runs 605 us of transient, at the slow corner and at the
-two temperatures of the range ends, which start last.
+empty HOME, took 1491 s on 8 cores (1808 s in an earlier run of nearly the
+same tree): set-up, netlists and tests take about a minute, the signoff run
+of the macro spends 1359 s in its spec check, and the drawn core's run takes
+about 2 minutes. The critical path is the wake bench, which trims and then
+runs 605 us of transient, at the slow corner and at the two temperatures of
+the range ends, which start last.
