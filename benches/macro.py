@@ -22,8 +22,8 @@ LEAVES = ["ptat_sensor", "t2_squarer", "t3_multiplier", "coef_ladder",
           "sum_amp", "ref_buffer", "sh_buffer", "level_shifter"]
 LEVELS = ["tgen_core", "summer", "abicheb"]
 
-# The sign-off tool supplies tgen_core, extracted from its layout
-DRAWN = ["tgen_core"]
+# tgen_core is a cell of the sign-off configuration, so the tool supplies it
+SUPPLIED = ["tgen_core"]
 WORDS = ["C0", "C1", "C2", "C3"]
 X0_BITS = 6
 X0_MAX = 2 ** X0_BITS - 1
@@ -95,7 +95,7 @@ class Corner:
         """Cells as simulated, then the SPICE levels above them."""
         if self.signoff:
             lines = [f'.include "{os.environ["SIGNOFF_NETLIST"]}"']
-            levels = [level for level in LEVELS if level not in DRAWN]
+            levels = [level for level in LEVELS if level not in SUPPLIED]
         else:
             lines = [f'.include "{ROOT}/build/xschem/{leaf}.spice"' for leaf in LEAVES]
             levels = LEVELS

@@ -25,9 +25,10 @@ drives VCTRL through a hold switch and R_H, a 1 MOhm rhigh resistor, and a
 20 pF cap_cmim holds VCTRL while the macro is powered down.
 
 The sensor and both Gilbert cells form the drawn core tgen_core. Every macro
-figure below comes from ngspice with tgen_core extracted from its layout and
-the rest of the macro on its schematic netlists with estimated wire loads,
-unless it says otherwise.
+figure below comes from ngspice with every block, tgen_core included, on its
+schematic netlist with estimated wire loads, unless it says otherwise. The
+drawn core is checked and simulated alone on its extracted layout
+(section 8).
 
 2 Ports
 =======

@@ -53,7 +53,10 @@ covers it.
      - high
      - C0 is corrected by the measured value less the affine model's
        prediction, then the search runs again.
-     - fit test test_constant_correction_keeps_fourth_order_residual
+     - fit test test_constant_correction_does_not_double_fourth_order_residual;
+       test_constant_correction_keeps_fourth_order_residual, whose bound of
+       10 mV plus half a C0 step no integer words meet with the 1.5 V
+       constant span (13.6 mV), is a listed miss in signoff/pending
    * - R5
      - The first burst after reset releases a settled buffer onto an empty
        40 pF capacitor, a full-range jump after ready.
@@ -74,8 +77,10 @@ covers it.
      - medium
      - A sampled-noise line in the release-step budget, computed from the
        noise bench.
-     - noise bench (vn_uvrms and the total to 10 MHz); the first cut gives
-       3.0 mV rms, so the line is not met and is listed as pending
+     - noise bench (vn_uvrms and the total to 10 MHz). It gives 1.43 mV rms
+       at VCTRL at typical on the schematic, so two samples differ by
+       6.1 mV at 3 sigma and the line is not met (signoff/pending,
+       release_noise)
    * - R8
      - A summing amplifier that loses gain near the top of the output range
        adds an error that the trim cannot remove.
@@ -244,7 +249,8 @@ and the kit's model files. The table gives the findings.
      - medium
      - The noise bench feeds VREF through 2.41 MOhm, whose thermal noise
        equals the host's 0.2 uV per root hertz. With R_H behind the buffer
-       the host's share at VCTRL is 0.13 mV rms against its 0.30 mV line,
+       the host's share at VCTRL is 0.13 mV rms against its 0.30 mV line
+       (noise bench, typical, schematic),
        so no filter was built into the sensor. A 25 us filter made I0 creep
        after each enable (design notes 1.9).
      - noise bench shares (vn_share_vref_host_uvrms, vn_share_sensor_uvrms)

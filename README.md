@@ -12,7 +12,7 @@ a 1 MOhm rhigh resistor R_H, holding VCTRL on a cap_cmim capacitor while a
 duty-cycled radio powers the macro down. A SystemVerilog sequencer enables
 the bias, waits for the buffer to settle and then releases the hold. The
 sensor and both Gilbert cells form the drawn core tgen_core, which is
-simulated as extracted from its layout.
+checked and simulated alone as extracted from its layout.
 
 ```
                  X0
