@@ -18,7 +18,7 @@ CORE       := ptat_sensor t2_squarer t3_multiplier
 
 export PDK := ihp-sg13g2
 
-.PHONY: all netlist rtl layout picture fit typ plots words responses blocks corners mc vref crossings sensor-mc test pytest signoff setup clean
+.PHONY: all netlist rtl layout picture flow fit typ plots words responses blocks corners mc vref crossings sensor-mc test pytest signoff setup clean
 
 all: netlist rtl $(LAYOUT)/tgen_core.spice
 
@@ -69,6 +69,13 @@ rtl: $(SEQUENCER)
 $(SEQUENCER): rtl/abicheb_seq.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -o $@ $<
+
+# ============================================================================
+# Sequencer flow
+# ============================================================================
+
+flow:
+	$(PYTHON) flow/flow.py
 
 # ============================================================================
 # Fit and simulation
