@@ -18,7 +18,7 @@ CORE       := ptat_sensor t2_squarer t3_multiplier
 
 export PDK := ihp-sg13g2
 
-.PHONY: all netlist rtl layout picture flow fit typ plots words responses blocks corners mc vref crossings sensor-mc test pytest signoff setup clean
+.PHONY: all netlist rtl layout picture flow fit typ plots words responses blocks corners mc vref crossings sensor-mc seq test pytest signoff setup clean
 
 all: netlist rtl $(LAYOUT)/tgen_core.spice
 
@@ -143,6 +143,13 @@ vref: all
 	        $(PYTHON) benches/trim.py --corner $$corner --vref $$vref || echo "trim at VREF $$vref V, $$corner: failed"; \
 	    done; \
 	done
+
+# ============================================================================
+# Sequencer bench
+# ============================================================================
+
+seq:
+	$(PYTHON) benches/seq.py --folder $(BUILD)/seq
 
 # ============================================================================
 # Tests
