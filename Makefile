@@ -18,7 +18,7 @@ CORE       := ptat_sensor t2_squarer t3_multiplier
 
 export PDK := ihp-sg13g2
 
-.PHONY: all netlist rtl layout picture flow fit typ plots words responses blocks corners mc vref crossings sensor-mc seq test pytest signoff setup clean
+.PHONY: all netlist rtl layout picture flow fit typ plots words responses blocks corners mc vref crossings sensor-mc model seq test pytest signoff setup clean
 
 all: netlist rtl $(LAYOUT)/tgen_core.spice
 
@@ -143,6 +143,14 @@ vref: all
 	        $(PYTHON) benches/trim.py --corner $$corner --vref $$vref || echo "trim at VREF $$vref V, $$corner: failed"; \
 	    done; \
 	done
+
+# ============================================================================
+# Model
+# ============================================================================
+
+# Parameters from the block runs at typical, then both simulators' builds
+model: all
+	$(PYTHON) benches/model.py --corner typ --folder $(BUILD)/model
 
 # ============================================================================
 # Sequencer bench
