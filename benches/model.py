@@ -19,7 +19,7 @@ import trim  # noqa: E402
 from macro import BenchError  # noqa: E402
 
 MODEL = macro.ROOT / "rtl" / "abicheb_model.sv"
-NAMES = ["x_gain", "x_offset", "x0_step", "v_mid", "c0_step",
+NAMES = ["x_gain", "x_offset", "x0_step", "v_mid", "drift_t1", "drift_t2", "drift_t3", "c0_step",
          "t1_gain", "t1_offset", "t2_gain", "t2_offset", "t3_gain", "t3_offset",
          "t_start", "tau_sum", "tau_buf", "r_hold", "c_hold", "i_droop"]
 
@@ -157,10 +157,17 @@ def term_values(temperature_c, terms, shift=None):
     return basis * np.array(terms["gains"]) + np.array(terms["offsets"])
 
 
-def static_vctrl(temperature_c, words, v_mid, c0_step, terms, shift=None):
+def drift_values(temperature_c, terms, drift, shift=None):
+    """Common-mode drift of the summing node, drift_t1 T1(x) + drift_t2 T2(x) + drift_t3 T3(x)."""
+    basis = chebyshev(normalised(temperature_c, terms["x_gain"], terms["shift"] if shift is None else shift))
+    return basis @ np.asarray(drift, dtype=float)
+
+
+def static_vctrl(temperature_c, words, v_mid, c0_step, terms, shift=None, drift=(0.0, 0.0, 0.0)):
     """The model's static VCTRL at words C0..C3."""
     weights = term_weight(words[1:])
-    return v_mid + c0_step * (words[0] - C0_CENTRE) + term_values(temperature_c, terms, shift) @ weights
+    return (v_mid + drift_values(temperature_c, terms, drift, shift) + c0_step * (words[0] - C0_CENTRE)
+            + term_values(temperature_c, terms, shift) @ weights)
 
 
 def midrange(values):
@@ -171,15 +178,19 @@ def midrange(values):
 
 
 def static_parameters(response):
-    """v_mid, c0_step and the term fit from the affine response of the trim.
+    """v_mid, the drift, c0_step and the term fit from the affine response of the trim.
 
     c0_step is the mean over temperature of VCTRL per C0 code, its least
     squares constant. Each term's response per unit weight is 128 times its
-    gain per code. v_mid is what the nominal sweep leaves once the terms and
-    C0 are taken off. The common mode of the term pairs drifts a few
-    millivolts over temperature whatever the words are, and the model holds
-    no term for it, so v_mid is the middle of that residual's range, which
-    keeps the largest error of every word set smallest.
+    gain per code. What the nominal sweep leaves once the terms and C0 are
+    taken off is the summing node's own level and its common-mode drift,
+    which no word moves.
+
+    drift_t1 to drift_t3 are the least squares coefficients of that residual
+    on T1(x) to T3(x) of the trimmed x, fitted together with a constant.
+    v_mid is then the middle of the range of what the drift leaves, not the
+    constant of the fit, which keeps the largest error of every word set
+    smallest.
     """
     temperature = response.temperature_c
     c0_step = float(np.mean(response.gain[:, 0]))
@@ -187,11 +198,22 @@ def static_parameters(response):
     words = response.words
     left = (response.nominal - c0_step * (words[0] - C0_CENTRE)
             - term_values(temperature, terms) @ term_weight(words[1:]))
-    return {"c0_step": c0_step, "v_mid": midrange(left), "terms": terms,
-            "drift": float(np.max(left) - np.min(left))}
+    if len(left) < 6 or not np.all(np.isfinite(left)):
+        raise BenchError("the nominal sweep needs finite values at six or more temperatures")
+
+    # Drift on T1 to T3
+    basis = chebyshev(normalised(temperature, terms["x_gain"], terms["shift"]))
+    columns = np.column_stack([np.ones(len(left)), basis])
+    solution, *_ = np.linalg.lstsq(columns, left, rcond=None)
+    drift = solution[1:]
+    kept = left - basis @ drift
+
+    return {"c0_step": c0_step, "v_mid": midrange(kept), "terms": terms,
+            "drift": [float(value) for value in drift],
+            "drift_range": float(np.ptp(left)), "drift_left": float(np.ptp(kept))}
 
 
-def x0_step(temperature_c, words, measured_change, codes, v_mid, c0_step, terms):
+def x0_step(temperature_c, words, measured_change, codes, v_mid, c0_step, terms, drift=(0.0, 0.0, 0.0)):
     """Shift of x per X0 code from the change of VCTRL between two X0 codes.
 
     Least squares of the measured change against the model's, Gauss-Newton
@@ -201,10 +223,11 @@ def x0_step(temperature_c, words, measured_change, codes, v_mid, c0_step, terms)
     moved = codes[1] - codes[0]
     if moved == 0 or not np.all(np.isfinite(measured_change)):
         raise BenchError("x0_step needs two X0 codes and a finite change")
-    reference = static_vctrl(temperature_c, words, v_mid, c0_step, terms)
+    reference = static_vctrl(temperature_c, words, v_mid, c0_step, terms, drift=drift)
 
     def change(step):
-        return static_vctrl(temperature_c, words, v_mid, c0_step, terms, terms["shift"] + step * moved) - reference
+        shift = terms["shift"] + step * moved
+        return static_vctrl(temperature_c, words, v_mid, c0_step, terms, shift, drift) - reference
 
     step = 0.0
     for _ in range(FIT_PASSES):
@@ -530,7 +553,7 @@ def extract(corner):
     trim.check_range(moved[0], f"the sweep at X0 {other} and words {words_x0}")
     change = trim.vctrl(moved[0]) - response.predict(words_x0)
     step = x0_step(response.temperature_c, np.array(words_x0, dtype=float), change, (code, other),
-                   static["v_mid"], static["c0_step"], terms)
+                   static["v_mid"], static["c0_step"], terms, static["drift"])
 
     timing, settled = timing_parameters(corner, code, words)
     timing["i_droop"] = droop_current(corner, code, words, settled)
@@ -543,10 +566,13 @@ def extract(corner):
         "c0_step": static["c0_step"],
     }
     for index in range(3):
+        parameters[f"drift_t{index + 1}"] = static["drift"][index]
         parameters[f"t{index + 1}_gain"] = terms["gains"][index]
         parameters[f"t{index + 1}_offset"] = terms["offsets"][index]
     parameters.update(timing)
-    review = {"term_fit_residual_mv": 1e3 * terms["residual"], "common_mode_drift_mv": 1e3 * static["drift"]}
+    review = {"term_fit_residual_mv": 1e3 * terms["residual"],
+              "common_mode_drift_mv": 1e3 * static["drift_range"],
+              "common_mode_left_mv": 1e3 * static["drift_left"]}
     return parameters, code, words, final, review
 
 

@@ -30,7 +30,7 @@ module abicheb_model #(
     // Parameters
     // ========================================================================
 
-    localparam int    COUNT      = 17;
+    localparam int    COUNT      = 20;
     localparam real   KELVIN     = 273.15;
     localparam real   CENTRE_K   = 295.65;
     localparam real   LEVER      = 5.63;
@@ -47,7 +47,7 @@ module abicheb_model #(
     localparam int    HASH       = 35;
 
     real x_gain, x_offset, x0_step;
-    real v_mid, c0_step;
+    real v_mid, drift_t1, drift_t2, drift_t3, c0_step;
     real t1_gain, t1_offset, t2_gain, t2_offset, t3_gain, t3_offset;
     real t_start, tau_sum, tau_buf;
     real r_hold, c_hold, i_droop;
@@ -72,18 +72,21 @@ module abicheb_model #(
             1:       return "x_offset";
             2:       return "x0_step";
             3:       return "v_mid";
-            4:       return "c0_step";
-            5:       return "t1_gain";
-            6:       return "t1_offset";
-            7:       return "t2_gain";
-            8:       return "t2_offset";
-            9:       return "t3_gain";
-            10:      return "t3_offset";
-            11:      return "t_start";
-            12:      return "tau_sum";
-            13:      return "tau_buf";
-            14:      return "r_hold";
-            15:      return "c_hold";
+            4:       return "drift_t1";
+            5:       return "drift_t2";
+            6:       return "drift_t3";
+            7:       return "c0_step";
+            8:       return "t1_gain";
+            9:       return "t1_offset";
+            10:      return "t2_gain";
+            11:      return "t2_offset";
+            12:      return "t3_gain";
+            13:      return "t3_offset";
+            14:      return "t_start";
+            15:      return "tau_sum";
+            16:      return "tau_buf";
+            17:      return "r_hold";
+            18:      return "c_hold";
             default: return "i_droop";
         endcase
     endfunction
@@ -136,19 +139,22 @@ module abicheb_model #(
         x_offset  = values[1];
         x0_step   = values[2];
         v_mid     = values[3];
-        c0_step   = values[4];
-        t1_gain   = values[5];
-        t1_offset = values[6];
-        t2_gain   = values[7];
-        t2_offset = values[8];
-        t3_gain   = values[9];
-        t3_offset = values[10];
-        t_start   = values[11];
-        tau_sum   = values[12];
-        tau_buf   = values[13];
-        r_hold    = values[14];
-        c_hold    = values[15];
-        i_droop   = values[16];
+        drift_t1  = values[4];
+        drift_t2  = values[5];
+        drift_t3  = values[6];
+        c0_step   = values[7];
+        t1_gain   = values[8];
+        t1_offset = values[9];
+        t2_gain   = values[10];
+        t2_offset = values[11];
+        t3_gain   = values[12];
+        t3_offset = values[13];
+        t_start   = values[14];
+        tau_sum   = values[15];
+        tau_buf   = values[16];
+        r_hold    = values[17];
+        c_hold    = values[18];
+        i_droop   = values[19];
         if (tau_sum <= 0.0 || tau_buf <= 0.0 || r_hold <= 0.0 || c_hold <= 0.0 || t_start < 0.0)
             $fatal(1, "abicheb_model: %s: time constants, r_hold and c_hold must be positive", path);
     endtask
@@ -156,7 +162,10 @@ module abicheb_model #(
     // ========================================================================
     // Static value
     // ========================================================================
-    // Unknown word bits read as 0, because a real node cannot carry X.
+    // Unknown word bits read as 0, because a real node cannot carry X. The
+    // term pairs' common-mode currents and their sinks do not cancel exactly
+    // over temperature, so the summing node drifts with x whatever the words
+    // are. drift_t1 to drift_t3 carry that drift on T1 to T3.
 
     function automatic real weight(input logic [7:0] code);
         return (real'(int'(code)) - TERM_MID) / TERM_SCALE;
@@ -172,7 +181,8 @@ module abicheb_model #(
         t1 = x_now;
         t2 = 2.0 * x_now * x_now - 1.0;
         t3 = 4.0 * x_now * x_now * x_now - 3.0 * x_now;
-        return v_mid + c0_step * (real'(int'(C0)) - C0_MID)
+        return v_mid + drift_t1 * t1 + drift_t2 * t2 + drift_t3 * t3
+             + c0_step * (real'(int'(C0)) - C0_MID)
              + weight(C1) * (t1_gain * t1 + t1_offset)
              + weight(C2) * (t2_gain * t2 + t2_offset)
              + weight(C3) * (t3_gain * t3 + t3_offset);

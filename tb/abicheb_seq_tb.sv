@@ -93,7 +93,7 @@ module abicheb_seq_tb;
         real   value;
         int    file;
         int    found;
-        real   x_gain, x_offset, x0_step, v_mid, c0_step;
+        real   x_gain, x_offset, x0_step, v_mid, drift_t1, drift_t2, drift_t3, c0_step;
         real   t1_gain, t1_offset, t2_gain, t2_offset, t3_gain, t3_offset;
         real   x;
 
@@ -120,14 +120,19 @@ module abicheb_seq_tb;
             else if (name == "t2_offset")   begin t2_offset = value; found |= 1 << 8; end
             else if (name == "t3_gain")     begin t3_gain   = value; found |= 1 << 9; end
             else if (name == "t3_offset")   begin t3_offset = value; found |= 1 << 10; end
+            else if (name == "drift_t1")    begin drift_t1  = value; found |= 1 << 11; end
+            else if (name == "drift_t2")    begin drift_t2  = value; found |= 1 << 12; end
+            else if (name == "drift_t3")    begin drift_t3  = value; found |= 1 << 13; end
         end
         $fclose(file);
-        if (found != 'h7ff)
+        if (found != 'h3fff)
             $fatal(1, "%s lacks a static parameter (found mask %h)", path, found);
 
         x = x_gain * 5.63 * ((TEMP_C + 273.15) / 295.65 - 1.0)
             + x_offset + x0_step * (real'(X0_WORD) - 31.5);
-        vctrl_static = v_mid + c0_step * (real'(C0_WORD) - 128.0)
+        vctrl_static = v_mid + drift_t1 * x + drift_t2 * (2.0 * x * x - 1.0)
+            + drift_t3 * (4.0 * x * x * x - 3.0 * x)
+            + c0_step * (real'(C0_WORD) - 128.0)
             + weight(C1_WORD) * (t1_gain * x + t1_offset)
             + weight(C2_WORD) * (t2_gain * (2.0 * x * x - 1.0) + t2_offset)
             + weight(C3_WORD) * (t3_gain * (4.0 * x * x * x - 3.0 * x) + t3_offset);

@@ -64,28 +64,76 @@ def test_term_fit_refuses_broken_input(broken):
         model.fit_terms(temperatures, values)
 
 
-def test_static_parameters_centre_the_drift():
-    # Nominal words at 128, plus a common-mode drift from -3 mV to +5 mV
+def mid_response(drift):
+    """Response at nominal words of 128 whose nominal sweep carries drift."""
     words = np.array([128.0, 128.0, 128.0, 128.0])
-    drift = np.linspace(-3e-3, 5e-3, len(TEMPERATURES))
     nominal = 2.1 + model.term_values(TEMPERATURES, TERMS) @ model.term_weight(words[1:]) + drift
     gain = np.column_stack([np.full(len(TEMPERATURES), 0.00586), responses() / 128])
-    response = chebfit.Response(TEMPERATURES, words, nominal, gain)
-    found = model.static_parameters(response)
+    return chebfit.Response(TEMPERATURES, words, nominal, gain)
+
+
+@pytest.mark.parametrize("drift", [(0.002, -0.005, -0.004), (-0.004, 0.002, 0.005)])
+def test_static_parameters_recover_the_drift(drift):
+    found = model.static_parameters(mid_response(model.drift_values(TEMPERATURES, TERMS, drift)))
     assert found["c0_step"] == pytest.approx(0.00586, rel=1e-9)
-    assert found["v_mid"] == pytest.approx(2.1 + 1e-3, abs=1e-6)
-    assert found["drift"] == pytest.approx(8e-3, abs=1e-6)
+    assert np.allclose(found["drift"], drift, rtol=0, atol=1e-9)
+    assert found["v_mid"] == pytest.approx(2.1, abs=1e-9)
+    assert found["drift_left"] < 1e-9
     assert found["terms"]["gains"][2] == pytest.approx(-0.73, abs=1e-6)
 
 
-def test_x0_step_recovers_sign_and_size():
+def test_static_parameters_take_a_linear_drift_on_t1():
+    # -3 mV to +5 mV from -30 C to 75 C is 8 mV over the span of x
+    drift = np.linspace(-3e-3, 5e-3, len(TEMPERATURES))
+    found = model.static_parameters(mid_response(drift))
+    span = TERMS["x_gain"] * 5.63 * 105 / 295.65
+    assert found["drift"][0] == pytest.approx(8e-3 / span, rel=1e-6)
+    assert np.allclose(found["drift"][1:], 0.0, rtol=0, atol=1e-9)
+    assert found["drift_range"] == pytest.approx(8e-3, abs=1e-9)
+    # v_mid is the drift where x = 0
+    zero = 22.5 + 0.03 * 295.65 / (TERMS["x_gain"] * 5.63)
+    assert found["v_mid"] == pytest.approx(2.1 - 3e-3 + 8e-3 * (zero + 30) / 105, abs=1e-9)
+
+
+def test_static_parameters_centre_what_the_drift_leaves():
+    # A bump that no constant or T1 to T3 holds, 2 mV from end to end
+    x = model.normalised(TEMPERATURES, TERMS["x_gain"], TERMS["shift"])
+    columns = np.column_stack([np.ones(len(x)), model.chebyshev(x)])
+    bump = np.cos(4 * np.pi * np.arange(len(x)) / (len(x) - 1))
+    bump -= columns @ np.linalg.lstsq(columns, bump, rcond=None)[0]
+    bump *= 2e-3 / np.ptp(bump)
+    drift = (0.002, -0.005, -0.004)
+    found = model.static_parameters(mid_response(bump + model.drift_values(TEMPERATURES, TERMS, drift)))
+    assert np.allclose(found["drift"], drift, rtol=0, atol=1e-9)
+    assert found["v_mid"] == pytest.approx(2.1 + (bump.max() + bump.min()) / 2, abs=1e-9)
+    assert found["drift_left"] == pytest.approx(2e-3, abs=1e-9)
+
+
+def test_static_parameters_refuse_a_broken_sweep():
+    drift = np.zeros(len(TEMPERATURES))
+    drift[3] = np.nan
+    with pytest.raises(BenchError):
+        model.static_parameters(mid_response(drift))
+
+
+@pytest.mark.parametrize("drift", [(0.0, 0.0, 0.0), (0.002, -0.005, -0.004)])
+def test_x0_step_recovers_sign_and_size(drift):
     words = np.array([128.0, 176.0, 128.0, 128.0])
     for step in (-1 / 64, 1 / 32):
         moved = dict(TERMS, shift=TERMS["shift"] + step * 16)
-        change = (model.static_vctrl(TEMPERATURES, words, 2.1, 0.00586, moved)
-                  - model.static_vctrl(TEMPERATURES, words, 2.1, 0.00586, TERMS))
-        found = model.x0_step(TEMPERATURES, words, change, (32, 48), 2.1, 0.00586, TERMS)
+        change = (model.static_vctrl(TEMPERATURES, words, 2.1, 0.00586, moved, drift=drift)
+                  - model.static_vctrl(TEMPERATURES, words, 2.1, 0.00586, TERMS, drift=drift))
+        found = model.x0_step(TEMPERATURES, words, change, (32, 48), 2.1, 0.00586, TERMS, drift)
         assert found == pytest.approx(step, abs=1e-7)
+
+
+def test_static_vctrl_drift_known_answer():
+    # At x = 0.5, T1 = 0.5, T2 = -0.5 and T3 = -1, so the drift adds 3 mV + 2 mV - 3 mV
+    temperature = (0.5 / 5.63 + 1) * 295.65 - 273.15
+    terms = dict(TERMS, x_gain=1.0, shift=0.0)
+    words = np.array([128.0, 127.5, 127.5, 127.5])
+    found = model.static_vctrl([temperature], words, 2.1, 0.00586, terms, drift=(0.006, -0.004, 0.003))
+    assert found[0] == pytest.approx(2.102, abs=1e-9)
 
 
 def test_x0_step_needs_two_codes():
@@ -165,12 +213,16 @@ def test_capacitance_from_a_known_charge():
 def test_parameter_file_known_values():
     values = model.read_parameters(CASES / "model_params.txt")
     assert values["x_offset"] == pytest.approx(-0.02)
+    assert values["drift_t1"] == pytest.approx(0.005)
+    assert values["drift_t2"] == pytest.approx(-0.004)
+    assert values["drift_t3"] == pytest.approx(0.003)
     assert values["c_hold"] == pytest.approx(40e-12)
     assert values["t3_offset"] == pytest.approx(0.004)
 
 
-@pytest.mark.parametrize("case", ["model_params_missing.txt", "model_params_unknown.txt",
-                                  "model_params_garbled.txt", "model_params_absent.txt"])
+@pytest.mark.parametrize("case", ["model_params_missing.txt", "model_params_no_drift.txt",
+                                  "model_params_unknown.txt", "model_params_garbled.txt",
+                                  "model_params_absent.txt"])
 def test_parameter_file_broken_fails(case):
     with pytest.raises(BenchError):
         model.read_parameters(CASES / case)
@@ -232,15 +284,21 @@ def test_model_static_value_matches_its_equation(tmp_path):
     terms = {"x_gain": values["x_gain"], "shift": values["x_offset"] + values["x0_step"] * (40 - 31.5),
              "gains": [values[f"t{k}_gain"] for k in (1, 2, 3)],
              "offsets": [values[f"t{k}_offset"] for k in (1, 2, 3)]}
-    expected = model.static_vctrl(temperatures, np.array(codes, dtype=float), values["v_mid"], values["c0_step"], terms)
+    drift = (values["drift_t1"], values["drift_t2"], values["drift_t3"])
+    expected = model.static_vctrl(temperatures, np.array(codes, dtype=float), values["v_mid"], values["c0_step"],
+                                  terms, drift=drift)
     assert np.allclose(found, expected, atol=1e-6)
+    without = model.static_vctrl(temperatures, np.array(codes, dtype=float), values["v_mid"], values["c0_step"], terms)
+    assert np.max(np.abs(found - without)) > 3e-3
 
 
-def test_model_refuses_a_missing_name(tmp_path):
+@pytest.mark.parametrize("case, name", [("model_params_missing.txt", "c_hold"),
+                                        ("model_params_no_drift.txt", "drift_t2")])
+def test_model_refuses_a_missing_name(tmp_path, case, name):
     (tmp_path / "model_tb.sv").write_text(model.testbench([25.0], 32, [128, 128, 128, 128], 1000))
     subprocess.run(["iverilog", "-g2012", "-o", "model_tb.vvp", str(model.MODEL), "model_tb.sv"],
                    cwd=tmp_path, check=True)
-    done = subprocess.run(["vvp", "-n", "model_tb.vvp", f"+abicheb_params={CASES / 'model_params_missing.txt'}"],
+    done = subprocess.run(["vvp", "-n", "model_tb.vvp", f"+abicheb_params={CASES / case}"],
                           cwd=tmp_path, capture_output=True, text=True)
-    assert "no value for 'c_hold'" in done.stdout + done.stderr
+    assert f"no value for '{name}'" in done.stdout + done.stderr
     assert "point" not in done.stdout
