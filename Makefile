@@ -87,10 +87,14 @@ fit:
 typ: setup all
 	$(PYTHON) benches/trim.py --corner typ --table
 
-# The plot reads the final sweep that make typ leaves in build/runs.
-plots: typ
+# Datasheet curves from sign-off runs of the macro configuration, each bench
+# in its own folder under build/plots
+plots: all $(LAYOUT)/tgen_core.gds doc/tgen_core.png
 	$(PYTHON) -m pip install -q matplotlib
-	$(PYTHON) doc/plot_vctrl.py
+	signoff sim $(CONFIG) trim --corner typ,slow,fast --samples 0 --out $(BUILD)/plots/trim
+	signoff sim $(CONFIG) wake --corner typ --samples 0 --out $(BUILD)/plots/wake
+	signoff sim $(CONFIG) noise --corner typ --samples 0 --out $(BUILD)/plots/noise
+	$(PYTHON) doc/plots.py
 
 words: all
 	$(PYTHON) benches/trim.py --corner typ --write-words fit/words_typical.txt

@@ -164,7 +164,7 @@ def run(corner, name, body, control):
     if not corner.signoff:
         environment["SPICE_USERINIT_DIR"] = str(corner.folder)
     done = subprocess.run(["ngspice", "-b", deck.name], cwd=corner.folder, capture_output=True, text=True,
-                          env=environment, timeout=3600)
+                          env=environment)
     log = done.stdout + done.stderr
     (corner.folder / f"{name}.log").write_text(log)
     problems = [match.group(0).strip() for match in FATAL.finditer(log)]

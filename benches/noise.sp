@@ -84,11 +84,13 @@ alter rideal = $&rppd_ohm
 * Band of the specification, with each device's share
 * ============================================================================
 * Each noise run leaves its integrated plot current, so each total is read
-* right after its run. The shares go to a file for noise_shares.py.
+* right after its run. The shares go to a file for noise_shares.py, and the
+* densities to files for the datasheet's plot.
 noise v(vctrl) Vref dec 20 10 100k 1
 let vn_uvrms = 1e6*onoise_total
 print vn_uvrms
 print all > noise_vctrl.txt
+wrdata noise_density.txt noise1.onoise_spectrum
 
 * ============================================================================
 * Buffer output ahead of R_H, and the wide band
@@ -96,6 +98,7 @@ print all > noise_vctrl.txt
 noise v(xdut.vbuf) Vref dec 20 10 100k
 let vn_buffer_uvrms = 1e6*onoise_total
 print vn_buffer_uvrms
+wrdata noise_buffer_density.txt noise3.onoise_spectrum
 noise v(vctrl) Vref dec 20 10 10meg
 let vn_wide_uvrms = 1e6*onoise_total
 print vn_wide_uvrms

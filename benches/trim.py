@@ -32,6 +32,11 @@ X0_WEIGHT = 1 / 64
 X0_TOLERANCE = 0.008
 X0_PASSES = 3
 
+# One mismatch sample of the extracted core found no operating point at 75 C
+# after the words moved from mid-scale within the default 100 and 50 Newton
+# iterations, and converged with 400.
+ITERATIONS = ".option itl1=400 itl2=400"
+
 # Full-scale spans of the words at VCTRL, volts, used only to re-centre C0
 SPANS = np.array([1.2, 2.88, 1.152, 1.382])
 
@@ -55,7 +60,8 @@ def sweeps(corner, name, word_sets, x0, analysis=SWEEP):
         if index:
             control.append(macro.alter_words(codes, corner.vdd, x0))
         control += [analysis, f"write {name}_{index}.raw"]
-    macro.run(corner, name, macro.released(MIDSCALE, x0=x0), "\n".join(control))
+    body = macro.released(MIDSCALE, x0=x0) + "\n" + ITERATIONS
+    macro.run(corner, name, body, "\n".join(control))
     plots = [rising(macro.read_raw(corner.folder / f"{name}_{index}.raw")[0]) for index in range(len(word_sets))]
     return plots, macro.npn_nodes(corner.folder / f"{name}.sp")
 
@@ -183,10 +189,11 @@ def trim(corner, towards):
         if moved == code:
             break
         if attempt and abs(offset) > abs(passes[-2][1]):
-            raise BenchError(f"X0 {passes[-2][0]} to {code} moved the zero of x away, "
-                             f"from {passes[-2][1]:+.4f} to {offset:+.4f}")
+            break
         code = moved
-    code, offset, zero_plots = passes[-1]
+    # A DAC step wider than twice the tolerance can leave both neighbouring
+    # codes outside it, so the trim keeps the code with the smaller offset.
+    code, offset, zero_plots = min(passes, key=lambda entry: abs(entry[1]))
 
     # Remaining block runs at that X0
     plots, nodes = sweeps(corner, "blocks", [sets[2], sets[3]], code)

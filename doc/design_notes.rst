@@ -167,6 +167,42 @@ the positive feedback of the delta-VBE cell) or in the curvature loop (about
 The bench now reports its peak gain as a gain margin and takes the phase
 margin of the other loops.
 
+1.17 Start-up kick that waited for VPC
+--------------------------------------
+
+With the core extracted, the PTAT loop started about 6 us after EN instead
+of 2 us, and the core's outputs came within 0.1 % of final 15 us after EN
+instead of 8 us (an EN step on the core alone, extracted and schematic, a
+transient that is not kept in the project). The start-up pull-up M11 took
+its gate from VPC, which falls from VDDA at about 1 uA through its 1.06 pF of
+wiring, so the kick on sux came only once VPC was low, and sux itself
+carries 0.26 pF. M11 now takes its gate from ENAB, so sux rises within
+0.2 us of EN. The extracted core then reaches 0.1 % in 9.5 us at typical,
+and its PTAT loop settles 7.5 us after EN on slow. M11 adds about 1 uA while
+M10 holds sux low.
+
+1.18 Quad collector charged through power-down
+----------------------------------------------
+
+With the core extracted, a quad transistor of the multiplier saw 1.81 V
+between collector and emitter 3 us after the second EN on slow, against
+1.03 V on the schematic (wake bench, extracted core with note 1.17). Its
+collector kept about 1 V through power-down on 0.3 pF of wiring, because
+nothing discharges it once the tails and folds are off, and at the next EN
+the tails pulled the emitters to 0 V before the bases had risen. Each Gilbert
+cell now has an ENAB switch from each collector node to VSS (M10, M11), so
+every burst starts with the collectors at 0 V. The first version of the
+switches drew 21.9 uA in power-down at typical (wake bench, extracted core),
+because the collector cascodes, whose gate vcg floats near 0.8 V when the
+core is off, still joined the switches to the folds' pull-ups at VDDA. A
+third switch (M12) now pulls vcg to VSS in power-down, and the power-down
+current is back to 0.6 nA. The largest VCE of an EN step on the core alone
+fell to 1.17 V on slow and 1.05 V at typical (an EN-step transient of the
+extracted core alone, not kept). On slow it is set by the base followers,
+whose 1.17 V of source-gate voltage at -30 C puts the collector about
+VBE + VSG - VGS above the emitter while the tails are still rising, so the
+margin to 1.2 V is small there.
+
 2 Hold path
 ===========
 
@@ -407,6 +443,24 @@ stays in as an expected failure and a listed miss. A second test holds the
 purpose of the correction, that it does not double the residual (below
 15 mV at offsets of -3, 0 and +3 mV).
 
+4.5.5 Synthesis error over mismatch, third attempt
+--------------------------------------------------
+
+Each log diode and quad device of both Gilbert cells is now four separate
+unit instances (24 npn13G2 a cell instead of 6), placed in two cross-coupled
+rows of 26 with dummies at the ends, because the kit draws the npn13G2
+mismatch for each instance. Over the ten fixed seeds at typical on the
+extracted core, eight samples give 6.5 mV to 27.2 mV after trim (signoff sim
+of the trim bench over ten samples, before the two fixes below), all within
+the 30 mV row. Two samples gave no figure. In one, the block deck found no
+operating point at 75 C after the words moved from mid-scale, and the same
+deck converged with 400 Newton iterations in place of the default 100 and
+50, which the trim's decks now allow. In the other, X0 moved from code 39
+(+0.0082) to 40 (-0.0105) and the bench stopped, because the DAC's step
+there is 0.0187 instead of 0.0154. The trim now keeps the code with the
+smaller offset, and that sample then misses the x_offset row by 0.0002,
+which is listed.
+
 4.6 Release step at the top of the range on slow
 ------------------------------------------------
 
@@ -437,8 +491,8 @@ still 0.79 V from its final value at the release at typical. The same
 benches on the core's schematic give 16.5 us, at most 1.5 mV and 1.03 V
 (signoff sim of the wake bench at every corner). The 10.9 pF of wiring that
 the extraction adds slows the core's start after EN, whose bias lines run
-at microamps. The macro is judged on the core's schematic until the start is
-mended, and the drawn core is judged alone in its own configuration.
+at microamps. Notes 1.17 and 1.18 mend the start and the collector voltage,
+and the macro's rows now run on the extracted core.
 
 4.9 Output noise of the 5 uA core
 ---------------------------------

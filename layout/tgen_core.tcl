@@ -54,20 +54,30 @@ set rows {
         xsensor/XMP6F xsensor/XMP6FC xsensor/XMP15 xsensor/XMP15C
     }}
     {npn_ring {
-        {dummy npn} {dummy npn} {dummy npn} {dummy npn}
-        {dummy npn} {dummy npn} {dummy npn} {dummy npn}
+        {dummy npn} {dummy npn} {dummy npn} {dummy npn} {dummy npn} {dummy npn} {dummy npn} {dummy npn}
+        {dummy npn} {dummy npn} {dummy npn} {dummy npn} {dummy npn} {dummy npn} {dummy npn} {dummy npn}
+        {dummy npn} {dummy npn} {dummy npn} {dummy npn} {dummy npn} {dummy npn} {dummy npn} {dummy npn}
+        {dummy npn} {dummy npn}
     }}
     {npn_quad {
-        {dummy npn} xsquarer/XQ7 xsquarer/XQ5 xsquarer/XQ2
-        xmultiplier/XQ2 xmultiplier/XQ7 xmultiplier/XQ5 {dummy npn}
+        {dummy npn} xsquarer/XQ7a xsquarer/XQ5a xsquarer/XQ2a xsquarer/XQ4b xsquarer/XQ6b
+        xsquarer/XQ1b xsquarer/XQ7c xsquarer/XQ5c xsquarer/XQ2c xsquarer/XQ4d xsquarer/XQ6d
+        xsquarer/XQ1d xmultiplier/XQ1d xmultiplier/XQ6d xmultiplier/XQ4d xmultiplier/XQ2c xmultiplier/XQ5c
+        xmultiplier/XQ7c xmultiplier/XQ1b xmultiplier/XQ6b xmultiplier/XQ4b xmultiplier/XQ2a xmultiplier/XQ5a
+        xmultiplier/XQ7a {dummy npn}
     }}
     {npn_quad {
-        {dummy npn} xsquarer/XQ4 xsquarer/XQ6 xsquarer/XQ1
-        xmultiplier/XQ1 xmultiplier/XQ4 xmultiplier/XQ6 {dummy npn}
+        {dummy npn} xsquarer/XQ4a xsquarer/XQ6a xsquarer/XQ1a xsquarer/XQ7b xsquarer/XQ5b
+        xsquarer/XQ2b xsquarer/XQ4c xsquarer/XQ6c xsquarer/XQ1c xsquarer/XQ7d xsquarer/XQ5d
+        xsquarer/XQ2d xmultiplier/XQ2d xmultiplier/XQ5d xmultiplier/XQ7d xmultiplier/XQ1c xmultiplier/XQ6c
+        xmultiplier/XQ4c xmultiplier/XQ2b xmultiplier/XQ5b xmultiplier/XQ7b xmultiplier/XQ1a xmultiplier/XQ6a
+        xmultiplier/XQ4a {dummy npn}
     }}
     {npn_ring {
-        {dummy npn} {dummy npn} {dummy npn} {dummy npn}
-        {dummy npn} {dummy npn} {dummy npn} {dummy npn}
+        {dummy npn} {dummy npn} {dummy npn} {dummy npn} {dummy npn} {dummy npn} {dummy npn} {dummy npn}
+        {dummy npn} {dummy npn} {dummy npn} {dummy npn} {dummy npn} {dummy npn} {dummy npn} {dummy npn}
+        {dummy npn} {dummy npn} {dummy npn} {dummy npn} {dummy npn} {dummy npn} {dummy npn} {dummy npn}
+        {dummy npn} {dummy npn}
     }}
     {npn_sensor {
         {dummy npn} xsensor/XQ2_01 xsensor/XQ2_02 xsensor/XQ2_03
@@ -118,6 +128,8 @@ set rows {
     {nmos_switch {
         xsensor/XM30 xsensor/XM31 xsensor/XM32 xsensor/XM33 xsensor/XM33X
         xsensor/XM34 xsensor/XM35 xsensor/XM36 xsensor/XM37
+        xsquarer/XM10 xsquarer/XM11 xsquarer/XM12
+        xmultiplier/XM10 xmultiplier/XM11 xmultiplier/XM12
         xsensor/XMS5 xsensor/XMS4 xsensor/XMS3 xsensor/XMS2 xsensor/XMS1 xsensor/XMS0
         xsensor/XMX4 xsensor/XMX3 xsensor/XMX2 xsensor/XMX1 xsensor/XMX0 xsensor/XMXT
     }}

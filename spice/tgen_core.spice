@@ -14,7 +14,8 @@ xsensor     VDDA VSS VREF ENA ENAB X0_5 X0_4 X0_3 X0_2 X0_1 X0_0 T1P T1N IC0
 +           IBSUM t1dp t1dn ngp ngn ng0 pg0 vpc vnc UNIT_RTOP UNIT_SENSE
 +           PTAT_OUT PTAT_SENSE CURV_OUT CURV_SENSE ptat_sensor
 xsquarer    VDDA VSS ENA t1dp t1dn ngp ngn ng0 pg0 vpc vnc T2P T2N t2dp t2dn
-+           CURV_OUT t2_squarer
-xmultiplier VDDA VSS ENA t2dp t2dn ngp ngn pg0 vpc vnc T3P T3N t3_multiplier
++           CURV_OUT ENAB t2_squarer
+xmultiplier VDDA VSS ENA t2dp t2dn ngp ngn pg0 vpc vnc T3P T3N ENAB
++           t3_multiplier
 
 .ends tgen_core

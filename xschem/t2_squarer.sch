@@ -9,8 +9,8 @@ t2_squarer.sch  Gilbert squarer, T2 pair
 ------------------------------------------------------------} -600 -1000 0 0 0.5 0.5 {}
 T {log diodes
 ------------------------} -60 -300 0 0 0.3 0.3 {}
-T {log diode} 150 -110 0 0 0.2 0.2 {}
-T {log diode} 150 90 0 0 0.2 0.2 {}
+T {log diode, unit a} 150 -110 0 0 0.2 0.2 {}
+T {log diode, unit a} 150 90 0 0 0.2 0.2 {}
 T {shared emitter lift, about 0.42 V} 150 290 0 0 0.2 0.2 {}
 T {cascode gate
 ------------------------} 500 -300 0 0 0.3 0.3 {}
@@ -18,10 +18,10 @@ T {I0/2 into the followers} 710 -110 0 0 0.2 0.2 {}
 T {cascode, fingers as mirror} 710 90 0 0 0.2 0.2 {}
 T {quad and tails
 ------------------------} 1060 -300 0 0 0.3 0.3 {}
-T {quad, unit emitter} 1270 -110 0 0 0.2 0.2 {}
-T {quad, unit emitter} 1270 90 0 0 0.2 0.2 {}
-T {quad, unit emitter} 1270 290 0 0 0.2 0.2 {}
-T {quad, unit emitter} 1270 490 0 0 0.2 0.2 {}
+T {quad, unit a} 1270 -110 0 0 0.2 0.2 {}
+T {quad, unit a} 1270 90 0 0 0.2 0.2 {}
+T {quad, unit a} 1270 290 0 0 0.2 0.2 {}
+T {quad, unit a} 1270 490 0 0 0.2 0.2 {}
 T {tail 0.75 I0 (1+u)} 1270 690 0 0 0.2 0.2 {}
 T {tail 0.75 I0 (1-u)} 1270 890 0 0 0.2 0.2 {}
 T {collector cascodes
@@ -58,10 +58,19 @@ T {power-down
 ------------------------} 4980 -300 0 0 0.3 0.3 {}
 T {off when ENA low} 5190 -110 0 0 0.2 0.2 {}
 T {off when ENA low} 5190 90 0 0 0.2 0.2 {}
+T {Collectors to VSS in power-down. A collector left
+charged through power-down sat 1.4 V above an
+emitter that the tails pulled down at the next enable.
+M12 turns the collector cascodes off first, because
+the folds' pull-ups would otherwise feed the switches.} 5190 290 0 0 0.2 0.2 {}
 T {vcg sits one PMOS VGS above the lower base, so the collector
 cascodes cannot rise ahead of the quad while the bias comes up.} 500 -230 0 0 0.2 0.2 {}
 T {follows its base, body on source} 710 290 0 0 0.2 0.2 {}
 T {the lower base wins} 710 490 0 0 0.2 0.2 {}
+T {log diode and quad units b to d
+------------------------} 5540 -300 0 0 0.3 0.3 {}
+T {The kit draws npn13G2 mismatch for each instance whatever its emitter count,
+so each log diode and quad device is four separate units (a to d).} 5540 -230 0 0 0.2 0.2 {}
 C {iopin.sym} -560 -760 0 0 {name=p1 lab=VDDA}
 C {iopin.sym} -560 -730 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -560 -700 0 0 {name=p3 lab=ENA}
@@ -73,17 +82,18 @@ C {ipin.sym} -560 -550 0 0 {name=p8 lab=NG0}
 C {ipin.sym} -560 -520 0 0 {name=p9 lab=PG0}
 C {ipin.sym} -560 -490 0 0 {name=p10 lab=VPC}
 C {ipin.sym} -560 -460 0 0 {name=p11 lab=VNC}
+C {ipin.sym} -560 -280 0 0 {name=p17 lab=ENAB}
 C {opin.sym} -560 -430 0 0 {name=p12 lab=T2P}
 C {opin.sym} -560 -400 0 0 {name=p13 lab=T2N}
 C {opin.sym} -560 -370 0 0 {name=p14 lab=T2DP}
 C {opin.sym} -560 -340 0 0 {name=p15 lab=T2DN}
 C {opin.sym} -560 -310 0 0 {name=p16 lab=CURV}
-C {sg13g2_pr/npn13G2.sym} 0 -100 0 0 {name=Q1 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 0 -100 0 0 {name=Q1a model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 20 -130 0 1 {name=l1 lab=T1DP}
 C {lab_pin.sym} -20 -100 0 0 {name=l2 lab=T1DP}
 C {lab_pin.sym} 20 -70 0 1 {name=l3 lab=lift}
 C {lab_pin.sym} 20 -100 0 1 {name=l4 lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 0 100 0 0 {name=Q2 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 0 100 0 0 {name=Q2a model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 20 70 0 1 {name=l5 lab=T1DN}
 C {lab_pin.sym} -20 100 0 0 {name=l6 lab=T1DN}
 C {lab_pin.sym} 20 130 0 1 {name=l7 lab=lift}
@@ -101,22 +111,22 @@ C {lab_pin.sym} 580 130 0 1 {name=l15 lab=vcg}
 C {lab_pin.sym} 540 100 0 0 {name=l16 lab=VPC}
 C {lab_pin.sym} 580 70 0 1 {name=l17 lab=x_p1}
 C {lab_pin.sym} 580 100 0 1 {name=l18 lab=VDDA}
-C {sg13g2_pr/npn13G2.sym} 1120 -100 0 0 {name=Q4 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 1120 -100 0 0 {name=Q4a model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 1140 -130 0 1 {name=l27 lab=cp}
 C {lab_pin.sym} 1100 -100 0 0 {name=l28 lab=T1DP}
 C {lab_pin.sym} 1140 -70 0 1 {name=l29 lab=e1}
 C {lab_pin.sym} 1140 -100 0 1 {name=l30 lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 1120 100 0 0 {name=Q5 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 1120 100 0 0 {name=Q5a model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 1140 70 0 1 {name=l31 lab=cn}
 C {lab_pin.sym} 1100 100 0 0 {name=l32 lab=T1DN}
 C {lab_pin.sym} 1140 130 0 1 {name=l33 lab=e1}
 C {lab_pin.sym} 1140 100 0 1 {name=l34 lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 1120 300 0 0 {name=Q6 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 1120 300 0 0 {name=Q6a model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 1140 270 0 1 {name=l35 lab=cn}
 C {lab_pin.sym} 1100 300 0 0 {name=l36 lab=T1DP}
 C {lab_pin.sym} 1140 330 0 1 {name=l37 lab=e2}
 C {lab_pin.sym} 1140 300 0 1 {name=l38 lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 1120 500 0 0 {name=Q7 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 1120 500 0 0 {name=Q7a model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 1140 470 0 1 {name=l39 lab=cp}
 C {lab_pin.sym} 1100 500 0 0 {name=l40 lab=T1DN}
 C {lab_pin.sym} 1140 530 0 1 {name=l41 lab=e2}
@@ -251,3 +261,108 @@ C {lab_pin.sym} 580 530 0 1 {name=l1005 lab=lift}
 C {lab_pin.sym} 540 500 0 0 {name=l1006 lab=T1DN}
 C {lab_pin.sym} 580 470 0 1 {name=l1007 lab=vcg}
 C {lab_pin.sym} 580 500 0 1 {name=l1008 lab=vcg}
+C {sg13g2_pr/npn13G2.sym} 5600 -100 0 0 {name=Q1b model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 5620 -130 0 1 {name=l1009 lab=T1DP}
+C {lab_pin.sym} 5580 -100 0 0 {name=l1010 lab=T1DP}
+C {lab_pin.sym} 5620 -70 0 1 {name=l1011 lab=lift}
+C {lab_pin.sym} 5620 -100 0 1 {name=l1012 lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 5600 100 0 0 {name=Q2b model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 5620 70 0 1 {name=l1021 lab=T1DN}
+C {lab_pin.sym} 5580 100 0 0 {name=l1022 lab=T1DN}
+C {lab_pin.sym} 5620 130 0 1 {name=l1023 lab=lift}
+C {lab_pin.sym} 5620 100 0 1 {name=l1024 lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 7280 -100 0 0 {name=Q4b model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 7300 -130 0 1 {name=l1033 lab=cp}
+C {lab_pin.sym} 7260 -100 0 0 {name=l1034 lab=T1DP}
+C {lab_pin.sym} 7300 -70 0 1 {name=l1035 lab=e1}
+C {lab_pin.sym} 7300 -100 0 1 {name=l1036 lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 7280 100 0 0 {name=Q5b model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 7300 70 0 1 {name=l1045 lab=cn}
+C {lab_pin.sym} 7260 100 0 0 {name=l1046 lab=T1DN}
+C {lab_pin.sym} 7300 130 0 1 {name=l1047 lab=e1}
+C {lab_pin.sym} 7300 100 0 1 {name=l1048 lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 7280 300 0 0 {name=Q6b model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 7300 270 0 1 {name=l1057 lab=cn}
+C {lab_pin.sym} 7260 300 0 0 {name=l1058 lab=T1DP}
+C {lab_pin.sym} 7300 330 0 1 {name=l1059 lab=e2}
+C {lab_pin.sym} 7300 300 0 1 {name=l1060 lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 7280 500 0 0 {name=Q7b model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 7300 470 0 1 {name=l1069 lab=cp}
+C {lab_pin.sym} 7260 500 0 0 {name=l1070 lab=T1DN}
+C {lab_pin.sym} 7300 530 0 1 {name=l1071 lab=e2}
+C {lab_pin.sym} 7300 500 0 1 {name=l1072 lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 6160 -100 0 0 {name=Q1c model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 6180 -130 0 1 {name=l1013 lab=T1DP}
+C {lab_pin.sym} 6140 -100 0 0 {name=l1014 lab=T1DP}
+C {lab_pin.sym} 6180 -70 0 1 {name=l1015 lab=lift}
+C {lab_pin.sym} 6180 -100 0 1 {name=l1016 lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 6160 100 0 0 {name=Q2c model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 6180 70 0 1 {name=l1025 lab=T1DN}
+C {lab_pin.sym} 6140 100 0 0 {name=l1026 lab=T1DN}
+C {lab_pin.sym} 6180 130 0 1 {name=l1027 lab=lift}
+C {lab_pin.sym} 6180 100 0 1 {name=l1028 lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 7840 -100 0 0 {name=Q4c model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 7860 -130 0 1 {name=l1037 lab=cp}
+C {lab_pin.sym} 7820 -100 0 0 {name=l1038 lab=T1DP}
+C {lab_pin.sym} 7860 -70 0 1 {name=l1039 lab=e1}
+C {lab_pin.sym} 7860 -100 0 1 {name=l1040 lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 7840 100 0 0 {name=Q5c model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 7860 70 0 1 {name=l1049 lab=cn}
+C {lab_pin.sym} 7820 100 0 0 {name=l1050 lab=T1DN}
+C {lab_pin.sym} 7860 130 0 1 {name=l1051 lab=e1}
+C {lab_pin.sym} 7860 100 0 1 {name=l1052 lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 7840 300 0 0 {name=Q6c model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 7860 270 0 1 {name=l1061 lab=cn}
+C {lab_pin.sym} 7820 300 0 0 {name=l1062 lab=T1DP}
+C {lab_pin.sym} 7860 330 0 1 {name=l1063 lab=e2}
+C {lab_pin.sym} 7860 300 0 1 {name=l1064 lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 7840 500 0 0 {name=Q7c model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 7860 470 0 1 {name=l1073 lab=cp}
+C {lab_pin.sym} 7820 500 0 0 {name=l1074 lab=T1DN}
+C {lab_pin.sym} 7860 530 0 1 {name=l1075 lab=e2}
+C {lab_pin.sym} 7860 500 0 1 {name=l1076 lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 6720 -100 0 0 {name=Q1d model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 6740 -130 0 1 {name=l1017 lab=T1DP}
+C {lab_pin.sym} 6700 -100 0 0 {name=l1018 lab=T1DP}
+C {lab_pin.sym} 6740 -70 0 1 {name=l1019 lab=lift}
+C {lab_pin.sym} 6740 -100 0 1 {name=l1020 lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 6720 100 0 0 {name=Q2d model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 6740 70 0 1 {name=l1029 lab=T1DN}
+C {lab_pin.sym} 6700 100 0 0 {name=l1030 lab=T1DN}
+C {lab_pin.sym} 6740 130 0 1 {name=l1031 lab=lift}
+C {lab_pin.sym} 6740 100 0 1 {name=l1032 lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 8400 -100 0 0 {name=Q4d model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 8420 -130 0 1 {name=l1041 lab=cp}
+C {lab_pin.sym} 8380 -100 0 0 {name=l1042 lab=T1DP}
+C {lab_pin.sym} 8420 -70 0 1 {name=l1043 lab=e1}
+C {lab_pin.sym} 8420 -100 0 1 {name=l1044 lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 8400 100 0 0 {name=Q5d model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 8420 70 0 1 {name=l1053 lab=cn}
+C {lab_pin.sym} 8380 100 0 0 {name=l1054 lab=T1DN}
+C {lab_pin.sym} 8420 130 0 1 {name=l1055 lab=e1}
+C {lab_pin.sym} 8420 100 0 1 {name=l1056 lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 8400 300 0 0 {name=Q6d model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 8420 270 0 1 {name=l1065 lab=cn}
+C {lab_pin.sym} 8380 300 0 0 {name=l1066 lab=T1DP}
+C {lab_pin.sym} 8420 330 0 1 {name=l1067 lab=e2}
+C {lab_pin.sym} 8420 300 0 1 {name=l1068 lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 8400 500 0 0 {name=Q7d model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 8420 470 0 1 {name=l1077 lab=cp}
+C {lab_pin.sym} 8380 500 0 0 {name=l1078 lab=T1DN}
+C {lab_pin.sym} 8420 530 0 1 {name=l1079 lab=e2}
+C {lab_pin.sym} 8420 500 0 1 {name=l1080 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 5040 300 0 0 {name=M10 l=0.5u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 5060 270 0 1 {name=l2000 lab=cp}
+C {lab_pin.sym} 5020 300 0 0 {name=l2001 lab=ENAB}
+C {lab_pin.sym} 5060 330 0 1 {name=l2002 lab=VSS}
+C {lab_pin.sym} 5060 300 0 1 {name=l2003 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 5040 500 0 0 {name=M11 l=0.5u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 5060 470 0 1 {name=l2004 lab=cn}
+C {lab_pin.sym} 5020 500 0 0 {name=l2005 lab=ENAB}
+C {lab_pin.sym} 5060 530 0 1 {name=l2006 lab=VSS}
+C {lab_pin.sym} 5060 500 0 1 {name=l2007 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 5040 700 0 0 {name=M12 l=0.5u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 5060 670 0 1 {name=l2010 lab=vcg}
+C {lab_pin.sym} 5020 700 0 0 {name=l2011 lab=ENAB}
+C {lab_pin.sym} 5060 730 0 1 {name=l2012 lab=VSS}
+C {lab_pin.sym} 5060 700 0 1 {name=l2013 lab=VSS}

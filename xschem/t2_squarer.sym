@@ -5,7 +5,7 @@ template="name=x1"
 }
 T {@symname} -63 -6 0 0 0.3 0.3 {}
 T {@name} 135 -92 0 0 0.2 0.2 {}
-P 4 5 130 -80 -130 -80 -130 80 130 80 130 -80 {}
+P 4 5 130 -80 -130 -80 -130 100 130 100 130 -80 {}
 B 5 147.5 -72.5 152.5 -67.5 {name=VDDA dir=inout}
 L 7 130 -70 150 -70 {}
 T {VDDA} 125 -74 0 1 0.2 0.2 {}
@@ -54,3 +54,6 @@ T {T2DN} 125 46 0 1 0.2 0.2 {}
 B 5 147.5 67.5 152.5 72.5 {name=CURV dir=out}
 L 4 130 70 150 70 {}
 T {CURV} 125 66 0 1 0.2 0.2 {}
+B 5 -152.5 87.5 -147.5 92.5 {name=ENAB dir=in}
+L 4 -150 90 -130 90 {}
+T {ENAB} -125 86 0 0 0.2 0.2 {}

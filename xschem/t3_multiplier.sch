@@ -9,8 +9,8 @@ t3_multiplier.sch  Gilbert multiplier, T3 pair
 ------------------------------------------------------------} -600 -1000 0 0 0.5 0.5 {}
 T {log diodes
 ------------------------} -60 -300 0 0 0.3 0.3 {}
-T {log diode} 150 -110 0 0 0.2 0.2 {}
-T {log diode} 150 90 0 0 0.2 0.2 {}
+T {log diode, unit a} 150 -110 0 0 0.2 0.2 {}
+T {log diode, unit a} 150 90 0 0 0.2 0.2 {}
 T {shared emitter lift, about 0.42 V} 150 290 0 0 0.2 0.2 {}
 T {cascode gate
 ------------------------} 500 -300 0 0 0.3 0.3 {}
@@ -18,10 +18,10 @@ T {I0/2 into the followers} 710 -110 0 0 0.2 0.2 {}
 T {cascode, fingers as mirror} 710 90 0 0 0.2 0.2 {}
 T {quad and tails
 ------------------------} 1060 -300 0 0 0.3 0.3 {}
-T {quad, unit emitter} 1270 -110 0 0 0.2 0.2 {}
-T {quad, unit emitter} 1270 90 0 0 0.2 0.2 {}
-T {quad, unit emitter} 1270 290 0 0 0.2 0.2 {}
-T {quad, unit emitter} 1270 490 0 0 0.2 0.2 {}
+T {quad, unit a} 1270 -110 0 0 0.2 0.2 {}
+T {quad, unit a} 1270 90 0 0 0.2 0.2 {}
+T {quad, unit a} 1270 290 0 0 0.2 0.2 {}
+T {quad, unit a} 1270 490 0 0 0.2 0.2 {}
 T {tail 1.5 I0 (1+u)} 1270 690 0 0 0.2 0.2 {}
 T {tail 1.5 I0 (1-u)} 1270 890 0 0 0.2 0.2 {}
 T {collector cascodes
@@ -50,10 +50,19 @@ T {power-down
 ------------------------} 3860 -300 0 0 0.3 0.3 {}
 T {off when ENA low} 4070 -110 0 0 0.2 0.2 {}
 T {off when ENA low} 4070 90 0 0 0.2 0.2 {}
+T {Collectors to VSS in power-down. A collector left
+charged through power-down sat 1.4 V above an
+emitter that the tails pulled down at the next enable.
+M12 turns the collector cascodes off first, because
+the folds' pull-ups would otherwise feed the switches.} 4070 290 0 0 0.2 0.2 {}
 T {vcg sits one PMOS VGS above the lower base, so the collector
 cascodes cannot rise ahead of the quad while the bias comes up.} 500 -230 0 0 0.2 0.2 {}
 T {follows its base, body on source} 710 290 0 0 0.2 0.2 {}
 T {the lower base wins} 710 490 0 0 0.2 0.2 {}
+T {log diode and quad units b to d
+------------------------} 4440 -300 0 0 0.3 0.3 {}
+T {The kit draws npn13G2 mismatch for each instance whatever its emitter count,
+so each log diode and quad device is four separate units (a to d).} 4440 -230 0 0 0.2 0.2 {}
 C {iopin.sym} -560 -760 0 0 {name=p1 lab=VDDA}
 C {iopin.sym} -560 -730 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -560 -700 0 0 {name=p3 lab=ENA}
@@ -64,14 +73,15 @@ C {ipin.sym} -560 -580 0 0 {name=p7 lab=NGN}
 C {ipin.sym} -560 -550 0 0 {name=p8 lab=PG0}
 C {ipin.sym} -560 -520 0 0 {name=p9 lab=VPC}
 C {ipin.sym} -560 -490 0 0 {name=p10 lab=VNC}
+C {ipin.sym} -560 -400 0 0 {name=p13 lab=ENAB}
 C {opin.sym} -560 -460 0 0 {name=p11 lab=T3P}
 C {opin.sym} -560 -430 0 0 {name=p12 lab=T3N}
-C {sg13g2_pr/npn13G2.sym} 0 -100 0 0 {name=Q1 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 0 -100 0 0 {name=Q1a model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 20 -130 0 1 {name=l1 lab=T2DP}
 C {lab_pin.sym} -20 -100 0 0 {name=l2 lab=T2DP}
 C {lab_pin.sym} 20 -70 0 1 {name=l3 lab=lift}
 C {lab_pin.sym} 20 -100 0 1 {name=l4 lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 0 100 0 0 {name=Q2 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 0 100 0 0 {name=Q2a model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 20 70 0 1 {name=l5 lab=T2DN}
 C {lab_pin.sym} -20 100 0 0 {name=l6 lab=T2DN}
 C {lab_pin.sym} 20 130 0 1 {name=l7 lab=lift}
@@ -89,22 +99,22 @@ C {lab_pin.sym} 580 130 0 1 {name=l15 lab=vcg}
 C {lab_pin.sym} 540 100 0 0 {name=l16 lab=VPC}
 C {lab_pin.sym} 580 70 0 1 {name=l17 lab=x_p1}
 C {lab_pin.sym} 580 100 0 1 {name=l18 lab=VDDA}
-C {sg13g2_pr/npn13G2.sym} 1120 -100 0 0 {name=Q4 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 1120 -100 0 0 {name=Q4a model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 1140 -130 0 1 {name=l27 lab=cp}
 C {lab_pin.sym} 1100 -100 0 0 {name=l28 lab=T2DP}
 C {lab_pin.sym} 1140 -70 0 1 {name=l29 lab=e1}
 C {lab_pin.sym} 1140 -100 0 1 {name=l30 lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 1120 100 0 0 {name=Q5 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 1120 100 0 0 {name=Q5a model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 1140 70 0 1 {name=l31 lab=cn}
 C {lab_pin.sym} 1100 100 0 0 {name=l32 lab=T2DN}
 C {lab_pin.sym} 1140 130 0 1 {name=l33 lab=e1}
 C {lab_pin.sym} 1140 100 0 1 {name=l34 lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 1120 300 0 0 {name=Q6 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 1120 300 0 0 {name=Q6a model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 1140 270 0 1 {name=l35 lab=cn}
 C {lab_pin.sym} 1100 300 0 0 {name=l36 lab=T2DP}
 C {lab_pin.sym} 1140 330 0 1 {name=l37 lab=e2}
 C {lab_pin.sym} 1140 300 0 1 {name=l38 lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 1120 500 0 0 {name=Q7 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 1120 500 0 0 {name=Q7a model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 1140 470 0 1 {name=l39 lab=cp}
 C {lab_pin.sym} 1100 500 0 0 {name=l40 lab=T2DN}
 C {lab_pin.sym} 1140 530 0 1 {name=l41 lab=e2}
@@ -209,3 +219,108 @@ C {lab_pin.sym} 580 530 0 1 {name=l1005 lab=lift}
 C {lab_pin.sym} 540 500 0 0 {name=l1006 lab=T2DN}
 C {lab_pin.sym} 580 470 0 1 {name=l1007 lab=vcg}
 C {lab_pin.sym} 580 500 0 1 {name=l1008 lab=vcg}
+C {sg13g2_pr/npn13G2.sym} 4500 -100 0 0 {name=Q1b model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 4520 -130 0 1 {name=l1009 lab=T2DP}
+C {lab_pin.sym} 4480 -100 0 0 {name=l1010 lab=T2DP}
+C {lab_pin.sym} 4520 -70 0 1 {name=l1011 lab=lift}
+C {lab_pin.sym} 4520 -100 0 1 {name=l1012 lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 4500 100 0 0 {name=Q2b model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 4520 70 0 1 {name=l1021 lab=T2DN}
+C {lab_pin.sym} 4480 100 0 0 {name=l1022 lab=T2DN}
+C {lab_pin.sym} 4520 130 0 1 {name=l1023 lab=lift}
+C {lab_pin.sym} 4520 100 0 1 {name=l1024 lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 6180 -100 0 0 {name=Q4b model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 6200 -130 0 1 {name=l1033 lab=cp}
+C {lab_pin.sym} 6160 -100 0 0 {name=l1034 lab=T2DP}
+C {lab_pin.sym} 6200 -70 0 1 {name=l1035 lab=e1}
+C {lab_pin.sym} 6200 -100 0 1 {name=l1036 lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 6180 100 0 0 {name=Q5b model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 6200 70 0 1 {name=l1045 lab=cn}
+C {lab_pin.sym} 6160 100 0 0 {name=l1046 lab=T2DN}
+C {lab_pin.sym} 6200 130 0 1 {name=l1047 lab=e1}
+C {lab_pin.sym} 6200 100 0 1 {name=l1048 lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 6180 300 0 0 {name=Q6b model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 6200 270 0 1 {name=l1057 lab=cn}
+C {lab_pin.sym} 6160 300 0 0 {name=l1058 lab=T2DP}
+C {lab_pin.sym} 6200 330 0 1 {name=l1059 lab=e2}
+C {lab_pin.sym} 6200 300 0 1 {name=l1060 lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 6180 500 0 0 {name=Q7b model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 6200 470 0 1 {name=l1069 lab=cp}
+C {lab_pin.sym} 6160 500 0 0 {name=l1070 lab=T2DN}
+C {lab_pin.sym} 6200 530 0 1 {name=l1071 lab=e2}
+C {lab_pin.sym} 6200 500 0 1 {name=l1072 lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 5060 -100 0 0 {name=Q1c model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 5080 -130 0 1 {name=l1013 lab=T2DP}
+C {lab_pin.sym} 5040 -100 0 0 {name=l1014 lab=T2DP}
+C {lab_pin.sym} 5080 -70 0 1 {name=l1015 lab=lift}
+C {lab_pin.sym} 5080 -100 0 1 {name=l1016 lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 5060 100 0 0 {name=Q2c model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 5080 70 0 1 {name=l1025 lab=T2DN}
+C {lab_pin.sym} 5040 100 0 0 {name=l1026 lab=T2DN}
+C {lab_pin.sym} 5080 130 0 1 {name=l1027 lab=lift}
+C {lab_pin.sym} 5080 100 0 1 {name=l1028 lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 6740 -100 0 0 {name=Q4c model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 6760 -130 0 1 {name=l1037 lab=cp}
+C {lab_pin.sym} 6720 -100 0 0 {name=l1038 lab=T2DP}
+C {lab_pin.sym} 6760 -70 0 1 {name=l1039 lab=e1}
+C {lab_pin.sym} 6760 -100 0 1 {name=l1040 lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 6740 100 0 0 {name=Q5c model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 6760 70 0 1 {name=l1049 lab=cn}
+C {lab_pin.sym} 6720 100 0 0 {name=l1050 lab=T2DN}
+C {lab_pin.sym} 6760 130 0 1 {name=l1051 lab=e1}
+C {lab_pin.sym} 6760 100 0 1 {name=l1052 lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 6740 300 0 0 {name=Q6c model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 6760 270 0 1 {name=l1061 lab=cn}
+C {lab_pin.sym} 6720 300 0 0 {name=l1062 lab=T2DP}
+C {lab_pin.sym} 6760 330 0 1 {name=l1063 lab=e2}
+C {lab_pin.sym} 6760 300 0 1 {name=l1064 lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 6740 500 0 0 {name=Q7c model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 6760 470 0 1 {name=l1073 lab=cp}
+C {lab_pin.sym} 6720 500 0 0 {name=l1074 lab=T2DN}
+C {lab_pin.sym} 6760 530 0 1 {name=l1075 lab=e2}
+C {lab_pin.sym} 6760 500 0 1 {name=l1076 lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 5620 -100 0 0 {name=Q1d model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 5640 -130 0 1 {name=l1017 lab=T2DP}
+C {lab_pin.sym} 5600 -100 0 0 {name=l1018 lab=T2DP}
+C {lab_pin.sym} 5640 -70 0 1 {name=l1019 lab=lift}
+C {lab_pin.sym} 5640 -100 0 1 {name=l1020 lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 5620 100 0 0 {name=Q2d model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 5640 70 0 1 {name=l1029 lab=T2DN}
+C {lab_pin.sym} 5600 100 0 0 {name=l1030 lab=T2DN}
+C {lab_pin.sym} 5640 130 0 1 {name=l1031 lab=lift}
+C {lab_pin.sym} 5640 100 0 1 {name=l1032 lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 7300 -100 0 0 {name=Q4d model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 7320 -130 0 1 {name=l1041 lab=cp}
+C {lab_pin.sym} 7280 -100 0 0 {name=l1042 lab=T2DP}
+C {lab_pin.sym} 7320 -70 0 1 {name=l1043 lab=e1}
+C {lab_pin.sym} 7320 -100 0 1 {name=l1044 lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 7300 100 0 0 {name=Q5d model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 7320 70 0 1 {name=l1053 lab=cn}
+C {lab_pin.sym} 7280 100 0 0 {name=l1054 lab=T2DN}
+C {lab_pin.sym} 7320 130 0 1 {name=l1055 lab=e1}
+C {lab_pin.sym} 7320 100 0 1 {name=l1056 lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 7300 300 0 0 {name=Q6d model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 7320 270 0 1 {name=l1065 lab=cn}
+C {lab_pin.sym} 7280 300 0 0 {name=l1066 lab=T2DP}
+C {lab_pin.sym} 7320 330 0 1 {name=l1067 lab=e2}
+C {lab_pin.sym} 7320 300 0 1 {name=l1068 lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 7300 500 0 0 {name=Q7d model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 7320 470 0 1 {name=l1077 lab=cp}
+C {lab_pin.sym} 7280 500 0 0 {name=l1078 lab=T2DN}
+C {lab_pin.sym} 7320 530 0 1 {name=l1079 lab=e2}
+C {lab_pin.sym} 7320 500 0 1 {name=l1080 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3920 300 0 0 {name=M10 l=0.5u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 3940 270 0 1 {name=l2000 lab=cp}
+C {lab_pin.sym} 3900 300 0 0 {name=l2001 lab=ENAB}
+C {lab_pin.sym} 3940 330 0 1 {name=l2002 lab=VSS}
+C {lab_pin.sym} 3940 300 0 1 {name=l2003 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3920 500 0 0 {name=M11 l=0.5u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 3940 470 0 1 {name=l2004 lab=cn}
+C {lab_pin.sym} 3900 500 0 0 {name=l2005 lab=ENAB}
+C {lab_pin.sym} 3940 530 0 1 {name=l2006 lab=VSS}
+C {lab_pin.sym} 3940 500 0 1 {name=l2007 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3920 700 0 0 {name=M12 l=0.5u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 3940 670 0 1 {name=l2010 lab=vcg}
+C {lab_pin.sym} 3900 700 0 0 {name=l2011 lab=ENAB}
+C {lab_pin.sym} 3940 730 0 1 {name=l2012 lab=VSS}
+C {lab_pin.sym} 3940 700 0 1 {name=l2013 lab=VSS}
