@@ -34,7 +34,8 @@ X0_PASSES = 3
 
 # One mismatch sample of the extracted core found no operating point at 75 C
 # after the words moved from mid-scale within the default 100 and 50 Newton
-# iterations, and converged with 400.
+# iterations, and converged with 400. A deck that fails runs once more with
+# them, because they make every sweep about 2.5 times slower.
 ITERATIONS = ".option itl1=400 itl2=400"
 
 # Full-scale spans of the words at VCTRL, volts, used only to re-centre C0
@@ -60,8 +61,11 @@ def sweeps(corner, name, word_sets, x0, analysis=SWEEP):
         if index:
             control.append(macro.alter_words(codes, corner.vdd, x0))
         control += [analysis, f"write {name}_{index}.raw"]
-    body = macro.released(MIDSCALE, x0=x0) + "\n" + ITERATIONS
-    macro.run(corner, name, body, "\n".join(control))
+    body = macro.released(MIDSCALE, x0=x0)
+    try:
+        macro.run(corner, name, body, "\n".join(control))
+    except BenchError:
+        macro.run(corner, name, body + "\n" + ITERATIONS, "\n".join(control))
     plots = [rising(macro.read_raw(corner.folder / f"{name}_{index}.raw")[0]) for index in range(len(word_sets))]
     return plots, macro.npn_nodes(corner.folder / f"{name}.sp")
 

@@ -455,7 +455,9 @@ of the trim bench over ten samples, before the two fixes below), all within
 the 30 mV row. Two samples gave no figure. In one, the block deck found no
 operating point at 75 C after the words moved from mid-scale, and the same
 deck converged with 400 Newton iterations in place of the default 100 and
-50, which the trim's decks now allow. In the other, X0 moved from code 39
+50. Those limits made every sweep about 2.5 times slower (82 s against
+205 s for one final sweep), so a trim deck that fails now runs once more
+with them. In the other, X0 moved from code 39
 (+0.0082) to 40 (-0.0105) and the bench stopped, because the DAC's step
 there is 0.0187 instead of 0.0154. The trim now keeps the code with the
 smaller offset, and that sample then misses the x_offset row by 0.0002,

@@ -119,8 +119,9 @@ A second reading of the plan and the specification gave the cases below.
      - high
      - Every burst until the first ready releases with en, and an abort sets
        hold one cycle before en falls.
-     - the sequencer's self-checking bench, not built yet and listed in
-       signoff/pending
+     - rows sequencer_bench_verilator and sequencer_bench_icarus (seq
+       bench), which replay single and repeated aborted first bursts, and
+       the planted fault seq_abort_same_edge
    * - S3
      - Wake-up and release step are measured only at the corner
        temperatures, never at the ends of the VCTRL range (1.13 V near -9 C
@@ -155,9 +156,10 @@ the findings that were fixed in the plan and the runs that cover them.
      - Q1 and Q2 of 4 and 32 unit instances, and a 6-bit sensor-zero word
        X0 that the trim sets before the block runs.
      - rows synthesis_error_mismatch, x_offset and x_offset_mismatch (trim
-       bench), and the 30-sample sensor run of make sensor-mc. The Gilbert
-       quads are still single devices, and two seeds miss with the extracted
-       core (listed in signoff/pending)
+       bench, extracted core), and the 30-sample sensor run of make
+       sensor-mc. The Gilbert quads are now four unit instances a device.
+       One seed misses x_offset_mismatch by 0.0002 at a wide step of the X0
+       DAC (listed in signoff/pending)
    * - R10
      - At 61 C on slow VSUM overshot by about 150 mV after enable and was
        still 16.4 mV high at the release, which gave a 13.8 mV release step.
@@ -192,7 +194,8 @@ the findings that were fixed in the plan and the runs that cover them.
      - medium
      - Cascode gates taken from their own cell's base or tail, and a row on
        the wake transient.
-     - row hbt_vce_wake (wake bench, vce_max_v)
+     - row hbt_vce_wake (wake bench, vce_max_v, extracted core), with the
+       collectors and their cascode gates pulled to VSS in power-down
    * - R14
      - C0 reached 1.67 V to 2.86 V, so the words of a crystal centred near
        1.5 V fall below code 0.

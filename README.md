@@ -72,9 +72,9 @@ The project needs the `signoff` command of this machine, which judges every
 row of the specification from the project's own benches. Only a last line of
 SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is
 listed in signoff/pending. It also needs ngspice 45 with the kit's OSDI
-models, xschem, Magic and KLayout, Icarus Verilog and Verilator, with
-PDK_ROOT pointing at the IHP SG13G2 kit, and Python 3.11 with numpy and
-pytest.
+models, xschem, Magic and KLayout, Icarus Verilog and Verilator, OpenROAD
+and Yosys with the OpenROAD flow scripts in FLOW_HOME, PDK_ROOT pointing at
+the IHP SG13G2 kit, and Python 3.11 with numpy and pytest.
 
 On a fresh machine:
 
@@ -83,17 +83,21 @@ make typ     # the whole macro at typical, trimmed, against the target cubic
 make test    # the fit and measure tests, then signoff on every configuration
 ```
 
-Other targets: `make layout` draws tgen_core in Magic, checks it and
-extracts it, and `make picture` draws doc/tgen_core.png. `make fit
-CURVE=table1` fits the target cubic of a curve in tests/fixtures and the four
-words for the typical response in fit/response_typ.csv. `make corners` runs
-each bench at each corner, `make mc` runs the trim over ten mismatch samples,
-`make vref` runs the trim at both ends of the reference's tolerance,
-`make crossings` runs the block benches at the crossings of the corners, and
-`make sensor-mc` gives the spread of the zero of temperature over 30
-mismatch samples. `make blocks` runs the block benches at typical, `make
-plots` draws doc/vctrl_typ.png from the typical run, and `make words` and
-`make responses` regenerate the committed typical words and response.
+Other targets are listed below.
+
+| target | what it does |
+|---|---|
+| `make layout` | draws tgen_core in Magic, checks it and extracts it |
+| `make picture` | draws doc/tgen_core.png |
+| `make model` | takes the model's parameters from the block runs at typical and runs the model in Verilator and Icarus (build/model) |
+| `make seq` | the sequencer's self-checking bench in Verilator and Icarus, and its reset test |
+| `make flow` | the sequencer through the stock OpenROAD flow, with derated slack at the slow and fast corners |
+| `make plots` | runs the trim at every corner and the wake and noise benches at typical, then draws the datasheet's curves |
+| `make fit CURVE=table1` | fits the target cubic of a curve in tests/fixtures and the four words for fit/response_typ.csv |
+| `make corners`, `make mc` | each bench at each corner, and the trim over ten mismatch samples |
+| `make vref`, `make crossings`, `make sensor-mc` | the trim at both ends of the reference's tolerance, the block benches at the crossings of the corners, and the spread of the zero of temperature over 30 samples |
+| `make blocks` | the block benches at typical |
+| `make words`, `make responses` | regenerate the committed typical words and response |
 
 ## Layout of the project
 
@@ -103,7 +107,9 @@ plots` draws doc/vctrl_typ.png from the typical run, and `make words` and
 | spice/ | tgen_core, summer and abicheb levels |
 | layout/ | Magic script of the drawn core tgen_core |
 | benches/ | ngspice decks and command benches, with their tests |
-| rtl/ | the wake-up sequencer |
+| rtl/ | the wake-up sequencer and the real-number model |
+| tb/ | the sequencer's self-checking bench and reset test |
+| flow/ | the OpenROAD flow script of the sequencer |
 | fit/ | Chebyshev exchange fit and word trim, with tests |
 | signoff/ | configurations, locked limits and the pending list |
 | doc/ | datasheet, design notes, design review and plots |
