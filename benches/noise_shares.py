@@ -9,11 +9,13 @@ import re
 import sys
 from pathlib import Path
 
-# Device paths of each block, first match wins
+# Device paths of each block, first match wins. The extracted tgen_core is
+# flat, so its sensor and Gilbert cells count together as core.
 BLOCKS = [
     ("vref_host", re.compile(r"^rref(_|$)")),
     ("sensor",    re.compile(r"\.xtgen\.xsensor\.")),
     ("cells",     re.compile(r"\.xtgen\.x(squarer|multiplier)\.")),
+    ("core",      re.compile(r"\.xtgen\.")),
     ("summer",    re.compile(r"\.xsummer\.")),
     ("buffer",    re.compile(r"\.xbuffer\.")),
 ]

@@ -20,13 +20,17 @@ startup: PTAT core current after a supply ramp from zero
 * ============================================================================
 * Supply ramp, host reference and enables
 * ============================================================================
-* The transient starts from zero and follows the ramp. The operating point
-* after it sees the DC value.
+* The transient starts from zero and follows the ramp, then EN falls and
+* rises again with the supply up, as in a burst. The wiring of the extracted
+* core couples enough of the ramp into it to start it without the start-up
+* circuit, so only the second enable shows that circuit at work. The
+* operating point after the transient sees the DC value.
 Vdda   vdda      0 dc {vdd} pwl(0 0 {tramp} {vdd})
 Vref   vref_host 0 {vref}
 Rref   vref_host vref 1k
-Rena   vdda      ena 1k
-Venab  enab_ls   0 0
+Vena   ena_ls    0 dc {vdd} pwl(0 0 {tramp} {vdd} 40u {vdd} 40.01u 0 60u 0 60.01u {vdd})
+Rena   ena_ls    ena 1k
+Venab  enab_ls   0 dc 0 pwl(0 0 40u 0 40.01u {vdd} 60u {vdd} 60.01u 0)
 Renab  enab_ls   enab 1k
 
 * X0 at code 32
@@ -66,7 +70,8 @@ set num_threads=1
 * Ramp
 * ============================================================================
 * The drop across R_P stands for the core current, since both runs see the
-* same resistor at the same temperature.
+* same resistor at the same temperature. It is taken 30 us after the second
+* enable.
 tran 20n 100u uic
 let ramp_end = time[length(time) - 1]
 meas tran core_ramp avg v(xcore.xsensor.q2e) from=90u to=100u

@@ -18,6 +18,7 @@ TEMPERATURES = np.arange(-30.0, 75.1, 5.0)
 # The sweep runs downwards, because the operating point converges far more
 # easily at 75 C and each colder point then starts from its neighbour.
 SWEEP = "dc temp 75 -30 -5"
+CORRECTION = "dc temp 75 25 -5"
 RANGE = (1.10, 3.07)
 MARGIN = 0.1
 MIDSCALE = [128, 128, 128, 128]
@@ -222,8 +223,13 @@ def trim(corner, towards):
     words, _, residual = chebfit.trim(fitted, chebfit.evaluate_cubic(coefficients, TEMPERATURES[rows]))
 
     # C0 correction against the model at 25 C, then the search again
-    point, _ = sweeps(corner, "correction", [list(words)], code, "dc temp 25 25 1")
-    chebfit.correct_constant(fitted, words, float(vctrl(point[0])[0]), 25.0)
+    # The point is reached from 75 C, because one mismatch sample of the
+    # extracted core found no operating point when it started at 25 C.
+    point, _ = sweeps(corner, "correction", [list(words)], code, CORRECTION)
+    at_25 = np.flatnonzero(np.isclose(point[0]["temp-sweep"], 25.0))
+    if len(at_25) != 1:
+        raise BenchError("the correction sweep has no point at 25 C")
+    chebfit.correct_constant(fitted, words, float(vctrl(point[0])[at_25[0]]), 25.0)
     words, model_error = chebfit.search_words(fitted, chebfit.evaluate_cubic(coefficients, TEMPERATURES[rows]), words)
 
     extremes = [macro.junction_extremes(plot, nodes) for plot in every_plot]

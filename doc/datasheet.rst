@@ -16,19 +16,44 @@ T1 = 1.5 I0 (1 +/- 0.8 x), where I0 = VREF/R_R. A 6-bit sensor-zero word X0
 moves the zero of x by (code - 31.5)/64, so the trim can bring back a zero
 that mismatch has moved. A Gilbert squarer forms T2 = 1.5 I0 (1 +/- 0.32 T2)
 from two copies of T1, and a second Gilbert cell forms the T3 pair from T1
-and T2 with the T1 share subtracted. Each pair drives two rhigh R-2R ladders
-steered by a coefficient word, a constant current of 1.25 I0 drives a third
-ladder, and the summing amplifier turns the current into SUM into a voltage
-across R_F. R_F and R_R are one rppd geometry, so the output scale is VREF
-times a resistor ratio and is flat in temperature. An NMOS-input buffer
-drives VCTRL through a hold switch and R_H, a 1 MOhm rhigh resistor, and a
-20 pF cap_cmim holds VCTRL while the macro is powered down.
+and T2 with the T1 share subtracted. Every log diode and quad device of the
+Gilbert cells is four npn13G2 unit instances. Each pair drives two rhigh
+R-2R ladders steered by a coefficient word, a constant current of 1.25 I0
+drives a third ladder, and the summing amplifier turns the current into SUM
+into a voltage across R_F. R_F and R_R are one rppd geometry, so the output
+scale is VREF times a resistor ratio and is flat in temperature. An
+NMOS-input buffer drives VCTRL through a hold switch and R_H, a 1 MOhm rhigh
+resistor, and a 20 pF cap_cmim holds VCTRL while the macro is powered down.
+The wake-up sequencer abicheb_seq enables the bias, waits for the buffer to
+settle and then releases the hold.
+
+The diagram shows the blocks and the signals between them.
+
+::
+
+                     X0
+                     |
+                +-------------+  T1 pair   +-------------+
+     VREF ----->| ptat_sensor |----------->| t2_squarer  |
+                | (4:32 npn)  |--+         +-------------+
+                +-------------+  |  T1, T2 pairs  |
+                     | T1 pair   +------->+---------------+
+                     |                    | t3_multiplier |
+                     |                    +---------------+
+                     v  T1      T2 pair        | T3 pair
+                +--------------------------------------------+
+     C0..C3 --->| summer: 7 coef_ladder, sum_amp, ref_buffer |
+                +--------------------------------------------+
+                                     | VSUM
+                               +-----------+ hold switch, R_H +----------+
+                               | sh_buffer |------------------| 20 pF    |--> VCTRL
+                               +-----------+                  | cap_cmim |
+     wake, clk --> abicheb_seq --> level_shifter (EN, HOLD)   +----------+
 
 The sensor and both Gilbert cells form the drawn core tgen_core. Every macro
-figure below comes from ngspice with every block, tgen_core included, on its
-schematic netlist with estimated wire loads, unless it says otherwise. The
-drawn core is checked and simulated alone on its extracted layout
-(section 8).
+figure below comes from ngspice with tgen_core extracted from its layout and
+every other block on its schematic netlist with estimated wire loads, unless
+it says otherwise.
 
 2 Ports
 =======
@@ -84,12 +109,35 @@ The macro has the ports below. The words are static.
      - 1.10 V to 3.07 V
      - varactor control voltage into 20 pF, through R_H
 
-The sequencer abicheb_seq runs from VDDD on a 1 MHz clock. Its ports are
-clk, rst_n (asynchronous, active low), wake (asynchronous, synchronised in two
-stages), en, hold and ready.
+The sequencer abicheb_seq runs from VDDD. Its ports are listed below.
 
-3 Operation
-===========
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - clk
+     - input
+     - 1 MHz clock from the host
+   * - rst_n
+     - input
+     - asynchronous reset, active low, forces en low and hold high
+   * - wake
+     - input
+     - burst request, asynchronous, synchronised in two stages
+   * - en
+     - output
+     - to EN
+   * - hold
+     - output
+     - to HOLD
+   * - ready
+     - output
+     - VCTRL is driven and valid
+
+3 Operation and timing
+======================
 
 The sequencer rests with en low and hold high. When wake rises it sets en,
 counts SETTLE_CYCLES (14) clock cycles, then clears hold and sets ready.
@@ -105,10 +153,37 @@ this kind sets hold one cycle before en falls.
 
 Inside the macro the buffer stays biased whenever HOLD is low, and its
 output pull-down acts only with EN low and HOLD high, so a reset in the
-released state opens the switch before the buffer can disturb VCTRL.
+released state opens the switch before the buffer can disturb VCTRL. In
+power-down the Gilbert cells' collector nodes and collector cascode gates
+are pulled to VSS, so every burst starts from the same state.
 
-4 Output scale, words and trim
-==============================
+The timing of a burst at 1 MHz is given below, counted from the wake
+request at the sequencer's input.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Event
+     - Later burst
+     - First burst after reset
+   * - en rises (two-stage synchroniser, registered en)
+     - 2 us to 3 us
+     - 2 us to 3 us
+   * - hold falls
+     - 14 cycles after en
+     - with en
+   * - ready rises
+     - 14 cycles after en
+     - 400 cycles after en
+   * - hold rises after wake falls
+     - next edge
+     - next edge
+   * - en falls after wake falls
+     - one cycle after hold
+     - one cycle after hold
+
+4 Words, X0 and trim
+====================
 
 The words weight the terms with the full-scale spans below (summer_dc bench
 on the schematic, with stand-in term currents, at typical).
@@ -138,39 +213,52 @@ on the schematic, with stand-in term currents, at typical).
      - 2.7 mV
 
 X0 spans -0.480 to +0.488 in x at typical, a step of 0.0154 (terms bench on
-the schematic).
+the schematic core before the Gilbert quads were split into units, which
+leaves the sensor unchanged). The model bench measures x0_step at each
+corner on the extracted core (section 10).
 
 The target is the minimax cubic of Table 1 of "CCII-based TCXO using a
 Thermistor Network", 2.1035 + 0.9050 T1 + 0.1740 T2 - 0.4091 T3 volts, which
 spans 1.129 V to 3.035 V and lies up to 111.6 mV from the table. The trim
-first sweeps temperature at mid-scale words and with C0 and C1 stepped by
-48 codes, at X0 code 32. The C1 step alone gives the T1 term, whose zero Tz
-sets the offset of x as 5.63 (295.65 K / Tz - 1), and X0 moves by that
-offset in steps of 1/64. A second pair at the new code confirms the offset
-within 0.008, with up to three passes. The C2 and C3 sweeps follow at that
-code. The exchange fits the four words at the table's fourteen temperatures,
-a search over the neighbouring integer words minimises the largest error, and
-C0 is corrected at 25 C against the affine model before a second search.
+runs at each corner and mismatch sample.
+
+1. Temperature is swept in DC from 75 C to -30 C at mid-scale words, and
+   with C0 and with C1 stepped by 48 codes, at X0 code 32.
+2. The C1 step alone gives the T1 term, whose zero Tz sets the offset of x
+   as 5.63 (295.65 K / Tz - 1). X0 moves by that offset in steps of 1/64,
+   and a second pair at the new code confirms the offset within 0.008, with
+   up to three passes. The code with the smallest offset is kept.
+3. The C2 and C3 sweeps follow at that code, each word stepped alone.
+4. The five-point exchange fits the four words at the table's fourteen
+   temperatures, and a search over the neighbouring integer words minimises
+   the largest error.
+5. C0 is corrected at 25 C by the measured value less the affine model's
+   prediction, and the search runs again.
+6. The final sweep from -30 C to 75 C in 5 K steps gives the synthesis
+   error.
+
 The typical X0 and words, fitted by the trim bench on the schematic, are 32,
-128, 204, 164 and 52 (fit/words_typical.txt).
+128, 204, 164 and 52 (fit/words_typical.txt). The untrimmed error uses them
+at every corner.
 
 5 Characteristics
 =================
 
-The figure shows VCTRL of the trimmed macro at typical against the target
-cubic and Table 1, with the synthesis error below it. It comes from the final
-sweep of the trim bench at typical on the schematic (the run of `make
-responses`) and is drawn by `make plots` (doc/plot_vctrl.py).
+The figure shows VCTRL of the trimmed macro at each corner against the
+target cubic and Table 1, with the synthesis error below it. It comes from
+the final sweeps of the trim bench (signoff sim, extracted core) and is
+drawn by `make plots`.
 
-.. image:: vctrl_typ.png
+.. image:: vctrl_corners.png
    :width: 480
 
-The table below gives each row of the specification with its figure at the
-corners typ (tt, 3.3 V, 27 C), slow (ss, 3.3 V, -30 C, wcs passives) and
-fast (ff, 3.6 V, 75 C, bcs passives). Every figure comes from the signoff
-run of signoff/abicheb.toml in a clean clone, with tgen_core and every other
-block on its schematic netlist and estimated wire loads (the extracted core
-is judged alone, section 8).
+The table gives each row of the specification at the corners typ (tt,
+3.3 V, 27 C), slow (ss, 3.3 V, -30 C, wcs passives) and fast (ff, 3.6 V,
+75 C, bcs passives), with the margin of the worst corner. Every figure comes
+from the signoff run of signoff/abicheb.toml in a clean clone of commit
+d8b13f6 (.ci/run), with tgen_core extracted. The changes after it (the C0
+correction point, the start-up bench's second enable, and the model row at
+slow and fast) were checked by single benches, as each section says.
 
 .. list-table::
    :header-rows: 1
@@ -180,154 +268,268 @@ is judged alone, section 8).
      - typ
      - slow
      - fast
+     - Margin
      - Bench
    * - Synthesis error after trim
      - 30 mV
-     - 5.38 mV
-     - 3.37 mV
-     - 8.43 mV
+     - 5.16 mV
+     - 5.98 mV
+     - 5.68 mV
+     - 24.0 mV
      - trim
-   * - Synthesis error after trim, 10 mismatch samples at typ
-     - 30 mV
-     - 11.4 mV to 29.4 mV
+   * - Synthesis error after trim, stretch at typ
+     - 12.5 mV
+     - 5.16 mV
      -
      -
+     - 7.3 mV
      - trim
-   * - Offset of x after X0
+   * - Offset of x after X0 (own row)
      - +/-0.008
      - -0.0066
      - -0.0005
      - -0.0069
-     - trim
-   * - Offset of x after X0, 10 mismatch samples at typ
-     - +/-0.008
-     - -0.0026 to +0.0067
-     -
-     -
+     - 0.0011
      - trim
    * - Untrimmed error, typical words (reported)
      -
-     - 5.38 mV
-     - 40.4 mV
-     - 19.5 mV
+     - 5.16 mV
+     - 40.5 mV
+     - 20.0 mV
+     -
      - trim
    * - Largest VCE of any npn13G2, DC sweep
      - 1.2 V
-     - 0.81 V
-     - 0.81 V
-     - 0.82 V
+     - 0.78 V
+     - 0.78 V
+     - 0.79 V
+     - 0.41 V
      - trim
-   * - Largest VCE of any npn13G2, wake transient
+   * - Largest VCE of any npn13G2, wake transient (own row)
      - 1.2 V
+     - 1.05 V
+     - 1.17 V
      - 0.98 V
-     - 1.03 V
-     - 0.96 V
+     - 0.03 V
      - wake
    * - Settled VCTRL against the fitted cubic, sequencer acting
      - 30 mV
-     - 1.42 mV
-     - 1.77 mV
-     - 8.43 mV
+     - 0.52 mV
+     - 0.16 mV
+     - 1.72 mV
+     - 28.3 mV
      - wake
-   * - Wake-up (worse of first and later burst)
+   * - Wake-up, worse of first and later burst
      - 20 us
      - 16.5 us
+     - 17.1 us
      - 16.5 us
-     - 16.5 us
+     - 2.9 us
      - wake
    * - Release step
      - 3 mV
      - 0.07 mV
-     - 1.50 mV
+     - 1.51 mV
      - 0.03 mV
+     - 1.49 mV
      - wake
    * - Step on reset in the released state (reported)
      -
      - 0.02 mV
      - 0.02 mV
      - 0.06 mV
+     -
      - wake
    * - Hold droop over 1 ms
      - 10 mV
      -
      -
      - 0.38 mV
+     - 9.6 mV
      - droop
    * - Active current
      - 300 uA
-     - 198 uA
-     - 174 uA
-     - 229 uA
+     - 199 uA
+     - 175 uA
+     - 230 uA
+     - 101 uA at typ
      - wake
    * - Power-down current
      - 200 nA
-     - 0.25 nA
-     - 0.14 nA
-     - 4.3 nA
+     - 0.62 nA
+     - 0.40 nA
+     - 4.0 nA
+     - 199 nA at typ
      - wake
    * - Phase margin, summing loop
      - 55 deg
-     - 113.9 deg
+     - 111.1 deg
      - 100.1 deg
      - 109.1 deg
+     - 45.1 deg
      - pm_sum
    * - Open-loop gain of the summing amplifier, range ends (reported)
      - 80 dB
      - 90.2 dB
-     - 106.2 dB
+     - 105.8 dB
      - 95.8 dB
+     - 10.2 dB
      - pm_sum
    * - Phase margin, buffer into R_H and 40 pF
      - 55 deg
      - 130.8 deg
      - 132.8 deg
      - 129.3 deg
+     - 74.3 deg
      - pm_buf
    * - Phase margin, other loops
      - 55 deg
-     - 64.3 deg
-     - 66.9 deg
-     - 60.3 deg
+     - 64.4 deg
+     - 66.8 deg
+     - 60.2 deg
+     - 5.2 deg
      - loops
    * - Core current after a supply ramp, over its operating point
      - 0.99 to 1.01
      - 1.000
      - 1.000
      - 1.000
+     - 0.010
      - startup
-   * - Output noise, 10 Hz to 100 kHz, estimate from .noise
+   * - Model against transistors
+     - 10 mV at typ
+     - 2.57 mV
+     - 2.83 mV (schematic)
+     - 7.67 mV (schematic)
+     - 7.4 mV
+     - model
+   * - Output noise, 10 Hz to 100 kHz, estimate from .noise (reported)
      -
      - 1.43 mV rms
+     -
      -
      -
      - noise
 
 The unit-current and reference loops cross 0 dB and give the phase margins
 above. The PTAT core's loop and the curvature loop stay below 0 dB at every
-frequency, with gain margins of 9.7 dB and 9.9 dB at least, so they are
-stable whatever their phase. At the ends of the VCTRL range on slow (-9 C
-and 61 C) the wake bench gives a wake-up of 16.5 us at both, and a release
-step of 0.67 mV and 0.44 mV. The sensor-zero word X0 is chosen by the trim
-at each corner (codes 31 and 32 here), and the first burst's ready comes
-402.5 us after the wake request with VCTRL behind R_H within 1.1 mV of its
-final value.
+frequency, with gain margins of 9.7 dB and 19.5 dB at least, so they are
+stable whatever their phase. The margin of the transient VCE row is small on
+slow, where the base followers of the Gilbert cells need 1.17 V of
+source-gate voltage at -30 C (design notes 1.18). The sensor-zero word X0 is
+chosen by the trim at each corner (codes 31 and 32 here). The model's
+figures at slow and fast come from signoff sim of the model bench on the
+schematic core; an own row that gates nothing now prints them on the
+extracted core as well.
 
-With tgen_core extracted from its layout the same benches miss the wake-up,
-release-step and transient VCE rows, because the extracted core starts late
-after EN, and two mismatch samples miss the synthesis error row. These runs
-are described in the design notes (4.5.1 and 4.8) and listed in
-signoff/pending.
+6 Mismatch
+==========
 
-6 Release step and noise
-========================
+The trim runs at typical over ten fixed mismatch seeds (signoff run,
+extracted core). The table gives the spread.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Seed
+     - Offset of x before X0
+     - Offset of x after X0
+     - Synthesis error after trim
+   * - 1
+     - -0.334
+     - +0.0017
+     - 6.53 mV
+   * - 2
+     - +0.018
+     - +0.0040
+     - 8.01 mV
+   * - 3
+     - -0.078
+     - +0.0013
+     - 6.01 mV
+   * - 4
+     - -0.220
+     - -0.0020
+     - 10.89 mV
+   * - 5
+     - +0.033
+     - +0.0023
+     - 26.67 mV
+   * - 6
+     - +0.113
+     - +0.0082
+     - 22.83 mV
+   * - 7
+     - +0.155
+     - +0.0043
+     - 26.05 mV
+   * - 8
+     - -0.089
+     - +0.0025
+     - 17.96 mV
+   * - 9
+     - +0.131
+     - +0.0061
+     - 27.24 mV
+   * - 10
+     - +0.081
+     - +0.0035
+     - 25.09 mV
+
+Seed 6 comes from a rerun of the trim in that sample's run folder after the
+fix of design notes 4.5.5, and the others from the signoff run. Every seed
+meets the 30 mV row, with 27.2 mV at worst. X0 brings the zero of x within
+-0.0020 to +0.0061 for nine seeds. For seed 6 the DAC's step from code 39 to
+40 is 0.0187, and the best code leaves +0.0082, just outside the 0.008 of the
+project's row. This is listed in signoff/pending. Without X0 the zero of x
+lies between -0.334 and +0.155.
+
+7 Wake-up, release step and hold
+================================
+
+The figure shows the wake bench at typical: the sequencer's wake, en, hold
+and ready, the buffer output ahead of R_H and VCTRL, over the first burst
+after reset, a power-down, a later burst and a reset in the released state
+(signoff sim of the wake bench, extracted core, drawn by `make plots`).
+
+.. image:: wake_typ.png
+   :width: 480
+
+The first burst after reset releases the hold with en, so VCTRL charges
+through R_H while the rest settles, and ready comes 402.5 us after the wake
+request with VCTRL within 0.07 mV of its final value at typical and 1.1 mV
+on slow. A later burst releases onto the held value 14 cycles after en. The
+summing node is within 0.09 mV of its final value at the release at
+typical, 0.58 mV at fast and 3.0 mV on slow, where the extracted core still
+settles about 13 us after EN (signoff/pending). At the ends of the VCTRL range
+on slow, the wake bench gives a wake-up of 16.5 us and 17.9 us and a release
+step of 0.68 mV and 0.45 mV at -9 C and 61 C (own rows wake_up_range_ends and
+release_step_range_ends).
+
+In power-down the switch holds VCTRL on 20 pF of cap_cmim and the varactor.
+The droop bench holds VCTRL for 1 ms at 75 C on the fast corner with word
+sets for 1.10 V and 3.07 V, and it falls by 0.09 mV and 0.38 mV. The
+power-down current is 0.62 nA at typical and 4.0 nA at fast (wake bench,
+average over 20 us of power-down).
+
+8 Noise
+=======
 
 Transient simulation in ngspice is noiseless, so the simulated release step
 leaves out sampled noise. The noise bench estimates the noise from .noise at
 typical with the typical words, with the host's 0.2 uV per root hertz on VREF
-given by a 2.41 MOhm source resistor. It gives 1.43 mV rms at VCTRL from
-10 Hz to 100 kHz, and 3.17 mV rms at the buffer output ahead of R_H, against a
-budget of 1.0 mV at the buffer output. The table gives the share of each
-block at VCTRL (noise bench, schematic).
+given by a 2.41 MOhm source resistor. The figure gives the density at VCTRL
+and at the buffer output ahead of R_H (signoff sim of the noise bench,
+extracted core, drawn by `make plots`).
+
+.. image:: noise_typ.png
+   :width: 480
+
+The noise bench gives 1.43 mV rms at VCTRL from 10 Hz to 100 kHz and
+3.17 mV rms at the buffer output ahead of R_H, against a budget of 1.0 mV
+at the buffer output. R_H and the hold capacitor cut the buffer's band above
+about 4 kHz. The extraction flattens tgen_core, so the sensor and the Gilbert
+cells give one share. The table gives the share of each block at VCTRL.
 
 .. list-table::
    :header-rows: 1
@@ -335,14 +537,11 @@ block at VCTRL (noise bench, schematic).
    * - Block
      - Share at VCTRL, mV rms
      - Budget, mV rms
-   * - Sensor core, copies that form x, X0 DAC
-     - 1.38
-     - 0.80
+   * - tgen_core (sensor, copies that form x, X0 DAC, Gilbert cells)
+     - 1.40
+     - 0.85
    * - Host reference through VREF
      - 0.13
-     - 0.30
-   * - Gilbert cells and their folds
-     - 0.24
      - 0.30
    * - Ladders, sinks and summing amplifier
      - 0.26
@@ -351,20 +550,22 @@ block at VCTRL (noise bench, schematic).
      - 0.03
      - 0.05
 
-The sensor's share is above its line because its delta-VBE core still runs
-at about 5 uA. Two samples of 1.43 mV rms differ by 6.1 mV at three sigma,
-so a release onto a value held from an earlier burst can step by more than
-the 3 mV row once noise is counted, although the noiseless wake bench gives
-at most 1.5 mV. Both are listed in signoff/pending. rppd and rhigh make
-thermal noise in the same run (rppd_noise_ratio of 1.01 against an ideal
-resistor).
+The core's share is above its line because its delta-VBE core still runs at
+about 5 uA. The sampled line of the release step follows from the total:
+two samples of 1.43 mV rms differ by 6.1 mV at three sigma, so a release onto
+a value held from an earlier burst can step by more than the 3 mV row once
+noise is counted, although the noiseless wake bench gives at most 1.5 mV.
+Both are listed in signoff/pending. rppd and rhigh make thermal noise in the
+same run (rppd_noise_ratio of 1.01 against an ideal resistor).
 
-
-7 Crossings, reference limits and sensor spread
+9 Crossings, reference limits and sensor spread
 ===============================================
 
-The runs below are make targets outside CI, on the schematic netlists of
-every block. Their results are kept here, misses included.
+The runs below are make targets outside CI. They ran on the schematic
+netlists of every block before the changes of design notes 1.17, 1.18 and
+4.5.5 (start-up kick, collector switches, Gilbert quads of unit instances),
+and have not been repeated since. Their results are kept here, misses
+included.
 
 The block benches ran once at the crossings of the corners (`make
 crossings`): slow and hot (ss, 3.3 V, 75 C, wcs passives), fast and cold at
@@ -485,25 +686,161 @@ The core alone ran over 30 fixed mismatch seeds at typical with X0 at code 32
 of 0.133, inside the X0 range of -0.480 to +0.488. The X0 step spreads from
 0.0142 to 0.0159 in x.
 
+10 Real-number model
+====================
 
-8 Layout
-========
+abicheb_model (rtl/abicheb_model.sv) is a real-number SystemVerilog model of
+the macro with the ports of section 2 and the temperature as a real input.
+It runs in Icarus and in Verilator. Its static output is
+
+   VCTRL = v_mid + d1 T1(x) + d2 T2(x) + d3 T3(x) + c0_step (C0 - 128)
+   + sum over k of (Ck - 127.5)/128 (gk Tk(x) + ok)
+
+with x = x_gain 5.63 ((T + 273.15)/295.65 - 1) + x_offset + x0_step
+(X0 - 31.5), T1 = x, T2 = 2x^2 - 1 and T3 = 4x^3 - 3x. The drift
+coefficients d1 to d3 carry the common mode of the term pairs, which the
+sinks do not cancel exactly over temperature. Once EN rises, the summing
+node follows the static value after t_start with the time constant tau_sum,
+and the buffer follows the summing node with tau_buf. While HOLD is low,
+VCTRL charges from the buffer through r_hold into c_hold, and while HOLD is
+high it falls at i_droop/c_hold. The model integrates in fixed 10 ns steps
+and reads its parameters at time 0 from the file named by +abicheb_params.
+
+The model bench takes every parameter at each corner from transistor runs at
+that corner, and nothing is typed in.
+
+* c0_step is the mean gain per C0 code of the trim's block sweeps.
+* The three term responses per unit weight are fitted together by least
+  squares to T1, T2 and T3 of one affine x. This gives x_gain, x_offset and
+  each term's gain and offset.
+* The drift coefficients are the least-squares coefficients on T1 to T3 of
+  the nominal sweep's residual once C0 and the terms are removed, and v_mid
+  is the middle of the range of what the drift leaves.
+* x0_step is fitted from one more sweep at a second X0 code.
+* A 72 us transient of the macro gives t_start and tau_sum from the summing
+  node's settling, tau_buf from the area between the summing node and the
+  buffer output, and r_hold c_hold from the area between the buffer output
+  and VCTRL. A 5 pC test charge on the held VCTRL gives c_hold, and a
+  power-down run with VCTRL held by a source gives i_droop.
+
+The model then runs at the trimmed words from -30 C to 75 C in 5 K steps in
+both simulators, and track_error_mv is the largest difference from the
+transistors' final sweep. The table gives it at each corner (signoff run,
+model against the extracted core). The row of 10 mV holds at typical.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - track_error_mv
+     - Run
+   * - typ
+     - 2.57 mV
+     - signoff run, extracted core
+   * - slow
+     - 2.83 mV
+     - signoff sim of the model bench, schematic core
+   * - fast
+     - 7.67 mV
+     - signoff sim of the model bench, schematic core
+
+At typical the parameters are x_gain 0.982, x_offset 0.0018, x0_step
+-0.0150, v_mid 2.109 V, drift 2.1 mV, -5.1 mV and -3.9 mV on T1 to T3,
+c0_step 5.86 mV, term gains 1.469 V, 0.600 V and 0.733 V, t_start 7.5 us,
+tau_sum 0.63 us, tau_buf 98 ns, r_hold 1.008 MOhm and c_hold 40.1 pF. At fast
+the error rises towards 75 C, because the transistors' response there is not
+linear in the words, which the model's form cannot follow. The planted fault
+t3_ladder_bits_swapped moves t3_offset from 1.7 mV to -256 mV and the
+tracking error to 176 mV.
+
+11 Sequencer
+============
+
+The sequencer is checked with the model in a self-checking testbench
+(tb/abicheb_seq_tb.sv), in Verilator 5.046 with a fixed seed and random start
+values and in Icarus 13. The clock runs at 1 MHz, and the wake request and
+reset change between clock edges. A table of expected en, hold and ready
+values is compared on every cycle through reset, the first burst with its
+400-cycle count, later bursts with their 14-cycle count, hold set one cycle
+before en falls, a wake pulse shorter than the count, the aborted first
+burst, wake during STOP and a reset in the released state. At every ready
+the model's VCTRL must lie within 2 mV of its static value. The model runs
+there with bench values (tests/cases/seq_model_params.txt), not with
+measured parameters. A separate Icarus test (tb/abicheb_seq_reset_tb.sv)
+samples the outputs every 100 ns from a power-on reset and through resets
+in every state, and counts unknown values. The table gives the figures of
+the seq bench (signoff run).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - Value
+   * - Failures in Verilator
+     - 0
+     - 0
+   * - Failures in Icarus
+     - 0
+     - 0
+   * - Unknown outputs after reset, Icarus
+     - 0
+     - 0
+
+At every release the model's VCTRL lies within 0.11 mV of its static value.
+
+The sequencer is taken through the kit's stock OpenROAD flow for ihp-sg13g2
+by flow/flow.py (`make flow`). It places 106 standard cells of the 1.2 V
+library, 1725.5 um2 of cell area, in a 57.6 um by 56.7 um core. The routed
+design is timed at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty
+corners one at a time, with a 5 % derate on cells and nets, at the 1 MHz
+clock with 200 ns input and output budgets. The wake input enters through
+the two-stage synchroniser and is not timed. The table gives the flow bench's
+figures (signoff run).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - slow
+     - fast
+   * - Route violations
+     - 0
+     - 0
+     - 0
+   * - Worst setup slack
+     - 0 ns
+     - 798.83 ns
+     - 799.50 ns
+   * - Worst hold slack
+     - 0 ns
+     - 0.300 ns
+     - 0.127 ns
+
+The setup slack is mostly unused period, because the data paths take about
+1 ns of the 1 us cycle. Both corners use the one extraction that the flow
+writes, at nominal wiring RC.
+
+12 Layout
+=========
 
 The drawn core tgen_core holds the sensor and both Gilbert cells in
-440.6 um by 416.6 um (183,541 um2, tgen_core.area_um2 of the signoff run)
-with 10.9 pF of wiring capacitance. The 4 Q1 units sit in common centroid
-among the 32 Q2 units of a 6 x 6 array, ringed by dummies. The Gilbert quads
-sit cross-coupled in a ringed block of their own, the X0 DAC beside the
-V-to-I resistor, and matched rppd pairs between dummies. The signoff run of
-signoff/tgen_core.toml gives zero DRC errors in the kit's deck, an LVS match
-of 212 devices, and a start-up ratio of 1.000 at typ, slow and fast on the
-extracted core alone.
+186,671 um2 (tgen_core.area_um2 of the signoff run) with 11.9 pF of wiring
+capacitance. The 4 Q1 units sit in common centroid among the 32 Q2 units of
+a 6 x 6 array, ringed by dummies. The Gilbert cells' 48 units sit in two
+cross-coupled rows with dummies at the ends, so that the four units of each
+quad pair share one centroid, inside a ring of dummies. The X0 DAC sits
+beside the V-to-I resistor, and the matched rppd pairs between dummies. The
+signoff run of signoff/tgen_core.toml gives zero DRC errors in the kit's
+deck, an LVS match and a start-up ratio of 1.000 at typ, slow and fast on
+the extracted core alone.
 
 .. image:: tgen_core.png
    :width: 400
 
-9 Verification
-==============
+13 Verification
+===============
 
 Each row of the specification is judged by the signoff command on the benches
 below.
@@ -537,13 +874,77 @@ below.
      - deck
      - .noise of VCTRL and of the buffer output from 10 Hz to 100 kHz, the
        share of each block, and a check that rppd makes thermal noise
+   * - model
+     - command
+     - trim, model parameters from its block runs and two transients, the
+       model in Verilator and Icarus against the final sweep
+   * - seq
+     - command, no corner
+     - sequencer bench in Verilator and Icarus, reset test in Icarus
+   * - flow
+     - command, no corner
+     - stock OpenROAD flow of the sequencer, derated slack at the slow and
+       fast corners
+
+Four planted faults, each a patch applied to a copy, check that the benches
+catch a designer's slip. They are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - Slip
+     - Caught by
+   * - startup_sense_on_vref
+     - the start-up sense gate wired to VREF, so the core never starts
+     - startup
+   * - t3_ladder_bits_swapped
+     - two bits of one T3 ladder swapped
+     - model_tracking
+   * - seq_abort_same_edge
+     - an aborted burst clears en on the edge that sets hold
+     - sequencer_bench_verilator, sequencer_bench_icarus
+   * - layout_unlabelled_stripe
+     - one drain stripe of a MOS left without its strap
+     - LVS of tgen_core
 
 The block benches terms.sp, summer_dc.sp, summer_settle.sp, summer_loop.sp,
 summer_noise.sp and sh_step.sp characterise single blocks and run by hand
 with `make blocks` or through benches/blocks.toml.
 
-10 Open items
+14 Open items
 =============
 
-signoff/pending lists every row and part that is not met or not built, with
-its reason.
+signoff/pending lists every row and item that is not met, with its reason
+and best figure. The table gives them in short.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Best figure
+     - Target
+   * - Offset of x after X0, seed 6 of ten
+     - +0.0082
+     - +/-0.008
+   * - VSUM 12 us after EN, slow
+     - 3.0 mV at the release, 8.6 mV at 61 C
+     - 0.5 mV
+   * - Noise at the buffer output, typ
+     - 3.17 mV rms
+     - 1.0 mV rms
+   * - Sampled line of the release step
+     - 6.1 mV at three sigma
+     - 1.1 mV
+   * - C0 range over the crossings
+     - moves by 25 mV
+     - 1.3 V to 2.8 V at every corner
+   * - Offset of x at VREF 1.212 V, slow
+     - 0.0081
+     - 0.008
+   * - Wall time of CI
+     - about 90 minutes
+     - 30 minutes
+   * - Fit test of the C0 correction
+     - 13.6 mV
+     - 12.9 mV

@@ -203,6 +203,20 @@ whose 1.17 V of source-gate voltage at -30 C puts the collector about
 VBE + VSG - VGS above the emitter while the tails are still rising, so the
 margin to 1.2 V is small there.
 
+1.19 Start-up bench that the wiring fooled
+------------------------------------------
+
+With the macro on the extracted core, the planted fault that wires the
+start-up sense gate to VREF was no longer caught: the start-up bench still
+gave a ratio of 1.000 at every corner (signoff run, faults check). The
+extracted wiring couples enough of the 20 us supply ramp into the core to
+start it without the start-up circuit. The bench now also takes EN low and
+high again with the supply up, as a burst does, and reads the core current
+30 us after that second enable. The core gives 1.000 at every corner (signoff
+sim of the startup bench on the extracted core alone), and the faulty core
+stays off (ratio 1.2e-5 at typical, a manual run of the same deck on the
+faulty extracted netlist).
+
 2 Hold path
 ===========
 
@@ -461,7 +475,11 @@ with them. In the other, X0 moved from code 39
 (+0.0082) to 40 (-0.0105) and the bench stopped, because the DAC's step
 there is 0.0187 instead of 0.0154. The trim now keeps the code with the
 smaller offset, and that sample then misses the x_offset row by 0.0002,
-which is listed.
+which is listed. In the next whole run the same sample found no operating
+point for the C0 correction point when it started at 25 C, twice. That point
+is now reached by a short sweep down from 75 C, and the sample gives
+22.8 mV after trim (a rerun of the trim in that sample's run folder). The ten
+seeds then lie between 6.0 mV and 27.2 mV.
 
 4.6 Release step at the top of the range on slow
 ------------------------------------------------
@@ -612,10 +630,16 @@ no such floating piece, so they are left as they are.
 6 Continuous integration
 ========================
 
-The whole of .ci/run on a clean clone, with the shared folder beside it and an
-empty HOME, took 1491 s on 8 cores (1808 s in an earlier run of nearly the
-same tree): set-up, netlists and tests take about a minute, the signoff run
-of the macro spends 1359 s in its spec check, and the drawn core's run takes
-about 2 minutes. The critical path is the wake bench, which trims and then
-runs 605 us of transient, at the slow corner and at the two temperatures of
-the range ends, which start last.
+With the schematic core, the whole of .ci/run on a clean clone, with the
+shared folder beside it and an empty HOME, took 1491 s on 8 cores, 1359 s of
+it in the spec check of the macro. With the extracted core in every macro
+bench, the last whole run on a clean clone took 83 minutes up to the end of
+the macro's signoff run, 4501 s of it in the spec check and 468 s in the
+faults, and stopped there on two misses that are mended since (the
+correction point of note 4.5.5 and the start-up fault of note 1.19). Every
+DC sweep of the extracted core runs about three times slower than on the
+schematic, and the trim, wake and model benches each trim again at their
+corner, so the run is far past the 30 minutes it aims at. This is listed in
+signoff/pending. The critical path is the wake bench at the slow corner and
+the two temperatures of the range ends, whose first block deck at slow fails
+after about 15 minutes and converges on its second try.

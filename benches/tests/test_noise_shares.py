@@ -25,6 +25,14 @@ def test_known_listing_splits_by_block():
     assert found["summer"] == 0.0 and found["buffer"] == 0.0
 
 
+def test_flat_extracted_core_counts_as_core():
+    total, sources = noise_shares.read_listing(CASES / "noise_listing_extracted.txt")
+    found = noise_shares.shares(total, sources)
+    assert found["core"] == pytest.approx(12e-6)
+    assert found["vref_host"] == pytest.approx(5e-6)
+    assert "sensor" not in found and "cells" not in found
+
+
 def test_shares_independent_of_listing_order():
     total, sources = noise_shares.read_listing(CASES / "noise_listing.txt")
     assert noise_shares.shares(total, sources[::-1]) == noise_shares.shares(total, sources)

@@ -11,8 +11,10 @@ and a sample-and-hold buffer drives the varactor through a hold switch and
 a 1 MOhm rhigh resistor R_H, holding VCTRL on a cap_cmim capacitor while a
 duty-cycled radio powers the macro down. A SystemVerilog sequencer enables
 the bias, waits for the buffer to settle and then releases the hold. The
-sensor and both Gilbert cells form the drawn core tgen_core, which is
-checked and simulated alone as extracted from its layout.
+sensor and both Gilbert cells form the drawn core tgen_core, which every
+macro bench simulates as extracted from its layout. A real-number model of
+the macro runs with the sequencer's self-checking bench in Verilator and
+Icarus, and the sequencer goes through the kit's stock OpenROAD flow.
 
 ```
                  X0
@@ -38,32 +40,35 @@ checked and simulated alone as extracted from its layout.
 ## Results
 
 The table gives the figures of `signoff run signoff/abicheb.toml` in a clean
-clone, with each figure's bench. They come from ngspice with every block on
-its schematic netlist and estimated wire loads. The drawn core tgen_core is
-judged alone on its extracted layout by `signoff run
-signoff/tgen_core.toml` (zero DRC errors, LVS match, start-up 1.000 at every
-corner, 183,541 um2). doc/datasheet.rst gives the figures at each corner and
-the runs outside CI, and signoff/pending lists every row and item that is not
-met or not built, among them the macro's rows on the extracted core.
+clone, with each figure's bench. They come from ngspice with tgen_core
+extracted from its layout and every other block on its schematic netlist
+with estimated wire loads. The drawn core is also judged alone by `signoff
+run signoff/tgen_core.toml` (zero DRC errors, LVS match, start-up 1.000 at
+every corner, 186,671 um2). doc/datasheet.rst gives the figures at each
+corner and the runs outside CI, and signoff/pending lists every row and item
+that is not met, with its reason.
 
 | Row | Limit | Worst of typ, slow, fast | Bench |
 |---|---|---|---|
-| Synthesis error after trim | 30 mV | 8.43 mV (fast) | trim |
-| Synthesis error, stretch at typ | 12.5 mV | 5.38 mV | trim |
-| Synthesis error over 10 mismatch samples | 30 mV | 29.4 mV | trim |
-| Offset of x after X0, with mismatch | 0.008 | 0.0069 | trim |
-| Untrimmed error, typical words | reported | 40.4 mV (slow) | trim |
-| Settled VCTRL with the sequencer acting | 30 mV | 8.43 mV (fast) | wake |
-| Largest VCE of an npn13G2, DC and wake transient | 1.2 V | 0.82 V, 1.03 V | trim, wake |
-| Wake-up | 20 us | 16.5 us | wake |
-| Release step | 3 mV | 1.50 mV (slow) | wake |
+| Synthesis error after trim | 30 mV | 5.98 mV (slow) | trim |
+| Synthesis error, stretch at typ | 12.5 mV | 5.16 mV | trim |
+| Synthesis error over 10 mismatch samples | 30 mV | 27.2 mV | trim |
+| Offset of x after X0 | 0.008 | 0.0069 (fast) | trim |
+| Untrimmed error, typical words | reported | 40.5 mV (slow) | trim |
+| Settled VCTRL with the sequencer acting | 30 mV | 1.72 mV (fast) | wake |
+| Largest VCE of an npn13G2, DC and wake transient | 1.2 V | 0.79 V, 1.17 V (slow) | trim, wake |
+| Wake-up | 20 us | 17.1 us (slow) | wake |
+| Release step | 3 mV | 1.51 mV (slow) | wake |
 | Hold droop over 1 ms, fast | 10 mV | 0.38 mV | droop |
 | Phase margin, summing loop | 55 deg | 100.1 deg (slow) | pm_sum |
 | Phase margin, buffer into R_H and 40 pF | 55 deg | 129.3 deg (fast) | pm_buf |
-| Phase margin, other loops | 55 deg | 60.3 deg (fast) | loops |
+| Phase margin, other loops | 55 deg | 60.2 deg (fast) | loops |
 | Start-up, PTAT current over its operating point | 0.99 to 1.01 | 1.000 | startup |
-| Active current at typ | 300 uA | 198 uA | wake |
-| Power-down current at typ | 200 nA | 0.25 nA | wake |
+| Active current at typ | 300 uA | 199 uA | wake |
+| Power-down current at typ | 200 nA | 0.62 nA | wake |
+| Model against transistors at typ | 10 mV | 2.57 mV | model |
+| Sequencer bench, Verilator and Icarus, reset test | 0 | 0, 0, 0 | seq |
+| Sequencer flow: route violations, setup and hold slack | 0, 0 ns, 0 ns | 0, 798.8 ns, 0.127 ns | flow |
 | Output noise 10 Hz to 100 kHz at typ | reported | 1.43 mV rms | noise |
 
 ## Tools
