@@ -258,7 +258,9 @@ The table gives each row of the specification at the corners typ (tt,
 from the signoff run of signoff/abicheb.toml in a clean clone of commit
 d8b13f6 (.ci/run), with tgen_core extracted. The changes after it (the C0
 correction point, the start-up bench's second enable, and the model row at
-slow and fast) were checked by single benches, as each section says.
+slow and fast) were checked by single benches, as each section says. The
+start-up figures come from signoff sim of the startup bench with the second
+enable on the extracted core alone, which gives 1.000 at every corner.
 
 .. list-table::
    :header-rows: 1
@@ -389,7 +391,8 @@ slow and fast) were checked by single benches, as each section says.
      - 60.2 deg
      - 5.2 deg
      - loops
-   * - Core current after a supply ramp, over its operating point
+   * - Core current after a supply ramp and a second enable, over its
+       operating point
      - 0.99 to 1.01
      - 1.000
      - 1.000
@@ -561,11 +564,12 @@ same run (rppd_noise_ratio of 1.01 against an ideal resistor).
 9 Crossings, reference limits and sensor spread
 ===============================================
 
-The runs below are make targets outside CI. They ran on the schematic
-netlists of every block before the changes of design notes 1.17, 1.18 and
-4.5.5 (start-up kick, collector switches, Gilbert quads of unit instances),
-and have not been repeated since. Their results are kept here, misses
-included.
+The runs below are make targets outside CI, on the schematic netlists of
+every block. Their results are kept here, misses included. `make crossings`
+and `make sensor-mc` ran on the current core. `make vref` ran before the
+changes of design notes 1.17, 1.18 and 4.5.5 (start-up kick, collector
+switches, Gilbert quads of unit instances), which leave the sensor as it
+was, and its table is from that run.
 
 The block benches ran once at the crossings of the corners (`make
 crossings`): slow and hot (ss, 3.3 V, 75 C, wcs passives), fast and cold at
@@ -603,16 +607,16 @@ every crossing.
      - 0.0155
    * - Largest residual after a cubic, T1/T2/T3
      - terms
-     - 0.1/1.0/4.2 nA
-     - 0.3/0.5/5.3 nA
-     - 0.1/0.9/3.0 nA
-     - 0.3/0.8/2.8 nA
+     - 0.1/1.0/4.7 nA
+     - 0.3/0.5/4.9 nA
+     - 0.1/0.9/2.4 nA
+     - 0.3/0.8/3.2 nA
    * - Largest VCE and VBC of any npn13G2
      - terms
-     - 0.81/0.06 V
-     - 0.81/0.05 V
-     - 0.82/0.05 V
-     - 0.80/0.06 V
+     - 0.78/0.06 V
+     - 0.79/0.05 V
+     - 0.79/0.04 V
+     - 0.78/0.06 V
    * - Core current after a supply ramp, over its operating point
      - startup
      - 1.000

@@ -627,7 +627,52 @@ Magic extracts each rppd body as a node of its own holding 5 fF to 55 fF,
 which signoff ties to ground through 1e15 ohm (15 nodes). The drawing has
 no such floating piece, so they are left as they are.
 
-6 Continuous integration
+6 Model, sequencer bench and flow
+=================================
+
+6.1 Model that missed the word-independent drift
+------------------------------------------------
+
+The first model tracked the transistors within 9.41 mV at typical against the
+10 mV row (model bench, schematic). With every term word at mid-scale, VCTRL
+still moved by 14 mV over temperature, because the term pairs' common mode
+and their sinks do not cancel exactly, and the model had no term for it. A
+drift of the summing node on T1 and T2 left 7.5 mV with a clear cubic shape,
+and a third coefficient on T3 brought the drift from 14.1 mV to 0.7 mV and
+the tracking error to 2.6 mV (model bench, extracted core).
+
+6.2 Flow files in the kit's tree
+--------------------------------
+
+ORFS's parasitic extraction writes into the folder that make runs in, and
+the flow's folder under FLOW_HOME is writable here, so a run with make -C in
+that folder leaves files in the kit's tree. The script runs make -f on the
+flow's Makefile from a folder under build/flow.
+
+6.3 Unconstrained slack read as a number
+----------------------------------------
+
+With nothing constrained, OpenSTA prints a worst slack of INF, which
+Python's float() accepts. The reader now refuses any slack that is not a
+finite number.
+
+6.4 Fillers that the router never saw
+-------------------------------------
+
+The stock flow places fillers after detailed routing, so the router's
+violation count did not cover them. They are now placed before detailed
+routing.
+
+6.5 Synchroniser left out of reset, unseen by Icarus
+----------------------------------------------------
+
+Icarus takes the else branch of an if whose condition is unknown, so a wake
+synchroniser left out of reset never brought an unknown to an output, and
+the reset test passed with it (a trial patch on a copy, not kept). The
+sequencer keeps its synchroniser in reset, and the reset test cannot see
+this slip.
+
+7 Continuous integration
 ========================
 
 With the schematic core, the whole of .ci/run on a clean clone, with the

@@ -78,7 +78,7 @@ covers it.
      - A sampled-noise line in the release-step budget, computed from the
        noise bench.
      - noise bench (vn_uvrms and the total to 10 MHz). It gives 1.43 mV rms
-       at VCTRL at typical on the schematic, so two samples differ by
+       at VCTRL at typical on the extracted core, so two samples differ by
        6.1 mV at 3 sigma and the line is not met (signoff/pending,
        release_noise)
    * - R8
@@ -253,10 +253,11 @@ and the kit's model files. The table gives the findings.
      - The noise bench feeds VREF through 2.41 MOhm, whose thermal noise
        equals the host's 0.2 uV per root hertz. With R_H behind the buffer
        the host's share at VCTRL is 0.13 mV rms against its 0.30 mV line
-       (noise bench, typical, schematic),
+       (noise bench, typical, extracted core),
        so no filter was built into the sensor. A 25 us filter made I0 creep
        after each enable (design notes 1.9).
-     - noise bench shares (vn_share_vref_host_uvrms, vn_share_sensor_uvrms)
+     - noise bench shares (vn_share_vref_host_uvrms, and vn_share_core_uvrms
+       for the flat extracted core)
    * - R19
      - Three sigma of the difference of two samples of 1.0 mV of mostly
        white noise is 4.2 mV, more than the release-step row.
