@@ -246,8 +246,9 @@ at every corner.
 
 The figure shows VCTRL of the trimmed macro at each corner against the
 target cubic and Table 1, with the synthesis error below it. It comes from
-the final sweeps of the trim bench (signoff sim, extracted core) and is
-drawn by `make plots`.
+the final sweeps of the trim bench in the signoff run of commit d8b13f6
+(extracted core), drawn by doc/plots.py. `make plots` repeats the runs with
+signoff sim and draws the same curves.
 
 .. image:: vctrl_corners.png
    :width: 480
@@ -493,7 +494,8 @@ lies between -0.334 and +0.155.
 The figure shows the wake bench at typical: the sequencer's wake, en, hold
 and ready, the buffer output ahead of R_H and VCTRL, over the first burst
 after reset, a power-down, a later burst and a reset in the released state
-(signoff sim of the wake bench, extracted core, drawn by `make plots`).
+(the wake bench in the signoff run of commit d8b13f6, extracted core, drawn
+by doc/plots.py).
 
 .. image:: wake_typ.png
    :width: 480
@@ -522,8 +524,8 @@ Transient simulation in ngspice is noiseless, so the simulated release step
 leaves out sampled noise. The noise bench estimates the noise from .noise at
 typical with the typical words, with the host's 0.2 uV per root hertz on VREF
 given by a 2.41 MOhm source resistor. The figure gives the density at VCTRL
-and at the buffer output ahead of R_H (signoff sim of the noise bench,
-extracted core, drawn by `make plots`).
+and at the buffer output ahead of R_H (the noise bench in the signoff run of
+commit d8b13f6, extracted core, drawn by doc/plots.py).
 
 .. image:: noise_typ.png
    :width: 480
@@ -835,10 +837,11 @@ capacitance. The 4 Q1 units sit in common centroid among the 32 Q2 units of
 a 6 x 6 array, ringed by dummies. The Gilbert cells' 48 units sit in two
 cross-coupled rows with dummies at the ends, so that the four units of each
 quad pair share one centroid, inside a ring of dummies. The X0 DAC sits
-beside the V-to-I resistor, and the matched rppd pairs between dummies. The
-signoff run of signoff/tgen_core.toml gives zero DRC errors in the kit's
-deck, an LVS match and a start-up ratio of 1.000 at typ, slow and fast on
-the extracted core alone.
+beside the V-to-I resistor, and the matched rppd pairs between dummies.
+`make layout` in a clean clone (the DRC and LVS checks of
+signoff/tgen_core.toml) gives zero DRC errors in the kit's deck and an LVS
+match, and signoff sim of the startup bench on the extracted core alone gives
+a start-up ratio of 1.000 at typ, slow and fast.
 
 .. image:: tgen_core.png
    :width: 400
