@@ -213,9 +213,8 @@ on the schematic, with stand-in term currents, at typical).
      - 2.7 mV
 
 X0 spans -0.480 to +0.488 in x at typical, a step of 0.0154 (terms bench on
-the schematic core before the Gilbert quads were split into units, which
-leaves the sensor unchanged). The model bench measures x0_step at each
-corner on the extracted core (section 10).
+the schematic at typical, with the sensor as it is now). The model bench
+measures the step at each corner on the extracted core (section 10).
 
 The target is the minimax cubic of Table 1 of "CCII-based TCXO using a
 Thermistor Network", 2.1035 + 0.9050 T1 + 0.1740 T2 - 0.4091 T3 volts, which
@@ -403,8 +402,8 @@ enable on the extracted core alone, which gives 1.000 at every corner.
    * - Model against transistors
      - 10 mV at typ
      - 2.57 mV
-     - 2.83 mV (schematic)
-     - 7.67 mV (schematic)
+     - 3.47 mV
+     - 7.32 mV
      - 7.4 mV
      - model
    * - Output noise, 10 Hz to 100 kHz, estimate from .noise (reported)
@@ -423,8 +422,7 @@ slow, where the base followers of the Gilbert cells need 1.17 V of
 source-gate voltage at -30 C (design notes 1.18). The sensor-zero word X0 is
 chosen by the trim at each corner (codes 31 and 32 here). The model's
 figures at slow and fast come from signoff sim of the model bench on the
-schematic core; an own row that gates nothing now prints them on the
-extracted core as well.
+extracted core, whose own row gates nothing.
 
 6 Mismatch
 ==========
@@ -567,11 +565,8 @@ same run (rppd_noise_ratio of 1.01 against an ideal resistor).
 ===============================================
 
 The runs below are make targets outside CI, on the schematic netlists of
-every block. Their results are kept here, misses included. `make crossings`
-and `make sensor-mc` ran on the current core. `make vref` ran before the
-changes of design notes 1.17, 1.18 and 4.5.5 (start-up kick, collector
-switches, Gilbert quads of unit instances), which leave the sensor as it
-was, and its table is from that run.
+every block, and ran on the current core. Their results are kept here,
+misses included.
 
 The block benches ran once at the crossings of the corners (`make
 crossings`): slow and hot (ss, 3.3 V, 75 C, wcs passives), fast and cold at
@@ -660,32 +655,32 @@ holds at 1.2 V, and is listed.
      - typ
      - 35
      - 0.0026
-     - 7.78 mV
+     - 8.13 mV
    * - 1.188 V
      - slow
      - 34
      - 0.0073
-     - 5.90 mV
+     - 6.51 mV
    * - 1.188 V
      - fast
      - 35
      - 0.0023
-     - 6.48 mV
+     - 4.57 mV
    * - 1.212 V
      - typ
      - 28
      - 0.0007
-     - 4.28 mV
+     - 6.76 mV
    * - 1.212 V
      - slow
      - 27
      - 0.0081
-     - 6.02 mV
+     - 6.34 mV
    * - 1.212 V
      - fast
      - 28
      - 0.0005
-     - 5.23 mV
+     - 5.33 mV
 
 The core alone ran over 30 fixed mismatch seeds at typical with X0 at code 32
 (`make sensor-mc`). The zero of x lies between -0.360 and +0.201 with a sigma
@@ -744,11 +739,11 @@ model against the extracted core). The row of 10 mV holds at typical.
      - 2.57 mV
      - signoff run, extracted core
    * - slow
-     - 2.83 mV
-     - signoff sim of the model bench, schematic core
+     - 3.47 mV
+     - signoff sim of the model bench, extracted core
    * - fast
-     - 7.67 mV
-     - signoff sim of the model bench, schematic core
+     - 7.32 mV
+     - signoff sim of the model bench, extracted core
 
 At typical the parameters are x_gain 0.982, x_offset 0.0018, x0_step
 -0.0150, v_mid 2.109 V, drift 2.1 mV, -5.1 mV and -3.9 mV on T1 to T3,
