@@ -88,12 +88,18 @@ typ: setup all
 	$(PYTHON) benches/trim.py --corner typ --table
 
 # Datasheet curves from sign-off runs of the macro configuration, each bench
-# in its own folder under build/plots
+# in its own folder under build/plots. A run at one corner can miss a row
+# that the whole sign-off run judges elsewhere (the wake bench also runs its
+# range-end rows at typ here), so a miss only warns, and plots.py fails if a
+# waveform it draws is missing.
 plots: all $(LAYOUT)/tgen_core.gds doc/tgen_core.png
 	$(PYTHON) -m pip install -q matplotlib
-	signoff sim $(CONFIG) trim --corner typ,slow,fast --samples 0 --out $(BUILD)/plots/trim
-	signoff sim $(CONFIG) wake --corner typ --samples 0 --out $(BUILD)/plots/wake
-	signoff sim $(CONFIG) noise --corner typ --samples 0 --out $(BUILD)/plots/noise
+	signoff sim $(CONFIG) trim --corner typ,slow,fast --samples 0 --out $(BUILD)/plots/trim \
+	    || echo "plots: the trim runs missed a row, see $(BUILD)/plots/trim"
+	signoff sim $(CONFIG) wake --corner typ --samples 0 --out $(BUILD)/plots/wake \
+	    || echo "plots: the wake runs missed a row, see $(BUILD)/plots/wake"
+	signoff sim $(CONFIG) noise --corner typ --samples 0 --out $(BUILD)/plots/noise \
+	    || echo "plots: the noise run missed a row, see $(BUILD)/plots/noise"
 	$(PYTHON) doc/plots.py
 
 words: all
