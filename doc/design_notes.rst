@@ -524,6 +524,15 @@ or more with degenerated copies, which the set-aside redesign of notes 1.6
 to 1.11 tried. R_H already brings the host's reference to 0.13 mV rms at
 VCTRL, inside its 0.30 mV line, so the sensor has no VREF filter.
 
+4.10 Wake transient that stopped at -9 C on typ
+-----------------------------------------------
+
+`make plots` runs the wake bench at typ, which also takes the range-end rows
+to typ, and the transient at -9 C on typ stopped in ngspice (signoff sim of
+the wake bench, extracted core). The same bench at -9 C on slow, which CI
+runs, finishes. The cause is not found yet, and the plot needs only the run
+at 27 C.
+
 5 Drawn core
 ============
 
