@@ -528,10 +528,11 @@ VCTRL, inside its 0.30 mV line, so the sensor has no VREF filter.
 -----------------------------------------------
 
 `make plots` runs the wake bench at typ, which also takes the range-end rows
-to typ, and the transient at -9 C on typ stopped in ngspice (signoff sim of
-the wake bench, extracted core). The same bench at -9 C on slow, which CI
-runs, finishes. The cause is not found yet, and the plot needs only the run
-at 27 C.
+to typ, and the transient at -9 C on typ stopped 0.5 us in with a time
+reversal in the Icarus co-simulation of d_cosim (signoff sim of the wake
+bench, extracted core), where ngspice stepped back past a time the sequencer
+had already reached. The same bench at -9 C on slow, which CI runs, finishes.
+It is not mended yet, and the plot needs only the run at 27 C.
 
 5 Drawn core
 ============
