@@ -151,6 +151,17 @@ def supplies():
     ])
 
 
+def ramped_supplies(ramp):
+    """Supplies and reference from zero, for transients that need no operating point."""
+    return "\n".join([
+        "* Supplies and reference ramp up from zero, so no operating point is needed",
+        f"vdda vdda 0 pwl(0 0 {ramp} {{vdd}})",
+        f"vddd vddd 0 pwl(0 0 {ramp} {{vddd}})",
+        f"vref vref_source 0 pwl(0 0 {ramp} {VREF})",
+        "rref vref_source vref 1k",
+    ])
+
+
 # ============================================================================
 # Runs
 # ============================================================================

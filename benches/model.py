@@ -249,11 +249,7 @@ def x0_step(temperature_c, words, measured_change, codes, v_mid, c0_step, terms,
 def transient_body(x0, codes):
     """Wake with the release, hold, power-down and a charge into the held VCTRL."""
     return "\n".join([
-        "* Supplies and reference ramp up from zero, so no operating point is needed",
-        f"vdda vdda 0 pwl(0 0 {RAMP} {{vdd}})",
-        f"vddd vddd 0 pwl(0 0 {RAMP} {{vddd}})",
-        f"vref vref_source 0 pwl(0 0 {RAMP} {macro.VREF})",
-        "rref vref_source vref 1k",
+        macro.ramped_supplies(RAMP),
         macro.word_sources(codes, x0),
         f"ven en_source 0 pwl(0 0 {ENABLE} 0 {ENABLE + EDGE} {{vddd}} {DISABLE} {{vddd}} {DISABLE + EDGE} 0)",
         "ren en_source en 1k",

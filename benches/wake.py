@@ -48,11 +48,7 @@ def body(x0, codes):
     reset = (f"pwl(0 0 {RESET_END} 0 {RESET_END + 5e-9} {{vddd}} {RESET_RELEASED} {{vddd}} "
              f"{RESET_RELEASED + 5e-9} 0)")
     return "\n".join([
-        "* Supplies and reference ramp up from zero, so no operating point is needed",
-        f"vdda vdda 0 pwl(0 0 {RAMP} {{vdd}})",
-        f"vddd vddd 0 pwl(0 0 {RAMP} {{vddd}})",
-        f"vref vref_source 0 pwl(0 0 {RAMP} {macro.VREF})",
-        "rref vref_source vref 1k",
+        macro.ramped_supplies(RAMP),
         macro.word_sources(codes, x0),
 
         "* Host clock, reset and wake through their source resistance",
