@@ -18,7 +18,7 @@ CORE       := ptat_sensor t2_squarer t3_multiplier
 
 export PDK := ihp-sg13g2
 
-.PHONY: all netlist rtl layout picture flow fit typ plots words responses blocks corners mc vref crossings sensor-mc model seq test pytest signoff setup clean
+.PHONY: all netlist rtl layout picture flow fit typ plots words responses blocks corners mc vref crossings sensor-mc x0-steps model seq test pytest signoff setup clean
 
 all: netlist rtl $(LAYOUT)/tgen_core.spice
 
@@ -144,6 +144,11 @@ crossings: all
 # Zero of x over 30 mismatch samples of the core alone, X0 at code 32
 sensor-mc: all
 	signoff sim benches/blocks.toml terms --corner typ --samples 30
+
+# Steps of the X0 DAC, nominal and over 10 mismatch samples of the core alone
+x0-steps: all
+	signoff sim benches/blocks.toml x0_steps --corner typ --at temp=22.5 --samples 0 --out $(BUILD)/x0_steps/nominal
+	signoff sim benches/blocks.toml x0_steps --corner typ --at temp=22.5 --samples 10 --out $(BUILD)/x0_steps/mismatch
 
 # Trim at both ends of the host reference's tolerance, each corner in its own folder
 vref: all

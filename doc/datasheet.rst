@@ -245,8 +245,8 @@ at every corner.
 
 The figure shows VCTRL of the trimmed macro at each corner against the
 target cubic and Table 1, with the synthesis error below it. It comes from
-the final sweeps of the trim bench in the signoff run of commit d8b13f6
-(extracted core), drawn by doc/plots.py. `make plots` repeats the runs with
+the final sweeps of signoff sim of the trim bench at the three corners on
+this revision (extracted core), drawn by doc/plots.py. `make plots` repeats the runs with
 signoff sim and draws the same curves.
 
 .. image:: vctrl_corners.png
@@ -254,12 +254,16 @@ signoff sim and draws the same curves.
 
 The table gives each row of the specification at the corners typ (tt,
 3.3 V, 27 C), slow (ss, 3.3 V, -30 C, wcs passives) and fast (ff, 3.6 V,
-75 C, bcs passives), with the margin of the worst corner. Every figure comes
-from the signoff run of signoff/abicheb.toml in a clean clone of commit
-d8b13f6 (.ci/run), with tgen_core extracted. The changes after it (the C0
-correction point, the start-up bench's second enable, and the model row at
-slow and fast) were checked by single benches, as each section says. The
-start-up figures come from signoff sim of the startup bench with the second
+75 C, bcs passives), with the margin of the worst corner. The rows of the
+trim bench come from signoff sim of that bench at the three corners on this
+revision, with tgen_core extracted. Every other figure comes from the
+signoff run of signoff/abicheb.toml in a clean clone of commit d8b13f6
+(.ci/run), also extracted, and was not rerun after the X0 DAC change of
+design notes 4.5.6, which resized only the DAC's devices and moved their
+rows in the layout. The other changes after that run (the C0 correction
+point, the start-up bench's second enable, and the model row at slow and
+fast) were checked by single benches, as each section says. The start-up
+figures come from signoff sim of the startup bench with the second
 enable on the extracted core alone, which gives 1.000 at every corner.
 
 .. list-table::
@@ -274,30 +278,30 @@ enable on the extracted core alone, which gives 1.000 at every corner.
      - Bench
    * - Synthesis error after trim
      - 30 mV
-     - 5.16 mV
-     - 5.98 mV
-     - 5.68 mV
-     - 24.0 mV
+     - 6.83 mV
+     - 3.66 mV
+     - 7.05 mV
+     - 23.0 mV
      - trim
    * - Synthesis error after trim, stretch at typ
      - 12.5 mV
-     - 5.16 mV
+     - 6.83 mV
      -
      -
-     - 7.3 mV
+     - 5.7 mV
      - trim
    * - Offset of x after X0 (own row)
      - +/-0.008
-     - -0.0066
-     - -0.0005
-     - -0.0069
-     - 0.0011
+     - -0.0048
+     - +0.0010
+     - -0.0049
+     - 0.0031
      - trim
    * - Untrimmed error, typical words (reported)
      -
-     - 5.16 mV
-     - 40.5 mV
-     - 20.0 mV
+     - 8.5 mV
+     - 38.1 mV
+     - 23.2 mV
      -
      - trim
    * - Largest VCE of any npn13G2, DC sweep
@@ -427,64 +431,74 @@ extracted core, whose own row gates nothing.
 6 Mismatch
 ==========
 
-The trim runs at typical over ten fixed mismatch seeds (signoff run,
-extracted core). The table gives the spread.
+The trim runs at typical over ten fixed mismatch seeds (signoff sim of the
+trim bench over ten samples on this revision, extracted core). The table
+gives the spread.
 
 .. list-table::
    :header-rows: 1
 
    * - Seed
      - Offset of x before X0
+     - X0 code
      - Offset of x after X0
      - Synthesis error after trim
    * - 1
-     - -0.334
-     - +0.0017
-     - 6.53 mV
+     - +0.040
+     - 35
+     - -0.0063
+     - 24.64 mV
    * - 2
-     - +0.018
-     - +0.0040
-     - 8.01 mV
+     - +0.048
+     - 35
+     - +0.0007
+     - 6.91 mV
    * - 3
-     - -0.078
-     - +0.0013
-     - 6.01 mV
+     - +0.089
+     - 38
+     - -0.0062
+     - 12.33 mV
    * - 4
-     - -0.220
-     - -0.0020
-     - 10.89 mV
+     - -0.154
+     - 22
+     - -0.0003
+     - 22.23 mV
    * - 5
-     - +0.033
-     - +0.0023
-     - 26.67 mV
+     - -0.126
+     - 24
+     - -0.0055
+     - 17.32 mV
    * - 6
-     - +0.113
-     - +0.0082
-     - 22.83 mV
+     - -0.401
+     - 6
+     - -0.0057
+     - 19.04 mV
    * - 7
-     - +0.155
-     - +0.0043
-     - 26.05 mV
+     - -0.091
+     - 26
+     - +0.0053
+     - 10.78 mV
    * - 8
-     - -0.089
-     - +0.0025
-     - 17.96 mV
+     - +0.032
+     - 34
+     - +0.0011
+     - 22.19 mV
    * - 9
-     - +0.131
-     - +0.0061
-     - 27.24 mV
+     - +0.347
+     - 55
+     - -0.0048
+     - 9.28 mV
    * - 10
-     - +0.081
-     - +0.0035
-     - 25.09 mV
+     - +0.373
+     - 56
+     - -0.0016
+     - 19.12 mV
 
-Seed 6 comes from a rerun of the trim in that sample's run folder after the
-fix of design notes 4.5.5, and the others from the signoff run. Every seed
-meets the 30 mV row, with 27.2 mV at worst. X0 brings the zero of x within
--0.0020 to +0.0061 for nine seeds. For seed 6 the DAC's step from code 39 to
-40 is 0.0187, and the best code leaves +0.0082, just outside the 0.008 of the
-project's row. This is listed in signoff/pending. Without X0 the zero of x
-lies between -0.334 and +0.155.
+Every seed meets the 30 mV row, with 24.6 mV at worst, and X0 brings the
+zero of x within -0.0063 to +0.0053, inside the 0.008 of the project's row.
+Without X0 the zero of x lies between -0.401 and +0.373. The extracted core's
+instances are numbered anew by each layout, so these seeds draw other values
+than those of earlier revisions.
 
 7 Wake-up, release step and hold
 ================================
@@ -637,11 +651,12 @@ The C0 range keeps its 1.49 V span at every crossing but moves by up to
 25 mV, so a crystal whose cubic has a constant within about 30 mV of 1.3 V or
 2.8 V cannot be reached at every corner. This is listed in signoff/pending.
 
-The trim ran at both ends of the reference's tolerance (`make vref`). The
-table gives the X0 code it chose, the offset of x left after it and the
-synthesis error after trim. The error holds at both ends. At 1.212 V on slow
-the offset of x after X0 is 0.0081, just outside the 0.008 that the project
-holds at 1.2 V, and is listed.
+The trim ran at both ends of the reference's tolerance (`make vref`, on this
+revision with the X0 DAC of design notes 4.5.6). The table gives the X0 code
+it chose, the offset of x left after it and the synthesis error after trim.
+Both hold at both ends. Before that DAC change the offset of x after X0 was
+0.0081 at 1.212 V on slow, just outside the 0.008 that the project holds at
+1.2 V.
 
 .. list-table::
    :header-rows: 1
@@ -654,38 +669,51 @@ holds at 1.2 V, and is listed.
    * - 1.188 V
      - typ
      - 35
-     - 0.0026
-     - 8.13 mV
+     - +0.0033
+     - 7.48 mV
    * - 1.188 V
      - slow
-     - 34
-     - 0.0073
-     - 6.51 mV
+     - 35
+     - -0.0062
+     - 6.27 mV
    * - 1.188 V
      - fast
      - 35
-     - 0.0023
-     - 4.57 mV
+     - +0.0031
+     - 4.34 mV
    * - 1.212 V
      - typ
      - 28
-     - 0.0007
-     - 6.76 mV
+     - +0.0033
+     - 3.55 mV
    * - 1.212 V
      - slow
-     - 27
-     - 0.0081
-     - 6.34 mV
+     - 28
+     - -0.0063
+     - 7.13 mV
    * - 1.212 V
      - fast
      - 28
-     - 0.0005
-     - 5.33 mV
+     - +0.0032
+     - 8.48 mV
 
 The core alone ran over 30 fixed mismatch seeds at typical with X0 at code 32
 (`make sensor-mc`). The zero of x lies between -0.360 and +0.201 with a sigma
 of 0.133, inside the X0 range of -0.480 to +0.488. The X0 step spreads from
 0.0142 to 0.0159 in x.
+
+The crossings and the sensor spread above ran before the X0 DAC change and
+were not rerun after it.
+
+The steps of the X0 DAC were measured on the core alone at 22.5 C for every
+code (`make x0-steps`, schematic). At nominal the mean step is 105.4 nA of
+the T1 pair, the widest step is 0.033 LSB above it, at the end of the range,
+and the MSB step is exact to 0.002 LSB. Over ten mismatch samples the widest
+step is 0.10 to 0.43 LSB above the mean, at the carries of the larger bits,
+and the MSB step alone has a sigma of 0.19 LSB. One LSB is 0.0154 in x, so a
+step 0.04 LSB wider than the mean can leave both neighbouring codes outside
+the 0.008 of the x offset row, and whether it does depends on where the zero
+falls between the codes.
 
 10 Real-number model
 ====================
@@ -827,12 +855,14 @@ writes, at nominal wiring RC.
 =========
 
 The drawn core tgen_core holds the sensor and both Gilbert cells in
-186,671 um2 (tgen_core.area_um2 of the signoff run) with 11.9 pF of wiring
-capacitance. The 4 Q1 units sit in common centroid among the 32 Q2 units of
+196,250 um2 (tgen_core.area_um2 of the DRC and LVS checks of `make layout`).
+Before the X0 DAC change of design notes 4.5.6 it took 186,671 um2 with
+11.9 pF of wiring capacitance (signoff run of d8b13f6). The 4 Q1 units sit in common centroid among the 32 Q2 units of
 a 6 x 6 array, ringed by dummies. The Gilbert cells' 48 units sit in two
 cross-coupled rows with dummies at the ends, so that the four units of each
 quad pair share one centroid, inside a ring of dummies. The X0 DAC sits
-beside the V-to-I resistor, and the matched rppd pairs between dummies.
+beside the V-to-I resistor, its 65 equal fingers spread over four rows, and the
+matched rppd pairs between dummies.
 `make layout` in a clean clone (the DRC and LVS checks of
 signoff/tgen_core.toml) gives zero DRC errors in the kit's deck and an LVS
 match, and signoff sim of the startup bench on the extracted core alone gives
@@ -910,8 +940,8 @@ catch a designer's slip. They are listed below.
      - one drain stripe of a MOS left without its strap
      - LVS of tgen_core
 
-The block benches terms.sp, summer_dc.sp, summer_settle.sp, summer_loop.sp,
-summer_noise.sp and sh_step.sp characterise single blocks and run by hand
+The block benches terms.sp, x0_steps.sp, summer_dc.sp, summer_settle.sp,
+summer_loop.sp, summer_noise.sp and sh_step.sp characterise single blocks and run by hand
 with `make blocks` or through benches/blocks.toml.
 
 14 Open items
@@ -926,9 +956,6 @@ and best figure. The table gives them in short.
    * - Item
      - Best figure
      - Target
-   * - Offset of x after X0, seed 6 of ten
-     - +0.0082
-     - +/-0.008
    * - VSUM 12 us after EN, slow
      - 3.0 mV at the release, 8.6 mV at 61 C
      - 0.5 mV
@@ -941,9 +968,6 @@ and best figure. The table gives them in short.
    * - C0 range over the crossings
      - moves by 25 mV
      - 1.3 V to 2.8 V at every corner
-   * - Offset of x at VREF 1.212 V, slow
-     - 0.0081
-     - 0.008
    * - Wall time of CI
      - about 90 minutes
      - 30 minutes

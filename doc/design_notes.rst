@@ -154,9 +154,10 @@ carries 0.8 x. It is sized on 0.6 I0, and codes 0 and 63 put the zero of x at
 --------------------------------------
 
 The trim moved between codes 31 and 32 with offsets of +0.0083 and -0.0084,
-just outside the x_offset row. The MSB step was 1.065 LSB, because the half
-that a clear bit dumps sits at VDDA. The MSB unit was narrowed to 31.94 um
-and the zero now sits just above code 31.5 (trim bench).
+just outside the x_offset row. The MSB step was 1.065 LSB, which was taken
+for the drain bias of the dumped half at VDDA. The MSB unit was narrowed to
+31.94 um and the zero then sat just above code 31.5 (trim bench). Note 4.5.6
+found the real cause in the LSB unit, and the narrowed MSB is gone.
 
 1.16 Core loops below unity gain
 --------------------------------
@@ -443,7 +444,9 @@ to 25 mV, from 1.295 V to 2.785 V on ss with bcs passives to 1.329 V to
 from typical alone. make vref leaves the zero of x at 0.0081 at VREF 1.212 V
 on slow, just past the 0.008 of the x_offset row, because the X0 step is
 1.6 % short of 1/64 and the code lands near a half step (trim bench,
-schematic). Neither is mended yet. Both are listed in signoff/pending.
+schematic). The C0 range is listed in signoff/pending. The offset at VREF
+1.212 V came from the uneven steps of note 4.5.6, and after that fix make
+vref leaves -0.0063 to +0.0033 at both ends of the reference at every corner.
 
 4.5.4 Fit test bound with the wider constant span
 -------------------------------------------------
@@ -480,6 +483,35 @@ point for the C0 correction point when it started at 25 C, twice. That point
 is now reached by a short sweep down from 75 C, and the sample gives
 22.8 mV after trim (a rerun of the trim in that sample's run folder). The ten
 seeds then lie between 6.0 mV and 27.2 mV.
+
+4.5.6 X0 DAC steps
+------------------
+
+The x_offset row leaves the trim less than 0.0003 in x beyond half a step,
+because one X0 step is 0.0154 at typical. A step wider than 0.016 can leave
+both neighbouring codes outside the 0.008 of the row, as seed 6 of note
+4.5.5 did. The x0_steps bench measures the T1 pair of the core alone at
+22.5 C for every code (make x0-steps, schematic). On the DAC of note 1.15
+the steps alternated at nominal, about 0.1 LSB short where the LSB switches
+on and up to 0.112 LSB wide where it switches off (x0_steps on that
+netlist), because the LSB unit, a single 1 um finger, carried 8 % less than
+half of bit 1, whose fingers are 2 um wide. A trial in which every bit's drain was held by its own
+cascode, so that the dumped half no longer sat at VDDA, left the steps as
+they were (a modified netlist, not kept), so the drain bias of note 1.15 was
+not the cause. Every bit is now built from the same 1 um by 16 um finger, MX5
+as four parts of eight fingers and MX4 as two, in a row of their own. The
+nominal widest step is now 0.033 LSB, at the end of the range where the T1
+pair bends, and the MSB step is exact. The larger bits' own mismatch
+remains, 0.10 to 0.43 LSB for the widest step over ten samples of the core
+alone. Larger units would halve it, but they would load vncx with four times
+the gate capacitance and slow the core's start, whose settling is already
+open (signoff/pending). Over the ten fixed seeds at typical on the extracted
+core, X0 brings the zero of x within -0.0063 to +0.0053 and the synthesis
+error after trim lies between 6.9 mV and 24.6 mV (signoff sim of the trim
+bench over ten samples), so the x_offset_mismatch row is met. The extracted
+core's instances are ordered anew, so these samples draw other values than
+those of note 4.5.5. At the three corners the trim leaves -0.0048, +0.0010
+and -0.0049 (typ, slow, fast).
 
 4.6 Release step at the top of the range on slow
 ------------------------------------------------
@@ -618,7 +650,9 @@ the empty space beside the 62 um wide npn array, and the core carried
 The generator rounds each finger to 10 nm, so the MSB unit of the X0 DAC,
 trimmed to 31.94 um in 16 fingers, was drawn 32 um wide, and LVS's tolerance
 of 1 % hid the loss. Such a device is drawn in two parts, 15 fingers of
-2.00 um and one of 1.94 um, which LVS merges back.
+2.00 um and one of 1.94 um, which LVS merges back. Since note 4.5.6 no device
+of the core needs this, but the script keeps it for any width that does not
+divide into whole fingers.
 
 5.12 Dummy units in the operating point
 ---------------------------------------

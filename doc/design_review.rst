@@ -156,10 +156,10 @@ the findings that were fixed in the plan and the runs that cover them.
      - Q1 and Q2 of 4 and 32 unit instances, and a 6-bit sensor-zero word
        X0 that the trim sets before the block runs.
      - rows synthesis_error_mismatch, x_offset and x_offset_mismatch (trim
-       bench, extracted core), and the 30-sample sensor run of make
-       sensor-mc. The Gilbert quads are now four unit instances a device.
-       One seed misses x_offset_mismatch by 0.0002 at a wide step of the X0
-       DAC (listed in signoff/pending)
+       bench, extracted core), the 30-sample sensor run of make sensor-mc
+       and the X0 DAC's steps over ten samples of make x0-steps. The Gilbert
+       quads are now four unit instances a device, and every X0 bit is
+       built from one finger size
    * - R10
      - At 61 C on slow VSUM overshot by about 150 mV after enable and was
        still 16.4 mV high at the release, which gave a 13.8 mV release step.

@@ -124,6 +124,7 @@ set rows {
         xsensor/XM7 xsensor/XM8 xsensor/XM9 xsensor/XM10 xsensor/XM1 xsensor/XM2
         xsensor/XM5 xsensor/XM6 xsensor/XM13 xsensor/XM15 xsensor/XM16
         xsensor/XM41 xsensor/XM42 xsensor/XM14 xsensor/XM14X
+        xsensor/XMX1 xsensor/XMX0 xsensor/XMXT
     }}
     {nmos_switch {
         xsensor/XM30 xsensor/XM31 xsensor/XM32 xsensor/XM33 xsensor/XM33X
@@ -131,11 +132,14 @@ set rows {
         xsquarer/XM10 xsquarer/XM11 xsquarer/XM12
         xmultiplier/XM10 xmultiplier/XM11 xmultiplier/XM12
         xsensor/XMS5 xsensor/XMS4 xsensor/XMS3 xsensor/XMS2 xsensor/XMS1 xsensor/XMS0
-        xsensor/XMX4 xsensor/XMX3 xsensor/XMX2 xsensor/XMX1 xsensor/XMX0 xsensor/XMXT
+        xsensor/XMX4 xsensor/XMX3 xsensor/XMX2
+    }}
+    {nmos_dac {
+        xsensor/XMX5 xsensor/XMX4 xsensor/XMX5
     }}
     {sensor_zero {
         {dummy rppd 0.5 20 39} xsensor/XR4 xsensor/XR1 {dummy rppd 0.5 20 39}
-        xsensor/XMNX xsensor/XMX5
+        xsensor/XMNX xsensor/XMX5 xsensor/XMX5
     }}
     {resistors {
         {dummy rppd 0.5 20 23} xsensor/XR3 xsensor/XR3X {dummy rppd 0.5 20 23}

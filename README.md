@@ -39,24 +39,27 @@ Icarus, and the sequencer goes through the kit's stock OpenROAD flow.
 
 ## Results
 
-The table gives the figures of `signoff run signoff/abicheb.toml` in a clean
-clone, with each figure's bench. They come from ngspice with tgen_core
-extracted from its layout and every other block on its schematic netlist
-with estimated wire loads. The drawn core is also judged alone by `signoff
-run signoff/tgen_core.toml` (zero DRC errors, LVS match, start-up 1.000 at
-every corner, 186,671 um2). doc/datasheet.rst gives the figures at each
+The table gives the figures of the benches that `signoff run
+signoff/abicheb.toml` judges, with each figure's bench. They come from
+ngspice with tgen_core extracted from its layout and every other block on
+its schematic netlist with estimated wire loads. The rows of the trim bench
+come from signoff sim of that bench at the three corners and over ten
+samples on this revision, and the others from the signoff run of commit
+d8b13f6 in a clean clone, before the X0 DAC change of design notes 4.5.6.
+The drawn core is also judged alone by `signoff run signoff/tgen_core.toml`
+(zero DRC errors, LVS match, start-up 1.000 at every corner, 196,250 um2). doc/datasheet.rst gives the figures at each
 corner and the runs outside CI, and signoff/pending lists every row and item
 that is not met, with its reason.
 
 | Row | Limit | Worst of typ, slow, fast | Bench |
 |---|---|---|---|
-| Synthesis error after trim | 30 mV | 5.98 mV (slow) | trim |
-| Synthesis error, stretch at typ | 12.5 mV | 5.16 mV | trim |
-| Synthesis error over 10 mismatch samples | 30 mV | 27.2 mV | trim |
-| Offset of x after X0 | 0.008 | 0.0069 (fast) | trim |
-| Untrimmed error, typical words | reported | 40.5 mV (slow) | trim |
+| Synthesis error after trim | 30 mV | 7.05 mV (fast) | trim |
+| Synthesis error, stretch at typ | 12.5 mV | 6.83 mV | trim |
+| Synthesis error over 10 mismatch samples | 30 mV | 24.6 mV | trim |
+| Offset of x after X0, corners and 10 samples | 0.008 | 0.0049 (fast), 0.0063 | trim |
+| Untrimmed error, typical words | reported | 38.1 mV (slow) | trim |
 | Settled VCTRL with the sequencer acting | 30 mV | 1.72 mV (fast) | wake |
-| Largest VCE of an npn13G2, DC and wake transient | 1.2 V | 0.79 V, 1.17 V (slow) | trim, wake |
+| Largest VCE of an npn13G2, DC and wake transient | 1.2 V | 0.79 V (fast), 1.17 V (slow) | trim, wake |
 | Wake-up | 20 us | 17.1 us (slow) | wake |
 | Release step | 3 mV | 1.51 mV (slow) | wake |
 | Hold droop over 1 ms, fast | 10 mV | 0.38 mV | droop |
@@ -101,6 +104,7 @@ Other targets are listed below.
 | `make fit CURVE=table1` | fits the target cubic of a curve in tests/fixtures and the four words for fit/response_typ.csv |
 | `make corners`, `make mc` | each bench at each corner, and the trim over ten mismatch samples |
 | `make vref`, `make crossings`, `make sensor-mc` | the trim at both ends of the reference's tolerance, the block benches at the crossings of the corners, and the spread of the zero of temperature over 30 samples |
+| `make x0-steps` | the steps of the X0 DAC at 22.5 C, nominal and over ten mismatch samples of the core alone |
 | `make blocks` | the block benches at typical |
 | `make words`, `make responses` | regenerate the committed typical words and response |
 
