@@ -246,25 +246,18 @@ at every corner.
 The figure shows VCTRL of the trimmed macro at each corner against the
 target cubic and Table 1, with the synthesis error below it. It comes from
 the final sweeps of signoff sim of the trim bench at the three corners on
-this revision (extracted core), drawn by doc/plots.py. `make plots` repeats the runs with
-signoff sim and draws the same curves.
+commit 2b5548d (extracted core), drawn by doc/plots.py. The signoff run of
+that commit in .ci/run gives the same figures. `make plots` repeats the
+runs with signoff sim and draws the same curves.
 
 .. image:: vctrl_corners.png
    :width: 480
 
 The table gives each row of the specification at the corners typ (tt,
 3.3 V, 27 C), slow (ss, 3.3 V, -30 C, wcs passives) and fast (ff, 3.6 V,
-75 C, bcs passives), with the margin of the worst corner. The rows of the
-trim bench come from signoff sim of that bench at the three corners on this
-revision, with tgen_core extracted. Every other figure comes from the
-signoff run of signoff/abicheb.toml in a clean clone of commit d8b13f6
-(.ci/run), also extracted, and was not rerun after the X0 DAC change of
-design notes 4.5.6, which resized only the DAC's devices and moved their
-rows in the layout. The other changes after that run (the C0 correction
-point, the start-up bench's second enable, and the model row at slow and
-fast) were checked by single benches, as each section says. The start-up
-figures come from signoff sim of the startup bench with the second
-enable on the extracted core alone, which gives 1.000 at every corner.
+75 C, bcs passives), with the margin of the worst corner. Every figure comes
+from the signoff run of signoff/abicheb.toml in a clean clone of commit
+2b5548d (.ci/run), with tgen_core extracted.
 
 .. list-table::
    :header-rows: 1
@@ -313,24 +306,24 @@ enable on the extracted core alone, which gives 1.000 at every corner.
      - trim
    * - Largest VCE of any npn13G2, wake transient (own row)
      - 1.2 V
-     - 1.05 V
-     - 1.17 V
+     - 1.06 V
+     - 1.18 V
      - 0.98 V
-     - 0.03 V
+     - 0.02 V
      - wake
    * - Settled VCTRL against the fitted cubic, sequencer acting
      - 30 mV
-     - 0.52 mV
-     - 0.16 mV
-     - 1.72 mV
-     - 28.3 mV
+     - 1.84 mV
+     - 1.51 mV
+     - 7.03 mV
+     - 23.0 mV
      - wake
    * - Wake-up, worse of first and later burst
      - 20 us
      - 16.5 us
-     - 17.1 us
+     - 17.3 us
      - 16.5 us
-     - 2.9 us
+     - 2.7 us
      - wake
    * - Release step
      - 3 mV
@@ -362,22 +355,22 @@ enable on the extracted core alone, which gives 1.000 at every corner.
      - wake
    * - Power-down current
      - 200 nA
-     - 0.62 nA
-     - 0.40 nA
+     - 0.64 nA
+     - 0.42 nA
      - 4.0 nA
      - 199 nA at typ
      - wake
    * - Phase margin, summing loop
      - 55 deg
-     - 111.1 deg
-     - 100.1 deg
-     - 109.1 deg
-     - 45.1 deg
+     - 108.0 deg
+     - 102.2 deg
+     - 109.0 deg
+     - 47.2 deg
      - pm_sum
    * - Open-loop gain of the summing amplifier, range ends (reported)
      - 80 dB
      - 90.2 dB
-     - 105.8 dB
+     - 105.9 dB
      - 95.8 dB
      - 10.2 dB
      - pm_sum
@@ -390,10 +383,10 @@ enable on the extracted core alone, which gives 1.000 at every corner.
      - pm_buf
    * - Phase margin, other loops
      - 55 deg
-     - 64.4 deg
-     - 66.8 deg
-     - 60.2 deg
-     - 5.2 deg
+     - 64.6 deg
+     - 66.6 deg
+     - 60.5 deg
+     - 5.5 deg
      - loops
    * - Core current after a supply ramp and a second enable, over its
        operating point
@@ -405,10 +398,10 @@ enable on the extracted core alone, which gives 1.000 at every corner.
      - startup
    * - Model against transistors
      - 10 mV at typ
-     - 2.57 mV
-     - 3.47 mV
-     - 7.32 mV
-     - 7.4 mV
+     - 3.53 mV
+     - 2.64 mV
+     - 6.94 mV
+     - 6.5 mV
      - model
    * - Output noise, 10 Hz to 100 kHz, estimate from .noise (reported)
      -
@@ -506,7 +499,7 @@ than those of earlier revisions.
 The figure shows the wake bench at typical: the sequencer's wake, en, hold
 and ready, the buffer output ahead of R_H and VCTRL, over the first burst
 after reset, a power-down, a later burst and a reset in the released state
-(the wake bench in the signoff run of commit d8b13f6, extracted core, drawn
+(the wake bench in the signoff run of commit 2b5548d, extracted core, drawn
 by doc/plots.py).
 
 .. image:: wake_typ.png
@@ -516,17 +509,17 @@ The first burst after reset releases the hold with en, so VCTRL charges
 through R_H while the rest settles, and ready comes 402.5 us after the wake
 request with VCTRL within 0.07 mV of its final value at typical and 1.1 mV
 on slow. A later burst releases onto the held value 14 cycles after en. The
-summing node is within 0.09 mV of its final value at the release at
-typical, 0.58 mV at fast and 3.0 mV on slow, where the extracted core still
+summing node is within 0.13 mV of its final value at the release at
+typical, 0.63 mV at fast and 3.4 mV on slow, where the extracted core still
 settles about 13 us after EN (signoff/pending). At the ends of the VCTRL range
-on slow, the wake bench gives a wake-up of 16.5 us and 17.9 us and a release
+on slow, the wake bench gives a wake-up of 16.5 us and 17.8 us and a release
 step of 0.68 mV and 0.45 mV at -9 C and 61 C (own rows wake_up_range_ends and
 release_step_range_ends).
 
 In power-down the switch holds VCTRL on 20 pF of cap_cmim and the varactor.
 The droop bench holds VCTRL for 1 ms at 75 C on the fast corner with word
 sets for 1.10 V and 3.07 V, and it falls by 0.09 mV and 0.38 mV. The
-power-down current is 0.62 nA at typical and 4.0 nA at fast (wake bench,
+power-down current is 0.64 nA at typical and 4.0 nA at fast (wake bench,
 average over 20 us of power-down).
 
 8 Noise
@@ -537,7 +530,7 @@ leaves out sampled noise. The noise bench estimates the noise from .noise at
 typical with the typical words, with the host's 0.2 uV per root hertz on VREF
 given by a 2.41 MOhm source resistor. The figure gives the density at VCTRL
 and at the buffer output ahead of R_H (the noise bench in the signoff run of
-commit d8b13f6, extracted core, drawn by doc/plots.py).
+commit 2b5548d, extracted core, drawn by doc/plots.py).
 
 .. image:: noise_typ.png
    :width: 480
@@ -754,8 +747,9 @@ that corner, and nothing is typed in.
 
 The model then runs at the trimmed words from -30 C to 75 C in 5 K steps in
 both simulators, and track_error_mv is the largest difference from the
-transistors' final sweep. The table gives it at each corner (signoff run,
-model against the extracted core). The row of 10 mV holds at typical.
+transistors' final sweep. The table gives it at each corner (signoff run of
+commit 2b5548d, model against the extracted core). The row of 10 mV holds at
+typical.
 
 .. list-table::
    :header-rows: 1
@@ -764,23 +758,24 @@ model against the extracted core). The row of 10 mV holds at typical.
      - track_error_mv
      - Run
    * - typ
-     - 2.57 mV
+     - 3.53 mV
      - signoff run, extracted core
    * - slow
-     - 3.47 mV
-     - signoff sim of the model bench, extracted core
+     - 2.64 mV
+     - signoff run, extracted core
    * - fast
-     - 7.32 mV
-     - signoff sim of the model bench, extracted core
+     - 6.94 mV
+     - signoff run, extracted core
 
-At typical the parameters are x_gain 0.982, x_offset 0.0018, x0_step
--0.0150, v_mid 2.109 V, drift 2.1 mV, -5.1 mV and -3.9 mV on T1 to T3,
-c0_step 5.86 mV, term gains 1.469 V, 0.600 V and 0.733 V, t_start 7.5 us,
-tau_sum 0.63 us, tau_buf 98 ns, r_hold 1.008 MOhm and c_hold 40.1 pF. At fast
+At typical the parameters are x_gain 0.981, x_offset 0.0037, x0_step
+-0.0149, v_mid 2.109 V, drift 2.1 mV, -5.1 mV and -3.9 mV on T1 to T3,
+c0_step 5.86 mV, term gains 1.469 V, 0.600 V and 0.733 V, t_start 7.6 us,
+tau_sum 0.65 us, tau_buf 98 ns, r_hold 1.008 MOhm and c_hold 40.1 pF. At fast
 the error rises towards 75 C, because the transistors' response there is not
 linear in the words, which the model's form cannot follow. The planted fault
-t3_ladder_bits_swapped moves t3_offset from 1.7 mV to -256 mV and the
-tracking error to 176 mV.
+t3_ladder_bits_swapped moves the tracking error to 176.5 mV (faults check
+of the same signoff run), through t3_offset, which went from 1.7 mV to
+-256 mV when the fault was first run.
 
 11 Sequencer
 ============
@@ -855,18 +850,18 @@ writes, at nominal wiring RC.
 =========
 
 The drawn core tgen_core holds the sensor and both Gilbert cells in
-196,250 um2 (tgen_core.area_um2 of the DRC and LVS checks of `make layout`).
-Before the X0 DAC change of design notes 4.5.6 it took 186,671 um2 with
-11.9 pF of wiring capacitance (signoff run of d8b13f6). The 4 Q1 units sit in common centroid among the 32 Q2 units of
-a 6 x 6 array, ringed by dummies. The Gilbert cells' 48 units sit in two
-cross-coupled rows with dummies at the ends, so that the four units of each
-quad pair share one centroid, inside a ring of dummies. The X0 DAC sits
-beside the V-to-I resistor, its 65 equal fingers spread over four rows, and the
-matched rppd pairs between dummies.
-`make layout` in a clean clone (the DRC and LVS checks of
-signoff/tgen_core.toml) gives zero DRC errors in the kit's deck and an LVS
-match, and signoff sim of the startup bench on the extracted core alone gives
-a start-up ratio of 1.000 at typ, slow and fast.
+196,250 um2 with 12.6 pF of wiring capacitance (signoff run of
+signoff/tgen_core.toml on commit 2b5548d). Before the X0 DAC change of
+design notes 4.5.6 it took 186,671 um2 with 11.9 pF. The 4 Q1 units sit in
+common centroid among the 32 Q2 units of a 6 x 6 array, ringed by dummies.
+The Gilbert cells' 48 units sit in two cross-coupled rows with dummies at
+the ends, so that the four units of each quad pair share one centroid,
+inside a ring of dummies. The X0 DAC sits beside the V-to-I resistor, its 65
+equal fingers spread over four rows, and the matched rppd pairs between
+dummies. The same signoff run gives zero DRC errors in the kit's deck, an
+LVS match of 254 devices and 25 ports, and a start-up ratio of 1.000 at typ,
+slow and fast for the extracted core alone. `make layout` draws, checks and
+extracts it.
 
 .. image:: tgen_core.png
    :width: 400
@@ -957,7 +952,7 @@ and best figure. The table gives them in short.
      - Best figure
      - Target
    * - VSUM 12 us after EN, slow
-     - 3.0 mV at the release, 8.6 mV at 61 C
+     - 3.4 mV at the release, 8.1 mV at 61 C
      - 0.5 mV
    * - Noise at the buffer output, typ
      - 3.17 mV rms
@@ -969,7 +964,7 @@ and best figure. The table gives them in short.
      - moves by 25 mV
      - 1.3 V to 2.8 V at every corner
    * - Wall time of CI
-     - about 90 minutes
+     - 69 minutes
      - 30 minutes
    * - Fit test of the C0 correction
      - 13.6 mV

@@ -731,4 +731,8 @@ schematic, and the trim, wake and model benches each trim again at their
 corner, so the run is far past the 30 minutes it aims at. This is listed in
 signoff/pending. The critical path is the wake bench at the slow corner and
 the two temperatures of the range ends, whose first block deck at slow fails
-after about 15 minutes and converges on its second try.
+after about 15 minutes and converges on its second try. After the mends and
+the X0 DAC change of note 4.5.6, the whole of .ci/run on a clean clone of
+2b5548d took 4148 s and ended with SIGNOFF PASS for both configurations,
+3590 s of it in the macro's spec check and 397 s in its faults, while a
+wake run at slow outside CI shared the machine for its first 38 minutes.
