@@ -42,17 +42,21 @@ def read_points(path):
     return np.array([points[code] for code in range(CODES)])
 
 
-def step_errors(values):
-    """Each step against the mean step, in LSB."""
+def mean_step(values):
     mean = (values[-1] - values[0]) / (CODES - 1)
     if mean == 0:
         raise StepError("the DAC does not move the T1 pair")
-    return np.diff(values) / mean - 1
+    return mean
+
+
+def step_errors(values):
+    """Each step against the mean step, in LSB."""
+    return np.diff(values) / mean_step(values) - 1
 
 
 def figures(values):
     errors = step_errors(values)
-    mean = (values[-1] - values[0]) / (CODES - 1)
+    mean = mean_step(values)
     return {
         "x0_dnl_max": float(np.max(np.abs(errors))),
         "x0_dnl_widest": float(np.max(errors)),

@@ -424,9 +424,8 @@ extracted core, whose own row gates nothing.
 6 Mismatch
 ==========
 
-The trim runs at typical over ten fixed mismatch seeds (signoff sim of the
-trim bench over ten samples on this revision, extracted core). The table
-gives the spread.
+The trim runs at typical over ten fixed mismatch seeds (signoff run of
+commit 2b5548d, extracted core). The table gives the spread.
 
 .. list-table::
    :header-rows: 1

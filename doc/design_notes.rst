@@ -511,7 +511,18 @@ error after trim lies between 6.9 mV and 24.6 mV (signoff sim of the trim
 bench over ten samples), so the x_offset_mismatch row is met. The extracted
 core's instances are ordered anew, so these samples draw other values than
 those of note 4.5.5. At the three corners the trim leaves -0.0048, +0.0010
-and -0.0049 (typ, slow, fast).
+and -0.0049 (typ, slow, fast; signoff sim of the trim bench, extracted core).
+The signoff run of 2b5548d gives the same figures.
+
+4.5.7 A step deck that lost its loop counter
+--------------------------------------------
+
+The first x0_steps deck set its own temperature with an option, which
+signoff refuses, so 22.5 C is now the row's condition. Its loop counter was
+made after the first operating point and lived in that analysis's plot, so
+ngspice no longer found it once the next point made a plot of its own, and
+the deck stopped. The counter is now made in the const plot, which every
+later plot reads through.
 
 4.6 Release step at the top of the range on slow
 ------------------------------------------------
