@@ -10,6 +10,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import macro  # noqa: E402
+import runtime  # noqa: E402
 import trim  # noqa: E402
 from macro import BenchError  # noqa: E402
 
@@ -151,4 +152,7 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    try:
+        sys.exit(main())
+    finally:
+        runtime.report()

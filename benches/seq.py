@@ -10,6 +10,9 @@ import subprocess
 import sys
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import runtime  # noqa: E402
+
 ROOT = Path(__file__).resolve().parent.parent
 BENCH = ["tb/abicheb_seq_tb.sv", "rtl/abicheb_seq.sv", "rtl/abicheb_model.sv"]
 RESET_BENCH = ["tb/abicheb_seq_reset_tb.sv", "rtl/abicheb_seq.sv"]
@@ -123,4 +126,7 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    try:
+        sys.exit(main())
+    finally:
+        runtime.report()

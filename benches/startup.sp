@@ -89,6 +89,9 @@ if length(core_op) eq 1
   let ptat_ratio = $core_ramp_value/core_op
   print ptat_ratio
 end
+
+* Processor and wall time of this run, for the table of sign-off time
+rusage time
 .endc
 
 .end

@@ -12,6 +12,9 @@ import subprocess
 import sys
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import runtime  # noqa: E402
+
 ROOT = Path(__file__).resolve().parent.parent
 FLOW = ROOT / "flow"
 RUN = ROOT / "build" / "flow"
@@ -147,4 +150,7 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    try:
+        sys.exit(main())
+    finally:
+        runtime.report()
