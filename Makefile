@@ -20,7 +20,7 @@ export PDK := ihp-sg13g2
 
 .PHONY: all netlist rtl layout picture flow fit typ plots words responses blocks corners mc vref crossings sensor-mc x0-steps model seq test pytest signoff setup clean
 
-all: netlist rtl $(LAYOUT)/tgen_core.spice
+all: netlist rtl $(LAYOUT)/tgen_core.spice $(LAYOUT)/tgen_core_merged.spice
 
 # ============================================================================
 # Netlists
@@ -54,6 +54,12 @@ $(LAYOUT)/tgen_core.gds: layout/tgen_core.tcl layout/pcells.py $(LAYOUT)/tgen_co
 	@grep -E '^(row|tgen_core:)' $(LAYOUT)/magic.log
 	@! grep -E '^Error' $(LAYOUT)/magic.log
 	@test -s $@
+
+# The macro's benches simulate Magic's extraction with each device's parallel
+# fingers merged back into the schematic's device.
+$(LAYOUT)/tgen_core_merged.spice: $(LAYOUT)/tgen_core.gds layout/merge_fingers.py
+	signoff extract signoff/tgen_core.toml
+	$(PYTHON) layout/merge_fingers.py build/extracted/tgen_core.spice $(LAYOUT)/tgen_core.spice $@
 
 picture: doc/tgen_core.png
 

@@ -49,6 +49,7 @@ class Corner:
 
     def __init__(self, name=None, label=None):
         self.signoff = "SIGNOFF_HEADER" in os.environ
+        self.start = {}
         if self.signoff:
             self.name = os.environ["SIGNOFF_CORNER"]
             self.process = os.environ["SIGNOFF_PROCESS"]
@@ -166,10 +167,17 @@ def ramped_supplies(ramp):
 # Runs
 # ============================================================================
 
-def run(corner, name, body, control):
-    """Run one deck in the corner's folder and return its log."""
+def run(corner, name, body, control, start=True):
+    """Run one deck in the corner's folder and return its log.
+
+    Every operating point starts from the corner's last solution, where the
+    bench has one, because from scratch the core needs dynamic gmin stepping
+    and about 2,400 Newton iterations where a nearby start needs about 15.
+    A transient with uic solves no operating point and takes start=False.
+    """
     deck = corner.folder / f"{name}.sp"
     deck.write_text("\n".join([f"* {name} at {corner.name}", corner.header(), corner.netlist(), body,
+                               nodesets(corner.start) if start else "",
                                ".control", "set num_threads=1", "set filetype=ascii", control, ".endc", ".end", ""]))
     environment = dict(os.environ, PDK="ihp-sg13g2")
     if not corner.signoff:
@@ -182,6 +190,29 @@ def run(corner, name, body, control):
     if done.returncode != 0 or problems:
         raise BenchError(f"ngspice failed in {name}: {(problems or [f'exit code {done.returncode}'])[0][:200]}")
     return log
+
+
+def solution(plot, index=-1):
+    """{node: volts} of every circuit node at one point of a plot."""
+    found = {name[2:-1]: float(values[index]) for name, values in plot.items()
+             if name.startswith("v(") and name.endswith(")") and "#" not in name}
+    if not found:
+        raise BenchError("the plot holds no node voltages")
+    return found
+
+
+def at_words(start, codes, vdd, x0=None):
+    """A solution with the word pins moved to new codes, so no nodeset fights its source."""
+    moved = dict(start)
+    if moved:
+        for pin, level in word_bits(codes, x0).items():
+            moved[pin.lower()] = moved[f"s{pin.lower()}"] = vdd if level else 0.0
+    return moved
+
+
+def nodesets(start):
+    """.nodeset lines of a solution; the model's internal nodes can take none."""
+    return "\n".join(f".nodeset v({node})={volts:.6g}" for node, volts in sorted(start.items()))
 
 
 def read_raw(path):
@@ -326,16 +357,26 @@ def released(codes, top="abicheb", extra="", x0=None):
 
 
 def operating_points(corner, name, word_sets, x0):
-    """VCTRL at the corner's temperature for each word set, one operating point each."""
+    """VCTRL at the corner's temperature for each word set, one operating point each.
+
+    With no solution yet, the first word set runs alone, so that the others
+    start from it.
+    """
+    if not corner.start and len(word_sets) > 1:
+        return operating_points(corner, f"{name}_first", word_sets[:1], x0) + \
+            operating_points(corner, name, word_sets[1:], x0)
     control = []
     for index, codes in enumerate(word_sets):
         if index:
             control.append(alter_words(codes, corner.vdd, x0))
         control += ["op", "print v(vctrl)"]
+    control.append(f"write {name}.raw")
+    corner.start = at_words(corner.start, word_sets[0], corner.vdd, x0)
     log = run(corner, name, released(word_sets[0], x0=x0), "\n".join(control))
     values = [float(value) for value in re.findall(r"(?m)^v\(vctrl\) = (\S+)", log)]
     if len(values) != len(word_sets):
         raise BenchError(f"{name}: {len(values)} operating points for {len(word_sets)} word sets")
+    corner.start = solution(read_raw(corner.folder / f"{name}.raw")[0])
     return values
 
 

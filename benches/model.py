@@ -346,7 +346,7 @@ def capacitance(time, values, charge_window, current):
 def timing_parameters(corner, x0, codes):
     """t_start, tau_sum, tau_buf, r_hold and c_hold from one transient."""
     control = ["save v(vctrl) v(xdut.vsum) v(xdut.vbuf)", f"tran 10n {STOP} 0 50n uic", "write model_wake.raw"]
-    macro.run(corner, "model_wake", transient_body(x0, codes), "\n".join(control))
+    macro.run(corner, "model_wake", transient_body(x0, codes), "\n".join(control), start=False)
     plot = macro.read_raw(corner.folder / "model_wake.raw")[0]
     time = plot["time"]
     if time[-1] < STOP * 0.999:
@@ -379,7 +379,7 @@ def timing_parameters(corner, x0, codes):
 def droop_current(corner, x0, codes, level):
     """Current that leaves the held VCTRL in power-down, from a forcing source."""
     control = ["save i(vforce) v(vctrl)", f"tran 10n {LEAK_STOP} 0 50n uic", "write model_leak.raw"]
-    macro.run(corner, "model_leak", leak_body(x0, codes, level), "\n".join(control))
+    macro.run(corner, "model_leak", leak_body(x0, codes, level), "\n".join(control), start=False)
     plot = macro.read_raw(corner.folder / "model_leak.raw")[0]
     time = plot["time"]
     if time[-1] < LEAK_STOP * 0.999 or "i(vforce)" not in plot:

@@ -90,7 +90,7 @@ def transient(corner, x0, codes, nodes):
     saved = ["v(vctrl)", "v(wake)", "v(hold)", "v(en)", "v(ready)", f"v({BUFFER})", f"v({SUMMING})", "i(vdda)"]
     saved += sorted({f"v({node})" for triple in nodes for node in triple if node != "0"})
     control = [f"save {' '.join(saved)}", f"tran 10n {STOP} 0 50n uic", "write wake.raw"]
-    macro.run(corner, "wake", body(x0, codes), "\n".join(control))
+    macro.run(corner, "wake", body(x0, codes), "\n".join(control), start=False)
     return macro.read_raw(corner.folder / "wake.raw")[0]
 
 
