@@ -81,11 +81,13 @@ flow:
 # Fit and simulation
 # ============================================================================
 
+# CURVE names a CSV in tests/fixtures or tests/cases, or gives a path.
 fit:
 	$(PYTHON) fit/fit.py $(CURVE)
 
+# The trim runs on the schematic netlists here, and its sign-off bench keeps table1.
 typ: setup all
-	$(PYTHON) benches/trim.py --corner typ --table
+	$(PYTHON) benches/trim.py --corner typ --table --curve $(CURVE)
 
 # Datasheet curves from sign-off runs of the macro configuration, each bench
 # in its own folder under build/plots. A run at one corner can miss a row

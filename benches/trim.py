@@ -5,6 +5,7 @@
 
 import argparse
 import sys
+import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -24,6 +25,8 @@ RANGE = (1.10, 3.07)
 MARGIN = 0.1
 MIDSCALE = [128, 128, 128, 128]
 WORDS_TYPICAL = macro.ROOT / "fit" / "words_typical.txt"
+RESPONSE_TYPICAL = macro.ROOT / "fit" / "response_typ.csv"
+CONFIG = macro.ROOT / "signoff" / "abicheb.toml"
 
 # Sensor zero. x is 5.63 (T/Tz - 1) for a PTAT scale set by its zero Tz, and
 # each X0 code moves the zero of x by 1/64 in x.
@@ -128,20 +131,10 @@ def stepped_sets(nominal, towards):
 
 def typical_words(path=WORDS_TYPICAL):
     """X0 and the four words fitted once at typical."""
-    path = Path(path)
-    if not path.is_file():
-        raise BenchError(f"{path.name} is missing; 'make words' writes it at typical")
-    for line in path.read_text().splitlines():
-        if line.strip() and not line.startswith("#"):
-            try:
-                words = [int(word) for word in line.split()]
-            except ValueError:
-                raise BenchError(f"{path.name}: '{line.strip()}' is not five codes") from None
-            if len(words) != 5:
-                raise BenchError(f"{path.name}: '{line.strip()}' is not five codes")
-            macro.word_bits(words[1:], words[0])
-            return words[0], words[1:]
-    raise BenchError(f"{path.name} holds no codes")
+    try:
+        return chebfit.read_words(path, "missing; 'make words' writes it at typical")
+    except chebfit.FitError as problem:
+        raise BenchError(str(problem)) from None
 
 
 # ============================================================================
@@ -253,13 +246,109 @@ def final_sweeps(corner, word_sets):
 
 
 # ============================================================================
+# Curve
+# ============================================================================
+
+def select_curve(name, corner):
+    """Make a curve other than table1 the target, outside sign-off only. Returns whether it did."""
+    if name is None:
+        return False
+    if corner.signoff:
+        raise BenchError("--curve is for runs outside sign-off, where the trim keeps table1")
+    path = chebfit.curve_path(name)
+    temperature, _, _, _ = chebfit.curve_target(path)
+    off_grid = [value for value in temperature if not np.any(np.isclose(TEMPERATURES, value))]
+    if off_grid:
+        raise BenchError(f"{chebfit.shown(path)}: the trim fits at the sweep's 5 K points, "
+                         f"and {off_grid[0]:g} C is not one of them")
+    if path.resolve() == macro.TABLE.resolve():
+        return False
+    macro.TABLE = path
+    return True
+
+
+def expected_words(path=RESPONSE_TYPICAL):
+    """Words that the committed typical response gives for the target, which the block runs step towards."""
+    response = chebfit.read_response(path)
+    target = chebfit.evaluate_cubic(macro.target(), response.temperature_c)
+    try:
+        words, _, _ = chebfit.trim(response, target)
+    except chebfit.FitError as problem:
+        raise BenchError(f"{chebfit.shown(macro.TABLE)} with {chebfit.shown(path)}: {problem}") from None
+    return [int(word) for word in words]
+
+
+# ============================================================================
+# Rows
+# ============================================================================
+
+def judged_rows(corner_name, config=CONFIG):
+    """Rows of the configuration with a limit on a trim figure, at one corner and without samples."""
+    rows = []
+    for spec in _specs(Path(config)):
+        bench, _, _ = str(spec.get("figure", "")).partition(".")
+        if bench != "trim" or not ("min" in spec or "max" in spec) or spec.get("samples") or spec.get("at"):
+            continue
+        if corner_name in spec.get("corners", [corner_name]):
+            rows.append(spec)
+    if not rows:
+        raise BenchError(f"{chebfit.shown(config)} has no row with a limit on a trim figure at {corner_name}")
+    return rows
+
+
+def _specs(path, included=False):
+    try:
+        table = tomllib.loads(path.read_text())
+    except FileNotFoundError:
+        raise BenchError(f"{chebfit.shown(path)}: no such configuration") from None
+    except tomllib.TOMLDecodeError as problem:
+        raise BenchError(f"{chebfit.shown(path)}: {problem}") from None
+    specs = table.get("spec", [])
+    if not isinstance(specs, list) or not all(isinstance(spec, dict) for spec in specs):
+        raise BenchError(f"{chebfit.shown(path)}: 'spec' is not a list of rows")
+    if "include" in table:
+        if included:
+            raise BenchError(f"{chebfit.shown(path)}: an included file includes another")
+        specs = specs + _specs(macro.ROOT / table["include"], included=True)
+    return specs
+
+
+def margin(value, low=None, high=None):
+    """Distance from the nearer limit, positive inside."""
+    sides = ([value - low] if low is not None else []) + ([high - value] if high is not None else [])
+    if not sides:
+        raise BenchError("a row without a limit has no margin")
+    return min(sides)
+
+
+def row_lines(rows, figures, corner_name, netlist):
+    """One line for each row: figure, limit, margin, corner and netlist."""
+    lines = [f"{'row':<26} {'figure':<16} {'value':>9} {'limit':>16} {'unit':<4} {'margin':>9}  corner  netlist"]
+    for spec in rows:
+        figure = spec["figure"].partition(".")[2]
+        if figure not in figures:
+            raise BenchError(f"row {spec['name']} judges {spec['figure']}, which the trim did not print")
+        value, low, high = figures[figure], spec.get("min"), spec.get("max")
+        if low is not None and high is not None:
+            limit = f"{low:g} to {high:g}"
+        else:
+            limit = f"max {high:g}" if high is not None else f"min {low:g}"
+        stretch = "  stretch" if spec.get("stretch") else ""
+        lines.append(f"{spec['name']:<26} {spec['figure']:<16} {value:9.4g} {limit:>16} {spec.get('unit', ''):<4} "
+                     f"{margin(value, low, high):9.4g}  {corner_name:<6}  {netlist}{stretch}")
+    return lines
+
+
+# ============================================================================
 # Bench
 # ============================================================================
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Trim the four words at a corner and sweep the synthesis error.")
     parser.add_argument("--corner", help="a locked corner, when run outside the sign-off tool")
-    parser.add_argument("--table", action="store_true", help="print VCTRL against the target")
+    parser.add_argument("--table", action="store_true", help="print VCTRL against the target and the judged rows")
+    parser.add_argument("--curve", help="curve to trim against outside sign-off: a name in tests/fixtures or "
+                                        "tests/cases, or a CSV path (table1 when left out)")
     parser.add_argument("--write-words", help="write the trimmed words to this file")
     parser.add_argument("--write-response", help="write the affine response to this file")
     parser.add_argument("--vref", type=float, help="host reference in volts, when run outside the sign-off tool")
@@ -273,14 +362,26 @@ def main(argv=None):
             macro.VREF = arguments.vref
             label = f"trim_vref_{arguments.vref:.3f}"
         corner = macro.Corner(arguments.corner, label)
+        own_curve = select_curve(arguments.curve, corner)
+        if own_curve and arguments.write_words:
+            raise BenchError("--write-words writes the typical words of table1, so it takes no other curve")
         writing = bool(arguments.write_words)
-        towards = typical_words()[1] if WORDS_TYPICAL.is_file() else [140, 200, 170, 60]
+        if own_curve:
+            towards = expected_words()
+        else:
+            towards = typical_words()[1] if WORDS_TYPICAL.is_file() else [140, 200, 170, 60]
         code, words, fit = trim(corner, towards)
-        sets = [(code, words)] if writing else [(code, words), typical_words()]
+        sets = [(code, words)] if writing or own_curve else [(code, words), typical_words()]
         plots, errors, extremes = final_sweeps(corner, sets)
-    except BenchError as problem:
+    except (BenchError, chebfit.FitError) as problem:
         print(f"trim: {problem}", file=sys.stderr)
         return 1
+
+    figures = {}
+
+    def report(name, value, digits=3):
+        figures[name] = value
+        macro.report(name, value, digits)
 
     error = float(np.max(np.abs(errors[0])))
     vce = max(fit["vce"], *(vce for vce, _ in extremes))
@@ -289,20 +390,30 @@ def main(argv=None):
     print(f"x0_code = {code}")
     for index, word in enumerate(words):
         print(f"word_c{index} = {word}")
-    macro.report("x_offset", fit["x_offset"], 4)
-    macro.report("x_offset_first", fit["first_offset"], 4)
-    macro.report("error_mv", 1e3 * error, 2)
-    if not writing:
-        macro.report("untrimmed_error_mv", 1e3 * float(np.max(np.abs(errors[1]))), 2)
-    macro.report("fit_residual_mv", 1e3 * fit["fit_residual"], 2)
-    macro.report("vce_max_v", vce)
-    macro.report("vbc_max_v", vbc)
+    report("x_offset", fit["x_offset"], 4)
+    report("x_offset_first", fit["first_offset"], 4)
+    report("error_mv", 1e3 * error, 2)
+    if not (writing or own_curve):
+        report("untrimmed_error_mv", 1e3 * float(np.max(np.abs(errors[1]))), 2)
+    report("fit_residual_mv", 1e3 * fit["fit_residual"], 2)
+    report("vce_max_v", vce)
+    report("vbc_max_v", vbc)
+    if own_curve:
+        print("The untrimmed error is not given, because the committed typical words are fitted to table1.")
 
     if arguments.table:
+        netlist = "as signoff supplies it" if corner.signoff else "schematic"
         target = chebfit.evaluate_cubic(macro.target(), TEMPERATURES)
-        print(f"\n{'temperature_c':>14} {'vctrl_v':>9} {'target_v':>9} {'error_mv':>9}")
+        print(f"\nTarget cubic of {chebfit.shown(macro.TABLE)} at {corner.name}, {netlist} netlists")
+        print(f"{'temperature_c':>14} {'vctrl_v':>9} {'target_v':>9} {'error_mv':>9}")
         for temperature, value, goal in zip(TEMPERATURES, vctrl(plots[0]), target):
             print(f"{temperature:14.1f} {value:9.4f} {goal:9.4f} {1e3 * (value - goal):9.2f}")
+        try:
+            lines = row_lines(judged_rows(corner.name), figures, corner.name, netlist)
+        except BenchError as problem:
+            print(f"trim: {problem}", file=sys.stderr)
+            return 1
+        print("\n" + "\n".join(lines))
     if arguments.write_words:
         Path(arguments.write_words).write_text(
             "# words_typical.txt  Coefficient words fitted at typical\n"

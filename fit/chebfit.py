@@ -2,8 +2,8 @@
 # chebfit.py  Chebyshev exchange fit and coefficient-word trim
 # ----------------------------------------------------------------------------
 
-import csv
 import itertools
+import re
 from pathlib import Path
 
 import numpy as np
@@ -12,14 +12,81 @@ import numpy as np
 # Constants
 # ============================================================================
 
+ROOT = Path(__file__).resolve().parent.parent
+CURVE_FOLDERS = [ROOT / "tests" / "fixtures", ROOT / "tests" / "cases"]
+
 T_CENTRE_C = 22.5
 T_HALF_SPAN_K = 52.5
+T_RANGE_C = (T_CENTRE_C - T_HALF_SPAN_K, T_CENTRE_C + T_HALF_SPAN_K)
+OUTPUT_RANGE_V = (1.10, 3.07)
+WORD_NAMES = ["C0", "C1", "C2", "C3"]
 WORD_MAX = 255
 WORD_STEP = 48
+X0_MAX = 63
+RESPONSE_COLUMNS = 6
 
 
 class FitError(Exception):
     """A curve or a response set that cannot be fitted."""
+
+
+# ============================================================================
+# Files
+# ============================================================================
+
+def shown(path):
+    """A path as messages give it, relative to the working folder where it can be."""
+    path = Path(path)
+    try:
+        return str(path.resolve().relative_to(Path.cwd().resolve()))
+    except ValueError:
+        return str(path)
+
+
+def numbered_lines(path, missing="no such file", comments=False):
+    """(line number, stripped text) of every line that is not blank, nor a '#' comment unless asked."""
+    path = Path(path)
+    if not path.is_file():
+        raise FitError(f"{shown(path)}: {missing}")
+    try:
+        text = path.read_text(encoding="utf-8")
+    except UnicodeDecodeError:
+        raise FitError(f"{shown(path)}: not a text file") from None
+    return [(number, line.strip()) for number, line in enumerate(text.splitlines(), start=1)
+            if line.strip() and (comments or not line.lstrip().startswith("#"))]
+
+
+def numbers(text, count, separator=","):
+    """The finite numbers of one line, or None unless there are exactly count of them."""
+    fields = [field.strip() for field in text.split(separator)]
+    if len(fields) != count or not all(map(_is_number, fields)):
+        return None
+    return [float(field) for field in fields]
+
+
+def codes(fields, largest):
+    """Integer codes from 0 to largest, or None."""
+    try:
+        values = [int(field) for field in fields]
+    except ValueError:
+        return None
+    return values if all(0 <= value <= largest for value in values) else None
+
+
+def _is_header(text, count):
+    fields = [field.strip() for field in text.split(",")]
+    return len(fields) == count and all(re.fullmatch(r"[A-Za-z][\w ()/.]*", field) for field in fields)
+
+
+def _is_number(text):
+    try:
+        return bool(np.isfinite(float(text)))
+    except ValueError:
+        return False
+
+
+def _covers_temperature_range(temperature):
+    return abs(temperature[0] - T_RANGE_C[0]) < 1e-6 and abs(temperature[-1] - T_RANGE_C[1]) < 1e-6
 
 
 # ============================================================================
@@ -39,33 +106,49 @@ def chebyshev_terms(x, order=3):
     return np.column_stack(columns[:order + 1])
 
 
+def curve_path(name):
+    """The file of a curve: a CSV path as given, or NAME.csv in tests/fixtures or tests/cases."""
+    if "/" in name or name.endswith(".csv"):
+        return Path(name)
+    found = [folder / f"{name}.csv" for folder in CURVE_FOLDERS if (folder / f"{name}.csv").is_file()]
+    if not found:
+        raise FitError(f"no curve {name!r} in tests/fixtures or tests/cases")
+    if len(found) > 1:
+        raise FitError(f"curve {name!r} is in both tests/fixtures and tests/cases, so its path must be given")
+    return found[0]
+
+
 def read_curve(path):
-    """Temperatures and voltages of a two-column CSV with '#' comments."""
-    path = Path(path)
-    if not path.is_file():
-        raise FitError(f"{path}: no such curve")
+    """Temperatures and voltages of a two-column CSV with '#' comments and an optional header.
+
+    The curve must run from -30 C to 75 C in rising temperature and stay
+    inside the output range of VCTRL.
+    """
+    name = shown(path)
     rows = []
-    with path.open(newline="") as handle:
-        lines = [line for line in handle if line.strip() and not line.lstrip().startswith("#")]
-    for number, row in enumerate(csv.reader(lines)):
-        if number == 0 and row and not _is_number(row[0]):
-            continue
-        if len(row) != 2 or not all(map(_is_number, row)):
-            raise FitError(f"{path}: line '{','.join(row)}' is not two numbers")
-        rows.append([float(value) for value in row])
+    for index, (number, text) in enumerate(numbered_lines(path, "no such curve")):
+        values = numbers(text, 2)
+        if values is None:
+            if index == 0 and _is_header(text, 2):
+                continue
+            raise FitError(f"{name}:{number}: '{text}' is not two numbers")
+        if rows and values[0] <= rows[-1][0]:
+            raise FitError(f"{name}:{number}: temperatures are not strictly rising "
+                           f"({values[0]:g} C after {rows[-1][0]:g} C)")
+        if not T_RANGE_C[0] - 1e-6 <= values[0] <= T_RANGE_C[1] + 1e-6:
+            raise FitError(f"{name}:{number}: {values[0]:g} C lies outside the temperature range "
+                           f"of {T_RANGE_C[0]:g} C to {T_RANGE_C[1]:g} C")
+        if not OUTPUT_RANGE_V[0] <= values[1] <= OUTPUT_RANGE_V[1]:
+            raise FitError(f"{name}:{number}: {values[1]:.3f} V at {values[0]:g} C lies outside the output range "
+                           f"of {OUTPUT_RANGE_V[0]:.2f} V to {OUTPUT_RANGE_V[1]:.2f} V")
+        rows.append(values)
     if len(rows) < 5:
-        raise FitError(f"{path}: {len(rows)} points, and the exchange needs at least 5")
+        raise FitError(f"{name}: {len(rows)} points, and the exchange needs at least 5")
     table = np.array(rows)
-    if np.any(np.diff(table[:, 0]) <= 0):
-        raise FitError(f"{path}: temperatures are not strictly rising")
+    if not _covers_temperature_range(table[:, 0]):
+        raise FitError(f"{name}: the curve runs from {table[0, 0]:g} C to {table[-1, 0]:g} C and must reach "
+                       f"both ends of the temperature range, {T_RANGE_C[0]:g} C and {T_RANGE_C[1]:g} C")
     return table[:, 0], table[:, 1]
-
-
-def _is_number(text):
-    try:
-        return np.isfinite(float(text))
-    except ValueError:
-        return False
 
 
 # ============================================================================
@@ -145,6 +228,24 @@ def evaluate_cubic(coefficients, temperature_c):
     return chebyshev_terms(normalised(temperature_c)) @ np.asarray(coefficients, dtype=float)
 
 
+def check_cubic(coefficients, name="the target"):
+    """Refuse a cubic that leaves the output range anywhere in the temperature range."""
+    fine = np.linspace(*T_RANGE_C, 1051)
+    values = evaluate_cubic(coefficients, fine)
+    for index in (int(np.argmin(values)), int(np.argmax(values))):
+        if not OUTPUT_RANGE_V[0] <= values[index] <= OUTPUT_RANGE_V[1]:
+            raise FitError(f"{name}: the fitted cubic reaches {values[index]:.3f} V at {fine[index]:.1f} C, outside "
+                           f"the output range of {OUTPUT_RANGE_V[0]:.2f} V to {OUTPUT_RANGE_V[1]:.2f} V")
+
+
+def curve_target(path):
+    """Temperatures, voltages, minimax cubic and its error of a curve file."""
+    temperature, vctrl = read_curve(path)
+    coefficients, error = target_cubic(temperature, vctrl)
+    check_cubic(coefficients, shown(path))
+    return temperature, vctrl, coefficients, error
+
+
 # ============================================================================
 # Word trim
 # ============================================================================
@@ -179,6 +280,64 @@ class Response:
             return vctrl
         return np.interp(temperature_c, self.temperature_c, vctrl)
 
+
+# ============================================================================
+# Response and words files
+# ============================================================================
+
+def read_response(path):
+    """Response table written by the trim bench: temperature, nominal VCTRL and four gains."""
+    name = shown(path)
+    words, rows = None, []
+    for number, text in numbered_lines(path, "no response table, which 'make responses' writes", comments=True):
+        if text.startswith("#"):
+            fields = text[1:].split()
+            if fields[:1] == ["words"]:
+                words = codes(fields[1:], WORD_MAX)
+                if words is None or len(words) != 4:
+                    raise FitError(f"{name}:{number}: '{text}' is not four word codes from 0 to {WORD_MAX}")
+            elif fields[:1] == ["x0"] and (len(fields) != 2 or codes(fields[1:], X0_MAX) is None):
+                raise FitError(f"{name}:{number}: '{text}' is not one X0 code from 0 to {X0_MAX}")
+            continue
+        if not rows and _is_header(text, RESPONSE_COLUMNS):
+            continue
+        values = numbers(text, RESPONSE_COLUMNS)
+        if values is None:
+            raise FitError(f"{name}:{number}: '{text}' is not {RESPONSE_COLUMNS} numbers")
+        if rows and values[0] <= rows[-1][0]:
+            raise FitError(f"{name}:{number}: temperatures are not strictly rising "
+                           f"({values[0]:g} C after {rows[-1][0]:g} C)")
+        rows.append(values)
+    if words is None:
+        raise FitError(f"{name}: no '# words' line, so the response has no base words")
+    if len(rows) < 5:
+        raise FitError(f"{name}: {len(rows)} temperatures, and the exchange needs at least 5")
+    table = np.array(rows)
+    if not _covers_temperature_range(table[:, 0]):
+        raise FitError(f"{name}: the response runs from {table[0, 0]:g} C to {table[-1, 0]:g} C and must reach "
+                       f"both ends of the temperature range, {T_RANGE_C[0]:g} C and {T_RANGE_C[1]:g} C")
+    return Response(table[:, 0], words, table[:, 1], table[:, 2:])
+
+
+def read_words(path, missing="no such words file"):
+    """X0 and the four words of a words file, one line of five codes."""
+    name = shown(path)
+    lines = numbered_lines(path, missing)
+    if not lines:
+        raise FitError(f"{name}: holds no codes")
+    number, text = lines[0]
+    found = codes(text.split(), WORD_MAX)
+    if found is None or len(found) != 5 or found[0] > X0_MAX:
+        raise FitError(f"{name}:{number}: '{text}' is not five codes, X0 from 0 to {X0_MAX} "
+                       f"and C0 to C3 from 0 to {WORD_MAX}")
+    if len(lines) > 1:
+        raise FitError(f"{name}:{lines[1][0]}: a second line of codes, '{lines[1][1]}'")
+    return found[0], found[1:]
+
+
+# ============================================================================
+# Word search
+# ============================================================================
 
 def continuous_words(response, target):
     """Real-valued words that fit the target best in the minimax sense."""
@@ -217,7 +376,28 @@ def correct_constant(response, words, measured_v, temperature_c):
 def trim(response, target, reach=1):
     """Continuous fit, then the integer search. Returns (words, error, fit residual)."""
     words, residual = continuous_words(response, target)
-    if np.any(words < -0.5) or np.any(words > WORD_MAX + 0.5):
-        raise FitError(f"the fitted words {np.round(words, 1).tolist()} leave the range 0 to {WORD_MAX}")
+    outside = [word for word in range(4) if not -0.5 <= words[word] <= WORD_MAX + 0.5]
+    if outside:
+        raise FitError("; ".join(word_reach(response, words, word, target) for word in outside))
     integer, error = search_words(response, target, words, reach)
     return integer, error, residual
+
+
+def word_reach(response, words, word, target):
+    """What a word out of range would need, and what its codes reach, as Chebyshev coefficients in volts.
+
+    The other words stay at their fitted values, clipped to their range.
+    """
+    basis = chebyshev_terms(normalised(response.temperature_c))
+    coefficient = lambda values: np.linalg.lstsq(basis, values, rcond=None)[0][word]
+    ends = []
+    for code in (0, WORD_MAX):
+        moved = np.clip(np.asarray(words, dtype=float), 0, WORD_MAX)
+        moved[word] = code
+        ends.append(coefficient(response.predict(moved)))
+    low, high = sorted(ends)
+    if word == 0:
+        return (f"C0 would need code {words[0]:.1f} for a constant of {coefficient(target):.3f} V, "
+                f"and reaches {low:.3f} V to {high:.3f} V")
+    return (f"{WORD_NAMES[word]} would need code {words[word]:.1f} for a T{word} weight of "
+            f"{coefficient(target):+.3f} V, and reaches {low:+.3f} V to {high:+.3f} V")

@@ -15,40 +15,23 @@ import chebfit  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 
 
-def read_response(path):
-    """Response table written by the trim bench: temperature, nominal, four gains."""
-    path = Path(path)
-    if not path.is_file():
-        raise chebfit.FitError(f"{path}: no response table; run 'make responses' first")
-    words = None
-    rows = []
-    for line in path.read_text().splitlines():
-        if line.startswith("# words"):
-            words = [int(word) for word in line.split()[2:]]
-        elif line.strip() and not line.startswith("#") and not line.startswith("temperature"):
-            rows.append([float(value) for value in line.split(",")])
-    if words is None or len(words) != 4 or not rows:
-        raise chebfit.FitError(f"{path}: not a response table")
-    table = np.array(rows)
-    return chebfit.Response(table[:, 0], words, table[:, 1], table[:, 2:6])
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Fit the target cubic of a curve and the four words.")
-    parser.add_argument("curve", help="name of a curve in tests/fixtures, or a CSV path")
+    parser.add_argument("curve", help="name of a curve in tests/fixtures or tests/cases, or a CSV path")
     parser.add_argument("--response", default=str(ROOT / "fit" / "response_typ.csv"))
     arguments = parser.parse_args(argv)
 
-    path = Path(arguments.curve)
-    if not path.suffix:
-        path = ROOT / "tests" / "fixtures" / f"{arguments.curve}.csv"
     try:
-        temperature, vctrl = chebfit.read_curve(path)
-        coefficients, error = chebfit.target_cubic(temperature, vctrl)
-        response = read_response(arguments.response)
+        path = chebfit.curve_path(arguments.curve)
+        temperature, _, coefficients, error = chebfit.curve_target(path)
+        response = chebfit.read_response(arguments.response)
         target = chebfit.evaluate_cubic(coefficients, response.temperature_c)
-        words, trimmed, residual = chebfit.trim(response, target)
-    except (chebfit.FitError, ValueError) as problem:
+        try:
+            words, trimmed, residual = chebfit.trim(response, target)
+        except chebfit.FitError as problem:
+            context = f"{chebfit.shown(path)} with {chebfit.shown(arguments.response)}"
+            raise chebfit.FitError(f"{context}: {problem}") from None
+    except chebfit.FitError as problem:
         print(f"fit: {problem}", file=sys.stderr)
         return 1
 

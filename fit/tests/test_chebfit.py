@@ -2,6 +2,7 @@
 # test_chebfit.py  Known answers of the exchange fit and trim
 # ----------------------------------------------------------------------------
 
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -128,9 +129,7 @@ def test_cubics_of_other_crystals_give_words_in_range(constant):
 
 @pytest.mark.parametrize("constant", [1.35, 2.75])
 def test_committed_typical_response_reaches_cubics_of_other_crystals(constant):
-    sys.path.insert(0, str(FIT))
-    import fit
-    response = fit.read_response(FIT / "response_typ.csv")
+    response = chebfit.read_response(FIT / "response_typ.csv")
     target = chebfit.evaluate_cubic([constant, *TABLE1_SHAPE], response.temperature_c)
     words, error, _ = chebfit.trim(response, target)
     assert np.all((words >= 0) & (words <= chebfit.WORD_MAX)) and error < 0.03
@@ -142,6 +141,51 @@ def test_words_out_of_range_fail():
     target = 3.0 * chebfit.chebyshev_terms(chebfit.normalised(temperature))[:, 1] + 2.0
     with pytest.raises(chebfit.FitError):
         chebfit.trim(response, target)
+
+
+def reach_figures(message):
+    """Code, needed value and reachable span from a word's refusal."""
+    found = re.search(r"would need code (\S+) for .* of (\S+) V, and reaches (\S+) V to (\S+) V", message)
+    assert found, message
+    return [float(value) for value in found.groups()]
+
+
+@pytest.mark.parametrize("constant, code", [(3.25, 332.8), (0.95, -59.7)])
+def test_constant_out_of_reach_names_c0_and_its_span(constant, code):
+    temperature = np.arange(-30, 76, 5.0)
+    target = chebfit.evaluate_cubic([constant, *TABLE1_SHAPE], temperature)
+    with pytest.raises(chebfit.FitError) as refusal:
+        chebfit.trim(ideal_response(temperature), target)
+    message = str(refusal.value)
+    assert message.startswith("C0 ") and "C1" not in message and "C2" not in message and "C3" not in message
+    needed_code, needed, low, high = reach_figures(message)
+    assert needed_code == pytest.approx(code, abs=0.1)
+    assert needed == pytest.approx(constant, abs=1e-3)
+    assert low == pytest.approx(C0_BOTTOM, abs=1e-3)
+    assert high == pytest.approx(C0_BOTTOM + 255 * SPANS[0] / 256, abs=1e-3)
+
+
+@pytest.mark.parametrize("weight, code", [(3.0, 394.2), (-3.0, -139.2)])
+def test_term_out_of_reach_names_c1_and_its_span(weight, code):
+    temperature = np.arange(-30, 76, 5.0)
+    target = chebfit.evaluate_cubic([2.0, weight, 0.0, 0.0], temperature)
+    with pytest.raises(chebfit.FitError) as refusal:
+        chebfit.trim(ideal_response(temperature), target)
+    message = str(refusal.value)
+    assert message.startswith("C1 ") and "T1 weight" in message
+    needed_code, needed, low, high = reach_figures(message)
+    assert needed_code == pytest.approx(code, abs=0.1) and needed == pytest.approx(weight, abs=1e-3)
+    assert low == pytest.approx(-127.5 * SPANS[1] / 256, abs=1e-3)
+    assert high == pytest.approx(127.5 * SPANS[1] / 256, abs=1e-3)
+
+
+def test_every_word_out_of_reach_is_named():
+    temperature = np.arange(-30, 76, 5.0)
+    target = chebfit.evaluate_cubic([3.25, 0.2, 0.0, -1.0], temperature)
+    with pytest.raises(chebfit.FitError) as refusal:
+        chebfit.trim(ideal_response(temperature), target)
+    named = [part.split()[0] for part in str(refusal.value).split("; ")]
+    assert named == ["C0", "C3"]
 
 
 def test_constant_correction_does_not_double_fourth_order_residual():
@@ -185,23 +229,135 @@ def test_constant_correction_keeps_fourth_order_residual():
 
 
 # ============================================================================
-# Inputs
+# Curves
 # ============================================================================
 
+def test_curve_names_resolve_in_fixtures_and_cases():
+    assert chebfit.curve_path("table1") == ROOT / "tests" / "fixtures" / "table1.csv"
+    assert chebfit.curve_path("varactor_low") == CASES / "varactor_low.csv"
+    assert chebfit.curve_path("some/folder/own.csv") == Path("some/folder/own.csv")
+    with pytest.raises(chebfit.FitError, match="no curve 'nocurve'"):
+        chebfit.curve_path("nocurve")
+
+
+@pytest.mark.parametrize("name, low, high, constant", [
+    ("table1", 1.129, 3.035, 2.1035),
+    ("varactor_low", 1.232, 2.013, 1.6483),
+])
+def test_curves_inside_the_output_range_give_their_cubic(name, low, high, constant):
+    temperature, _, coefficients, _ = chebfit.curve_target(chebfit.curve_path(name))
+    fine = chebfit.evaluate_cubic(coefficients, np.linspace(-30, 75, 1051))
+    assert fine.min() == pytest.approx(low, abs=1e-3) and fine.max() == pytest.approx(high, abs=1e-3)
+    assert coefficients[0] == pytest.approx(constant, abs=1e-4)
+    assert temperature[0] == -30 and temperature[-1] == 75
+
+
+def test_second_curve_gives_words_in_range_from_the_committed_response():
+    _, _, coefficients, _ = chebfit.curve_target(CASES / "varactor_low.csv")
+    response = chebfit.read_response(FIT / "response_typ.csv")
+    words, error, _ = chebfit.trim(response, chebfit.evaluate_cubic(coefficients, response.temperature_c))
+    assert words[0] < 80 and np.all((words >= 0) & (words <= chebfit.WORD_MAX)) and error < 0.012
+
+
 @pytest.mark.parametrize("case, message", [
-    ("missing.csv", "no such curve"),
-    ("curve_garbled.csv", "not two numbers"),
-    ("curve_text.csv", "not two numbers"),
-    ("curve_four_points.csv", "at least 5"),
-    ("curve_unsorted.csv", "not strictly rising"),
+    ("missing.csv", "missing.csv: no such curve"),
+    ("curve_garbled.csv", "curve_garbled.csv:3: '-20,1.32;' is not two numbers"),
+    ("curve_text.csv", "curve_text.csv:3: '-20,low' is not two numbers"),
+    ("curve_four_points.csv", "4 points, and the exchange needs at least 5"),
+    ("curve_unsorted.csv", r"curve_unsorted.csv:4: temperatures are not strictly rising \(-10 C after 0 C\)"),
+    ("curve_out_of_range.csv", "curve_out_of_range.csv:5: 1.040 V at -20 C lies outside the output range "
+                               "of 1.10 V to 3.07 V"),
+    ("curve_short_span.csv", "runs from -30 C to 20 C and must reach both ends of the temperature range"),
+    ("curve_beyond_range.csv", "curve_beyond_range.csv:4: -40 C lies outside the temperature range of -30 C to 75 C"),
 ])
 def test_bad_curves_fail(case, message):
     with pytest.raises(chebfit.FitError, match=message):
         chebfit.read_curve(CASES / case)
 
 
-def test_command_line_fails_in_one_line_on_bad_curve():
-    done = subprocess.run([sys.executable, str(FIT / "fit.py"), str(CASES / "curve_text.csv")],
-                          capture_output=True, text=True)
+def test_cubic_that_overshoots_the_output_range_fails():
+    temperature, vctrl = chebfit.read_curve(CASES / "curve_cubic_high.csv")
+    assert vctrl.max() <= chebfit.OUTPUT_RANGE_V[1]
+    with pytest.raises(chebfit.FitError, match=r"fitted cubic reaches 3.08\d V at 6\d.\d C, outside the output range"):
+        chebfit.curve_target(CASES / "curve_cubic_high.csv")
+
+
+@pytest.mark.parametrize("shift", [-0.05, 0.05])
+def test_cubic_check_refuses_either_end(shift):
+    coefficients = np.array([2.1035, 0.9050, 0.1740, -0.4091])
+    chebfit.check_cubic(coefficients)
+    coefficients[0] += shift
+    coefficients[1] *= 1.1
+    with pytest.raises(chebfit.FitError, match="outside the output range"):
+        chebfit.check_cubic(coefficients)
+
+
+# ============================================================================
+# Responses and words files
+# ============================================================================
+
+def test_committed_response_reads_with_its_words():
+    response = chebfit.read_response(FIT / "response_typ.csv")
+    assert list(response.words) == [128, 128, 128, 128]
+    assert response.temperature_c[0] == -30 and response.temperature_c[-1] == 75
+    assert response.gain.shape == (len(response.temperature_c), 4)
+
+
+@pytest.mark.parametrize("case, message", [
+    ("missing.csv", "missing.csv: no response table"),
+    ("response_garbled.csv", "response_garbled.csv:8: '-20,2.10102,0.00585865,-0.00919456 0.00130827,0.00202965' "
+                             "is not 6 numbers"),
+    ("response_bad_words.csv", "response_bad_words.csv:4: '# words 128 128 1028 128' is not four word codes"),
+    ("response_short.csv", "runs from -30 C to 60 C and must reach both ends"),
+    ("curve_garbled.csv", "curve_garbled.csv:1: 'temperature_c,vctrl_v' is not 6 numbers"),
+])
+def test_bad_responses_fail(case, message):
+    with pytest.raises(chebfit.FitError, match=message):
+        chebfit.read_response(CASES / case)
+
+
+def test_words_file_reads_and_garbled_line_fails():
+    x0, words = chebfit.read_words(FIT / "words_typical.txt")
+    assert 0 <= x0 <= chebfit.X0_MAX and len(words) == 4
+    with pytest.raises(chebfit.FitError, match="words_garbled.txt:3: '32 128 2O4 164 52' is not five codes"):
+        chebfit.read_words(CASES / "words_garbled.txt")
+
+
+# ============================================================================
+# Command line
+# ============================================================================
+
+def fit_command(*arguments):
+    return subprocess.run([sys.executable, str(FIT / "fit.py"), *arguments], capture_output=True, text=True, cwd=ROOT)
+
+
+def test_command_line_prints_the_words_of_the_second_curve():
+    done = fit_command("varactor_low")
+    assert done.returncode == 0, done.stderr
+    printed = {name.strip(): value for name, value in (line.split(" = ") for line in done.stdout.splitlines())}
+    assert float(printed["target_c0_v"]) == pytest.approx(1.6483, abs=1e-4)
+    assert 0 <= int(printed["word_c0"]) < 80
+
+
+@pytest.mark.parametrize("arguments, message", [
+    (["tests/cases/curve_text.csv"], "tests/cases/curve_text.csv:3: '-20,low' is not two numbers"),
+    (["curve_garbled"], "tests/cases/curve_garbled.csv:3:"),
+    (["curve_out_of_range"], "tests/cases/curve_out_of_range.csv:5: 1.040 V at -20 C lies outside the output range"),
+    (["curve_short_span"], "must reach both ends of the temperature range, -30 C and 75 C"),
+    (["curve_cubic_high"], "the fitted cubic reaches 3.08"),
+    (["curve_constant_high"], "C0 would need code 2"),
+    (["table1", "--response", "tests/cases/response_garbled.csv"], "tests/cases/response_garbled.csv:8:"),
+    (["nocurve"], "no curve 'nocurve'"),
+])
+def test_command_line_fails_in_one_line(arguments, message):
+    done = fit_command(*arguments)
+    assert done.returncode != 0 and done.stdout == ""
+    assert len(done.stderr.strip().splitlines()) == 1 and message in done.stderr
+
+
+def test_command_line_names_the_word_and_its_span():
+    done = fit_command("curve_constant_high")
     assert done.returncode != 0
-    assert len(done.stderr.strip().splitlines()) == 1 and "not two numbers" in done.stderr
+    code, needed, low, high = reach_figures(done.stderr)
+    assert 265 < code < 285 and needed == pytest.approx(2.96, abs=0.01)
+    assert 1.25 < low < 1.45 and 2.75 < high < 2.95
