@@ -240,6 +240,21 @@ The typical X0 and words, fitted by the trim bench on the schematic, are 32,
 128, 204, 164 and 52 (fit/words_typical.txt). The untrimmed error uses them
 at every corner.
 
+A curve for another crystal is given by name to `make fit CURVE=NAME`, which
+fits its cubic and the words on the committed typical response, and to
+`make typ CURVE=NAME`, which trims the macro against it at typical on the
+schematic netlists. NAME.csv is taken from tests/fixtures, where curves typed
+in from elsewhere such as table1 are kept, or from tests/cases, where the
+project's own curves are kept. A curve is refused when it does not run from
+-30 C to 75 C, when a point or its fitted cubic leaves the output range of
+1.10 V to 3.07 V, or when a word would need a code outside 0 to 255. That
+last refusal names the word, the code and Chebyshev coefficient it would
+need, and the span that its codes reach. A line of a curve, response or words
+file that cannot be read is refused with its file and line number. With a
+curve, `make typ` prints VCTRL against the target and then one line for each
+row that judges the trim at that corner, with the figure, the limit and the
+margin. The sign-off bench always trims against table1.
+
 5 Characteristics
 =================
 

@@ -577,6 +577,24 @@ bench, extracted core), where ngspice stepped back past a time the sequencer
 had already reached. The same bench at -9 C on slow, which CI runs, finishes.
 It is not mended yet, and the plot needs only the run at 27 C.
 
+4.11 Curves that the macro cannot produce
+-----------------------------------------
+
+`make fit` took a curve from 0.90 V to 3.30 V and printed words, although
+VCTRL reaches only 1.10 V to 3.07 V, and it fitted a curve that stopped at
+20 C and extrapolated the cubic to 75 C. A constant out of reach was refused
+only as a list of fitted words, a garbled response file stopped with a numpy
+message, and `make typ` trimmed against table1 whatever CURVE named. The fit
+checked only that the words fell inside 0 to 255, and the readers converted
+whole columns at once. The fit now refuses a curve that does not run from
+-30 C to 75 C and a curve or fitted cubic that leaves the output range. A
+word out of range is named with the code and Chebyshev coefficient it would
+need and the span of its codes. Curves, responses and words files are read
+line by line, and a line that cannot be read is refused with its file and
+line number. `make typ` passes CURVE to the trim bench, which gives 6.83 mV
+for table1 and 5.35 mV for the second test curve, varactor_low (make typ,
+trim bench at typical, schematic).
+
 5 Drawn core
 ============
 
