@@ -112,8 +112,8 @@ noise v(ri) Iideal dec 1 1k 10k
 let rppd_noise_ratio = $rppd_total/onoise_total
 print rppd_noise_ratio
 
-* Processor and wall time of this run, for the table of sign-off time
-rusage time
+* Elapsed time of this run, for the table of sign-off time
+rusage
 .endc
 
 .end

@@ -90,8 +90,8 @@ if length(core_op) eq 1
   print ptat_ratio
 end
 
-* Processor and wall time of this run, for the table of sign-off time
-rusage time
+* Elapsed time of this run, for the table of sign-off time
+rusage
 .endc
 
 .end
