@@ -189,7 +189,7 @@ seq:
 test: pytest signoff
 
 pytest: setup
-	$(PYTHON) -m pytest -q fit/tests benches/tests layout/tests
+	$(PYTHON) -m pytest -q fit/tests benches/tests layout/tests doc/tests
 
 # The drawn core's configuration judges the GDS that make draws.
 signoff: all $(LAYOUT)/tgen_core.gds
