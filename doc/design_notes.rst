@@ -765,3 +765,64 @@ the X0 DAC change of note 4.5.6, the whole of .ci/run on a clean clone of
 2b5548d took 4148 s and ended with SIGNOFF PASS for both configurations,
 3590 s of it in the macro's spec check and 397 s in its faults, while a
 wake run at slow outside CI shared the machine for its first 38 minutes.
+
+7.1 Fingers of the extracted core
+---------------------------------
+
+Magic extracts one device for each MOS finger, so the extracted core held
+501 MOS devices and 84 shorted dummies where its schematic holds 162 MOS.
+The three sweeps of the trim's first deck at typ took 111 s on that netlist
+and 58 s on the same netlist with each device's fingers merged back into the
+schematic's device (a rerun of the deck from the signoff run of 4ce3f3a, one
+thread each, both on a loaded machine). layout/merge_fingers.py now writes
+that netlist from Magic's extraction: every group of parallel fingers
+becomes the schematic's own devices with their w, l, ng and m on the nets
+that the layout connects, the wiring capacitance, resistors and npn13G2 units
+stay as extracted, and shorted dummies are dropped as LVS drops them. A group
+of fingers that matches no schematic device, or whose width differs by more
+than 0.5 %, stops the build. The macro's configuration signs off on this
+netlist. Its devices draw the mismatch of the schematic's devices, not of
+single fingers, so the mismatch samples draw other values than before.
+
+7.2 Operating points solved from scratch
+----------------------------------------
+
+Every DC analysis in ngspice starts again from its initial junction
+voltages, so every sweep of the trim solved the macro's operating point from
+scratch, with dynamic gmin stepping and about 2,400 Newton iterations (18 s
+on the merged netlist), while the 21 further points of a 5 K sweep took
+about 110 iterations together. The warm start at mid-scale words did not
+carry its solution into the next analysis. Each deck now gives every circuit
+node a .nodeset from the bench's last solution, with the word pins moved to
+the deck's own words, and the bench's first deck solves its first word set
+alone. From a solution at the same words an operating point takes
+15 iterations. After a 48-code step of one word it still needs gmin
+stepping, but a final sweep at words near those of the last deck does not,
+so the trim at typ fell from 7.05 to 2.71 processor minutes with the same
+words and figures (error 6.83 mV, x offset -0.0048, signoff sim at typ).
+The nodesets only start Newton's iteration, so a deck converges to the same
+operating point as before.
+
+7.3 Levers that did not pay
+---------------------------
+
+The runs below were made on the trim's first deck and on the wake transient
+at typ, on the merged netlist, and none was kept.
+
+- Block sweeps at the table's 14 temperatures. A DC sweep has one step, and
+  the table's points lie 5 K and 10 K apart. A sweep in 15 K steps took
+  10,895 Newton iterations for 8 points against 2,609 for 22 points in 5 K
+  steps, because each wide step falls back to gmin stepping.
+- Other ways out of a failed operating point. Spice3 gmin stepping in 10 or
+  5 steps failed and fell through to source stepping (4,315 and 4,265
+  iterations against 2,487 with dynamic gmin stepping). Source stepping alone
+  failed after 35,653 iterations.
+- Moving the words by a DC sweep of a ramp that drives the changed bits
+  through behavioural sources, to stay on the converged solution. The
+  ramp's first point, with the old words, already needed gmin stepping
+  (3,147 iterations).
+- Slower clock edges in the wake transient. The host clock's 5 ns edges set
+  the step through the quiet stretches, about 30 points in each cycle. With
+  20 ns edges the run took 26,406 points against 28,548. The step ceiling
+  was raised from 50 ns to 250 ns instead (22,650 points, 1 us gave 22,618),
+  which left every figure of the wake bench within 0.01 us and 0.01 mV.
