@@ -112,7 +112,7 @@ responses: all
 blocks: netlist
 	@mkdir -p $(BUILD)/blocks
 	@cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit $(BUILD)/blocks/
-	@for deck in terms summer_dc sh_step; do \
+	@for deck in terms summer_dc sh_step level_shift; do \
 	    (cd benches && SPICE_USERINIT_DIR=$(abspath $(BUILD)/blocks) ngspice -b $$deck.sp) \
 	        > $(BUILD)/blocks/$$deck.log 2>&1 || { echo "$$deck failed"; exit 1; }; \
 	    echo "== $$deck"; grep -E '^[a-z_0-9]+ += ' $(BUILD)/blocks/$$deck.log; \
@@ -128,17 +128,21 @@ corners: all
 mc: all
 	signoff sim $(CONFIG) trim --corner typ --samples 10
 
-# Block benches at the crossings of the corners, failures recorded and not fatal
+# Block benches at the crossings of the corners, failures recorded and not fatal.
+# The level shifter also runs at its own weakest case, slow_cold_high.
+CROSSINGS        := slow_hot fast_cold slow_bcs fast_wcs
+CROSSING_BENCHES := terms startup summer_dc sh_step level_shift
+CROSSING_RUNS    := $(foreach corner,$(CROSSINGS),$(CROSSING_BENCHES:%=%@$(corner))) level_shift@slow_cold_high
+
 crossings: all
 	@mkdir -p $(BUILD)/crossings
-	@for corner in slow_hot fast_cold slow_bcs fast_wcs; do \
-	    for bench in terms startup summer_dc sh_step; do \
-	        signoff sim benches/blocks.toml $$bench --corner $$corner --samples 0 \
-	            > $(BUILD)/crossings/$${bench}_$$corner.log 2>&1 || echo "$$bench at $$corner: failed"; \
-	        grep -hE '^ *[a-z_0-9]+ += ' $(BUILD)/signoff/blocks.sim.$$bench/spec/$$bench/$$corner/run.log \
-	            > $(BUILD)/crossings/$${bench}_$$corner.figures 2>/dev/null; \
-	        grep -E "^$$bench $$corner:" $(BUILD)/crossings/$${bench}_$$corner.log; \
-	    done; \
+	@for run in $(CROSSING_RUNS); do \
+	    bench=$${run%@*}; corner=$${run#*@}; \
+	    signoff sim benches/blocks.toml $$bench --corner $$corner --samples 0 \
+	        > $(BUILD)/crossings/$${bench}_$$corner.log 2>&1 || echo "$$bench at $$corner: failed"; \
+	    grep -hE '^ *[a-z_0-9]+ += ' $(BUILD)/signoff/blocks.sim.$$bench/spec/$$bench/$$corner/run.log \
+	        > $(BUILD)/crossings/$${bench}_$$corner.figures 2>/dev/null; \
+	    grep -E "^$$bench $$corner:" $(BUILD)/crossings/$${bench}_$$corner.log; \
 	done
 
 # Zero of x over 30 mismatch samples of the core alone, X0 at code 32

@@ -643,6 +643,72 @@ The C0 range keeps its 1.49 V span at every crossing but moves by up to
 25 mV, so a crystal whose cubic has a constant within about 30 mV of 1.3 V or
 2.8 V cannot be reached at every corner. This is listed in signoff/pending.
 
+The level shifters have a crossing of their own, ss at -30 C with VDDD at
+its lowest 1.08 V and VDDA at its highest 3.6 V (wcs passives), where slow
+NMOS pull-downs driven from VDDD fight PMOS loads on VDDA. The level_shift
+bench drives EN and HOLD as the sequencer does, through 2 kOhm with 1 ns
+edges, and loads both shifters with the buffer, and ENA and ENAB also with
+the gates of the other blocks' enable devices and the wiring that the
+extraction of tgen_core finds on them. It gives the worst delay of the four
+outputs, the distance of every settled output from its rail, and the lowest
+VDDD, found to 10 mV by bisection on a third copy, at which a shifter still
+switches both ways within one 1 us clock cycle. The table gives its figures
+(signoff sim of benches/blocks.toml at each corner, schematic level shifter
+and buffer, on this revision). The rows of the bench ask for at most 100 ns,
+at most 10 mV and a margin of at least 100 mV below the corner's VDDD.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - VDDD
+     - Worst delay
+     - Largest level error
+     - Lowest VDDD that switches
+     - Margin
+   * - typ (tt, 3.3 V, 27 C)
+     - 1.20 V
+     - 4.5 ns
+     - 0.007 mV
+     - 0.701 V
+     - 499 mV
+   * - slow, hot
+     - 1.08 V
+     - 6.3 ns
+     - 0.007 mV
+     - 0.733 V
+     - 347 mV
+   * - fast, cold
+     - 1.32 V
+     - 3.3 ns
+     - 0.007 mV
+     - 0.667 V
+     - 653 mV
+   * - ss, bcs
+     - 1.08 V
+     - 5.6 ns
+     - 0.008 mV
+     - 0.806 V
+     - 274 mV
+   * - ff, wcs
+     - 1.32 V
+     - 4.0 ns
+     - 0.005 mV
+     - 0.587 V
+     - 733 mV
+   * - ss, wcs, 3.6 V, -30 C
+     - 1.08 V
+     - 5.5 ns
+     - 0.005 mV
+     - 0.806 V
+     - 274 mV
+
+The shifters switch at every crossing and meet every row of the bench, so
+the level shifter is unchanged. At their weakest crossing the worst delay is
+5.5 ns, on the falling edge of ENA, and a shifter still switches with VDDD
+at 0.806 V. On ss at -30 C the lowest VDDD is the same with VDDA at 3.3 V
+and at 3.6 V, so the higher VDDA does not narrow the margin there.
+
 The trim ran at both ends of the reference's tolerance (`make vref`, on this
 revision with the X0 DAC of design notes 4.5.6). The table gives the X0 code
 it chose, the offset of x left after it and the synthesis error after trim.
@@ -935,8 +1001,9 @@ catch a designer's slip. They are listed below.
      - LVS of tgen_core
 
 The block benches terms.sp, x0_steps.sp, summer_dc.sp, summer_settle.sp,
-summer_loop.sp, summer_noise.sp and sh_step.sp characterise single blocks and run by hand
-with `make blocks` or through benches/blocks.toml.
+summer_loop.sp, summer_noise.sp, sh_step.sp and level_shift.sp characterise
+single blocks and run by hand with `make blocks` or through
+benches/blocks.toml.
 
 14 Open items
 =============

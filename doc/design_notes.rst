@@ -577,6 +577,16 @@ bench, extracted core), where ngspice stepped back past a time the sequencer
 had already reached. The same bench at -9 C on slow, which CI runs, finishes.
 It is not mended yet, and the plot needs only the run at 27 C.
 
+4.11 A comparison that ngspice wrote to a file
+----------------------------------------------
+
+The first level_shift deck compared its margin copy's outputs with < and >
+in let lines. ngspice's control language takes those as redirections, so
+the deck wrote files named after the right-hand side and the test vectors
+were never made. The deck now uses lt and gt. Its margin search stepped VDDD
+down by 10 mV with one transient each, which took 4.5 minutes at typical,
+and a bisection now finds the same supply to 10 mV in eight transients.
+
 5 Drawn core
 ============
 
