@@ -504,6 +504,13 @@ by doc/plots.py).
 .. image:: wake_typ.png
    :width: 480
 
+During every wake-up the summing amplifier is driven to its lower rail and
+then, from about 6.5 us to 7.9 us after EN, to its upper rail, while the
+core's bias lines come up (design notes 4.12). The buffer output follows it
+to 0.66 V above its final value 8.3 us after EN, and VSUM then settles with
+the summing loop's 0.67 us time constant to 0.13 mV at the release at
+typical (signoff sim of the wake bench at typ, extracted core).
+
 The first burst after reset releases the hold with en, so VCTRL charges
 through R_H while the rest settles, and ready comes 402.5 us after the wake
 request with VCTRL within 0.07 mV of its final value at typical and 1.1 mV

@@ -587,6 +587,37 @@ were never made. The deck now uses lt and gt. Its margin search stepped VDDD
 down by 10 mV with one transient each, which took 4.5 minutes at typical,
 and a bisection now finds the same supply to 10 mV in eight transients.
 
+4.12 Summing amplifier driven to its rails at wake-up
+-----------------------------------------------------
+
+At typical VSUM sits at the lower rail from 4.6 us to 6.2 us after EN and at
+the upper rail from 6.5 us to 7.9 us after EN, on the first burst and on a
+later one alike, and the buffer output follows it to 0.66 V above its final
+value 8.3 us after EN (wake bench at typ, extracted core, and a rerun of its
+transient that also saved the core's outputs and bias lines, not kept). The
+cause is the order in which the core's bias lines come up. The NMOS cascode
+bias VNC reaches half its value only about 4 us after EN, and until then the
+diode branch of NGP cannot sink, so the PTAT copies charge NGP to VDDA from
+2.6 us to 4.3 us after EN. NGP carries about 2400 um2 of gate, the Gilbert
+cells' tails among them, and needs until 5.8 us to come back within 10 % of
+its 0.74 V. The term pairs swing with it, first far above and then below
+their final values. IBSUM, which biases the summing amplifier and the
+common-mode sinks on SUM, is within 10 % of its final value 4.2 us after EN,
+so the amplifier is already running and the unbalanced current at SUM drives
+it into one rail and then the other.
+
+The term lines are within 1 mV of final 8.4 us to 10.0 us after EN and
+within 0.1 mV by 11.5 us, so the rest of the wake-up is the summing loop's
+own recovery. VSUM leaves the upper rail 1.16 V from its final value and
+settles with the loop's closed-loop time constant, 0.67 us at the typical
+words (note 3.10). It is 10.9 mV from final 11 us after EN, 0.51 mV at
+13 us and 0.13 mV at the release 14 us after EN, where the buffer output is
+0.14 mV from final. On slow the core's own outputs settle about 13 us after
+EN (signoff/pending), and the signoff run gives VSUM 3.4 mV from final at
+the release there. The slow transient was not rerun with the extra nodes.
+The fix belongs to the next revision of the core, and no circuit has been
+changed for it.
+
 5 Drawn core
 ============
 
