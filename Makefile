@@ -57,7 +57,7 @@ $(LAYOUT)/tgen_core.gds: layout/tgen_core.tcl layout/pcells.py $(LAYOUT)/tgen_co
 
 picture: doc/tgen_core.png
 
-doc/tgen_core.png: $(LAYOUT)/tgen_core.gds layout/picture.py
+doc/tgen_core.png: $(LAYOUT)/tgen_core.gds layout/picture.py | setup
 	$(PYTHON) layout/picture.py $< $@
 
 # ============================================================================
@@ -92,8 +92,7 @@ typ: setup all
 # that the whole sign-off run judges elsewhere (the wake bench also runs its
 # range-end rows at typ here), so a miss only warns, and plots.py fails if a
 # waveform it draws is missing.
-plots: all $(LAYOUT)/tgen_core.gds doc/tgen_core.png
-	$(PYTHON) -m pip install -q matplotlib
+plots: setup all $(LAYOUT)/tgen_core.gds doc/tgen_core.png
 	signoff sim $(CONFIG) trim --corner typ,slow,fast --samples 0 --out $(BUILD)/plots/trim \
 	    || echo "plots: the trim runs missed a row, see $(BUILD)/plots/trim"
 	signoff sim $(CONFIG) wake --corner typ --samples 0 --out $(BUILD)/plots/wake \

@@ -244,11 +244,12 @@ at every corner.
 =================
 
 The figure shows VCTRL of the trimmed macro at each corner against the
-target cubic and Table 1, with the synthesis error below it. It comes from
-the final sweeps of signoff sim of the trim bench at the three corners on
-commit 2b5548d (extracted core), drawn by doc/plots.py. The signoff run of
-that commit in .ci/run gives the same figures. `make plots` repeats the
-runs with signoff sim and draws the same curves.
+target cubic and Table 1, with the synthesis error and the 30 mV limits of
+its row below it. It comes from the final sweeps of signoff sim of the trim
+bench at the three corners on commit 2b5548d (extracted core), drawn by
+doc/plots.py. The signoff run of that commit in .ci/run gives the same
+figures. `make plots` repeats the runs with signoff sim and draws the same
+curves.
 
 .. image:: vctrl_corners.png
    :width: 480
@@ -499,7 +500,9 @@ The figure shows the wake bench at typical: the sequencer's wake, en, hold
 and ready, the buffer output ahead of R_H and VCTRL, over the first burst
 after reset, a power-down, a later burst and a reset in the released state
 (the wake bench in the signoff run of commit 2b5548d, extracted core, drawn
-by doc/plots.py).
+by doc/plots.py). The two lower panels give VSUM, the buffer output and
+VCTRL of the later burst against their final values in mV, over its wake-up
+and after its release.
 
 .. image:: wake_typ.png
    :width: 480
@@ -533,10 +536,11 @@ average over 20 us of power-down).
 
 Transient simulation in ngspice is noiseless, so the simulated release step
 leaves out sampled noise. The noise bench estimates the noise from .noise at
-typical with the typical words, with the host's 0.2 uV per root hertz on VREF
-given by a 2.41 MOhm source resistor. The figure gives the density at VCTRL
-and at the buffer output ahead of R_H (the noise bench in the signoff run of
-commit 2b5548d, extracted core, drawn by doc/plots.py).
+typical with the typical words, with the host's 0.2 uV per root hertz on
+VREF given by a 2.41 MOhm source resistor. The figure gives the density at
+VCTRL and at the buffer output ahead of R_H in uV per root hertz (the noise
+bench in the signoff run of commit 2b5548d, extracted core, drawn by
+doc/plots.py).
 
 .. image:: noise_typ.png
    :width: 480
@@ -933,7 +937,9 @@ equal fingers spread over four rows, and the matched rppd pairs between
 dummies. The same signoff run gives zero DRC errors in the kit's deck, an
 LVS match of 254 devices and 25 ports, and a start-up ratio of 1.000 at typ,
 slow and fast for the extracted core alone. `make layout` draws, checks and
-extracts it.
+extracts it. The picture is drawn by layout/picture.py (`make picture`)
+from the GDS of this revision. Each device is shaded by the block it
+belongs to, the larger groups are named, and the bar gives 100 um.
 
 .. image:: tgen_core.png
    :width: 400

@@ -358,6 +358,7 @@ proc kind_of {model} {
 
 # Table entries as {kind cell pins}, pins as {PIN NET ...}, one for each unit
 set entries [dict create]
+set device_of [dict create]
 set requests [dict create]
 set placements {}
 set serial 0
@@ -367,6 +368,7 @@ foreach row $rows {
         if {[lindex $entry 0] eq "dummy"} {
             set name unit[incr serial]
             lappend names $name
+            dict set device_of $name dummy
             if {[lindex $entry 1] eq "npn"} {
                 dict set entries $name [list npn npn_dummy {D VSS}]
                 dict set requests npn_dummy "npn dummy=1"
@@ -394,6 +396,7 @@ foreach row $rows {
             foreach cell $cells {
                 set name unit[incr serial]
                 lappend names $name
+                dict set device_of $name $entry
                 dict set entries $name [list $kind $cell $pins]
             }
         }
@@ -625,16 +628,18 @@ set x_rows [snap [expr {$spine + 3.0}]]
 # Rows
 set tracks {}
 set instances {}
+set row_index 0
 foreach points $row_points channel $channels y_row $row_bases {
     set placed_points {}
     foreach point $points {
         lassign $point name kind cell pins origin_x y1 y2
         set origin_x [snap [expr {$x_rows + $origin_x}]]
         set origin_y [snap [expr {$y_row - $y1}]]
-        lappend instances [list $name $kind $cell $origin_x $origin_y]
+        lappend instances [list $name $kind $cell $origin_x $origin_y $row_index]
         lappend placed_points {*}[strap_points $kind $cell $pins $origin_x $origin_y]
     }
     lappend tracks [list $channel $placed_points]
+    incr row_index
 }
 
 # ============================================================================
@@ -646,6 +651,16 @@ foreach instance $instances {
     set made [expr {[dict exists $mos_cell $cell] ? [dict get $mos_cell $cell] : $cell}]
     getcell $made child 0 0 parent $origin_x $origin_y
 }
+
+# Device outlines by row, in um, for the labels of the picture
+set handle [open $out/$top.places w]
+foreach instance $instances {
+    lassign $instance name kind cell origin_x origin_y row
+    lassign [dict get $outline $cell] x1 y1 x2 y2
+    puts $handle [format "%d %s %.3f %.3f %.3f %.3f" $row [dict get $device_of $name] \
+        [expr {$origin_x + $x1}] [expr {$origin_y + $y1}] [expr {$origin_x + $x2}] [expr {$origin_y + $y2}]]
+}
+close $handle
 
 # ============================================================================
 # Straps, tracks and risers

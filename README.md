@@ -79,7 +79,7 @@ SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is
 listed in signoff/pending. It also needs ngspice 45 with the kit's OSDI
 models, xschem, Magic and KLayout, Icarus Verilog and Verilator, OpenROAD
 and Yosys with the OpenROAD flow scripts in FLOW_HOME, PDK_ROOT pointing at
-the IHP SG13G2 kit, and Python 3.11 with numpy and pytest.
+the IHP SG13G2 kit, and Python 3.11 with numpy, matplotlib and pytest.
 
 On a fresh machine:
 
