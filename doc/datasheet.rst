@@ -259,11 +259,12 @@ margin. The sign-off bench always trims against table1.
 =================
 
 The figure shows VCTRL of the trimmed macro at each corner against the
-target cubic and Table 1, with the synthesis error below it. It comes from
-the final sweeps of signoff sim of the trim bench at the three corners on
-commit 2b5548d (extracted core), drawn by doc/plots.py. The signoff run of
-that commit in .ci/run gives the same figures. `make plots` repeats the
-runs with signoff sim and draws the same curves.
+target cubic and Table 1, with the synthesis error and the 30 mV limits of
+its row below it. It comes from the final sweeps of signoff sim of the trim
+bench at the three corners on commit 2b5548d (extracted core), drawn by
+doc/plots.py. The signoff run of that commit in .ci/run gives the same
+figures. `make plots` repeats the runs with signoff sim and draws the same
+curves.
 
 .. image:: vctrl_corners.png
    :width: 480
@@ -514,10 +515,19 @@ The figure shows the wake bench at typical: the sequencer's wake, en, hold
 and ready, the buffer output ahead of R_H and VCTRL, over the first burst
 after reset, a power-down, a later burst and a reset in the released state
 (the wake bench in the signoff run of commit 2b5548d, extracted core, drawn
-by doc/plots.py).
+by doc/plots.py). The two lower panels give VSUM, the buffer output and
+VCTRL of the later burst against their final values in mV, over its wake-up
+and after its release.
 
 .. image:: wake_typ.png
    :width: 480
+
+During every wake-up the summing amplifier is driven to its lower rail and
+then, from about 6.5 us to 7.9 us after EN, to its upper rail, while the
+core's bias lines come up (design notes 4.13). The buffer output follows it
+to 0.66 V above its final value 8.3 us after EN, and VSUM then settles with
+the summing loop's 0.67 us time constant to 0.13 mV at the release at
+typical (signoff sim of the wake bench at typ, extracted core).
 
 The first burst after reset releases the hold with en, so VCTRL charges
 through R_H while the rest settles, and ready comes 402.5 us after the wake
@@ -541,10 +551,11 @@ average over 20 us of power-down).
 
 Transient simulation in ngspice is noiseless, so the simulated release step
 leaves out sampled noise. The noise bench estimates the noise from .noise at
-typical with the typical words, with the host's 0.2 uV per root hertz on VREF
-given by a 2.41 MOhm source resistor. The figure gives the density at VCTRL
-and at the buffer output ahead of R_H (the noise bench in the signoff run of
-commit 2b5548d, extracted core, drawn by doc/plots.py).
+typical with the typical words, with the host's 0.2 uV per root hertz on
+VREF given by a 2.41 MOhm source resistor. The figure gives the density at
+VCTRL and at the buffer output ahead of R_H in uV per root hertz (the noise
+bench in the signoff run of commit 2b5548d, extracted core, drawn by
+doc/plots.py).
 
 .. image:: noise_typ.png
    :width: 480
@@ -657,6 +668,72 @@ every crossing.
 The C0 range keeps its 1.49 V span at every crossing but moves by up to
 25 mV, so a crystal whose cubic has a constant within about 30 mV of 1.3 V or
 2.8 V cannot be reached at every corner. This is listed in signoff/pending.
+
+The level shifters have a crossing of their own, ss at -30 C with VDDD at
+its lowest 1.08 V and VDDA at its highest 3.6 V (wcs passives), where slow
+NMOS pull-downs driven from VDDD fight PMOS loads on VDDA. The level_shift
+bench drives EN and HOLD as the sequencer does, through 2 kOhm with 1 ns
+edges, and loads both shifters with the buffer, and ENA and ENAB also with
+the gates of the other blocks' enable devices and the wiring that the
+extraction of tgen_core finds on them. It gives the worst delay of the four
+outputs, the distance of every settled output from its rail, and the lowest
+VDDD, found to 10 mV by bisection on a third copy, at which a shifter still
+switches both ways within one 1 us clock cycle. The table gives its figures
+(signoff sim of benches/blocks.toml at each corner, schematic level shifter
+and buffer, on this revision). The rows of the bench ask for at most 100 ns,
+at most 10 mV and a margin of at least 100 mV below the corner's VDDD.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - VDDD
+     - Worst delay
+     - Largest level error
+     - Lowest VDDD that switches
+     - Margin
+   * - typ (tt, 3.3 V, 27 C)
+     - 1.20 V
+     - 4.5 ns
+     - 0.007 mV
+     - 0.701 V
+     - 499 mV
+   * - slow, hot
+     - 1.08 V
+     - 6.3 ns
+     - 0.007 mV
+     - 0.733 V
+     - 347 mV
+   * - fast, cold
+     - 1.32 V
+     - 3.3 ns
+     - 0.007 mV
+     - 0.667 V
+     - 653 mV
+   * - ss, bcs
+     - 1.08 V
+     - 5.6 ns
+     - 0.008 mV
+     - 0.806 V
+     - 274 mV
+   * - ff, wcs
+     - 1.32 V
+     - 4.0 ns
+     - 0.005 mV
+     - 0.587 V
+     - 733 mV
+   * - ss, wcs, 3.6 V, -30 C
+     - 1.08 V
+     - 5.5 ns
+     - 0.005 mV
+     - 0.806 V
+     - 274 mV
+
+The shifters switch at every crossing and meet every row of the bench, so
+the level shifter is unchanged. At their weakest crossing the worst delay is
+5.5 ns, on the falling edge of ENA, and a shifter still switches with VDDD
+at 0.806 V. On ss at -30 C the lowest VDDD is the same with VDDA at 3.3 V
+and at 3.6 V, so the higher VDDA does not narrow the margin there.
 
 The trim ran at both ends of the reference's tolerance (`make vref`, on this
 revision with the X0 DAC of design notes 4.5.6). The table gives the X0 code
@@ -875,7 +952,9 @@ equal fingers spread over four rows, and the matched rppd pairs between
 dummies. The same signoff run gives zero DRC errors in the kit's deck, an
 LVS match of 254 devices and 25 ports, and a start-up ratio of 1.000 at typ,
 slow and fast for the extracted core alone. `make layout` draws, checks and
-extracts it.
+extracts it. The picture is drawn by layout/picture.py (`make picture`)
+from the GDS of this revision. Each device is shaded by the block it
+belongs to, the larger groups are named, and the bar gives 100 um.
 
 .. image:: tgen_core.png
    :width: 400
@@ -950,8 +1029,9 @@ catch a designer's slip. They are listed below.
      - LVS of tgen_core
 
 The block benches terms.sp, x0_steps.sp, summer_dc.sp, summer_settle.sp,
-summer_loop.sp, summer_noise.sp and sh_step.sp characterise single blocks and run by hand
-with `make blocks` or through benches/blocks.toml.
+summer_loop.sp, summer_noise.sp, sh_step.sp and level_shift.sp characterise
+single blocks and run by hand with `make blocks` or through
+benches/blocks.toml.
 
 14 Open items
 =============
