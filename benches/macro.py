@@ -30,6 +30,7 @@ X0_MAX = 2 ** X0_BITS - 1
 X0_MID = 32
 VREF = 1.2
 TABLE = ROOT / "tests" / "fixtures" / "table1.csv"
+RESPONSE = ROOT / "fit" / "response_typ.csv"
 
 # ngspice only warns of these, then goes on with wrong numbers
 FATAL = re.compile(r"(?im)^\s*(error\b|fatal\b|.*timestep too small|.*simulation\(s\) aborted|"
@@ -381,13 +382,22 @@ def operating_points(corner, name, word_sets, x0):
 
 
 def word_gains(corner, base, x0):
-    """VCTRL at the base words and its change per code of each word, at the corner's temperature."""
-    sets = [list(base)] + [_moved(base, word) for word in range(4)]
-    values = operating_points(corner, "word_gains", sets, x0)
-    gains = [(values[word + 1] - values[0]) / (sets[word + 1][word] - base[word]) for word in range(4)]
+    """VCTRL at the base words and its change per code of each word, at the corner's temperature.
+
+    Both come from the committed typical response, because an operating
+    point at words 48 codes away starts again from scratch and costs as much
+    as the rest of a loop-gain run. level_words measures the words it
+    chooses, and corrects them once.
+    """
+    try:
+        response = chebfit.read_response(RESPONSE)
+    except chebfit.FitError as problem:
+        raise BenchError(str(problem)) from None
+    start = float(response.predict(base, corner.temp))
+    gains = [float(np.interp(corner.temp, response.temperature_c, response.gain[:, word])) for word in range(4)]
     if max(abs(gain) for gain in gains) < 1e-4:
         raise BenchError("no word moves VCTRL by 0.1 mV per code")
-    return values[0], gains
+    return start, gains
 
 
 def level_words(corner, goal_v, base, start, gains, x0):
@@ -411,10 +421,3 @@ def _spend(codes, change, gains, reverse):
         change -= gains[word] * (moved - codes[word])
         codes[word] = moved
     return codes
-
-
-def _moved(codes, word):
-    moved = list(codes)
-    step = chebfit.WORD_STEP
-    moved[word] = moved[word] + step if moved[word] + step <= chebfit.WORD_MAX else moved[word] - step
-    return moved
