@@ -180,17 +180,21 @@ def trim(corner, towards):
     sets, steps, recentre = stepped_sets(nominal, towards)
     every_plot = []
 
-    # Sensor zero: the T1 term alone from C1 stepped, then X0 and a confirming pair
+    # Sensor zero: the T1 term alone from C1 stepped, then X0 and a confirming pair.
+    # C0's current comes from VREF, not from the sensor, so its gain is taken
+    # once, at mid-scale X0, and the later passes run only the T1 pair.
     code, passes = macro.X0_MID, []
     for attempt in range(X0_PASSES):
-        plots, nodes = sweeps(corner, f"zero_{attempt}", [nominal, sets[0], sets[1]], code)
-        for plot, codes in zip(plots, [nominal, sets[0], sets[1]]):
+        word_sets = [nominal, sets[0], sets[1]] if not attempt else [nominal, sets[1]]
+        plots, nodes = sweeps(corner, f"zero_{attempt}", word_sets, code)
+        for plot, codes in zip(plots, word_sets):
             check_range(plot, f"the sweep at X0 {code} and words {codes}")
         every_plot += plots
-        gain_c0 = (vctrl(plots[1]) - vctrl(plots[0])) / steps[0]
-        term = vctrl(plots[2]) - vctrl(plots[0]) - recentre[1] * gain_c0
+        if not attempt:
+            gain_c0 = (vctrl(plots[1]) - vctrl(plots[0])) / steps[0]
+        term = vctrl(plots[-1]) - vctrl(plots[0]) - recentre[1] * gain_c0
         offset = x_offset(zero_crossing(TEMPERATURES, term))
-        passes.append((code, offset, plots))
+        passes.append((code, offset, (plots[0], plots[-1])))
         if abs(offset) <= X0_TOLERANCE and attempt:
             break
         moved = next_x0(code, offset)
@@ -201,21 +205,21 @@ def trim(corner, towards):
         code = moved
     # A DAC step wider than twice the tolerance can leave both neighbouring
     # codes outside it, so the trim keeps the code with the smaller offset.
-    code, offset, zero_plots = min(passes, key=lambda entry: abs(entry[1]))
+    code, offset, (base_plot, c1_plot) = min(passes, key=lambda entry: abs(entry[1]))
 
     # Remaining block runs at that X0
     plots, nodes = sweeps(corner, "blocks", [sets[2], sets[3]], code)
     for plot, codes in zip(plots, [sets[2], sets[3]]):
         check_range(plot, f"the sweep at X0 {code} and words {codes}")
     every_plot += plots
-    plots = zero_plots + plots
+    stepped = [None, c1_plot] + plots
 
     # Affine response of VCTRL in the words
-    base = vctrl(plots[0])
+    base = vctrl(base_plot)
     gain = np.zeros((len(TEMPERATURES), 4))
-    gain[:, 0] = (vctrl(plots[1]) - base) / steps[0]
+    gain[:, 0] = gain_c0
     for word in (1, 2, 3):
-        gain[:, word] = (vctrl(plots[word + 1]) - base - recentre[word] * gain[:, 0]) / steps[word]
+        gain[:, word] = (vctrl(stepped[word]) - base - recentre[word] * gain[:, 0]) / steps[word]
     response = chebfit.Response(TEMPERATURES, nominal, base, gain)
 
     # Fit at the table's temperatures
