@@ -14,9 +14,10 @@ SG13G2. A delta-VBE sensor of 4 against 32 npn13G2 unit instances gives the
 normalised temperature x = (T - 22.5 C)/52.5 K as the current pair
 T1 = 1.5 I0 (1 +/- 0.8 x), where I0 = VREF/R_R. A 6-bit sensor-zero word X0
 moves the zero of x by (code - 31.5)/64, so the trim can bring back a zero
-that mismatch has moved. A Gilbert squarer forms T2 = 1.5 I0 (1 +/- 0.32 T2)
-from two copies of T1, and a second Gilbert cell forms the T3 pair from T1
-and T2 with the T1 share subtracted. Every log diode and quad device of the
+that mismatch has moved. A Gilbert squarer forms the pair
+1.5 I0 (1 +/- 0.32 T2) with T2 = 2x^2 - 1 from two copies of T1, and a
+second Gilbert cell forms the pair of T3 = 4x^3 - 3x from T1 and T2 with
+the T1 share subtracted. Every log diode and quad device of the
 Gilbert cells is four npn13G2 unit instances. Each pair drives two rhigh
 R-2R ladders steered by a coefficient word, a constant current of 1.25 I0
 drives a third ladder, and the summing amplifier turns the current into SUM
