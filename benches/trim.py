@@ -227,7 +227,7 @@ def trim(corner, towards):
     rows = [int(np.argmin(np.abs(TEMPERATURES - value))) for value in table_temperatures]
     coefficients = macro.target()
     fitted = chebfit.Response(TEMPERATURES[rows], nominal, base[rows], gain[rows])
-    words, _, residual = chebfit.trim(fitted, chebfit.evaluate_cubic(coefficients, TEMPERATURES[rows]))
+    words, _, residual = fit_words(fitted, chebfit.evaluate_cubic(coefficients, TEMPERATURES[rows]))
 
     # C0 correction against the model at 25 C, then the search again
     # The point is reached from 75 C, because one mismatch sample of the
@@ -236,14 +236,24 @@ def trim(corner, towards):
     at_25 = np.flatnonzero(np.isclose(point[0]["temp-sweep"], 25.0))
     if len(at_25) != 1:
         raise BenchError("the correction sweep has no point at 25 C")
+    # The correction can be several C0 codes, which a search of one code
+    # around the old words cannot follow, so the words are fitted again.
     chebfit.correct_constant(fitted, words, float(vctrl(point[0])[at_25[0]]), 25.0)
-    words, model_error = chebfit.search_words(fitted, chebfit.evaluate_cubic(coefficients, TEMPERATURES[rows]), words)
+    words, model_error, _ = fit_words(fitted, chebfit.evaluate_cubic(coefficients, TEMPERATURES[rows]))
 
     extremes = [macro.junction_extremes(plot, nodes) for plot in every_plot]
     return code, [int(word) for word in words], {
         "fit_residual": residual, "model_error": model_error, "response": response,
         "x_offset": offset, "x0_passes": len(passes), "first_offset": passes[0][1],
         "vce": max(vce for vce, _ in extremes), "vbc": max(vbc for _, vbc in extremes), "nodes": nodes}
+
+
+def fit_words(response, target):
+    """Exchange fit and integer search, with a fit that fails as a bench error."""
+    try:
+        return chebfit.trim(response, target)
+    except chebfit.FitError as problem:
+        raise BenchError(f"the fit at this corner: {problem}") from None
 
 
 def final_sweeps(corner, word_sets):

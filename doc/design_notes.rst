@@ -636,6 +636,22 @@ the release there. The slow transient was not rerun with the extra nodes.
 The fix belongs to the next revision of the core, and no circuit has been
 changed for it.
 
+4.14 A C0 correction that the search could not follow
+------------------------------------------------------
+
+With the merged netlist of note 7.1, mismatch sample 8 of the ten fixed
+seeds gave 33.77 mV after trim against the 30 mV row, with the error below
+the target at every temperature (signoff run of e15f929, extracted core).
+Its zero of x lay 0.23 from 22.5 C, and the affine model, taken at mid-scale
+words, put VCTRL 34.3 mV above the correction point at the fitted words. The
+correction moved the model by that much, but the search then looked only
+one code around the old words, and one C0 code is 5.9 mV, so it left a
+model error of 38.1 mV. The trim now fits the words again after the
+correction, which gives C0 = 109 instead of 104 and a model error of
+14.4 mV for that sample, about 15.5 mV once the final sweep's own shape is
+added (words applied to that sample's final sweep by its block gains). The
+correction is still taken against the model, as note 4.5.2 requires.
+
 5 Drawn core
 ============
 

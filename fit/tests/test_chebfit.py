@@ -218,7 +218,7 @@ def test_constant_correction_keeps_fourth_order_residual():
     macro = ideal_response(temperature, residual=quartic + 0.003)
     truth = macro.predict
     chebfit.correct_constant(response, words, truth(words, 25.0), 25.0)
-    words, _ = chebfit.search_words(response, target, words)
+    words, _, _ = chebfit.trim(response, target)
     final = np.max(np.abs(truth(words) - target))
     assert final <= 0.010 + HALF_LSB_C0 + 1e-9
 
