@@ -650,7 +650,8 @@ model error of 38.1 mV. The trim now fits the words again after the
 correction, which gives C0 = 109 instead of 104 and a model error of
 14.4 mV for that sample, about 15.5 mV once the final sweep's own shape is
 added (words applied to that sample's final sweep by its block gains). The
-correction is still taken against the model, as note 4.5.2 requires.
+correction is still taken against the model (design review, R4), so a
+residual that no cubic removes is not doubled.
 
 5 Drawn core
 ============
