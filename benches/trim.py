@@ -394,7 +394,10 @@ def main(argv=None):
         else:
             towards = typical_words()[1] if WORDS_TYPICAL.is_file() else [140, 200, 170, 60]
         code, words, fit = trim(corner, towards)
-        sets = [(code, words)] if writing or own_curve else [(code, words), typical_words()]
+        # The untrimmed error is reported at the corners. A mismatch sample
+        # judges no row of it, so its sweep of the typical words is left out.
+        untrimmed = not (writing or own_curve or corner.seed)
+        sets = [(code, words), typical_words()] if untrimmed else [(code, words)]
         plots, errors, extremes = final_sweeps(corner, sets)
     except (BenchError, chebfit.FitError) as problem:
         print(f"trim: {problem}", file=sys.stderr)
@@ -416,7 +419,7 @@ def main(argv=None):
     report("x_offset", fit["x_offset"], 4)
     report("x_offset_first", fit["first_offset"], 4)
     report("error_mv", 1e3 * error, 2)
-    if not (writing or own_curve):
+    if untrimmed:
         report("untrimmed_error_mv", 1e3 * float(np.max(np.abs(errors[1]))), 2)
     report("fit_residual_mv", 1e3 * fit["fit_residual"], 2)
     report("vce_max_v", vce)

@@ -1034,6 +1034,31 @@ summer_loop.sp, summer_noise.sp, sh_step.sp and level_shift.sp characterise
 single blocks and run by hand with `make blocks` or through
 benches/blocks.toml.
 
+13.1 Sign-off time
+------------------
+
+.ci/run builds everything from source, runs the tests and then `signoff run`
+on both configurations, and it prints its wall time and the processor time
+of everything it ran. The whole run is aimed at 30 minutes on 8 cores and
+200 processor minutes in all, so that a 2-core machine finishes inside the
+two hours that CI allows. SIGNOFF_TIME_SUMMARY
+
+The table gives the processor and wall minutes of each bench run of the
+macro's spec check, before and after the changes of design notes 7.1 to
+7.3, from the run folders of the two signoff runs named above. A command
+bench prints its own processor time, children included, and a deck prints
+ngspice's elapsed time, which stands for both. The wall minutes of a run
+include the time it waited for a shared core, so they are longer than its
+processor minutes on a loaded machine. The before run shared the machine
+with other simulations for most of its length.
+
+.. include:: signoff_time.rst
+
+Every figure of the macro's spec check is compared below, before and after
+the same changes. SIGNOFF_FIGURES_SUMMARY
+
+.. include:: signoff_figures.rst
+
 14 Open items
 =============
 
