@@ -25,7 +25,7 @@ noise: output noise of VCTRL and of the buffer output, released, at the typical 
 .param vddd = 1.2
 
 * Codes of fit/words_typical.txt, which a test holds equal
-.param x0 = 32 c0 = 128 c1 = 204 c2 = 164 c3 = 52
+.param x0 = 32 c0 = 128 c1 = 204 c2 = 165 c3 = 52
 .option reltol=1e-4 method=gear
 
 * ============================================================================
