@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ----------------------------------------------------------------------------
-# loopgain.py  Loop gain of the macro's feedback loops at both range ends
+# loopgain.py  Loop gain of the macro's feedback loops at extreme words
 # ----------------------------------------------------------------------------
 
 import argparse
@@ -11,10 +11,17 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import macro  # noqa: E402
 import runtime  # noqa: E402
+import sum_load  # noqa: E402
 import trim  # noqa: E402
 from macro import BenchError  # noqa: E402
 
 LEVELS = {"low": 1.10, "top": 3.07}
+RANGE = trim.RANGE
+
+# The load extremes are chosen on VCTRL predicted from the word gains, which
+# lands within a few millivolts of the operating point, so they aim this far
+# inside the range.
+MARGIN = 0.02
 
 # Loop pairs of abicheb_core, output node then sense node
 PAIRS = {
@@ -27,11 +34,20 @@ PAIRS = {
 }
 GROUPS = {"pm_sum": ["summing"], "pm_buf": ["buffer"], "loops": ["unit", "ptat", "curvature", "reference"]}
 
+# Groups whose loops see the ladders' load on SUM or DUMP
+LOADED = {"pm_sum", "loops"}
+
+# Ladders of each word in the summer, whose switch drives follow its bits
+LADDERS = {"c0": ["c0"], "c1": ["t1p", "t1n"], "c2": ["t2p", "t2n"], "c3": ["t3p", "t3n"]}
+
 # Open-loop gain of the amplifier inside a loop, from the same AC run
 AMPLIFIERS = {
     "summing": "v(sum_out)/(v(xdut.xsummer.sum) - v(ref_dump))",
     "buffer":  "v(buf_out)/(v(buf_fb) - v(sum_out))",
 }
+
+# 20 points a decade find the crossing's phase within 0.01 degree of 40
+AC = "ac dec 20 1 1g"
 
 
 # ============================================================================
@@ -46,63 +62,196 @@ def body(x0, codes):
     return "\n".join(lines)
 
 
-def loop_gain(corner, level, x0, codes, loops):
+# ============================================================================
+# Operating points
+# ============================================================================
+# Every analysis, each AC run included, starts every npn13G2 at its critical
+# base-emitter voltage, which sends the extracted core's direct Newton
+# attempt to NaN, and dynamic gmin stepping then takes about 2,500
+# iterations. Only the first operating point of a bench is solved that way.
+# Every later analysis starts from .nodeset values of a solution, with the
+# word pins and the ladders' switch drives set to its own bits and every
+# npn13G2 flagged off, and converges in about 15 iterations. The flag only
+# sets the first guess.
+
+def nodesets(nodes):
+    """.nodeset lines that start an analysis from solved node voltages."""
+    return "\n".join(f".nodeset v({node})={value:.10g}" for node, value in nodes.items())
+
+
+def start_from(nodes, codes, x0, vdd):
+    """Solved node voltages with the word pins and ladder switch drives moved to codes."""
+    guess = dict(nodes)
+    for pin, level in macro.word_bits(codes, x0).items():
+        word, bit = pin.lower().split("_")
+        pins = [pin.lower(), f"s{pin.lower()}"]
+        drives = [f"xdut.xsummer.xladder_{ladder}.b{bit}n" for ladder in LADDERS.get(word, [])]
+        for node in pins + drives:
+            if node not in guess:
+                raise BenchError(f"the solution has no node {node}, so its nodesets cannot follow the words")
+            guess[node] = vdd * (level if node in pins else 1 - level)
+    return guess
+
+
+def warm(solution, codes, x0, vdd):
+    """Deck lines and control lines that start an analysis at codes from a solution."""
+    nodes, bipolars = solution
+    if not bipolars:
+        raise BenchError("the solution names no npn13G2 to start off")
+    return nodesets(start_from(nodes, codes, x0, vdd)), "\n".join(f"alter @{device}[off] = 1" for device in bipolars)
+
+
+def solved_state(plot, name):
+    """(VCTRL, {node: volts}) of an operating point, without the models' inner nodes."""
+    nodes = {}
+    for key, values in plot.items():
+        match = re.fullmatch(r"v\(([^#()]+)\)", key)
+        if match:
+            if len(values) != 1:
+                raise BenchError(f"{name} holds {len(values)} points, not one operating point")
+            nodes[match.group(1)] = float(values[0])
+    if "vctrl" not in nodes:
+        raise BenchError(f"{name} saved no VCTRL")
+    return nodes["vctrl"], nodes
+
+
+def bipolar_devices(plot):
+    """Names of the bipolar devices whose inner nodes a plot holds."""
+    return sorted({match.group(1) for key in plot if (match := re.fullmatch(r"v\((q\.[^#()]+)#[^()]+\)", key))})
+
+
+def operating_point(corner, name, x0, codes, solution=None):
+    """VCTRL and the solution (nodes, bipolar devices) of the released core at codes.
+
+    The analysis starts from solution when one is given.
+    """
+    if solution:
+        lines, control = warm(solution, codes, x0, corner.vdd)
+    else:
+        # Each iteration of the failing direct attempt reorders the whole
+        # matrix, so a cold start goes straight to gmin stepping.
+        lines, control = ".option noopiter", ""
+    macro.run(corner, name, body(x0, codes) + "\n" + lines, f"{control}\nop\nwrite {name}.raw")
+    plot = macro.read_raw(corner.folder / f"{name}.raw")[0]
+    vctrl, nodes = solved_state(plot, name)
+    return vctrl, (nodes, bipolar_devices(plot))
+
+
+def nearest(solved, vctrl):
+    """The solution whose VCTRL lies closest to vctrl."""
+    return min(solved, key=lambda point: abs(point[0] - vctrl))[1]
+
+
+# ============================================================================
+# Word sets
+# ============================================================================
+
+def word_sets(corner, x0, base, loaded):
+    """Words for both ends of the range, and for least and most SUM load when loaded.
+
+    Returns {name: (codes, solution to start from)}.
+    """
+    start, solution = operating_point(corner, "start", x0, base)
+    solved = [(start, solution)]
+    gains = []
+    for word in range(4):
+        moved = macro._moved(base, word)
+        solved.append(operating_point(corner, f"gain_c{word}", x0, moved, solution))
+        gains.append((solved[-1][0] - start) / (moved[word] - base[word]))
+    if max(abs(gain) for gain in gains) < 1e-4:
+        raise BenchError("no word moves VCTRL by 0.1 mV per code")
+
+    # Level words get one correction with the finest word that has room
+    sets = {}
+    for level, goal in LEVELS.items():
+        codes = macro._spend(list(base), goal - start, gains, reverse=True)
+        reached, near = operating_point(corner, f"level_{level}", x0, codes, nearest(solved, goal))
+        sets[level] = (macro._spend(codes, goal - reached, gains, reverse=False), near)
+
+    if loaded:
+        extremes = sum_load.load_extremes(sum_load.load_tables(), start, gains, base,
+                                          RANGE[0] + MARGIN, RANGE[1] - MARGIN)
+        for name, codes in extremes.items():
+            guess = start + sum(gain * (code - old) for gain, code, old in zip(gains, codes, base))
+            sets[name] = (codes, nearest(solved, guess))
+    return sets
+
+
+# ============================================================================
+# Loop gain
+# ============================================================================
+
+def loop_gain(corner, name, x0, codes, loops, solution):
     """Phase margin and low-frequency gain of each loop, one AC run each.
 
     A loop whose gain stays below 0 dB at every frequency has no crossing and
     no phase margin. It is stable whatever its phase, and its margin is the
     peak gain, reported as a gain margin.
     """
-    control = ["op", "print v(vctrl)"]
-    for name in loops:
-        output, sense = PAIRS[name]
+    control = []
+    for loop in loops:
+        output, sense = PAIRS[loop]
         control += [
-            f"alter @vloop_{name}[acmag] = 1",
-            "ac dec 40 1 1g",
+            f"alter @vloop_{loop}[acmag] = 1",
+            AC,
             f"let gain = db(-v({output})/v({sense}))",
             f"let phase = cph(-v({output})/v({sense}))*180/pi",
             "let low_gain = gain[0]",
             "let peak_gain = vecmax(gain)",
-            f"let amplifier = db({AMPLIFIERS.get(name, f'-v({output})/v({sense})')})",
+            f"let amplifier = db({AMPLIFIERS.get(loop, f'-v({output})/v({sense})')})",
             "let amplifier_gain = amplifier[0]",
             "let crossing = -1",
             "let phase_at = 0",
             "if peak_gain ge 0",
             "  meas ac crossing when gain=0 fall=1",
             "  meas ac phase_at find phase at=crossing",
-            f"  echo {name}_result $&crossing $&phase_at $&low_gain $&amplifier_gain $&peak_gain",
+            f"  echo {loop}_result $&crossing $&phase_at $&low_gain $&amplifier_gain $&peak_gain",
             "else",
-            f"  echo {name}_result none none $&low_gain $&amplifier_gain $&peak_gain",
+            f"  echo {loop}_result none none $&low_gain $&amplifier_gain $&peak_gain",
             "end",
-            f"alter @vloop_{name}[acmag] = 0",
+            f"alter @vloop_{loop}[acmag] = 0",
         ]
-    log = macro.run(corner, f"loops_{level}", body(x0, codes), "\n".join(control))
-    found = {}
-    for name in loops:
-        found[name] = read_result(log, name, level)
-    vctrl = float(re.search(r"(?m)^v\(vctrl\) = (\S+)", log)[1])
-    return found, vctrl
+    control.append("print op1.v(vctrl)")
+
+    # keepopinfo keeps the operating point of the first AC run as plot op1
+    lines, alters = warm(solution, codes, x0, corner.vdd)
+    deck = "\n".join([body(x0, codes), lines, ".option keepopinfo"])
+    log = macro.run(corner, f"loops_{name}", deck, "\n".join([alters] + control))
+    found = {loop: read_result(log, loop, name) for loop in loops}
+    vctrl = re.search(r"(?m)^op1\.v\(vctrl\) = (\S+)", log)
+    if not vctrl:
+        raise BenchError(f"the operating point at the {name} words printed no VCTRL")
+    return found, float(vctrl[1])
 
 
 def read_result(log, name, level):
     """Figures of one loop from its echo line."""
     match = re.search(rf"(?m)^{name}_result (\S+) (\S+) (\S+) (\S+) (\S+)\s*$", log)
     if not match:
-        raise BenchError(f"the {name} loop at the {level} end printed no result")
+        raise BenchError(f"the {name} loop at the {level} words printed no result")
     crossing, phase = match.group(1), match.group(2)
     try:
         low, amplifier, peak = (float(value) for value in match.groups()[2:])
     except ValueError:
-        raise BenchError(f"the {name} loop at the {level} end printed '{match.group(0).strip()}'") from None
+        raise BenchError(f"the {name} loop at the {level} words printed '{match.group(0).strip()}'") from None
     figures = {"loop_gain_db": low, "dc_gain_db": amplifier, "peak_gain_db": peak}
     if crossing == "none":
         if peak >= 0:
-            raise BenchError(f"the {name} loop at the {level} end reaches {peak:.1f} dB but has no crossing")
+            raise BenchError(f"the {name} loop at the {level} words reaches {peak:.1f} dB but has no crossing")
         return dict(figures, crossing_hz=None, pm_deg=None)
     crossing, phase = float(crossing), float(phase)
     if crossing <= 0:
-        raise BenchError(f"the {name} loop at the {level} end has no measured crossing")
+        raise BenchError(f"the {name} loop at the {level} words has no measured crossing")
     return dict(figures, crossing_hz=crossing, pm_deg=180 + phase)
+
+
+def worst_margin(results):
+    """(least phase margin, word set, loop) over every word set and loop."""
+    margins = [(figures["pm_deg"], name, loop) for name, loops in results.items()
+               for loop, figures in loops.items() if figures["pm_deg"] is not None]
+    if not margins:
+        raise BenchError("no loop of the group crosses 0 dB, so there is no phase margin to judge")
+    return min(margins)
 
 
 # ============================================================================
@@ -110,7 +259,7 @@ def read_result(log, name, level):
 # ============================================================================
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Loop gain by injection at word sets for both ends of VCTRL.")
+    parser = argparse.ArgumentParser(description="Loop gain by injection at the range ends and at extreme SUM loads.")
     parser.add_argument("group", choices=sorted(GROUPS))
     parser.add_argument("--corner", help="a locked corner, when run outside the sign-off tool")
     arguments = parser.parse_args(argv)
@@ -118,34 +267,36 @@ def main(argv=None):
     try:
         corner = macro.Corner(arguments.corner, arguments.group)
         x0, base = trim.typical_words()
-        start, gains = macro.word_gains(corner, base, x0)
-        results = {}
-        for level, goal in LEVELS.items():
-            codes = macro.level_words(corner, goal, base, start, gains, x0)
-            results[level] = (codes, *loop_gain(corner, level, x0, codes, GROUPS[arguments.group]))
+        sets = word_sets(corner, x0, base, arguments.group in LOADED)
+        results, levels = {}, {}
+        for name, (codes, solution) in sets.items():
+            results[name], levels[name] = loop_gain(corner, name, x0, codes, GROUPS[arguments.group], solution)
+            if name not in LEVELS and not RANGE[0] <= levels[name] <= RANGE[1]:
+                raise BenchError(f"the {name}-load words {codes} put VCTRL at {levels[name]:.3f} V, "
+                                 "outside the output range")
+        worst, where, loop = worst_margin(results)
     except BenchError as problem:
         print(f"loopgain: {problem}", file=sys.stderr)
         return 1
 
-    margins = []
-    for level, (codes, loops, vctrl) in results.items():
-        macro.report(f"vctrl_{level}_v", vctrl)
-        for name, figures in loops.items():
+    for name, (codes, _) in sets.items():
+        for word, code in enumerate(codes):
+            print(f"{name}_word_c{word} = {code}")
+        macro.report(f"{name}_sum_load_per_r", sum_load.sum_load(codes), 2)
+        macro.report(f"vctrl_{name}_v", levels[name])
+        for loop_name, figures in results[name].items():
             if figures["pm_deg"] is None:
-                macro.report(f"{name}_{level}_gain_margin_db", -figures["peak_gain_db"], 1)
+                macro.report(f"{loop_name}_{name}_gain_margin_db", -figures["peak_gain_db"], 1)
             else:
-                macro.report(f"{name}_{level}_pm_deg", figures["pm_deg"], 1)
-                macro.report(f"{name}_{level}_crossing_khz", figures["crossing_hz"] / 1e3, 1)
-                margins.append(figures["pm_deg"])
-            macro.report(f"{name}_{level}_loop_gain_db", figures["loop_gain_db"], 1)
-    if not margins:
-        print("loopgain: no loop of the group crosses 0 dB, so there is no phase margin to judge", file=sys.stderr)
-        return 1
+                macro.report(f"{loop_name}_{name}_pm_deg", figures["pm_deg"], 1)
+                macro.report(f"{loop_name}_{name}_crossing_khz", figures["crossing_hz"] / 1e3, 1)
+            macro.report(f"{loop_name}_{name}_loop_gain_db", figures["loop_gain_db"], 1)
+    print(f"least margin in the {loop} loop at the {where} words")
     if arguments.group == "loops":
-        macro.report("pm_min_deg", min(margins), 1)
+        macro.report("pm_min_deg", worst, 1)
     else:
-        macro.report("pm_deg", min(margins), 1)
-        for level, (_, loops, _) in results.items():
+        macro.report("pm_deg", worst, 1)
+        for loops in results.values():
             for figures in loops.values():
                 macro.report("dc_gain_db", figures["dc_gain_db"], 1)
     return 0

@@ -247,3 +247,81 @@ def test_loop_result_without_a_valid_crossing_fails(line):
     name = line.split("_result")[0] if not line.startswith("other") else "unit"
     with pytest.raises(BenchError):
         loopgain.read_result(line + "\n", name, "low")
+
+
+def test_worst_margin_over_word_sets_in_either_order():
+    first = {"low": {"summing": {"pm_deg": 102.2}}, "least": {"summing": {"pm_deg": 59.9}}}
+    second = dict(reversed(list(first.items())))
+    for results in (first, second):
+        assert loopgain.worst_margin(results) == (pytest.approx(59.9), "least", "summing")
+    mixed = {"low": {"ptat": {"pm_deg": None}, "unit": {"pm_deg": 70.9}},
+             "top": {"ptat": {"pm_deg": None}, "unit": {"pm_deg": 68.4}}}
+    assert loopgain.worst_margin(mixed) == (pytest.approx(68.4), "top", "unit")
+    with pytest.raises(BenchError):
+        loopgain.worst_margin({"low": {"ptat": {"pm_deg": None}}})
+
+
+# ============================================================================
+# Operating point starts
+# ============================================================================
+
+def solved_nodes(codes, x0=32, vdd=3.3):
+    state = {"vctrl": 2.0, "xdut.xsummer.sum": 1.4}
+    for pin, level in macro.word_bits(codes, x0).items():
+        state[pin.lower()] = state[f"s{pin.lower()}"] = vdd * level
+        word, bit = pin.lower().split("_")
+        for ladder in loopgain.LADDERS.get(word, []):
+            state[f"xdut.xsummer.xladder_{ladder}.b{bit}n"] = vdd * (1 - level)
+    return state
+
+
+def test_start_moves_pins_and_switch_drives_to_new_words():
+    state = solved_nodes([128, 204, 164, 52])
+    guess = loopgain.start_from(state, [0, 255, 164, 52], 32, 3.3)
+    assert guess["c0_7"] == 0 and guess["sc0_7"] == 0 and guess["xdut.xsummer.xladder_c0.b7n"] == 3.3
+    assert guess["c1_0"] == 3.3 and guess["xdut.xsummer.xladder_t1p.b0n"] == 0
+    assert guess["xdut.xsummer.xladder_t1n.b0n"] == 0
+    assert guess["x0_5"] == 3.3 and guess["vctrl"] == 2.0 and guess["xdut.xsummer.sum"] == 1.4
+    assert state["c0_7"] == 3.3
+    assert guess == solved_nodes([0, 255, 164, 52])
+
+
+def test_start_without_a_switch_drive_fails():
+    state = solved_nodes([128, 204, 164, 52])
+    del state["xdut.xsummer.xladder_t2n.b3n"]
+    with pytest.raises(BenchError):
+        loopgain.start_from(state, [128, 204, 164, 52], 32, 3.3)
+
+
+def test_solved_state_keeps_named_nodes_only():
+    plot = {"v(vctrl)": np.array([2.5]), "v(xdut.xsummer.sum)": np.array([1.4]),
+            "v(n.xdut.xm1.nsg13_hv_nmos#bi)": np.array([0.1]), "i(vdda)": np.array([-1e-4])}
+    vctrl, state = loopgain.solved_state(plot, "start")
+    assert vctrl == 2.5 and state == {"vctrl": 2.5, "xdut.xsummer.sum": 1.4}
+    with pytest.raises(BenchError):
+        loopgain.solved_state({"v(vctrl)": np.array([2.5, 2.6])}, "start")
+    with pytest.raises(BenchError):
+        loopgain.solved_state({"v(xdut.xsummer.sum)": np.array([1.4])}, "start")
+
+
+def test_nearest_state_in_either_order():
+    solved = [(1.79, {"name": "start"}), (1.25, {"name": "c1"}), (2.07, {"name": "c0"})]
+    for order in (solved, solved[::-1]):
+        assert loopgain.nearest(order, 1.10)["name"] == "c1"
+        assert loopgain.nearest(order, 3.07)["name"] == "c0"
+
+
+def test_bipolar_devices_from_inner_nodes():
+    plot = {"v(q.xdut.x1.qnpn13g2#bi)": np.array([0.7]), "v(q.xdut.x1.qnpn13g2#ei)": np.array([0.0]),
+            "v(q.xdut.x2.qnpn13g2#bi)": np.array([0.7]), "v(n.xdut.xm1.nsg13_hv_nmos#bi)": np.array([0.1]),
+            "v(vctrl)": np.array([2.0])}
+    assert loopgain.bipolar_devices(plot) == ["q.xdut.x1.qnpn13g2", "q.xdut.x2.qnpn13g2"]
+
+
+def test_warm_start_sets_nodes_and_flags_every_bipolar_off():
+    nodes = solved_nodes([128, 204, 164, 52])
+    lines, control = loopgain.warm((nodes, ["q.a", "q.b"]), [0, 204, 164, 52], 32, 3.3)
+    assert ".nodeset v(c0_7)=0\n" in lines and ".nodeset v(vctrl)=2\n" in lines
+    assert control.splitlines() == ["alter @q.a[off] = 1", "alter @q.b[off] = 1"]
+    with pytest.raises(BenchError):
+        loopgain.warm((nodes, []), [0, 204, 164, 52], 32, 3.3)
