@@ -32,6 +32,9 @@ VREF = 1.2
 TABLE = ROOT / "tests" / "fixtures" / "table1.csv"
 RESPONSE = ROOT / "fit" / "response_typ.csv"
 
+# Ladders that each word steers, as the summer names them
+LADDERS = {"c0": ["c0"], "c1": ["t1p", "t1n"], "c2": ["t2p", "t2n"], "c3": ["t3p", "t3n"]}
+
 # ngspice only warns of these, then goes on with wrong numbers
 FATAL = re.compile(r"(?im)^\s*(error\b|fatal\b|.*timestep too small|.*simulation\(s\) aborted|"
                    r"warning from checkvalid|.*could not find a valid modelname|.*unable to open)")
@@ -50,7 +53,7 @@ class Corner:
 
     def __init__(self, name=None, label=None):
         self.signoff = "SIGNOFF_HEADER" in os.environ
-        self.start = {}
+        self.start, self.bipolars = {}, []
         if self.signoff:
             self.name = os.environ["SIGNOFF_CORNER"]
             self.process = os.environ["SIGNOFF_PROCESS"]
@@ -171,15 +174,21 @@ def ramped_supplies(ramp):
 def run(corner, name, body, control, start=True):
     """Run one deck in the corner's folder and return its log.
 
-    Every operating point starts from the corner's last solution, where the
-    bench has one, because from scratch the core needs dynamic gmin stepping
-    and about 2,400 Newton iterations where a nearby start needs about 15.
-    A transient with uic solves no operating point and takes start=False.
+    Every analysis starts each npn13G2 at its critical base-emitter voltage,
+    which sends Newton's first attempt on the core to NaN, and dynamic gmin
+    stepping then takes about 2,400 iterations. Once the bench has a
+    solution, a deck starts from its .nodeset values with every npn13G2
+    flagged off, a first guess only, and its operating point takes about
+    15 iterations. A transient with uic solves no operating point and takes
+    start=False.
     """
+    warm = start and bool(corner.start)
     deck = corner.folder / f"{name}.sp"
+    first = [f"alter @{device}[off] = 1" for device in corner.bipolars] if warm else []
     deck.write_text("\n".join([f"* {name} at {corner.name}", corner.header(), corner.netlist(), body,
-                               nodesets(corner.start) if start else "",
-                               ".control", "set num_threads=1", "set filetype=ascii", control, ".endc", ".end", ""]))
+                               nodesets(corner.start) if warm else "",
+                               ".control", "set num_threads=1", "set filetype=ascii", *first, control,
+                               ".endc", ".end", ""]))
     environment = dict(os.environ, PDK="ihp-sg13g2")
     if not corner.signoff:
         environment["SPICE_USERINIT_DIR"] = str(corner.folder)
@@ -202,18 +211,39 @@ def solution(plot, index=-1):
     return found
 
 
+def bipolars(plot):
+    """Names of the bipolar devices whose inner nodes a plot holds."""
+    return sorted({match.group(1) for key in plot if (match := re.fullmatch(r"v\((q\.[^#()]+)#[^()]+\)", key))})
+
+
+def remember(corner, plot, index=-1):
+    """Keep one point of a plot as the start of the bench's next deck."""
+    corner.start, corner.bipolars = solution(plot, index), bipolars(plot)
+    if not corner.bipolars:
+        raise BenchError("the plot names no npn13G2 to start off")
+
+
 def at_words(start, codes, vdd, x0=None):
-    """A solution with the word pins moved to new codes, so no nodeset fights its source."""
+    """A solution with the word pins and the ladders' switch drives moved to new codes.
+
+    A nodeset that fights its own source or switch drive sends the start to
+    gmin stepping again.
+    """
     moved = dict(start)
-    if moved:
-        for pin, level in word_bits(codes, x0).items():
-            moved[pin.lower()] = moved[f"s{pin.lower()}"] = vdd if level else 0.0
+    if not moved:
+        return moved
+    for pin, level in word_bits(codes, x0).items():
+        moved[pin.lower()] = moved[f"s{pin.lower()}"] = vdd if level else 0.0
+        word, bit = pin.lower().split("_")
+        for ladder in LADDERS.get(word, []):
+            for node in [node for node in start if node.endswith(f".xladder_{ladder}.b{bit}n")]:
+                moved[node] = 0.0 if level else vdd
     return moved
 
 
 def nodesets(start):
     """.nodeset lines of a solution; the model's internal nodes can take none."""
-    return "\n".join(f".nodeset v({node})={volts:.6g}" for node, volts in sorted(start.items()))
+    return "\n".join(f".nodeset v({node})={volts:.10g}" for node, volts in sorted(start.items()))
 
 
 def read_raw(path):
@@ -360,24 +390,19 @@ def released(codes, top="abicheb", extra="", x0=None):
 def operating_points(corner, name, word_sets, x0):
     """VCTRL at the corner's temperature for each word set, one operating point each.
 
-    With no solution yet, the first word set runs alone, so that the others
-    start from it.
+    Each word set runs in a deck of its own, which starts from the last
+    solution with the nodesets moved to its words.
     """
-    if not corner.start and len(word_sets) > 1:
-        return operating_points(corner, f"{name}_first", word_sets[:1], x0) + \
-            operating_points(corner, name, word_sets[1:], x0)
-    control = []
+    values = []
     for index, codes in enumerate(word_sets):
-        if index:
-            control.append(alter_words(codes, corner.vdd, x0))
-        control += ["op", "print v(vctrl)"]
-    control.append(f"write {name}.raw")
-    corner.start = at_words(corner.start, word_sets[0], corner.vdd, x0)
-    log = run(corner, name, released(word_sets[0], x0=x0), "\n".join(control))
-    values = [float(value) for value in re.findall(r"(?m)^v\(vctrl\) = (\S+)", log)]
-    if len(values) != len(word_sets):
-        raise BenchError(f"{name}: {len(values)} operating points for {len(word_sets)} word sets")
-    corner.start = solution(read_raw(corner.folder / f"{name}.raw")[0])
+        deck = name if len(word_sets) == 1 else f"{name}_{index}"
+        corner.start = at_words(corner.start, codes, corner.vdd, x0)
+        log = run(corner, deck, released(codes, x0=x0), f"op\nprint v(vctrl)\nwrite {deck}.raw")
+        found = re.findall(r"(?m)^v\(vctrl\) = (\S+)", log)
+        if len(found) != 1:
+            raise BenchError(f"{deck}: {len(found)} values of VCTRL for one operating point")
+        values.append(float(found[0]))
+        remember(corner, read_raw(corner.folder / f"{deck}.raw")[0])
     return values
 
 
@@ -421,3 +446,10 @@ def _spend(codes, change, gains, reverse):
         change -= gains[word] * (moved - codes[word])
         codes[word] = moved
     return codes
+
+
+def _moved(codes, word):
+    moved = list(codes)
+    step = chebfit.WORD_STEP
+    moved[word] = moved[word] + step if moved[word] + step <= chebfit.WORD_MAX else moved[word] - step
+    return moved

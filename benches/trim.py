@@ -52,36 +52,32 @@ SPANS = np.array([1.2, 2.88, 1.152, 1.382])
 # ============================================================================
 
 def sweeps(corner, name, word_sets, x0, analysis=SWEEP):
-    """One DC run for each word set. Returns the plots and the npn13G2 nodes.
+    """One DC run for each word set, each in a deck of its own. Returns the plots and the npn13G2 nodes.
 
-    Each deck starts from the last solution of the bench. The bench's first
-    deck has none, so it solves its first word set alone, first at mid-scale
-    words and the analysis's first temperature, because the extracted core
-    found no operating point from scratch at the trimmed words.
+    Each deck starts from the bench's last solution at the analysis's first
+    temperature, with the nodesets moved to its own words (macro.run). The
+    bench's first deck has none, so it solves mid-scale words first at that
+    temperature, because the extracted core found no operating point from
+    scratch at the trimmed words.
     """
-    if not corner.start and len(word_sets) > 1:
-        first, nodes = sweeps(corner, f"{name}_first", word_sets[:1], x0, analysis)
-        others, _ = sweeps(corner, name, word_sets[1:], x0, analysis)
-        return first + others, nodes
-    control = []
-    body = macro.released(word_sets[0], x0=x0)
-    if not corner.start and list(word_sets[0]) != MIDSCALE:
-        control += [warm_start(analysis), macro.alter_words(word_sets[0], corner.vdd, x0)]
-        body = macro.released(MIDSCALE, x0=x0)
+    plots = []
     for index, codes in enumerate(word_sets):
-        if index:
-            control.append(macro.alter_words(codes, corner.vdd, x0))
-        control += [analysis, f"write {name}_{index}.raw"]
-    corner.start = macro.at_words(corner.start, word_sets[0], corner.vdd, x0)
-    try:
-        macro.run(corner, name, body, "\n".join(control))
-    except BenchError:
-        macro.run(corner, name, body + "\n" + ITERATIONS, "\n".join(control))
-    plots = [macro.read_raw(corner.folder / f"{name}_{index}.raw")[0] for index in range(len(word_sets))]
-
-    # The next deck starts from the first temperature of this one's last sweep
-    corner.start = macro.solution(plots[-1], 0)
-    return [rising(plot) for plot in plots], macro.npn_nodes(corner.folder / f"{name}.sp")
+        deck = name if len(word_sets) == 1 else f"{name}_{index}"
+        control = []
+        body = macro.released(codes, x0=x0)
+        if not corner.start and list(codes) != MIDSCALE:
+            control += [warm_start(analysis), macro.alter_words(codes, corner.vdd, x0)]
+            body = macro.released(MIDSCALE, x0=x0)
+        control += [analysis, f"write {deck}.raw"]
+        corner.start = macro.at_words(corner.start, codes, corner.vdd, x0)
+        try:
+            macro.run(corner, deck, body, "\n".join(control))
+        except BenchError:
+            macro.run(corner, deck, body + "\n" + ITERATIONS, "\n".join(control))
+        plot = macro.read_raw(corner.folder / f"{deck}.raw")[0]
+        macro.remember(corner, plot, 0)
+        plots.append(rising(plot))
+    return plots, macro.npn_nodes(corner.folder / f"{deck}.sp")
 
 
 def warm_start(analysis):

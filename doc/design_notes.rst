@@ -845,21 +845,25 @@ single fingers, so the mismatch samples draw other values than before.
 7.2 Operating points solved from scratch
 ----------------------------------------
 
-Every DC analysis in ngspice starts again from its initial junction
-voltages, so every sweep of the trim solved the macro's operating point from
-scratch, with dynamic gmin stepping and about 2,400 Newton iterations (18 s
-on the merged netlist), while the 21 further points of a 5 K sweep took
-about 110 iterations together. The warm start at mid-scale words did not
-carry its solution into the next analysis. Each deck now gives every circuit
-node a .nodeset from the bench's last solution, with the word pins moved to
-the deck's own words, and the bench's first deck solves its first word set
-alone. From a solution at the same words an operating point takes
-15 iterations. After a 48-code step of one word it still needs gmin
-stepping, but a final sweep at words near those of the last deck does not,
-so the trim at typ fell from 7.05 to 2.71 processor minutes with the same
-words and figures (error 6.83 mV, x offset -0.0048, signoff sim at typ).
-The nodesets only start Newton's iteration, so a deck converges to the same
-operating point as before.
+Every DC analysis in ngspice starts again from initial junction voltages,
+each npn13G2 at its critical base-emitter voltage, so every sweep of the
+trim solved the macro's operating point from scratch. Newton's first attempt
+on the core ran to NaN, and dynamic gmin stepping then took about 2,400
+iterations (18 s on the merged netlist), while the 21 further points of a
+5 K sweep took about 110 iterations together. The trim's warm start at
+mid-scale words did not carry its solution into the next analysis.
+
+Each deck now starts from the bench's last solution. Every circuit node gets
+a .nodeset of that solution, the word pins and the ladders' switch drives are
+moved to the deck's own words, and every npn13G2 is flagged off, which sets
+only the first guess of its junctions. The operating point then takes about
+15 iterations, at fast as at typ, and also after a 48-code step of a word.
+Nodesets alone worked at typ only when the words had not moved, and never
+at fast, even from the deck's own solution, because the npn13G2 junctions
+still started at their critical voltage. Each word set now runs in a deck of
+its own, because a second analysis in one deck starts from nodesets that
+fight its moved words. The nodesets only start Newton's iteration, so a deck
+converges to the same operating point as before.
 
 7.3 Levers that did not pay
 ---------------------------
@@ -879,6 +883,11 @@ at typ, on the merged netlist, and none was kept.
   through behavioural sources, to stay on the converged solution. The
   ramp's first point, with the old words, already needed gmin stepping
   (3,147 iterations).
+- One nested DC sweep over the word sets and temperature, so that each word
+  set starts from the last solution of the one before. Each change of words
+  between neighbouring points failed the continuation, and 23 points had
+  needed gmin stepping when the run was stopped after 13 minutes, against
+  about 2 minutes for the separate sweeps.
 - Slower clock edges in the wake transient. The host clock's 5 ns edges set
   the step through the quiet stretches, about 30 points in each cycle. With
   20 ns edges the run took 26,406 points against 28,548. The step ceiling
