@@ -1045,7 +1045,7 @@ two hours that CI allows. SIGNOFF_TIME_SUMMARY
 
 The table gives the processor and wall minutes of each bench run of the
 macro's spec check, before and after the changes of design notes 7.1 to
-7.3, from the run folders of the two signoff runs named above. A command
+7.4, from the run folders of the two signoff runs named above. A command
 bench prints its own processor time, children included, and a deck prints
 ngspice's elapsed time, which stands for both. The wall minutes of a run
 include the time it waited for a shared core, so they are longer than its

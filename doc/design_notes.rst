@@ -356,6 +356,55 @@ The 3 I0 tail cut the amplifier's open-loop gain at 3.07 V on typical from
 97 dB to 89 dB (summer_loop bench), still above the 80 dB that the summing
 path needs.
 
+3.13 Phase margin taken at well-damped words
+--------------------------------------------
+
+The pm_sum and loops benches ran only the typical words moved to VCTRL of
+1.10 V and 3.07 V, which load SUM with 4.1/R to 5.8/R, R being the ladders'
+52 kOhm unit. The ladder inputs are current sources, so each ladder is a
+two-terminal network between SUM and DUMP whose conductance follows the
+bits. It runs from zero, with every word at code 0 and no leg between the
+two nodes, to 7.0/R with codes 85 or 171 in every word. At zero load the
+summing loop runs at a noise gain of one and crosses over highest. Both
+benches now also run the word sets of least and most load whose VCTRL,
+predicted from the word gains at the corner, stays 20 mV inside the output
+range, and report the worst margin over all four word sets. The table gives
+the summing loop's margin at each word set, with the least and most load's
+words C0 to C3, load and VCTRL (signoff sim of pm_sum at each corner,
+extracted core with one device
+for each finger; the signoff run of datasheet section 5 gives the same
+margins on the merged netlist of note 7.1).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Word set
+     - slow
+     - typ
+     - fast
+   * - VCTRL 1.10 V
+     - 102.2 deg
+     - 107.9 deg
+     - 109.8 deg
+   * - VCTRL 3.07 V
+     - 118.1 deg
+     - 117.9 deg
+     - 109.0 deg
+   * - Least load
+     - 59.9 deg, 0 0 0 0, 0/R, 2.89 V
+     - 55.4 deg, 0 0 0 0, 0/R, 2.01 V
+     - 62.9 deg, 0 224 0 0, 0.66/R, 1.28 V
+   * - Most load
+     - 122.6 deg, 85 85 85 85, 7.0/R
+     - 114.2 deg, 85 85 85 85, 7.0/R
+     - 106.0 deg, 171 85 85 85, 7.0/R
+
+Every corner holds the 55 degree row, so the compensation of note 3.10 was
+left as it is, but the typical corner keeps only 0.4 degree at zero load.
+The reference buffer's loop sees the same ladders on DUMP and gives its
+least margin at the most-load words on fast, 60.2 degrees against 60.5 at
+1.10 V (signoff sim of loops, extracted core).
+
 4 Whole macro
 =============
 
@@ -744,12 +793,13 @@ divide into whole fingers.
 5.12 Dummy units in the operating point
 ---------------------------------------
 
-The 40 dummy npn13G2 units, all terminals on VSS, are named in
+The 76 dummy npn13G2 units, all terminals on VSS, are named in
 singular-matrix warnings at the first operating point at 75 C, and dynamic
 gmin stepping clears them every time. A trim deck of the extracted core
-takes 72 s against 28 s on the schematic, most of it from the 568 MOS
+took 72 s against 28 s on the schematic, most of it from the 501 MOS
 fingers that Magic extracts one by one. No other connection of a dummy
-passes LVS, so the dummies stay.
+passes LVS, so the dummies stay in the layout. The merged netlist of note
+7.1 leaves them out, as LVS does.
 
 5.13 Floating rppd bodies
 -------------------------
@@ -865,7 +915,31 @@ its own, because a second analysis in one deck starts from nodesets that
 fight its moved words. The nodesets only start Newton's iteration, so a deck
 converges to the same operating point as before.
 
-7.3 Levers that did not pay
+7.3 Loop-gain benches that solved every operating point from scratch
+--------------------------------------------------------------------
+
+The pm_sum, pm_buf and loops benches solved 11 to 17 operating points of the
+extracted core each, one for every word set they tried and one inside every
+AC run, each through dynamic gmin stepping of 2,400 to 3,000 Newton
+iterations. From the npn13G2 units' critical base-emitter voltage the direct
+attempt failed even at the circuit's own solution, and a singular matrix
+made each of its iterations reorder the whole matrix, so it cost more than
+the stepping after it. Only the first operating point of a bench is now
+solved from scratch, with noopiter. Every later analysis starts from
+.nodeset values of a solution, with the word pins and the ladders' switch
+drives set to its own bits and every npn13G2 unit flagged off, as in note
+7.2, and keepopinfo gives VCTRL from the first AC run. At 20 points a decade
+each crossing's phase lies within 0.05 degree of its value at 100 points a
+decade. At slow the flagged start leaves the first matrix of these decks
+singular and each operating point still needs gmin stepping, so pm_sum and
+pm_buf take about five times the processor time there that they take at
+typ and fast (datasheet section 13.1). On the extracted core with one device
+for each finger the benches fell from 16.0, 5.7 and 5.2 processor minutes
+(pm_sum at slow, typ and fast) to 2.1, 1.7 and 1.7 (signoff sim of each
+bench with the least- and most-load word sets added), and the margins at
+the range ends stayed within 0.1 degree.
+
+7.4 Levers that did not pay
 ---------------------------
 
 The runs below were made on the trim's first deck and on the wake transient

@@ -292,15 +292,31 @@ README's commands tried in a fresh clone. The table gives the findings.
        3.07 V, near 4.7/R, where the margin is about 35 degrees higher than
        at a term word at code 0.
      - high
-     - R20_FIX
-     - R20_COVER
+     - pm_sum and loops also run the word sets of least and most SUM
+       conductance whose VCTRL stays 0.1 V inside the output range, found
+       from the ladders' conductance (benches/sum_load.py) at each corner,
+       and the row's figure is the worst over all word sets. At typ and
+       slow every word at code 0 loads SUM least, at fast C1 at 224 with
+       the others at 0, and 7.0/R is the most. No corner fell below
+       55 degrees, so the compensation was not changed. The least-load words
+       leave 55.4 degrees at typ, a thin margin that the summing path of
+       the quieter core must widen.
+     - pm_summing and pm_other_loops at those word sets, every corner
+       (signoff run, datasheet section 5); tests of the ladder conductance
+       in benches/tests/test_sum_load.py
    * - R21
      - At ss, -30 C, VDDA 3.6 V and VDDD 1.08 V the level shifter's NMOS
        pull-down fights its PMOS load with a hand-estimated margin of 1.5 to
        2, and no bench ran that crossing.
      - medium
-     - R21_FIX
-     - R21_COVER
+     - The level shifter's own bench (level_shift.sp) runs at that crossing
+       (ss, 3.6 V, -30 C, VDDD 1.08 V) in `make crossings`, with the real
+       sh_buffer and the other blocks' enable gates as its load, and prints
+       its delay, the distance of each output from its rail and the lowest
+       VDDD at which it still switches. It switches there in 5.5 ns with a
+       VDDD margin of 274 mV, so no row was added and no circuit changed.
+     - make crossings (level_shift at slow_cold_high, schematic), recorded
+       in datasheet section 9
    * - R22
      - `make fit` printed words for a curve from 0.90 V to 3.30 V and for a
        curve that stopped at 20 C, refused an unreachable constant without
@@ -356,8 +372,15 @@ the design as built. The table gives the findings.
        against 200, with 13 trims, five wake runs and three model runs that
        each trim again, on an extracted core with one device per finger.
      - high
-     - R23_FIX
-     - R23_COVER
+     - The extracted core's parallel fingers are merged back into the
+       schematic's devices (design notes 7.1), each deck starts from the
+       bench's last solution with every npn13G2 flagged off (7.2), the wake
+       transient's step ceiling is 250 ns, the loop-gain and droop benches
+       take their word gains from the typical response, and mismatch samples
+       leave out the untrimmed sweep. No row, corner or sample was dropped,
+       and benches still share no results.
+     - the processor and wall time that .ci/run prints, and the table of
+       datasheet section 13.1 from the run folders of two sign-off runs
    * - R24
      - The held-state phase-noise row looked at 10 Hz, which no burst
        shows, and left out the varactor's leakage.
