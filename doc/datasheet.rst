@@ -261,11 +261,10 @@ margin. The sign-off bench always trims against table1.
 
 The figure shows VCTRL of the trimmed macro at each corner against the
 target cubic and Table 1, with the synthesis error and the 30 mV limits of
-its row below it. It comes from the final sweeps of signoff sim of the trim
-bench at the three corners on commit 2b5548d (extracted core), drawn by
-doc/plots.py. The signoff run of that commit in .ci/run gives the same
-figures. `make plots` repeats the runs with signoff sim and draws the same
-curves.
+its row below it. It comes from the final sweeps of the trim bench at the
+three corners in the signoff run of commit 8d747ad in .ci/run (extracted
+core), drawn by doc/plots.py --runs from that run's folders. `make plots`
+repeats the runs with signoff sim and draws the same curves.
 
 .. image:: vctrl_corners.png
    :width: 480
@@ -274,7 +273,8 @@ The table gives each row of the specification at the corners typ (tt,
 3.3 V, 27 C), slow (ss, 3.3 V, -30 C, wcs passives) and fast (ff, 3.6 V,
 75 C, bcs passives), with the margin of the worst corner. Every figure comes
 from the signoff run of signoff/abicheb.toml in a clean clone of commit
-2b5548d (.ci/run), with tgen_core extracted.
+8d747ad (.ci/run), with tgen_core extracted and its fingers merged
+(design notes 7.1).
 
 .. list-table::
    :header-rows: 1
@@ -290,8 +290,8 @@ from the signoff run of signoff/abicheb.toml in a clean clone of commit
      - 30 mV
      - 6.83 mV
      - 3.66 mV
-     - 7.05 mV
-     - 23.0 mV
+     - 7.07 mV
+     - 22.9 mV
      - trim
    * - Synthesis error after trim, stretch at typ
      - 12.5 mV
@@ -309,9 +309,9 @@ from the signoff run of signoff/abicheb.toml in a clean clone of commit
      - trim
    * - Untrimmed error, typical words (reported)
      -
-     - 8.5 mV
-     - 38.1 mV
-     - 23.2 mV
+     - 6.8 mV
+     - 41.3 mV
+     - 20.3 mV
      -
      - trim
    * - Largest VCE of any npn13G2, DC sweep
@@ -323,24 +323,24 @@ from the signoff run of signoff/abicheb.toml in a clean clone of commit
      - trim
    * - Largest VCE of any npn13G2, wake transient (own row)
      - 1.2 V
-     - 1.06 V
-     - 1.18 V
+     - 1.05 V
+     - 1.17 V
      - 0.98 V
-     - 0.02 V
+     - 0.03 V
      - wake
    * - Settled VCTRL against the fitted cubic, sequencer acting
      - 30 mV
-     - 1.84 mV
-     - 1.51 mV
-     - 7.03 mV
+     - 1.83 mV
+     - 1.53 mV
+     - 7.05 mV
      - 23.0 mV
      - wake
    * - Wake-up, worse of first and later burst
      - 20 us
      - 16.5 us
-     - 17.3 us
+     - 17.5 us
      - 16.5 us
-     - 2.7 us
+     - 2.5 us
      - wake
    * - Release step
      - 3 mV
@@ -372,22 +372,22 @@ from the signoff run of signoff/abicheb.toml in a clean clone of commit
      - wake
    * - Power-down current
      - 200 nA
-     - 0.64 nA
-     - 0.42 nA
-     - 4.0 nA
+     - 0.67 nA
+     - 0.43 nA
+     - 4.9 nA
      - 199 nA at typ
      - wake
    * - Phase margin, summing loop
      - 55 deg
-     - 108.0 deg
-     - 102.2 deg
-     - 109.0 deg
-     - 47.2 deg
+     - 55.4 deg
+     - 59.9 deg
+     - 62.9 deg
+     - 0.4 deg
      - pm_sum
    * - Open-loop gain of the summing amplifier, range ends (reported)
      - 80 dB
      - 90.2 dB
-     - 105.9 dB
+     - 105.8 dB
      - 95.8 dB
      - 10.2 dB
      - pm_sum
@@ -401,9 +401,9 @@ from the signoff run of signoff/abicheb.toml in a clean clone of commit
    * - Phase margin, other loops
      - 55 deg
      - 64.6 deg
-     - 66.6 deg
-     - 60.5 deg
-     - 5.5 deg
+     - 66.5 deg
+     - 59.7 deg
+     - 4.7 deg
      - loops
    * - Core current after a supply ramp and a second enable, over its
        operating point
@@ -430,19 +430,25 @@ from the signoff run of signoff/abicheb.toml in a clean clone of commit
 
 The unit-current and reference loops cross 0 dB and give the phase margins
 above. The PTAT core's loop and the curvature loop stay below 0 dB at every
-frequency, with gain margins of 9.7 dB and 19.5 dB at least, so they are
-stable whatever their phase. The margin of the transient VCE row is small on
-slow, where the base followers of the Gilbert cells need 1.17 V of
-source-gate voltage at -30 C (design notes 1.18). The sensor-zero word X0 is
-chosen by the trim at each corner (codes 31 and 32 here). The model's
-figures at slow and fast come from signoff sim of the model bench on the
-extracted core, whose own row gates nothing.
+frequency, with gain margins of 9.7 dB and 18.7 dB at least, so they are
+stable whatever their phase. The summing loop and the other loops are
+judged at four word sets at every corner: the words that put VCTRL at
+1.10 V and at 3.07 V, and the words of least and most load on SUM inside the
+output range (design notes 3.13). The least load, every word at code 0 at
+typ and slow and C1 at 224 alone at fast, gives the summing loop's worst
+margin, which is thin at typ (55.4 degrees). The margin of the transient VCE
+row is small on slow, where the base followers of the Gilbert cells need
+1.17 V of source-gate voltage at -30 C (design notes 1.18). The sensor-zero
+word X0 is chosen by the trim at each corner (codes 31 and 32 here). The
+untrimmed error uses the typical words regenerated on the current
+netlists, so at typ it equals the trimmed error.
 
 6 Mismatch
 ==========
 
 The trim runs at typical over ten fixed mismatch seeds (signoff run of
-commit 2b5548d, extracted core). The table gives the spread.
+commit 8d747ad, extracted core with its fingers merged). The table gives the
+spread.
 
 .. list-table::
    :header-rows: 1
@@ -453,61 +459,65 @@ commit 2b5548d, extracted core). The table gives the spread.
      - Offset of x after X0
      - Synthesis error after trim
    * - 1
-     - +0.040
-     - 35
-     - -0.0063
-     - 24.64 mV
+     - -0.201
+     - 19
+     - +0.0002
+     - 14.83 mV
    * - 2
-     - +0.048
-     - 35
-     - +0.0007
-     - 6.91 mV
-   * - 3
-     - +0.089
-     - 38
-     - -0.0062
-     - 12.33 mV
-   * - 4
-     - -0.154
-     - 22
-     - -0.0003
-     - 22.23 mV
-   * - 5
-     - -0.126
-     - 24
-     - -0.0055
-     - 17.32 mV
-   * - 6
-     - -0.401
-     - 6
-     - -0.0057
-     - 19.04 mV
-   * - 7
-     - -0.091
-     - 26
+     - +0.161
+     - 42
      - +0.0053
-     - 10.78 mV
+     - 9.43 mV
+   * - 3
+     - -0.153
+     - 22
+     - -0.0008
+     - 22.65 mV
+   * - 4
+     - -0.150
+     - 22
+     - +0.0027
+     - 12.70 mV
+   * - 5
+     - +0.191
+     - 44
+     - +0.0028
+     - 18.51 mV
+   * - 6
+     - +0.175
+     - 43
+     - +0.0068
+     - 13.24 mV
+   * - 7
+     - +0.004
+     - 32
+     - +0.0041
+     - 7.59 mV
    * - 8
-     - +0.032
-     - 34
-     - +0.0011
-     - 22.19 mV
+     - -0.232
+     - 16
+     - +0.0054
+     - 16.14 mV
    * - 9
-     - +0.347
-     - 55
-     - -0.0048
-     - 9.28 mV
+     - -0.254
+     - 16
+     - -0.0062
+     - 11.53 mV
    * - 10
-     - +0.373
-     - 56
-     - -0.0016
-     - 19.12 mV
+     - +0.239
+     - 47
+     - +0.0058
+     - 9.80 mV
 
-Every seed meets the 30 mV row, with 24.6 mV at worst, and X0 brings the
-zero of x within -0.0063 to +0.0053, inside the 0.008 of the project's row.
-Without X0 the zero of x lies between -0.401 and +0.373. The extracted core's
-instances are numbered anew by each layout, so these seeds draw other values
-than those of earlier revisions.
+Every seed meets the 30 mV row, with 22.7 mV at worst, and X0 brings the
+zero of x within -0.0062 to +0.0068, inside the 0.008 of the project's row.
+Without X0 the zero of x lies between -0.254 and +0.239. The merged netlist
+gives each schematic device one mismatch draw where Magic's extraction gave
+one to each finger, so these seeds draw other values than those of the
+earlier revisions (24.6 mV at worst and -0.401 to +0.373 before X0 in the
+signoff run of 4ce3f3a). Seed 8 first gave 33.8 mV on the merged netlist,
+because the trim's search could not follow a large C0 correction (design
+notes 4.14), and gives 16.1 mV since that fix.
 
 7 Wake-up, release step and hold
 ================================
@@ -515,8 +525,8 @@ than those of earlier revisions.
 The figure shows the wake bench at typical: the sequencer's wake, en, hold
 and ready, the buffer output ahead of R_H and VCTRL, over the first burst
 after reset, a power-down, a later burst and a reset in the released state
-(the wake bench in the signoff run of commit 2b5548d, extracted core, drawn
-by doc/plots.py). The two lower panels give VSUM, the buffer output and
+(the wake bench in the signoff run of commit 8d747ad, extracted core, drawn
+by doc/plots.py from that run's folders). The two lower panels give VSUM, the buffer output and
 VCTRL of the later burst against their final values in mV, over its wake-up
 and after its release.
 
@@ -528,24 +538,28 @@ then, from about 6.5 us to 7.9 us after EN, to its upper rail, while the
 core's bias lines come up (design notes 4.13). The buffer output follows it
 to 0.66 V above its final value 8.3 us after EN, and VSUM then settles with
 the summing loop's 0.67 us time constant to 0.13 mV at the release at
-typical (signoff sim of the wake bench at typ, extracted core).
+typical (signoff sim of the wake bench at typ, extracted core, with a rerun
+of its transient that also saved the core's bias lines). The cause lies in
+the core and is left to its next revision.
 
 The first burst after reset releases the hold with en, so VCTRL charges
 through R_H while the rest settles, and ready comes 402.5 us after the wake
 request with VCTRL within 0.07 mV of its final value at typical and 1.1 mV
 on slow. A later burst releases onto the held value 14 cycles after en. The
-summing node is within 0.13 mV of its final value at the release at
-typical, 0.63 mV at fast and 3.4 mV on slow, where the extracted core still
+summing node is within 0.15 mV of its final value at the release at
+typical, 0.74 mV at fast and 4.2 mV on slow, where the extracted core still
 settles about 13 us after EN (signoff/pending). At the ends of the VCTRL range
-on slow, the wake bench gives a wake-up of 16.5 us and 17.8 us and a release
-step of 0.68 mV and 0.45 mV at -9 C and 61 C (own rows wake_up_range_ends and
-release_step_range_ends).
+on slow, the wake bench gives a wake-up of 16.5 us and 18.0 us and a release
+step of 0.67 mV and 0.45 mV at -9 C and 61 C (own rows wake_up_range_ends and
+release_step_range_ends). The worst wake-up of every run is therefore
+18.0 us, at 61 C on slow, against the 20 us row. These figures come from
+the signoff run of commit 8d747ad.
 
 In power-down the switch holds VCTRL on 20 pF of cap_cmim and the varactor.
 The droop bench holds VCTRL for 1 ms at 75 C on the fast corner with word
 sets for 1.10 V and 3.07 V, and it falls by 0.09 mV and 0.38 mV. The
-power-down current is 0.64 nA at typical and 4.0 nA at fast (wake bench,
-average over 20 us of power-down).
+power-down current is 0.67 nA at typical and 4.9 nA at fast (wake bench,
+average over 20 us of power-down, signoff run of commit 8d747ad).
 
 8 Noise
 =======
@@ -555,7 +569,7 @@ leaves out sampled noise. The noise bench estimates the noise from .noise at
 typical with the typical words, with the host's 0.2 uV per root hertz on
 VREF given by a 2.41 MOhm source resistor. The figure gives the density at
 VCTRL and at the buffer output ahead of R_H in uV per root hertz (the noise
-bench in the signoff run of commit 2b5548d, extracted core, drawn by
+bench in the signoff run of commit 8d747ad, extracted core, drawn by
 doc/plots.py).
 
 .. image:: noise_typ.png
@@ -580,7 +594,7 @@ cells give one share. The table gives the share of each block at VCTRL.
      - 0.13
      - 0.30
    * - Ladders, sinks and summing amplifier
-     - 0.26
+     - 0.28
      - 0.35
    * - Buffer
      - 0.03
@@ -598,8 +612,13 @@ same run (rppd_noise_ratio of 1.01 against an ideal resistor).
 ===============================================
 
 The runs below are make targets outside CI, on the schematic netlists of
-every block, and ran on the current core. Their results are kept here,
-misses included.
+every block. Their results are kept here, misses included. They did not all
+run on the current revision. The level shifter's crossings, the trim at the
+limits of VREF and the steps of the X0 DAC ran on the current core. The
+other block benches' crossings and the sensor spread ran before the X0 DAC
+change of design notes 4.5.6 and were not rerun, and the trim at the limits
+of VREF ran before the trim's new fit after the C0 correction (design notes
+4.14).
 
 The block benches ran once at the crossings of the corners (`make
 crossings`): slow and hot (ss, 3.3 V, 75 C, wcs passives), fast and cold at
@@ -787,8 +806,6 @@ The core alone ran over 30 fixed mismatch seeds at typical with X0 at code 32
 of 0.133, inside the X0 range of -0.480 to +0.488. The X0 step spreads from
 0.0142 to 0.0159 in x.
 
-The crossings and the sensor spread above ran before the X0 DAC change and
-were not rerun after it.
 
 The steps of the X0 DAC were measured on the core alone at 22.5 C for every
 code (`make x0-steps`, schematic). At nominal the mean step is 105.4 nA of
@@ -840,7 +857,7 @@ that corner, and nothing is typed in.
 The model then runs at the trimmed words from -30 C to 75 C in 5 K steps in
 both simulators, and track_error_mv is the largest difference from the
 transistors' final sweep. The table gives it at each corner (signoff run of
-commit 2b5548d, model against the extracted core). The row of 10 mV holds at
+commit 8d747ad, model against the extracted core). The row of 10 mV holds at
 typical.
 
 .. list-table::
@@ -861,8 +878,14 @@ typical.
 
 At typical the parameters are x_gain 0.981, x_offset 0.0037, x0_step
 -0.0149, v_mid 2.109 V, drift 2.1 mV, -5.1 mV and -3.9 mV on T1 to T3,
-c0_step 5.86 mV, term gains 1.469 V, 0.600 V and 0.733 V, t_start 7.6 us,
-tau_sum 0.65 us, tau_buf 98 ns, r_hold 1.008 MOhm and c_hold 40.1 pF. At fast
+c0_step 5.86 mV, term gains 1.469 V, 0.600 V and 0.733 V, t_start 7.8 us,
+tau_sum 0.64 us, tau_buf 98 ns, r_hold 1.008 MOhm and c_hold 40.1 pF
+(same signoff run). `make model` takes the parameters from the schematic
+netlists at typical instead. Its static parameters and r_hold and c_hold
+are those above to the digits given, because the merged extraction has the
+schematic's devices, but its transient is faster without the core's wiring
+capacitance: t_start 5.5 us and tau_sum 0.47 us. Its tracking error is also
+3.53 mV (make model on commit e15f929, schematic). At fast
 the error rises towards 75 C, because the transistors' response there is not
 linear in the words, which the model's form cannot follow. The planted fault
 t3_ladder_bits_swapped moves the tracking error to 176.5 mV (faults check
@@ -943,7 +966,7 @@ writes, at nominal wiring RC.
 
 The drawn core tgen_core holds the sensor and both Gilbert cells in
 196,250 um2 with 12.6 pF of wiring capacitance (signoff run of
-signoff/tgen_core.toml on commit 2b5548d). Before the X0 DAC change of
+signoff/tgen_core.toml on commit 8d747ad). Before the X0 DAC change of
 design notes 4.5.6 it took 186,671 um2 with 11.9 pF. The 4 Q1 units sit in
 common centroid among the 32 Q2 units of a 6 x 6 array, ringed by dummies.
 The Gilbert cells' 48 units sit in two cross-coupled rows with dummies at
@@ -952,7 +975,15 @@ inside a ring of dummies. The X0 DAC sits beside the V-to-I resistor, its 65
 equal fingers spread over four rows, and the matched rppd pairs between
 dummies. The same signoff run gives zero DRC errors in the kit's deck, an
 LVS match of 254 devices and 25 ports, and a start-up ratio of 1.000 at typ,
-slow and fast for the extracted core alone. `make layout` draws, checks and
+slow and fast for the extracted core alone, on Magic's own extraction. Magic
+extracts 677 devices: 501 MOS fingers (204 NMOS, 297 PMOS), 160 npn13G2
+units of which 76 are dummies with every terminal on VSS, 15 rppd and one
+cap_cmim. The LVS count is smaller, because parallel fingers and series
+segments are merged and shorted dummies dropped before the compare. The
+macro's configuration simulates the same extraction with each device's
+fingers merged back into the schematic's 162 MOS devices and the shorted
+dummies left out (layout/merge_fingers.py, design notes 7.1), which signoff
+matches against the schematic in every run. `make layout` draws, checks and
 extracts it. The picture is drawn by layout/picture.py (`make picture`)
 from the GDS of this revision. Each device is shaded by the block it
 belongs to, the larger groups are named, and the bar gives 100 um.
@@ -1041,7 +1072,35 @@ benches/blocks.toml.
 on both configurations, and it prints its wall time and the processor time
 of everything it ran. The whole run is aimed at 30 minutes on 8 cores and
 200 processor minutes in all, so that a 2-core machine finishes inside the
-two hours that CI allows. SIGNOFF_TIME_SUMMARY
+two hours that CI allows. The table below gives both whole runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Wall time
+     - Processor time
+     - Macro's spec check
+     - Verdict
+   * - .ci/run on a clean clone of 4ce3f3a (before)
+     - 5797 s
+     - 394 min
+     - 5067 s, 373 min
+     - SIGNOFF PASS, both
+   * - .ci/run on a clean clone of 8d747ad (after)
+     - 1564 s
+     - 127 min
+     - 1163 s, 112 min
+     - SIGNOFF PASS, both
+
+Both ran with 8 cores, the shared folder beside the clone and an empty HOME.
+The processor time is the last line of `times` in .ci/run, user and system
+time of everything it ran. The before run shared the machine with other
+simulations for most of its length, so its wall time is longer than the
+3857 s of the last clean run of the earlier revision (9d0546f), while its
+processor time is not much affected. Commit 4ce3f3a is the earlier
+revision with the benches' time lines added, and 8d747ad differs from the
+final revision only in documents.
 
 The table gives the processor and wall minutes of each bench run of the
 macro's spec check, before and after the changes of design notes 7.1 to
@@ -1055,15 +1114,28 @@ with other simulations for most of its length.
 .. include:: signoff_time.rst
 
 Every figure of the macro's spec check is compared below, before and after
-the same changes. SIGNOFF_FIGURES_SUMMARY
+the same changes, from the spec/values.csv of both signoff runs. The phase
+margin of the summing loop falls from 102 to 109 degrees to 55 to 63
+degrees, and that of the other loops at fast from 60.5 to 59.7 degrees,
+because the benches now also run the word sets of least and most load on
+SUM (design notes 3.13). The untrimmed error moves because the typical words
+were regenerated on the current netlists (C2 from 164 to 165). The mismatch
+seeds draw other values on the merged netlist, and seed 8 gained from the
+trim's new fit after the C0 correction (section 6). The other figures move
+by little, the wake-up on slow from 17.26 us to 17.50 us and at 61 C from
+17.81 us to 18.00 us. They moved with the merged netlist, which gives each
+device the kit's junction areas for its w and ng where Magic gave each
+finger the areas it drew, and with the trim's changes. The two runs do not
+separate these causes.
 
 .. include:: signoff_figures.rst
 
 14 Open items
 =============
 
-signoff/pending lists every row and item that is not met, with its reason
-and best figure. The table gives them in short.
+signoff/pending lists every row and item that is not met or not built, with
+its reason and best figure. The table gives them in short (figures from the
+signoff run of commit 8d747ad unless named).
 
 .. list-table::
    :header-rows: 1
@@ -1072,7 +1144,7 @@ and best figure. The table gives them in short.
      - Best figure
      - Target
    * - VSUM 12 us after EN, slow
-     - 3.4 mV at the release, 8.1 mV at 61 C
+     - 4.2 mV at the release, 10.4 mV at 61 C
      - 0.5 mV
    * - Noise at the buffer output, typ
      - 3.17 mV rms
@@ -1081,11 +1153,11 @@ and best figure. The table gives them in short.
      - 6.1 mV at three sigma
      - 1.1 mV
    * - C0 range over the crossings
-     - moves by 25 mV
+     - moves by 25 mV (make crossings, earlier revision)
      - 1.3 V to 2.8 V at every corner
-   * - Wall time of CI
-     - 69 minutes
-     - 30 minutes
    * - Fit test of the C0 correction
      - 13.6 mV
      - 12.9 mV
+   * - Fourth-order term and quiet mode
+     - not built
+     - sections 5, 6 and 8 of the plan

@@ -873,6 +873,9 @@ the X0 DAC change of note 4.5.6, the whole of .ci/run on a clean clone of
 2b5548d took 4148 s and ended with SIGNOFF PASS for both configurations,
 3590 s of it in the macro's spec check and 397 s in its faults, while a
 wake run at slow outside CI shared the machine for its first 38 minutes.
+The changes of notes 7.1 to 7.4 brought the whole of .ci/run on a clean
+clone of 8d747ad to 1564 s and 127 processor minutes, with SIGNOFF PASS
+for both configurations (datasheet section 13.1).
 
 7.1 Fingers of the extracted core
 ---------------------------------

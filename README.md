@@ -40,36 +40,42 @@ Icarus, and the sequencer goes through the kit's stock OpenROAD flow.
 ## Results
 
 The table gives the figures of `signoff run signoff/abicheb.toml` in a clean
-clone of commit 2b5548d (.ci/run), with each figure's bench. They come from
-ngspice with tgen_core extracted from its layout and every other block on
-its schematic netlist with estimated wire loads. The drawn core is also
-judged alone by `signoff run signoff/tgen_core.toml` (zero DRC errors, LVS
-match, start-up 1.000 at every corner, 196,250 um2). doc/datasheet.rst
-gives the figures at each corner and the runs outside CI, and
-signoff/pending lists every row and item that is not met, with its reason.
+clone of commit 8d747ad (.ci/run), with each figure's bench. They come from
+ngspice with tgen_core extracted from its layout, its parallel fingers merged
+back into the schematic's devices, and every other block on its schematic
+netlist with estimated wire loads. The drawn core is also judged alone by
+`signoff run signoff/tgen_core.toml` on Magic's own extraction (zero DRC
+errors, LVS match, start-up 1.000 at every corner, 196,250 um2).
+doc/datasheet.rst gives the figures at each corner and the runs outside CI,
+and signoff/pending lists every row and item that is not met or not built,
+with its reason.
 
 | Row | Limit | Worst of typ, slow, fast | Bench |
 |---|---|---|---|
-| Synthesis error after trim | 30 mV | 7.05 mV (fast) | trim |
+| Synthesis error after trim | 30 mV | 7.07 mV (fast) | trim |
 | Synthesis error, stretch at typ | 12.5 mV | 6.83 mV | trim |
-| Synthesis error over 10 mismatch samples | 30 mV | 24.6 mV | trim |
-| Offset of x after X0, corners and 10 samples | 0.008 | 0.0049 (fast), 0.0063 | trim |
-| Untrimmed error, typical words | reported | 38.1 mV (slow) | trim |
-| Settled VCTRL with the sequencer acting | 30 mV | 7.03 mV (fast) | wake |
-| Largest VCE of an npn13G2, DC and wake transient | 1.2 V | 0.79 V (fast), 1.18 V (slow) | trim, wake |
-| Wake-up | 20 us | 17.3 us (slow) | wake |
+| Synthesis error over 10 mismatch samples | 30 mV | 22.65 mV | trim |
+| Offset of x after X0, corners and 10 samples | 0.008 | 0.0049 (fast), 0.0068 | trim |
+| Untrimmed error, typical words | reported | 41.3 mV (slow) | trim |
+| Settled VCTRL with the sequencer acting | 30 mV | 7.05 mV (fast) | wake |
+| Largest VCE of an npn13G2, DC and wake transient | 1.2 V | 0.79 V (fast), 1.17 V (slow) | trim, wake |
+| Wake-up, corners and both ends of the VCTRL range | 20 us | 17.5 us (slow), 18.0 us (slow, 61 C) | wake |
 | Release step | 3 mV | 1.51 mV (slow) | wake |
 | Hold droop over 1 ms, fast | 10 mV | 0.38 mV | droop |
-| Phase margin, summing loop | 55 deg | 102.2 deg (slow) | pm_sum |
+| Phase margin, summing loop, four word sets | 55 deg | 55.4 deg (typ, least load) | pm_sum |
 | Phase margin, buffer into R_H and 40 pF | 55 deg | 129.3 deg (fast) | pm_buf |
-| Phase margin, other loops | 55 deg | 60.5 deg (fast) | loops |
+| Phase margin, other loops, four word sets | 55 deg | 59.7 deg (fast) | loops |
 | Start-up, PTAT current over its operating point | 0.99 to 1.01 | 1.000 | startup |
 | Active current at typ | 300 uA | 199 uA | wake |
-| Power-down current at typ | 200 nA | 0.64 nA | wake |
+| Power-down current at typ | 200 nA | 0.67 nA | wake |
 | Model against transistors at typ | 10 mV | 3.53 mV | model |
 | Sequencer bench, Verilator and Icarus, reset test | 0 | 0, 0, 0 | seq |
 | Sequencer flow: route violations, setup and hold slack | 0, 0 ns, 0 ns | 0, 798.8 ns, 0.127 ns | flow |
 | Output noise 10 Hz to 100 kHz at typ | reported | 1.43 mV rms | noise |
+
+That .ci/run took 1564 s of wall time on 8 cores and 127 processor minutes,
+against 5797 s and 394 minutes before the sign-off time work (datasheet
+section 13.1).
 
 ## Tools
 
