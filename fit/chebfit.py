@@ -85,6 +85,17 @@ def _is_number(text):
         return False
 
 
+def _checked_table(name, rows, what, counted):
+    """Rows as an array, with enough points for the exchange and both ends of the temperature range."""
+    if len(rows) < 5:
+        raise FitError(f"{name}: {len(rows)} {counted}, and the exchange needs at least 5")
+    table = np.array(rows)
+    if not _covers_temperature_range(table[:, 0]):
+        raise FitError(f"{name}: the {what} runs from {table[0, 0]:g} C to {table[-1, 0]:g} C and must reach "
+                       f"both ends of the temperature range, {T_RANGE_C[0]:g} C and {T_RANGE_C[1]:g} C")
+    return table
+
+
 def _covers_temperature_range(temperature):
     return abs(temperature[0] - T_RANGE_C[0]) < 1e-6 and abs(temperature[-1] - T_RANGE_C[1]) < 1e-6
 
@@ -142,12 +153,7 @@ def read_curve(path):
             raise FitError(f"{name}:{number}: {values[1]:.3f} V at {values[0]:g} C lies outside the output range "
                            f"of {OUTPUT_RANGE_V[0]:.2f} V to {OUTPUT_RANGE_V[1]:.2f} V")
         rows.append(values)
-    if len(rows) < 5:
-        raise FitError(f"{name}: {len(rows)} points, and the exchange needs at least 5")
-    table = np.array(rows)
-    if not _covers_temperature_range(table[:, 0]):
-        raise FitError(f"{name}: the curve runs from {table[0, 0]:g} C to {table[-1, 0]:g} C and must reach "
-                       f"both ends of the temperature range, {T_RANGE_C[0]:g} C and {T_RANGE_C[1]:g} C")
+    table = _checked_table(name, rows, "curve", "points")
     return table[:, 0], table[:, 1]
 
 
@@ -310,12 +316,7 @@ def read_response(path):
         rows.append(values)
     if words is None:
         raise FitError(f"{name}: no '# words' line, so the response has no base words")
-    if len(rows) < 5:
-        raise FitError(f"{name}: {len(rows)} temperatures, and the exchange needs at least 5")
-    table = np.array(rows)
-    if not _covers_temperature_range(table[:, 0]):
-        raise FitError(f"{name}: the response runs from {table[0, 0]:g} C to {table[-1, 0]:g} C and must reach "
-                       f"both ends of the temperature range, {T_RANGE_C[0]:g} C and {T_RANGE_C[1]:g} C")
+    table = _checked_table(name, rows, "response", "temperatures")
     return Response(table[:, 0], words, table[:, 1], table[:, 2:])
 
 
