@@ -93,12 +93,15 @@ def table(before, after):
         values = [value[index] for key, value in found.items() if bench in (None, key[0])]
         return f"{sum(values):.1f}" if values else "not run"
 
+    def name(text):
+        return text.replace("_", "\\_")
+
     for key in keys:
-        lines += [f"   * - {key[0]}", f"     - {key[1]}",
+        lines += [f"   * - {name(key[0])}", f"     - {name(key[1])}",
                   f"     - {cell(before, key, 0)}", f"     - {cell(after, key, 0)}",
                   f"     - {cell(before, key, 1)}", f"     - {cell(after, key, 1)}"]
     for bench in sorted({key[0] for key in keys}) + [None]:
-        lines += [f"   * - {bench or 'every bench'}", "     - all",
+        lines += [f"   * - {name(bench) if bench else 'every bench'}", "     - all",
                   f"     - {total(before, bench, 0)}", f"     - {total(after, bench, 0)}",
                   f"     - {total(before, bench, 1)}", f"     - {total(after, bench, 1)}"]
     return "\n".join(lines) + "\n"

@@ -79,3 +79,9 @@ def test_missing_folder_and_empty_run_fail(tmp_path):
     (tmp_path / "spec" / "trim" / "typ").mkdir(parents=True)
     with pytest.raises(TimeError, match="neither command.log nor run.log"):
         signoff_time.runs(tmp_path)
+
+
+def test_underscores_are_escaped_for_rst(tmp_path):
+    command_run(tmp_path, "pm_sum", "slow_temp_-9", "1.0", "1.5")
+    text = signoff_time.table(signoff_time.runs(tmp_path), {})
+    assert "   * - pm\\_sum\n     - slow\\_temp\\_-9\n" in text
