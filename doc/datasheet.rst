@@ -1092,6 +1092,16 @@ two hours that CI allows. The table below gives both whole runs.
      - 127 min
      - 1163 s, 112 min
      - SIGNOFF PASS, both
+   * - .ci/run on a clean clone of 0594a97
+     - 1447 s
+     - 126 min
+     - 1119 s
+     - SIGNOFF PASS, both
+   * - .ci/run on a clean clone of 7746d40
+     - 973 s
+     - 79 min
+     - 715 s
+     - SIGNOFF PASS, both
 
 Both ran with 8 cores, the shared folder beside the clone and an empty HOME.
 The processor time is the last line of `times` in .ci/run, user and system
@@ -1099,8 +1109,12 @@ time of everything it ran. The before run shared the machine with other
 simulations for most of its length, so its wall time is longer than the
 3857 s of the last clean run of the earlier revision (9d0546f), while its
 processor time is not much affected. Commit 4ce3f3a is the earlier
-revision with the benches' time lines added, and 8d747ad differs from the
-final revision only in documents.
+revision with the benches' time lines added. Commits 8d747ad, 0594a97 and
+7746d40 simulate the same circuits and benches and differ only in documents,
+tests and the table generators. Their three runs took 973 s to 1564 s and
+79 to 127 processor minutes on the same kind of machine, a spread that
+follows the load of the host and that the runs themselves do not explain.
+The tables below come from the run of 8d747ad.
 
 The table gives the processor and wall minutes of each bench run of the
 macro's spec check, before and after the changes of design notes 7.1 to

@@ -74,7 +74,8 @@ with its reason.
 | Output noise 10 Hz to 100 kHz at typ | reported | 1.43 mV rms | noise |
 
 That .ci/run took 1564 s of wall time on 8 cores and 127 processor minutes,
-against 5797 s and 394 minutes before the sign-off time work (datasheet
+against 5797 s and 394 minutes before the sign-off time work, and the same
+benches took 973 s and 79 minutes on a clean clone of 7746d40 (datasheet
 section 13.1).
 
 ## Tools
