@@ -74,11 +74,6 @@ def body(x0, codes):
 # npn13G2 flagged off, and converges in about 15 iterations. The flag only
 # sets the first guess.
 
-def nodesets(nodes):
-    """.nodeset lines that start an analysis from solved node voltages."""
-    return "\n".join(f".nodeset v({node})={value:.10g}" for node, value in nodes.items())
-
-
 def start_from(nodes, codes, x0, vdd):
     """Solved node voltages with the word pins and ladder switch drives moved to codes."""
     guess = dict(nodes)
@@ -98,7 +93,7 @@ def warm(solution, codes, x0, vdd):
     nodes, bipolars = solution
     if not bipolars:
         raise BenchError("the solution names no npn13G2 to start off")
-    return nodesets(start_from(nodes, codes, x0, vdd)), "\n".join(f"alter @{device}[off] = 1" for device in bipolars)
+    return macro.nodesets(start_from(nodes, codes, x0, vdd)), "\n".join(f"alter @{device}[off] = 1" for device in bipolars)
 
 
 def solved_state(plot, name):
@@ -115,11 +110,6 @@ def solved_state(plot, name):
     return nodes["vctrl"], nodes
 
 
-def bipolar_devices(plot):
-    """Names of the bipolar devices whose inner nodes a plot holds."""
-    return sorted({match.group(1) for key in plot if (match := re.fullmatch(r"v\((q\.[^#()]+)#[^()]+\)", key))})
-
-
 def operating_point(corner, name, x0, codes, solution=None):
     """VCTRL and the solution (nodes, bipolar devices) of the released core at codes.
 
@@ -134,7 +124,7 @@ def operating_point(corner, name, x0, codes, solution=None):
     macro.run(corner, name, body(x0, codes) + "\n" + lines, f"{control}\nop\nwrite {name}.raw")
     plot = macro.read_raw(corner.folder / f"{name}.raw")[0]
     vctrl, nodes = solved_state(plot, name)
-    return vctrl, (nodes, bipolar_devices(plot))
+    return vctrl, (nodes, macro.bipolars(plot))
 
 
 def nearest(solved, vctrl):

@@ -311,11 +311,11 @@ def test_nearest_state_in_either_order():
         assert loopgain.nearest(order, 3.07)["name"] == "c0"
 
 
-def test_bipolar_devices_from_inner_nodes():
+def test_bipolars_from_inner_nodes():
     plot = {"v(q.xdut.x1.qnpn13g2#bi)": np.array([0.7]), "v(q.xdut.x1.qnpn13g2#ei)": np.array([0.0]),
             "v(q.xdut.x2.qnpn13g2#bi)": np.array([0.7]), "v(n.xdut.xm1.nsg13_hv_nmos#bi)": np.array([0.1]),
             "v(vctrl)": np.array([2.0])}
-    assert loopgain.bipolar_devices(plot) == ["q.xdut.x1.qnpn13g2", "q.xdut.x2.qnpn13g2"]
+    assert macro.bipolars(plot) == ["q.xdut.x1.qnpn13g2", "q.xdut.x2.qnpn13g2"]
 
 
 def test_warm_start_sets_nodes_and_flags_every_bipolar_off():
