@@ -908,7 +908,7 @@ there with bench values (tests/cases/seq_model_params.txt), not with
 measured parameters. A separate Icarus test (tb/abicheb_seq_reset_tb.sv)
 samples the outputs every 100 ns from a power-on reset and through resets
 in every state, and counts unknown values. The table gives the figures of
-the seq bench (signoff run).
+the seq bench (signoff run of commit 8d747ad).
 
 .. list-table::
    :header-rows: 1
@@ -935,7 +935,7 @@ design is timed at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty
 corners one at a time, with a 5 % derate on cells and nets, at the 1 MHz
 clock with 200 ns input and output budgets. The wake input enters through
 the two-stage synchroniser and is not timed. The table gives the flow bench's
-figures (signoff run).
+figures (signoff run of commit 8d747ad).
 
 .. list-table::
    :header-rows: 1
