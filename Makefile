@@ -5,6 +5,9 @@
 SHELL      := /bin/bash
 PYTHON     ?= python3
 CURVE      ?= table1
+ORDER      ?= 3
+SEED       ?= 101
+DRAWS      ?= 50
 CONFIG     := signoff/abicheb.toml
 BUILD      := build
 XSCHEMRC   := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
@@ -18,7 +21,7 @@ CORE       := ptat_sensor t2_squarer t3_multiplier
 
 export PDK := ihp-sg13g2
 
-.PHONY: all netlist rtl layout picture flow fit typ plots words responses blocks corners mc vref crossings sensor-mc x0-steps model seq test pytest signoff setup clean
+.PHONY: all netlist rtl layout picture flow fit typ plots words responses blocks corners mc mc4 mc-wide modes vref crossings sensor-mc x0-steps model seq test pytest signoff setup clean
 
 all: netlist rtl $(LAYOUT)/tgen_core.spice $(LAYOUT)/tgen_core_merged.spice
 
@@ -92,8 +95,9 @@ fit:
 	$(PYTHON) fit/fit.py $(CURVE)
 
 # The trim runs on the schematic netlists here, and its sign-off bench keeps table1.
+# ORDER=4 runs the fourth-order mode.
 typ: setup all
-	$(PYTHON) benches/trim.py --corner typ --table --curve $(CURVE)
+	$(PYTHON) benches/trim.py --corner typ --table --curve $(CURVE) --order $(ORDER)
 
 # Datasheet curves from sign-off runs of the macro configuration, each bench
 # in its own folder under build/plots. A run at one corner can miss a row
@@ -109,11 +113,15 @@ plots: setup all $(LAYOUT)/tgen_core.gds doc/tgen_core.png
 	    || echo "plots: the noise run missed a row, see $(BUILD)/plots/noise"
 	$(PYTHON) doc/plots.py
 
+# ORDER=4 writes the fourth-order mode's files
+WORDS_FILE    := fit/words_typical$(if $(filter 4,$(ORDER)),4).txt
+RESPONSE_FILE := fit/response_typ$(if $(filter 4,$(ORDER)),4).csv
+
 words: all
-	$(PYTHON) benches/trim.py --corner typ --write-words fit/words_typical.txt
+	$(PYTHON) benches/trim.py --corner typ --order $(ORDER) --write-words $(WORDS_FILE)
 
 responses: all
-	$(PYTHON) benches/trim.py --corner typ --write-response fit/response_typ.csv
+	$(PYTHON) benches/trim.py --corner typ --order $(ORDER) --write-response $(RESPONSE_FILE)
 
 # Block benches use the kit's models directly, at typical.
 blocks: netlist
@@ -127,13 +135,27 @@ blocks: netlist
 
 corners: all
 	for corner in typ slow fast; do \
-	    for bench in trim wake droop pm_sum pm_buf loops startup; do \
+	    for bench in trim wake droop pm_sum pm_buf loops startup trim4 pm_sum4; do \
 	        signoff sim $(CONFIG) $$bench --corner $$corner || exit 1; \
 	    done; \
 	done
 
 mc: all
 	signoff sim $(CONFIG) trim --corner typ --samples 10
+
+# The fourth-order mode's ten fixed seeds, with their row
+mc4: all
+	signoff sim $(CONFIG) trim4 --corner typ --samples 10 --out $(BUILD)/mc4
+
+# Both modes over DRAWS mismatch draws other than the fixed seeds, outside CI.
+# make modes then records every draw, failures and time-outs too.
+mc-wide: all
+	signoff sim $(CONFIG) trim trim4 --corner typ --samples $(DRAWS) --seed $(SEED) --out $(BUILD)/mc_wide \
+	    || echo "mc-wide: some draws missed a row or failed, see $(BUILD)/mc_wide"
+
+# Datasheet tables of both modes from the last sign-off run and make mc-wide
+modes:
+	$(PYTHON) doc/mode_tables.py $(BUILD)/signoff/abicheb doc/modes.rst --draws $(BUILD)/mc_wide --seed $(SEED)
 
 # Block benches at the crossings of the corners, failures recorded and not fatal.
 # The level shifter also runs at its own weakest case, slow_cold_high.

@@ -37,9 +37,6 @@ GROUPS = {"pm_sum": ["summing"], "pm_buf": ["buffer"], "loops": ["unit", "ptat",
 # Groups whose loops see the ladders' load on SUM or DUMP
 LOADED = {"pm_sum", "loops"}
 
-# Ladders of each word in the summer, whose switch drives follow its bits
-LADDERS = {"c0": ["c0"], "c1": ["t1p", "t1n"], "c2": ["t2p", "t2n"], "c3": ["t3p", "t3n"]}
-
 # Open-loop gain of the amplifier inside a loop, from the same AC run
 AMPLIFIERS = {
     "summing": "v(sum_out)/(v(xdut.xsummer.sum) - v(ref_dump))",
@@ -77,14 +74,15 @@ def body(x0, codes):
 def start_from(nodes, codes, x0, vdd):
     """Solved node voltages with the word pins and ladder switch drives moved to codes."""
     guess = dict(nodes)
+    moved = {}
     for pin, level in macro.word_bits(codes, x0).items():
-        word, bit = pin.lower().split("_")
-        pins = [pin.lower(), f"s{pin.lower()}"]
-        drives = [f"xdut.xsummer.xladder_{ladder}.b{bit}n" for ladder in LADDERS.get(word, [])]
-        for node in pins + drives:
-            if node not in guess:
-                raise BenchError(f"the solution has no node {node}, so its nodesets cannot follow the words")
-            guess[node] = vdd * (level if node in pins else 1 - level)
+        moved[pin.lower()] = moved[f"s{pin.lower()}"] = vdd * level
+    for (ladder, bit), level in macro.ladder_drives(codes).items():
+        moved[f"xdut.xsummer.xladder_{ladder}.b{bit}n"] = vdd * (1 - level)
+    for node, volts in moved.items():
+        if node not in guess:
+            raise BenchError(f"the solution has no node {node}, so its nodesets cannot follow the words")
+        guess[node] = volts
     return guess
 
 
@@ -144,7 +142,7 @@ def word_sets(corner, x0, base, loaded):
     start, solution = operating_point(corner, "start", x0, base)
     solved = [(start, solution)]
     gains = []
-    for word in range(4):
+    for word in range(len(base)):
         moved = macro._moved(base, word)
         solved.append(operating_point(corner, f"gain_c{word}", x0, moved, solution))
         gains.append((solved[-1][0] - start) / (moved[word] - base[word]))
@@ -159,8 +157,7 @@ def word_sets(corner, x0, base, loaded):
         sets[level] = (macro._spend(codes, goal - reached, gains, reverse=False), near)
 
     if loaded:
-        extremes = sum_load.load_extremes(sum_load.load_tables(), start, gains, base,
-                                          RANGE[0] + MARGIN, RANGE[1] - MARGIN)
+        extremes = sum_load.word_extremes(start, gains, base, RANGE[0] + MARGIN, RANGE[1] - MARGIN)
         for name, codes in extremes.items():
             guess = start + sum(gain * (code - old) for gain, code, old in zip(gains, codes, base))
             sets[name] = (codes, nearest(solved, guess))
@@ -252,11 +249,14 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Loop gain by injection at the range ends and at extreme SUM loads.")
     parser.add_argument("group", choices=sorted(GROUPS))
     parser.add_argument("--corner", help="a locked corner, when run outside the sign-off tool")
+    parser.add_argument("--order", type=int, choices=(3, 4), default=3,
+                        help="3 for the cubic mode, 4 for the fourth-order mode with M4 high")
     arguments = parser.parse_args(argv)
 
     try:
-        corner = macro.Corner(arguments.corner, arguments.group)
-        x0, base = trim.typical_words()
+        label = arguments.group + ("4" if arguments.order == 4 else "")
+        corner = macro.Corner(arguments.corner, label)
+        x0, base = trim.typical_words(arguments.order)
         sets = word_sets(corner, x0, base, arguments.group in LOADED)
         results, levels = {}, {}
         for name, (codes, solution) in sets.items():
@@ -271,7 +271,8 @@ def main(argv=None):
 
     for name, (codes, _) in sets.items():
         for word, code in enumerate(codes):
-            print(f"{name}_word_c{word} = {code}")
+            print(f"{name}_word_c{word} = {code >> 2}")
+            print(f"{name}_word_c{word}f = {code & 3}")
         macro.report(f"{name}_sum_load_per_r", sum_load.sum_load(codes), 2)
         macro.report(f"vctrl_{name}_v", levels[name])
         for loop_name, figures in results[name].items():

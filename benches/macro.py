@@ -18,13 +18,12 @@ import chebfit  # noqa: E402
 
 LIMITS = ROOT / "signoff" / "abicheb.limits.toml"
 KIT = Path(os.environ.get("PDK_ROOT", "")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
-LEAVES = ["ptat_sensor", "t2_squarer", "t3_multiplier", "coef_ladder",
+LEAVES = ["ptat_sensor", "t2_squarer", "t3_multiplier", "t4_multiplier", "coef_ladder", "word_gate",
           "sum_amp", "ref_buffer", "sh_buffer", "level_shifter"]
 LEVELS = ["tgen_core", "summer", "abicheb"]
 
 # tgen_core is a cell of the sign-off configuration, so the tool supplies it
 SUPPLIED = ["tgen_core"]
-WORDS = ["C0", "C1", "C2", "C3"]
 X0_BITS = 6
 X0_MAX = 2 ** X0_BITS - 1
 X0_MID = 32
@@ -32,8 +31,18 @@ VREF = 1.2
 TABLE = ROOT / "tests" / "fixtures" / "table1.csv"
 RESPONSE = ROOT / "fit" / "response_typ.csv"
 
+# Words. Each is a 10-bit code of its ladder, the 8-bit word Ck[7:0] on
+# bits 9 to 2 and its fine bits CkF[1:0] below. Four codes run the cubic
+# mode with M4 low, five the fourth-order mode with M4 high. In the cubic
+# mode C4's pins sit at mid-scale, so the gate in the summer must hold its
+# ladders at code 0.
+WORDS = ["C0", "C1", "C2", "C3", "C4"]
+WORD_BITS = 10
+WORD_MAX = 2 ** WORD_BITS - 1
+C4_IDLE = 512
+
 # Ladders that each word steers, as the summer names them
-LADDERS = {"c0": ["c0"], "c1": ["t1p", "t1n"], "c2": ["t2p", "t2n"], "c3": ["t3p", "t3n"]}
+LADDERS = {"c0": ["c0"], "c1": ["t1p", "t1n"], "c2": ["t2p", "t2n"], "c3": ["t3p", "t3n"], "c4": ["t4p", "t4n"]}
 
 # ngspice only warns of these, then goes on with wrong numbers
 FATAL = re.compile(r"(?im)^\s*(error\b|fatal\b|.*timestep too small|.*simulation\(s\) aborted|"
@@ -112,24 +121,48 @@ class Corner:
 # Decks
 # ============================================================================
 
+def fourth_order(codes):
+    """Whether a word set runs the fourth-order mode: five words against four."""
+    if len(codes) not in (4, 5):
+        raise BenchError(f"{len(codes)} words given, four for the cubic mode or five for the fourth-order mode")
+    return len(codes) == 5
+
+
+def pin_name(word, bit):
+    """Pin of bit 0 to 9 of a word's 10-bit code: the fine bits CkF below the 8-bit word Ck."""
+    return f"{word}F_{bit}" if bit < 2 else f"{word}_{bit - 2}"
+
+
 def word_bits(codes, x0=None):
-    """{pin: 0 or 1} of the sensor-zero word and the four coefficient words."""
+    """{pin: 0 or 1} of M4, the sensor-zero word and the five coefficient words."""
     x0 = X0_MID if x0 is None else int(x0)
     if not 0 <= x0 <= X0_MAX:
         raise BenchError(f"word X0 = {x0} is out of range")
-    bits = {f"X0_{bit}": (x0 >> bit) & 1 for bit in range(X0_BITS)}
-    for word, code in zip(WORDS, codes):
-        code = int(code)
-        if not 0 <= code <= chebfit.WORD_MAX:
-            raise BenchError(f"word {word} = {code} is out of range")
-        for bit in range(8):
-            bits[f"{word}_{bit}"] = (code >> bit) & 1
+    quartic = fourth_order(codes)
+    bits = {"M4": int(quartic)}
+    bits.update({f"X0_{bit}": (x0 >> bit) & 1 for bit in range(X0_BITS)})
+    for word, code in zip(WORDS, list(codes) + ([] if quartic else [C4_IDLE])):
+        if isinstance(code, bool) or int(code) != code or not 0 <= code <= WORD_MAX:
+            raise BenchError(f"word {word} = {code} is not a code from 0 to {WORD_MAX}")
+        for bit in range(WORD_BITS):
+            bits[pin_name(word, bit)] = (int(code) >> bit) & 1
     return bits
 
 
+def ladder_drives(codes):
+    """{(ladder, bit): 0 or 1} of every ladder's switch input, C4's after the M4 gate."""
+    quartic = fourth_order(codes)
+    drives = {}
+    for word, code in zip(WORDS, list(codes) + ([] if quartic else [0])):
+        for ladder in LADDERS[word.lower()]:
+            for bit in range(WORD_BITS):
+                drives[(ladder, bit)] = (int(code) >> bit) & 1
+    return drives
+
+
 def word_pins():
-    pins = [f"X0_{bit}" for bit in range(X0_BITS - 1, -1, -1)]
-    return " ".join(pins + [f"{word}_{bit}" for word in WORDS for bit in range(7, -1, -1)])
+    pins = ["M4"] + [f"X0_{bit}" for bit in range(X0_BITS - 1, -1, -1)]
+    return " ".join(pins + [pin_name(word, bit) for word in WORDS for bit in range(WORD_BITS - 1, -1, -1)])
 
 
 def word_sources(codes, x0=None):
@@ -234,10 +267,9 @@ def at_words(start, codes, vdd, x0=None):
         return moved
     for pin, level in word_bits(codes, x0).items():
         moved[pin.lower()] = moved[f"s{pin.lower()}"] = vdd if level else 0.0
-        word, bit = pin.lower().split("_")
-        for ladder in LADDERS.get(word, []):
-            for node in [node for node in start if node.endswith(f".xladder_{ladder}.b{bit}n")]:
-                moved[node] = 0.0 if level else vdd
+    for (ladder, bit), level in ladder_drives(codes).items():
+        for node in [node for node in start if node.endswith(f".xladder_{ladder}.b{bit}n")]:
+            moved[node] = 0.0 if level else vdd
     return moved
 
 
@@ -358,11 +390,16 @@ def _voltage(plot, node):
 # Target
 # ============================================================================
 
-def target():
-    """Chebyshev coefficients of the minimax cubic of table1."""
+def target(order=3):
+    """Chebyshev coefficients of the minimax cubic, or quartic, of the target curve."""
     temperature, vctrl = chebfit.read_curve(TABLE)
-    coefficients, _ = chebfit.target_cubic(temperature, vctrl)
+    coefficients, _ = chebfit.target_polynomial(temperature, vctrl, order)
     return coefficients
+
+
+def target_at(temperature_c, order=3):
+    """The target polynomial at the given temperatures, volts."""
+    return chebfit.evaluate(target(order), temperature_c)
 
 
 def report(name, value, digits=3):
@@ -419,7 +456,8 @@ def word_gains(corner, base, x0):
     except chebfit.FitError as problem:
         raise BenchError(str(problem)) from None
     start = float(response.predict(base, corner.temp))
-    gains = [float(np.interp(corner.temp, response.temperature_c, response.gain[:, word])) for word in range(4)]
+    gains = [float(np.interp(corner.temp, response.temperature_c, response.gain[:, word]))
+             for word in range(len(base))]
     if max(abs(gain) for gain in gains) < 1e-4:
         raise BenchError("no word moves VCTRL by 0.1 mV per code")
     return start, gains
@@ -439,10 +477,10 @@ def level_words(corner, goal_v, base, start, gains, x0):
 
 def _spend(codes, change, gains, reverse):
     """Move the words to change VCTRL, largest gain first or smallest first."""
-    for word in sorted(range(4), key=lambda index: abs(gains[index]), reverse=reverse):
+    for word in sorted(range(len(codes)), key=lambda index: abs(gains[index]), reverse=reverse):
         if abs(change) < 1e-3 or abs(gains[word]) < 1e-5:
             continue
-        moved = int(np.clip(round(codes[word] + change / gains[word]), 0, chebfit.WORD_MAX))
+        moved = int(np.clip(round(codes[word] + change / gains[word]), 0, WORD_MAX))
         change -= gains[word] * (moved - codes[word])
         codes[word] = moved
     return codes
@@ -451,5 +489,5 @@ def _spend(codes, change, gains, reverse):
 def _moved(codes, word):
     moved = list(codes)
     step = chebfit.WORD_STEP
-    moved[word] = moved[word] + step if moved[word] + step <= chebfit.WORD_MAX else moved[word] - step
+    moved[word] = moved[word] + step if moved[word] + step <= WORD_MAX else moved[word] - step
     return moved

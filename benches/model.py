@@ -22,16 +22,17 @@ from macro import BenchError  # noqa: E402
 MODEL = macro.ROOT / "rtl" / "abicheb_model.sv"
 NAMES = ["x_gain", "x_offset", "x0_step", "v_mid", "drift_t1", "drift_t2", "drift_t3", "c0_step",
          "t1_gain", "t1_offset", "t2_gain", "t2_offset", "t3_gain", "t3_offset",
-         "t_start", "tau_sum", "tau_buf", "r_hold", "c_hold", "i_droop"]
+         "t_start", "tau_sum", "tau_buf", "r_hold", "c_hold", "i_droop",
+         "order", "drift_t4", "t4_gain", "t4_offset"]
 
 # Constants of the model's x, exactly as the model writes them
 KELVIN = 273.15
 CENTRE_K = 295.65
 LEVER = 5.63
 X0_CENTRE = 31.5
-C0_CENTRE = 128
-TERM_CENTRE = 127.5
-TERM_SCALE = 128
+C0_CENTRE = 512
+TERM_CENTRE = 511.5
+TERM_SCALE = 512
 
 # The second X0 code of the x0_step sweep lies this far from the trimmed one
 X0_SHIFT = 16
@@ -70,17 +71,20 @@ def normalised(temperature_c, x_gain=1.0, shift=0.0):
     return x_gain * LEVER * ((temperature_c + KELVIN) / CENTRE_K - 1) + shift
 
 
-def chebyshev(x):
-    """Columns T1, T2, T3 of x."""
+def chebyshev(x, terms=3):
+    """Columns T1 to T<terms> of x, by the recurrence."""
     x = np.asarray(x, dtype=float)
-    return np.column_stack([x, 2 * x ** 2 - 1, 4 * x ** 3 - 3 * x])
+    columns = [np.ones_like(x), x]
+    while len(columns) <= terms:
+        columns.append(2 * x * columns[-1] - columns[-2])
+    return np.column_stack(columns[1:terms + 1])
 
 
 def _terms_at(temperature_c, responses, x_gain, shift):
     """Gain and offset of each term by linear least squares for one x, and the residuals."""
-    basis = chebyshev(normalised(temperature_c, x_gain, shift))
+    basis = chebyshev(normalised(temperature_c, x_gain, shift), responses.shape[1])
     gains, offsets, residuals = [], [], []
-    for term in range(3):
+    for term in range(responses.shape[1]):
         columns = np.column_stack([basis[:, term], np.ones(len(basis))])
         solution, *_ = np.linalg.lstsq(columns, responses[:, term], rcond=None)
         gains.append(float(solution[0]))
@@ -112,17 +116,19 @@ def _start(temperature_c, responses):
 def fit_terms(temperature_c, responses):
     """x and the three terms from the term responses.
 
-    responses holds, for each temperature, VCTRL per unit weight of C1, C2
-    and C3. x = x_gain u + shift and the terms gain Tk(x) + offset are found
-    together by least squares over all three responses: Gauss-Newton in
+    responses holds, for each temperature, VCTRL per unit weight of C1 to C3,
+    and C4 in the fourth-order mode. x = x_gain u + shift and the terms
+    gain Tk(x) + offset are found together by least squares over every
+    response: Gauss-Newton in
     x_gain and shift, with each term's gain and offset solved linearly at
     every pass. x_gain is positive, because x rises with temperature, and
     the terms keep the signs they were measured with.
     """
     temperature_c = np.asarray(temperature_c, dtype=float)
     responses = np.asarray(responses, dtype=float)
-    if responses.shape != (len(temperature_c), 3) or len(temperature_c) < 6:
-        raise BenchError("the term fit needs three responses at six or more temperatures")
+    if responses.ndim != 2 or responses.shape[0] != len(temperature_c) or responses.shape[1] not in (3, 4) \
+            or len(temperature_c) < 6:
+        raise BenchError("the term fit needs three or four responses at six or more temperatures")
     if not np.all(np.isfinite(responses)) or not np.all(np.isfinite(temperature_c)):
         raise BenchError("a term response is not a number")
 
@@ -154,18 +160,21 @@ def term_weight(code):
 
 def term_values(temperature_c, terms, shift=None):
     """VCTRL per unit weight of each term, as the model gives it."""
-    basis = chebyshev(normalised(temperature_c, terms["x_gain"], terms["shift"] if shift is None else shift))
+    basis = chebyshev(normalised(temperature_c, terms["x_gain"], terms["shift"] if shift is None else shift),
+                      len(terms["gains"]))
     return basis * np.array(terms["gains"]) + np.array(terms["offsets"])
 
 
 def drift_values(temperature_c, terms, drift, shift=None):
-    """Common-mode drift of the summing node, drift_t1 T1(x) + drift_t2 T2(x) + drift_t3 T3(x)."""
-    basis = chebyshev(normalised(temperature_c, terms["x_gain"], terms["shift"] if shift is None else shift))
+    """Common-mode drift of the summing node, drift_t1 T1(x) + drift_t2 T2(x) + ..., one term a word."""
+    basis = chebyshev(normalised(temperature_c, terms["x_gain"], terms["shift"] if shift is None else shift),
+                      len(drift))
     return basis @ np.asarray(drift, dtype=float)
 
 
-def static_vctrl(temperature_c, words, v_mid, c0_step, terms, shift=None, drift=(0.0, 0.0, 0.0)):
-    """The model's static VCTRL at words C0..C3."""
+def static_vctrl(temperature_c, words, v_mid, c0_step, terms, shift=None, drift=None):
+    """The model's static VCTRL at words C0..C3, or C0..C4 in the fourth-order mode."""
+    drift = [0.0] * len(terms["gains"]) if drift is None else drift
     weights = term_weight(words[1:])
     return (v_mid + drift_values(temperature_c, terms, drift, shift) + c0_step * (words[0] - C0_CENTRE)
             + term_values(temperature_c, terms, shift) @ weights)
@@ -196,14 +205,15 @@ def static_parameters(response):
     temperature = response.temperature_c
     c0_step = float(np.mean(response.gain[:, 0]))
     terms = fit_terms(temperature, TERM_SCALE * response.gain[:, 1:])
+    count = len(terms["gains"])
     words = response.words
     left = (response.nominal - c0_step * (words[0] - C0_CENTRE)
             - term_values(temperature, terms) @ term_weight(words[1:]))
     if len(left) < 6 or not np.all(np.isfinite(left)):
         raise BenchError("the nominal sweep needs finite values at six or more temperatures")
 
-    # Drift on T1 to T3
-    basis = chebyshev(normalised(temperature, terms["x_gain"], terms["shift"]))
+    # Drift on T1 to T3, and T4 in the fourth-order mode
+    basis = chebyshev(normalised(temperature, terms["x_gain"], terms["shift"]), count)
     columns = np.column_stack([np.ones(len(left)), basis])
     solution, *_ = np.linalg.lstsq(columns, left, rcond=None)
     drift = solution[1:]
@@ -214,7 +224,7 @@ def static_parameters(response):
             "drift_range": float(np.ptp(left)), "drift_left": float(np.ptp(kept))}
 
 
-def x0_step(temperature_c, words, measured_change, codes, v_mid, c0_step, terms, drift=(0.0, 0.0, 0.0)):
+def x0_step(temperature_c, words, measured_change, codes, v_mid, c0_step, terms, drift=None):
     """Shift of x per X0 code from the change of VCTRL between two X0 codes.
 
     Least squares of the measured change against the model's, Gauss-Newton
@@ -439,7 +449,14 @@ def read_parameters(path):
 # ============================================================================
 
 def testbench(temperatures, x0, codes, settle_ns):
-    """Model released at the given words, settled at each temperature in turn."""
+    """Model released at the given 10-bit words, settled at each temperature in turn.
+
+    Four words run the cubic mode, with C4 at mid-scale behind its gate, and
+    five the fourth-order mode.
+    """
+    quartic = macro.fourth_order(codes)
+    words = list(codes) + ([] if quartic else [macro.C4_IDLE])
+    ports = ", ".join(f".C{index}({code >> 2}), .C{index}F(2'd{code & 3})" for index, code in enumerate(words))
     lines = [
         "// model_tb.sv  Static sweep of abicheb_model",
         "// Generated by benches/model.py; do not edit.",
@@ -448,7 +465,8 @@ def testbench(temperatures, x0, codes, settle_ns):
         "    real vctrl, temperature;",
         "    logic en = 1'b0, hold = 1'b1;",
         "    abicheb_model dut (.VDDA(3.3), .VDDD(1.2), .VSS(0.0), .VREF(1.2), .EN(en), .HOLD(hold),",
-        f"        .X0(6'd{x0}), .C0(8'd{codes[0]}), .C1(8'd{codes[1]}), .C2(8'd{codes[2]}), .C3(8'd{codes[3]}),",
+        f"        .M4(1'b{int(quartic)}), .X0(6'd{x0}),",
+        f"        {ports},",
         "        .TEMP(temperature), .VCTRL(vctrl));",
         "    initial begin",
         f"        temperature = {temperatures[0]:.3f};",
@@ -531,19 +549,18 @@ def track_error(model, transistors):
 # Bench
 # ============================================================================
 
-def extract(corner):
+def extract(corner, order):
     """Trim, final sweep, block parameters, timing. Returns the parameters, X0, words and the final sweep."""
-    towards = trim.typical_words()[1]
+    towards = trim.typical_words(order)[1]
     code, words, fit = trim.trim(corner, towards)
-    plots, _, _ = trim.final_sweeps(corner, [(code, words)])
-    final = trim.vctrl(plots[0])
+    final = trim.vctrl(fit["final"])
 
     response = fit["response"]
     static = static_parameters(response)
     terms = static["terms"]
 
     # x0_step from the C1 sweep of the trim, moved to a second X0 code
-    sets, _, _ = trim.stepped_sets(list(trim.MIDSCALE), towards)
+    sets, _, _ = trim.stepped_sets(trim.midscale(order), towards)
     words_x0 = sets[1]
     other = code + X0_SHIFT if code + X0_SHIFT <= macro.X0_MAX else code - X0_SHIFT
     moved, _ = trim.sweeps(corner, "model_x0", [words_x0], other)
@@ -562,7 +579,9 @@ def extract(corner):
         "v_mid": static["v_mid"],
         "c0_step": static["c0_step"],
     }
-    for index in range(3):
+    # The cubic mode has no T4 term, and its M4 gate keeps C4 off
+    parameters.update({"order": order, "drift_t4": 0.0, "t4_gain": 0.0, "t4_offset": 0.0})
+    for index in range(order):
         parameters[f"drift_t{index + 1}"] = static["drift"][index]
         parameters[f"t{index + 1}_gain"] = terms["gains"][index]
         parameters[f"t{index + 1}_offset"] = terms["offsets"][index]
@@ -577,10 +596,12 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Model parameters from the transistors, and the model against them.")
     parser.add_argument("--corner", help="a locked corner, when run outside the sign-off tool")
     parser.add_argument("--folder", help="run folder, when run outside the sign-off tool")
+    parser.add_argument("--order", type=int, choices=(3, 4), default=3,
+                        help="3 for the cubic mode, 4 for the fourth-order mode with M4 high")
     arguments = parser.parse_args(argv)
 
     try:
-        corner = macro.Corner(arguments.corner)
+        corner = macro.Corner(arguments.corner, "model4" if arguments.order == 4 else None)
         if arguments.folder and not corner.signoff:
             folder = Path(arguments.folder).resolve()
             folder.mkdir(parents=True, exist_ok=True)
@@ -589,7 +610,7 @@ def main(argv=None):
         if not MODEL.is_file():
             raise BenchError(f"{MODEL.relative_to(macro.ROOT)} is missing")
 
-        parameters, code, words, final, review = extract(corner)
+        parameters, code, words, final, review = extract(corner, arguments.order)
         parameter_file = corner.folder / "abicheb_params.txt"
         write_parameters(parameter_file, parameters, corner.name)
         read_parameters(parameter_file)
@@ -605,7 +626,8 @@ def main(argv=None):
 
     print(f"x0_code = {code}")
     for index, word in enumerate(words):
-        print(f"word_c{index} = {word}")
+        print(f"word_c{index} = {word >> 2}")
+        print(f"word_c{index}f = {word & 3}")
     macro.report("track_error_mv", 1e3 * max(error_verilator, error_icarus), 2)
     macro.report("track_error_verilator_mv", 1e3 * error_verilator, 2)
     macro.report("track_error_icarus_mv", 1e3 * error_icarus, 2)

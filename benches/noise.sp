@@ -11,6 +11,8 @@ noise: output noise of VCTRL and of the buffer output, released, at the typical 
 .include ../build/xschem/ptat_sensor.spice
 .include ../build/xschem/t2_squarer.spice
 .include ../build/xschem/t3_multiplier.spice
+.include ../build/xschem/t4_multiplier.spice
+.include ../build/xschem/word_gate.spice
 .include ../build/xschem/coef_ladder.spice
 .include ../build/xschem/sum_amp.spice
 .include ../build/xschem/ref_buffer.spice
@@ -24,8 +26,9 @@ noise: output noise of VCTRL and of the buffer output, released, at the typical 
 .param vdd  = 3.3
 .param vddd = 1.2
 
-* Codes of fit/words_typical.txt, which a test holds equal
-.param x0 = 32 c0 = 128 c1 = 204 c2 = 165 c3 = 52
+* Codes of fit/words_typical.txt, which a test holds equal. The fourth-order
+* mode is off and C4 sits at mid-scale behind its gate.
+.param x0 = 32 c0 = 512 c1 = 816 c2 = 660 c3 = 208 c4 = 512 m4 = 0
 .option reltol=1e-4 method=gear
 
 * ============================================================================
@@ -41,21 +44,25 @@ Ven   en_host   0 {vddd}
 Ren   en_host   en 1k
 Vhold hold_host 0 0
 Rhold hold_host hold 1k
-xwx0 x0_7 x0_6 X0_5 X0_4 X0_3 X0_2 X0_1 X0_0 word_source code={x0} level={vdd}
-xw0 C0_7 C0_6 C0_5 C0_4 C0_3 C0_2 C0_1 C0_0 word_source code={c0} level={vdd}
-xw1 C1_7 C1_6 C1_5 C1_4 C1_3 C1_2 C1_1 C1_0 word_source code={c1} level={vdd}
-xw2 C2_7 C2_6 C2_5 C2_4 C2_3 C2_2 C2_1 C2_0 word_source code={c2} level={vdd}
-xw3 C3_7 C3_6 C3_5 C3_4 C3_3 C3_2 C3_1 C3_0 word_source code={c3} level={vdd}
+Vm4   m4_host   0 {m4*vdd}
+Rm4   m4_host   M4 10k
+xwx0 x0_9 x0_8 x0_7 x0_6 X0_5 X0_4 X0_3 X0_2 X0_1 X0_0 word_source code={x0} level={vdd}
+xw0 C0_7 C0_6 C0_5 C0_4 C0_3 C0_2 C0_1 C0_0 C0F_1 C0F_0 word_source code={c0} level={vdd}
+xw1 C1_7 C1_6 C1_5 C1_4 C1_3 C1_2 C1_1 C1_0 C1F_1 C1F_0 word_source code={c1} level={vdd}
+xw2 C2_7 C2_6 C2_5 C2_4 C2_3 C2_2 C2_1 C2_0 C2F_1 C2F_0 word_source code={c2} level={vdd}
+xw3 C3_7 C3_6 C3_5 C3_4 C3_3 C3_2 C3_1 C3_0 C3F_1 C3F_0 word_source code={c3} level={vdd}
+xw4 C4_7 C4_6 C4_5 C4_4 C4_3 C4_2 C4_1 C4_0 C4F_1 C4F_0 word_source code={c4} level={vdd}
 
 * ============================================================================
 * Macro and varactor
 * ============================================================================
-xdut vdda vddd 0 vref en hold
+xdut vdda vddd 0 vref en hold M4
 + X0_5 X0_4 X0_3 X0_2 X0_1 X0_0
-+ C0_7 C0_6 C0_5 C0_4 C0_3 C0_2 C0_1 C0_0
-+ C1_7 C1_6 C1_5 C1_4 C1_3 C1_2 C1_1 C1_0
-+ C2_7 C2_6 C2_5 C2_4 C2_3 C2_2 C2_1 C2_0
-+ C3_7 C3_6 C3_5 C3_4 C3_3 C3_2 C3_1 C3_0
++ C0_7 C0_6 C0_5 C0_4 C0_3 C0_2 C0_1 C0_0 C0F_1 C0F_0
++ C1_7 C1_6 C1_5 C1_4 C1_3 C1_2 C1_1 C1_0 C1F_1 C1F_0
++ C2_7 C2_6 C2_5 C2_4 C2_3 C2_2 C2_1 C2_0 C2F_1 C2F_0
++ C3_7 C3_6 C3_5 C3_4 C3_3 C3_2 C3_1 C3_0 C3F_1 C3F_0
++ C4_7 C4_6 C4_5 C4_4 C4_3 C4_2 C4_1 C4_0 C4F_1 C4F_0
 + vctrl abicheb
 Cvaractor vctrl 0 20p
 

@@ -8,9 +8,15 @@ import numpy as np
 
 from macro import BenchError
 
-BITS = 8
+BITS = 10
 CODES = 2 ** BITS
-WORDS = 4
+WORDS = 5
+
+# The two fine bits below each 8-bit word can open a path from SUM to DUMP
+# through the whole ladder, so they count for the load as much as any bit.
+# The search for extreme loads runs on the 8-bit words, each with the fine
+# bits that load it least, or most.
+FINE = 4
 
 
 # ============================================================================
@@ -43,7 +49,7 @@ def ladder_conductance(legs, terminated):
 
 
 def word_load(word, code):
-    """SUM conductance of the ladders of one word at one code, in units of 1/R.
+    """SUM conductance of the ladders of one word at one 10-bit code, in units of 1/R.
 
     A term word drives an N-side ladder, whose legs reach SUM where a bit is
     set, and a P-side ladder with SUM and DUMP swapped, whose legs and
@@ -62,16 +68,57 @@ def word_load(word, code):
 
 
 def sum_load(codes):
-    """SUM conductance of all ladders at the words C0 to C3, in units of 1/R."""
-    if len(codes) != WORDS:
-        raise BenchError(f"{len(codes)} words given, C0 to C3 needed")
+    """SUM conductance of all ladders, in units of 1/R.
+
+    Four words run the cubic mode, where the M4 gate holds C4's ladders at
+    code 0, which puts none of their legs between SUM and DUMP.
+    """
+    if len(codes) not in (WORDS - 1, WORDS):
+        raise BenchError(f"{len(codes)} words given, C0 to C3 or C0 to C4 needed")
     return sum(word_load(word, code) for word, code in enumerate(codes))
 
 
 @cache
-def load_tables():
-    """word_load of every word at every code."""
-    return tuple(np.array([word_load(word, code) for code in range(CODES)]) for word in range(WORDS))
+def fine_table(word):
+    """word_load of one word at every 10-bit code."""
+    return np.array([word_load(word, code) for code in range(CODES)])
+
+
+@cache
+def load_tables(sense="least"):
+    """word_load of C0 to C3 at each 8-bit word with its extreme fine bits, and those fine bits."""
+    pick = np.argmin if sense == "least" else np.argmax
+    tables, fine = [], []
+    for word in range(4):
+        grouped = fine_table(word).reshape(-1, FINE)
+        chosen = pick(grouped, axis=1)
+        tables.append(grouped[np.arange(len(grouped)), chosen])
+        fine.append(chosen)
+    return tuple(tables), tuple(fine)
+
+
+def word_extremes(start, gains, base, low, high):
+    """10-bit word sets of least and most SUM load with VCTRL from low to high.
+
+    gains are volts per 10-bit code. C0 to C3 are searched on their 8-bit
+    words, each with the fine bits of its extreme load. In the fourth-order
+    mode C4 takes the code of least, or most, load of its own ladders first,
+    and the other words keep VCTRL in range with it.
+    """
+    if len(gains) != len(base) or len(base) not in (WORDS - 1, WORDS):
+        raise BenchError("the load search needs the gains and base codes of four or five words")
+    found = {}
+    for sense, pick in (("least", np.argmin), ("most", np.argmax)):
+        offset, extra = start, []
+        if len(base) == WORDS:
+            code = int(pick(fine_table(WORDS - 1)))
+            offset += gains[-1] * (code - base[-1])
+            extra = [code]
+        tables, fine = load_tables(sense)
+        coarse = load_extremes(tables, offset, [FINE * gain for gain in gains[:4]],
+                               [value / FINE for value in base[:4]], low, high)
+        found[sense] = [FINE * code + int(fine[word][code]) for word, code in enumerate(coarse[sense])] + extra
+    return found
 
 
 # ============================================================================
@@ -86,7 +133,7 @@ def load_extremes(tables, start, gains, base, low, high):
     keeps VCTRL in range, so the result is exact for that prediction. Ties go
     to the first word set in code order.
     """
-    if len(tables) != WORDS or len(gains) != WORDS or len(base) != WORDS:
+    if len(tables) != 4 or len(gains) != 4 or len(base) != 4:
         raise BenchError("the load search needs tables, gains and base codes of four words")
     if not low < high:
         raise BenchError(f"the VCTRL range {low} V to {high} V is empty")

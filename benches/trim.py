@@ -4,6 +4,7 @@
 # ----------------------------------------------------------------------------
 
 import argparse
+import shutil
 import sys
 import tomllib
 from pathlib import Path
@@ -20,12 +21,11 @@ TEMPERATURES = np.arange(-30.0, 75.1, 5.0)
 # The sweep runs downwards, because the operating point converges far more
 # easily at 75 C and each colder point then starts from its neighbour.
 SWEEP = "dc temp 75 -30 -5"
-CORRECTION = "dc temp 75 25 -5"
 RANGE = (1.10, 3.07)
 MARGIN = 0.1
-MIDSCALE = [128, 128, 128, 128]
-WORDS_TYPICAL = macro.ROOT / "fit" / "words_typical.txt"
-RESPONSE_TYPICAL = macro.ROOT / "fit" / "response_typ.csv"
+MIDSCALE = 512
+WORDS_TYPICAL = {3: macro.ROOT / "fit" / "words_typical.txt", 4: macro.ROOT / "fit" / "words_typical4.txt"}
+RESPONSE_TYPICAL = {3: macro.ROOT / "fit" / "response_typ.csv", 4: macro.ROOT / "fit" / "response_typ4.csv"}
 CONFIG = macro.ROOT / "signoff" / "abicheb.toml"
 
 # Sensor zero. x is 5.63 (T/Tz - 1) for a PTAT scale set by its zero Tz, and
@@ -44,7 +44,7 @@ X0_PASSES = 3
 ITERATIONS = ".option itl1=400 itl2=400"
 
 # Full-scale spans of the words at VCTRL, volts, used only to re-centre C0
-SPANS = np.array([1.2, 2.88, 1.152, 1.382])
+SPANS = np.array([1.2, 2.88, 1.152, 1.382, 0.3])
 
 
 # ============================================================================
@@ -111,22 +111,28 @@ def check_range(plot, what):
 # Trim
 # ============================================================================
 
+def midscale(order=3):
+    """Mid-scale 10-bit codes of the words of a mode."""
+    return [MIDSCALE] * (order + 1)
+
+
 def stepped_sets(nominal, towards):
-    """Each word moved by 48 codes towards its expected value, C0 re-centred to keep the sweep in range."""
+    """Each word moved by 48 codes of its 8-bit word towards its expected value, C0 re-centred to keep the sweep in range."""
     x = chebfit.normalised(TEMPERATURES)
-    terms = chebfit.chebyshev_terms(x)
+    terms = chebfit.chebyshev_terms(x, len(nominal) - 1)
+    scale = macro.WORD_MAX + 1
     sets, steps, recentre = [], [], []
-    for word in range(4):
+    for word in range(len(nominal)):
         codes = list(nominal)
         step = chebfit.WORD_STEP if towards[word] >= nominal[word] else -chebfit.WORD_STEP
-        if not 0 <= codes[word] + step <= chebfit.WORD_MAX:
+        if not 0 <= codes[word] + step <= macro.WORD_MAX:
             step = -step
         codes[word] += step
         shift = 0
         if word:
-            moved = step * SPANS[word] / 256 * terms[:, word]
-            shift = -int(round((moved.max() + moved.min()) / 2 / (SPANS[0] / 256)))
-            codes[0] = int(np.clip(codes[0] + shift, 0, chebfit.WORD_MAX))
+            moved = step * SPANS[word] / scale * terms[:, word]
+            shift = -int(round((moved.max() + moved.min()) / 2 / (SPANS[0] / scale)))
+            codes[0] = int(np.clip(codes[0] + shift, 0, macro.WORD_MAX))
             shift = codes[0] - nominal[0]
         sets.append(codes)
         steps.append(step)
@@ -134,12 +140,16 @@ def stepped_sets(nominal, towards):
     return sets, steps, recentre
 
 
-def typical_words(path=WORDS_TYPICAL):
-    """X0 and the four words fitted once at typical."""
+def typical_words(order=3):
+    """X0 and the words fitted once at typical in one mode."""
+    path = WORDS_TYPICAL[order]
     try:
-        return chebfit.read_words(path, "missing; 'make words' writes it at typical")
+        x0, words = chebfit.read_words(path, "missing; 'make words' writes it at typical")
     except chebfit.FitError as problem:
         raise BenchError(str(problem)) from None
+    if len(words) != order + 1:
+        raise BenchError(f"{chebfit.shown(path)} holds {len(words)} words, and order {order} needs {order + 1}")
+    return x0, words
 
 
 # ============================================================================
@@ -171,8 +181,14 @@ def next_x0(code, offset):
 
 
 def trim(corner, towards):
-    """X0, block runs, fit, search, C0 correction. Returns X0, the words and the figures of the fit."""
-    nominal = list(MIDSCALE)
+    """X0, block runs, fit, search and final sweeps. Returns X0, the words and the figures of the trim.
+
+    Four words in towards run the cubic mode, five the fourth-order mode.
+    The final sweep at the searched words then moves the model onto what it
+    measured at every temperature, and where the search on that model finds
+    other words, a second final sweep runs and the better of the two is kept.
+    """
+    nominal = midscale(len(towards) - 1)
     sets, steps, recentre = stepped_sets(nominal, towards)
     every_plot = []
 
@@ -204,44 +220,57 @@ def trim(corner, towards):
     code, offset, (base_plot, c1_plot) = min(passes, key=lambda entry: abs(entry[1]))
 
     # Remaining block runs at that X0
-    plots, nodes = sweeps(corner, "blocks", [sets[2], sets[3]], code)
-    for plot, codes in zip(plots, [sets[2], sets[3]]):
+    plots, nodes = sweeps(corner, "blocks", sets[2:], code)
+    for plot, codes in zip(plots, sets[2:]):
         check_range(plot, f"the sweep at X0 {code} and words {codes}")
     every_plot += plots
     stepped = [None, c1_plot] + plots
 
     # Affine response of VCTRL in the words
     base = vctrl(base_plot)
-    gain = np.zeros((len(TEMPERATURES), 4))
+    gain = np.zeros((len(TEMPERATURES), len(nominal)))
     gain[:, 0] = gain_c0
-    for word in (1, 2, 3):
+    for word in range(1, len(nominal)):
         gain[:, word] = (vctrl(stepped[word]) - base - recentre[word] * gain[:, 0]) / steps[word]
     response = chebfit.Response(TEMPERATURES, nominal, base, gain)
 
-    # Fit at the table's temperatures
-    table_temperatures, _ = chebfit.read_curve(macro.TABLE)
-    rows = [int(np.argmin(np.abs(TEMPERATURES - value))) for value in table_temperatures]
-    coefficients = macro.target()
-    fitted = chebfit.Response(TEMPERATURES[rows], nominal, base[rows], gain[rows])
-    words, _, residual = fit_words(fitted, chebfit.evaluate_cubic(coefficients, TEMPERATURES[rows]))
+    # Fit and search at every temperature of the final sweep
+    target = macro.target_at(TEMPERATURES, len(nominal) - 1)
+    words, _, residual = fit_words(response, target)
+    final = final_sweep(corner, "final_0", code, words)
+    every_plot.append(final)
+    kept = {"words": words, "plot": final, "error": error_of(final, target)}
 
-    # C0 correction against the model at 25 C, then the search again
-    # The point is reached from 75 C, because one mismatch sample of the
-    # extracted core found no operating point when it started at 25 C.
-    point, _ = sweeps(corner, "correction", [list(words)], code, CORRECTION)
-    at_25 = np.flatnonzero(np.isclose(point[0]["temp-sweep"], 25.0))
-    if len(at_25) != 1:
-        raise BenchError("the correction sweep has no point at 25 C")
-    # The correction can be several C0 codes, which a search of one code
-    # around the old words cannot follow, so the words are fitted again.
-    chebfit.correct_constant(fitted, words, float(vctrl(point[0])[at_25[0]]), 25.0)
-    words, model_error, _ = fit_words(fitted, chebfit.evaluate_cubic(coefficients, TEMPERATURES[rows]))
+    # Model moved onto the final sweep, then the search again
+    followed = chebfit.follow_sweep(response, words, vctrl(final))
+    moved_words, predicted, continuous = fit_words(followed, target)
+    if list(moved_words) != list(words):
+        second = final_sweep(corner, "final_1", code, moved_words)
+        every_plot.append(second)
+        if error_of(second, target) < kept["error"]:
+            kept = {"words": moved_words, "plot": second, "error": error_of(second, target)}
+    else:
+        predicted = kept["error"]
+    kept_predicted = predicted if list(kept["words"]) == list(moved_words) else kept["error"]
+    shutil.copy(corner.folder / ("final_1.raw" if kept["plot"] is not final else "final_0.raw"),
+                corner.folder / "final.raw")
 
     extremes = [macro.junction_extremes(plot, nodes) for plot in every_plot]
-    return code, [int(word) for word in words], {
-        "fit_residual": residual, "model_error": model_error, "response": response,
-        "x_offset": offset, "x0_passes": len(passes), "first_offset": passes[0][1],
+    return code, [int(word) for word in kept["words"]], {
+        "fit_residual": residual, "continuous": continuous, "predicted": kept_predicted,
+        "error": kept["error"], "final": kept["plot"], "response": response, "followed": followed,
+        "x_offset": offset, "x0_passes": len(passes), "first_offset": passes[0][1], "final_sweeps": 1 + (list(moved_words) != list(words)),
         "vce": max(vce for vce, _ in extremes), "vbc": max(vbc for _, vbc in extremes), "nodes": nodes}
+
+
+def error_of(plot, target):
+    """Largest distance of a sweep from the target, volts."""
+    return float(np.max(np.abs(vctrl(plot) - target)))
+
+
+def final_sweep(corner, name, x0, words):
+    """One final sweep from -30 C to 75 C at trimmed words."""
+    return sweeps(corner, name, [list(words)], x0)[0][0]
 
 
 def fit_words(response, target):
@@ -253,11 +282,11 @@ def fit_words(response, target):
 
 
 def final_sweeps(corner, word_sets):
-    """Final sweeps, each word set a pair (X0, words)."""
-    target = chebfit.evaluate_cubic(macro.target(), TEMPERATURES)
+    """Sweeps of other words against the cubic target, each word set a pair (X0, words)."""
+    target = macro.target_at(TEMPERATURES)
     plots, errors, extremes = [], [], []
     for index, (x0, codes) in enumerate(word_sets):
-        found, nodes = sweeps(corner, f"final_{index}", [codes], x0)
+        found, nodes = sweeps(corner, f"untrimmed_{index}", [codes], x0)
         plots.append(found[0])
         errors.append(vctrl(found[0]) - target)
         extremes.append(macro.junction_extremes(found[0], nodes))
@@ -286,10 +315,11 @@ def select_curve(name, corner):
     return True
 
 
-def expected_words(path=RESPONSE_TYPICAL):
+def expected_words(order=3):
     """Words that the committed typical response gives for the target, which the block runs step towards."""
+    path = RESPONSE_TYPICAL[order]
     response = chebfit.read_response(path)
-    target = chebfit.evaluate_cubic(macro.target(), response.temperature_c)
+    target = macro.target_at(response.temperature_c, order)
     try:
         words, _, _ = chebfit.trim(response, target)
     except chebfit.FitError as problem:
@@ -301,12 +331,12 @@ def expected_words(path=RESPONSE_TYPICAL):
 # Rows
 # ============================================================================
 
-def judged_rows(corner_name, config=CONFIG):
-    """Rows of the configuration with a limit on a trim figure, at one corner and without samples."""
+def judged_rows(corner_name, config=CONFIG, order=3):
+    """Rows of the configuration with a limit on a trim figure of one mode, at one corner and without samples."""
     rows = []
     for spec in _specs(Path(config)):
         bench, _, _ = str(spec.get("figure", "")).partition(".")
-        if bench != "trim" or not ("min" in spec or "max" in spec) or spec.get("samples") or spec.get("at"):
+        if bench != ("trim4" if order == 4 else "trim") or not ("min" in spec or "max" in spec) or spec.get("samples") or spec.get("at"):
             continue
         if corner_name in spec.get("corners", [corner_name]):
             rows.append(spec)
@@ -363,8 +393,10 @@ def row_lines(rows, figures, corner_name, netlist):
 # ============================================================================
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Trim the four words at a corner and sweep the synthesis error.")
+    parser = argparse.ArgumentParser(description="Trim the words at a corner and sweep the synthesis error.")
     parser.add_argument("--corner", help="a locked corner, when run outside the sign-off tool")
+    parser.add_argument("--order", type=int, choices=(3, 4), default=3,
+                        help="3 for the cubic mode, 4 for the fourth-order mode with M4 high")
     parser.add_argument("--table", action="store_true", help="print VCTRL against the target and the judged rows")
     parser.add_argument("--curve", help="curve to trim against outside sign-off: a name in tests/fixtures or "
                                         "tests/cases, or a CSV path (table1 when left out)")
@@ -372,29 +404,32 @@ def main(argv=None):
     parser.add_argument("--write-response", help="write the affine response to this file")
     parser.add_argument("--vref", type=float, help="host reference in volts, when run outside the sign-off tool")
     arguments = parser.parse_args(argv)
+    order = arguments.order
 
     try:
-        label = None
+        label = "trim4" if order == 4 else None
         if arguments.vref is not None:
             if arguments.corner is None or not 1.1 <= arguments.vref <= 1.3:
                 raise BenchError("--vref needs --corner and a value near 1.2 V")
             macro.VREF = arguments.vref
-            label = f"trim_vref_{arguments.vref:.3f}"
+            label = f"{label or 'trim'}_vref_{arguments.vref:.3f}"
         corner = macro.Corner(arguments.corner, label)
         own_curve = select_curve(arguments.curve, corner)
         if own_curve and arguments.write_words:
             raise BenchError("--write-words writes the typical words of table1, so it takes no other curve")
-        writing = bool(arguments.write_words)
+        writing = bool(arguments.write_words or arguments.write_response)
         if own_curve:
-            towards = expected_words()
+            towards = expected_words(order)
+        elif WORDS_TYPICAL[order].is_file():
+            towards = typical_words(order)[1]
         else:
-            towards = typical_words()[1] if WORDS_TYPICAL.is_file() else [140, 200, 170, 60]
+            towards = midscale(order)
         code, words, fit = trim(corner, towards)
-        # The untrimmed error is reported at the corners. A mismatch sample
-        # judges no row of it, so its sweep of the typical words is left out.
-        untrimmed = not (writing or own_curve or corner.seed)
-        sets = [(code, words), typical_words()] if untrimmed else [(code, words)]
-        plots, errors, extremes = final_sweeps(corner, sets)
+
+        # The untrimmed error is a row of the cubic mode at the corners. A
+        # mismatch sample judges no row of it, so its sweep is left out.
+        untrimmed = order == 3 and not (writing or own_curve or corner.seed)
+        _, errors, extremes = final_sweeps(corner, [typical_words(order)]) if untrimmed else (None, [], [])
     except (BenchError, chebfit.FitError) as problem:
         print(f"trim: {problem}", file=sys.stderr)
         return 1
@@ -405,19 +440,28 @@ def main(argv=None):
         figures[name] = value
         macro.report(name, value, digits)
 
-    error = float(np.max(np.abs(errors[0])))
-    vce = max(fit["vce"], *(vce for vce, _ in extremes))
-    vbc = max(fit["vbc"], *(vbc for _, vbc in extremes))
+    vce = max([fit["vce"]] + [vce for vce, _ in extremes])
+    vbc = max([fit["vbc"]] + [vbc for _, vbc in extremes])
+    print(f"order = {order}")
     print(f"vref_v = {macro.VREF:.4f}")
     print(f"x0_code = {code}")
     for index, word in enumerate(words):
-        print(f"word_c{index} = {word}")
+        print(f"word_c{index} = {word >> 2}")
+        print(f"word_c{index}f = {word & 3}")
     report("x_offset", fit["x_offset"], 4)
     report("x_offset_first", fit["first_offset"], 4)
-    report("error_mv", 1e3 * error, 2)
+    report("error_mv", 1e3 * fit["error"], 2)
     if untrimmed:
-        report("untrimmed_error_mv", 1e3 * float(np.max(np.abs(errors[1]))), 2)
+        report("untrimmed_error_mv", 1e3 * float(np.max(np.abs(errors[0]))), 2)
     report("fit_residual_mv", 1e3 * fit["fit_residual"], 2)
+
+    # Loss of the integer words: the lattice's part on the model that follows
+    # the final sweep, and what the sweep then measured beyond the model
+    report("continuous_error_mv", 1e3 * fit["continuous"], 2)
+    report("lattice_loss_mv", 1e3 * (fit["predicted"] - fit["continuous"]), 2)
+    report("model_loss_mv", 1e3 * (fit["error"] - fit["predicted"]), 2)
+    report("quantisation_loss_mv", 1e3 * (fit["error"] - fit["continuous"]), 2)
+    print(f"final_sweeps = {fit['final_sweeps']}")
     report("vce_max_v", vce)
     report("vbc_max_v", vbc)
     if own_curve:
@@ -425,32 +469,27 @@ def main(argv=None):
 
     if arguments.table:
         netlist = "as signoff supplies it" if corner.signoff else "schematic"
-        target = chebfit.evaluate_cubic(macro.target(), TEMPERATURES)
-        print(f"\nTarget cubic of {chebfit.shown(macro.TABLE)} at {corner.name}, {netlist} netlists")
+        target = macro.target_at(TEMPERATURES, order)
+        kind = "quartic" if order == 4 else "cubic"
+        print(f"\nTarget {kind} of {chebfit.shown(macro.TABLE)} at {corner.name}, {netlist} netlists")
         print(f"{'temperature_c':>14} {'vctrl_v':>9} {'target_v':>9} {'error_mv':>9}")
-        for temperature, value, goal in zip(TEMPERATURES, vctrl(plots[0]), target):
+        for temperature, value, goal in zip(TEMPERATURES, vctrl(fit["final"]), target):
             print(f"{temperature:14.1f} {value:9.4f} {goal:9.4f} {1e3 * (value - goal):9.2f}")
         try:
-            lines = row_lines(judged_rows(corner.name), figures, corner.name, netlist)
+            lines = row_lines(judged_rows(corner.name, order=order), figures, corner.name, netlist)
         except BenchError as problem:
             print(f"trim: {problem}", file=sys.stderr)
             return 1
         print("\n" + "\n".join(lines))
     if arguments.write_words:
+        names = " ".join(f"C{index}" for index in range(order + 1))
         Path(arguments.write_words).write_text(
-            "# words_typical.txt  Coefficient words fitted at typical\n"
-            "# Generated by 'make words' (benches/trim.py --corner typ --write-words); do not edit.\n"
-            "# X0 C0 C1 C2 C3\n" + " ".join(str(word) for word in [code, *words]) + "\n")
+            f"# {Path(arguments.write_words).name}  Coefficient words fitted at typical, 10-bit codes\n"
+            f"# Generated by 'make words' (benches/trim.py --corner typ --order {order} --write-words); "
+            "do not edit.\n"
+            f"# X0 {names}\n" + " ".join(str(word) for word in [code, *words]) + "\n")
     if arguments.write_response:
-        response = fit["response"]
-        lines = ["# response_typ.csv  Affine response of VCTRL at typical",
-                 "# Generated by 'make responses' (benches/trim.py --corner typ --write-response); do not edit.",
-                 f"# x0 {code}",
-                 "# words " + " ".join(str(int(word)) for word in response.words),
-                 "temperature_c,nominal_v,gain_c0_v,gain_c1_v,gain_c2_v,gain_c3_v"]
-        lines += [",".join(f"{value:.6g}" for value in (temperature, nominal, *gains))
-                  for temperature, nominal, gains in zip(response.temperature_c, response.nominal, response.gain)]
-        Path(arguments.write_response).write_text("\n".join(lines) + "\n")
+        chebfit.write_response(arguments.write_response, fit["response"], code, order)
     return 0
 
 

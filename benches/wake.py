@@ -13,7 +13,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import macro  # noqa: E402
 import runtime  # noqa: E402
 import trim  # noqa: E402
-from macro import BenchError, chebfit  # noqa: E402
+from macro import BenchError  # noqa: E402
 
 SEQUENCER = macro.ROOT / "build" / "rtl" / "abicheb_seq.vvp"
 
@@ -137,7 +137,7 @@ def excursion(time, values, start, length, final=None):
     return largest if final is None else max(largest, abs(final - before))
 
 
-def measure(plot, vddd, corner_temperature):
+def measure(plot, vddd, corner_temperature, order=3):
     time = plot["time"]
     vctrl = macro.node_voltage(plot, "vctrl")
     hold = macro.node_voltage(plot, "hold")
@@ -171,7 +171,7 @@ def measure(plot, vddd, corner_temperature):
 
     # Settled VCTRL against the fitted cubic
     settled = float(np.interp(BURSTS[1][1], time, vctrl))
-    goal = float(chebfit.evaluate_cubic(macro.target(), [corner_temperature])[0])
+    goal = float(macro.target_at([corner_temperature], order)[0])
 
     supply = -plot["i(vdda)"]
     return {
@@ -196,14 +196,16 @@ def measure(plot, vddd, corner_temperature):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Trim, then run the macro and its sequencer over two bursts.")
     parser.add_argument("--corner", help="a locked corner, when run outside the sign-off tool")
+    parser.add_argument("--order", type=int, choices=(3, 4), default=3,
+                        help="3 for the cubic mode, 4 for the fourth-order mode with M4 high")
     arguments = parser.parse_args(argv)
 
     try:
-        corner = macro.Corner(arguments.corner)
-        x0, words, fit = trim.trim(corner, trim.typical_words()[1])
+        corner = macro.Corner(arguments.corner, "wake4" if arguments.order == 4 else None)
+        x0, words, fit = trim.trim(corner, trim.typical_words(arguments.order)[1])
         nodes = fit["nodes"]
         plot = transient(corner, x0, words, nodes)
-        figures = measure(plot, corner.vddd, corner.temp)
+        figures = measure(plot, corner.vddd, corner.temp, arguments.order)
         vce, _ = macro.junction_extremes(plot, nodes)
     except BenchError as problem:
         print(f"wake: {problem}", file=sys.stderr)
@@ -211,7 +213,8 @@ def main(argv=None):
 
     print(f"x0_code = {x0}")
     for index, word in enumerate(words):
-        print(f"word_c{index} = {word}")
+        print(f"word_c{index} = {word >> 2}")
+        print(f"word_c{index}f = {word & 3}")
     for name, value in figures.items():
         macro.report(name, value, 3)
     macro.report("vce_max_v", vce)

@@ -65,7 +65,7 @@ def vctrl_corners(out, corners):
     largest = 0.0
     for corner in corners:
         colour = CORNERS[corner]
-        sweep = trim.rising(macro.read_raw(run_folder("trim", corner) / "final_0.raw")[0])
+        sweep = trim.rising(macro.read_raw(run_folder("trim", corner) / "final.raw")[0])
         temperature = sweep["temp-sweep"]
         vctrl = macro.node_voltage(sweep, "vctrl")
         error = 1e3 * (vctrl - chebfit.evaluate_cubic(macro.target(), temperature))

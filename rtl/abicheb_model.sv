@@ -17,11 +17,18 @@ module abicheb_model #(
     /* verilator lint_on UNUSEDSIGNAL */
     input  logic       EN,
     input  logic       HOLD,
+    input  logic       M4,
     input  logic [5:0] X0,
     input  logic [7:0] C0,
+    input  logic [1:0] C0F,
     input  logic [7:0] C1,
+    input  logic [1:0] C1F,
     input  logic [7:0] C2,
+    input  logic [1:0] C2F,
     input  logic [7:0] C3,
+    input  logic [1:0] C3F,
+    input  logic [7:0] C4,
+    input  logic [1:0] C4F,
     input  real        TEMP,
     output real        VCTRL
 );
@@ -30,14 +37,14 @@ module abicheb_model #(
     // Parameters
     // ========================================================================
 
-    localparam int    COUNT      = 20;
+    localparam int    COUNT      = 24;
     localparam real   KELVIN     = 273.15;
     localparam real   CENTRE_K   = 295.65;
     localparam real   LEVER      = 5.63;
     localparam real   X0_MID     = 31.5;
-    localparam real   C0_MID     = 128.0;
-    localparam real   TERM_MID   = 127.5;
-    localparam real   TERM_SCALE = 128.0;
+    localparam real   C0_MID     = 512.0;
+    localparam real   TERM_MID   = 511.5;
+    localparam real   TERM_SCALE = 512.0;
 
     // Character codes, because Icarus reads "\r" as the letter r
     localparam int    TAB        = 9;
@@ -47,8 +54,9 @@ module abicheb_model #(
     localparam int    HASH       = 35;
 
     real x_gain, x_offset, x0_step;
-    real v_mid, drift_t1, drift_t2, drift_t3, c0_step;
-    real t1_gain, t1_offset, t2_gain, t2_offset, t3_gain, t3_offset;
+    real v_mid, drift_t1, drift_t2, drift_t3, drift_t4, c0_step;
+    real t1_gain, t1_offset, t2_gain, t2_offset, t3_gain, t3_offset, t4_gain, t4_offset;
+    real order;
     real t_start, tau_sum, tau_buf;
     real r_hold, c_hold, i_droop;
 
@@ -87,7 +95,11 @@ module abicheb_model #(
             16:      return "tau_buf";
             17:      return "r_hold";
             18:      return "c_hold";
-            default: return "i_droop";
+            19:      return "i_droop";
+            20:      return "order";
+            21:      return "drift_t4";
+            22:      return "t4_gain";
+            default: return "t4_offset";
         endcase
     endfunction
 
@@ -155,6 +167,12 @@ module abicheb_model #(
         r_hold    = values[17];
         c_hold    = values[18];
         i_droop   = values[19];
+        order     = values[20];
+        drift_t4  = values[21];
+        t4_gain   = values[22];
+        t4_offset = values[23];
+        if (order != 3.0 && order != 4.0)
+            $fatal(1, "abicheb_model: %s: order must be 3 or 4", path);
         if (tau_sum <= 0.0 || tau_buf <= 0.0 || r_hold <= 0.0 || c_hold <= 0.0 || t_start < 0.0)
             $fatal(1, "abicheb_model: %s: time constants, r_hold and c_hold must be positive", path);
     endtask
@@ -165,10 +183,15 @@ module abicheb_model #(
     // Unknown word bits read as 0, because a real node cannot carry X. The
     // term pairs' common-mode currents and their sinks do not cancel exactly
     // over temperature, so the summing node drifts with x whatever the words
-    // are. drift_t1 to drift_t3 carry that drift on T1 to T3.
+    // are. drift_t1 to drift_t4 carry that drift on T1 to T4. A parameter
+    // set is taken in one mode, so M4 must match its order.
 
-    function automatic real weight(input logic [7:0] code);
-        return (real'(int'(code)) - TERM_MID) / TERM_SCALE;
+    function automatic real code(input logic [7:0] word, input logic [1:0] fine);
+        return real'(int'({word, fine}));
+    endfunction
+
+    function automatic real weight(input logic [7:0] word, input logic [1:0] fine);
+        return (code(word, fine) - TERM_MID) / TERM_SCALE;
     endfunction
 
     function automatic real normalised();
@@ -177,15 +200,18 @@ module abicheb_model #(
     endfunction
 
     function automatic real static_value(input real x_now);
-        real t1, t2, t3;
+        real t1, t2, t3, t4, quartic;
         t1 = x_now;
         t2 = 2.0 * x_now * x_now - 1.0;
-        t3 = 4.0 * x_now * x_now * x_now - 3.0 * x_now;
+        t3 = 2.0 * x_now * t2 - t1;
+        t4 = 2.0 * x_now * t3 - t2;
+        quartic = (M4 === 1'b1) ? drift_t4 * t4 + weight(C4, C4F) * (t4_gain * t4 + t4_offset) : 0.0;
         return v_mid + drift_t1 * t1 + drift_t2 * t2 + drift_t3 * t3
-             + c0_step * (real'(int'(C0)) - C0_MID)
-             + weight(C1) * (t1_gain * t1 + t1_offset)
-             + weight(C2) * (t2_gain * t2 + t2_offset)
-             + weight(C3) * (t3_gain * t3 + t3_offset);
+             + c0_step * (code(C0, C0F) - C0_MID)
+             + weight(C1, C1F) * (t1_gain * t1 + t1_offset)
+             + weight(C2, C2F) * (t2_gain * t2 + t2_offset)
+             + weight(C3, C3F) * (t3_gain * t3 + t3_offset)
+             + quartic;
     endfunction
 
     // ========================================================================
@@ -226,6 +252,9 @@ module abicheb_model #(
             start_ns = $realtime;
         en_before = enabled;
         running   = enabled && ($realtime - start_ns >= t_start * 1.0e9);
+
+        if ((M4 === 1'b1) != (order == 4.0))
+            $fatal(1, "abicheb_model: M4 is %b but the parameters were taken at order %0.0f", M4, order);
 
         // Core and summer
         x        = normalised();

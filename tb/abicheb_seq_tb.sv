@@ -16,12 +16,13 @@ module abicheb_seq_tb;
     localparam real TOLERANCE_V = 2e-3;
     localparam real TEMP_C      = 27.0;
 
-    // Typical words of the trim
+    // Typical words of the trim, 10-bit codes of word and fine bits, cubic mode
     localparam logic [5:0] X0_WORD = 6'd32;
-    localparam logic [7:0] C0_WORD = 8'd128;
-    localparam logic [7:0] C1_WORD = 8'd204;
-    localparam logic [7:0] C2_WORD = 8'd164;
-    localparam logic [7:0] C3_WORD = 8'd52;
+    localparam logic [9:0] C0_WORD = 10'd512;
+    localparam logic [9:0] C1_WORD = 10'd816;
+    localparam logic [9:0] C2_WORD = 10'd660;
+    localparam logic [9:0] C3_WORD = 10'd208;
+    localparam logic [9:0] C4_WORD = 10'd512;
 
     localparam bit RST_N = 1'b0;
     localparam bit WAKE  = 1'b1;
@@ -60,11 +61,18 @@ module abicheb_seq_tb;
         .VREF  (vref),
         .EN    (en),
         .HOLD  (hold),
+        .M4    (1'b0),
         .X0    (X0_WORD),
-        .C0    (C0_WORD),
-        .C1    (C1_WORD),
-        .C2    (C2_WORD),
-        .C3    (C3_WORD),
+        .C0    (C0_WORD[9:2]),
+        .C0F   (C0_WORD[1:0]),
+        .C1    (C1_WORD[9:2]),
+        .C1F   (C1_WORD[1:0]),
+        .C2    (C2_WORD[9:2]),
+        .C2F   (C2_WORD[1:0]),
+        .C3    (C3_WORD[9:2]),
+        .C3F   (C3_WORD[1:0]),
+        .C4    (C4_WORD[9:2]),
+        .C4F   (C4_WORD[1:0]),
         .TEMP  (temp),
         .VCTRL (vctrl)
     );
@@ -82,8 +90,8 @@ module abicheb_seq_tb;
 
     real vctrl_static;
 
-    function automatic real weight(logic [7:0] code);
-        return (real'(code) - 127.5) / 128.0;
+    function automatic real weight(logic [9:0] code);
+        return (real'(code) - 511.5) / 512.0;
     endfunction
 
     task automatic read_static();
@@ -132,7 +140,7 @@ module abicheb_seq_tb;
             + x_offset + x0_step * (real'(X0_WORD) - 31.5);
         vctrl_static = v_mid + drift_t1 * x + drift_t2 * (2.0 * x * x - 1.0)
             + drift_t3 * (4.0 * x * x * x - 3.0 * x)
-            + c0_step * (real'(C0_WORD) - 128.0)
+            + c0_step * (real'(C0_WORD) - 512.0)
             + weight(C1_WORD) * (t1_gain * x + t1_offset)
             + weight(C2_WORD) * (t2_gain * (2.0 * x * x - 1.0) + t2_offset)
             + weight(C3_WORD) * (t3_gain * (4.0 * x * x * x - 3.0 * x) + t3_offset);

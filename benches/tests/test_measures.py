@@ -122,28 +122,51 @@ def test_excursion_counts_the_settled_value_behind_the_hold_resistor(sign):
 # ============================================================================
 
 def test_stepped_sets_move_one_word_towards_target():
-    sets, steps, recentre = trim.stepped_sets([128, 128, 128, 128], [140, 208, 167, 52])
-    assert sets[0] == [176, 128, 128, 128] and steps[0] == 48
-    assert sets[1][1] == 176 and sets[3][3] == 80 and steps[3] == -48
+    sets, steps, recentre = trim.stepped_sets([512] * 4, [560, 832, 668, 208])
+    assert sets[0] == [704, 512, 512, 512] and steps[0] == 192
+    assert sets[1][1] == 704 and sets[3][3] == 320 and steps[3] == -192
     assert recentre[1] == 0 and recentre[3] == 0
 
 
+def test_stepped_sets_of_the_fourth_order_mode_step_c4_too():
+    sets, steps, _ = trim.stepped_sets([512] * 5, [560, 832, 668, 208, 400])
+    assert len(sets) == 5 and sets[4][4] == 320 and steps[4] == -192
+
+
 def test_stepped_set_turns_back_at_range_end():
-    sets, steps, _ = trim.stepped_sets([230, 128, 128, 20], [255, 128, 128, 0])
-    assert sets[0][0] == 182 and steps[0] == -48
-    assert sets[3][3] == 68 and steps[3] == 48
+    sets, steps, _ = trim.stepped_sets([920, 512, 512, 80], [1023, 512, 512, 0])
+    assert sets[0][0] == 728 and steps[0] == -192
+    assert sets[3][3] == 272 and steps[3] == 192
 
 
 def test_word_bits_known_and_out_of_range():
-    bits = macro.word_bits([1, 128, 255, 0], 37)
-    assert bits["C0_0"] == 1 and bits["C0_7"] == 0 and bits["C1_7"] == 1 and bits["C1_6"] == 0
+    bits = macro.word_bits([1, 512, 1023, 0], 37)
+    assert bits["C0F_0"] == 1 and bits["C0_7"] == 0 and bits["C1_7"] == 1 and bits["C1_6"] == 0
+    assert bits["C1F_1"] == 0 and bits["C1F_0"] == 0
     assert sum(bits[f"C2_{bit}"] for bit in range(8)) == 8 and sum(bits[f"C3_{bit}"] for bit in range(8)) == 0
     assert [bits[f"X0_{bit}"] for bit in range(6)] == [1, 0, 1, 0, 0, 1]
-    assert macro.word_pins().split()[:7] == ["X0_5", "X0_4", "X0_3", "X0_2", "X0_1", "X0_0", "C0_7"]
+    assert bits["M4"] == 0 and bits["C4_7"] == 1 and bits["C4_6"] == 0
+    assert macro.word_pins().split()[:8] == ["M4", "X0_5", "X0_4", "X0_3", "X0_2", "X0_1", "X0_0", "C0_7"]
+    assert macro.word_pins().split()[8:16] == ["C0_6", "C0_5", "C0_4", "C0_3", "C0_2", "C0_1", "C0_0", "C0F_1"]
     with pytest.raises(BenchError):
-        macro.word_bits([256, 0, 0, 0])
+        macro.word_bits([1024, 0, 0, 0])
     with pytest.raises(BenchError):
         macro.word_bits([0, 0, 0, 0], 64)
+    with pytest.raises(BenchError):
+        macro.word_bits([0, 0, 0])
+
+
+def test_fourth_order_words_set_m4_and_drive_c4():
+    bits = macro.word_bits([512, 512, 512, 512, 3], 32)
+    assert bits["M4"] == 1 and bits["C4F_0"] == 1 and bits["C4F_1"] == 1 and bits["C4_0"] == 0
+    drives = macro.ladder_drives([512, 512, 512, 512, 3])
+    assert drives[("t4p", 0)] == 1 and drives[("t4n", 1)] == 1 and drives[("t4p", 9)] == 0
+
+
+def test_cubic_words_hold_the_c4_ladders_at_code_zero():
+    drives = macro.ladder_drives([512, 512, 512, 512])
+    assert all(drives[(ladder, bit)] == 0 for ladder in ("t4p", "t4n") for bit in range(10))
+    assert drives[("t1p", 9)] == 1 and drives[("c0", 9)] == 1
 
 
 # ============================================================================
@@ -177,17 +200,24 @@ def test_next_x0_moves_against_the_offset_and_clips():
     assert trim.next_x0(60, 0.2) == 63 and trim.next_x0(3, -0.2) == 0
 
 
-def test_typical_words_read_and_bad_files_fail(tmp_path):
+def test_typical_words_read_and_bad_files_fail(tmp_path, monkeypatch):
     good = tmp_path / "good.txt"
-    good.write_text("# X0 C0 C1 C2 C3\n40 93 204 165 54\n")
-    assert trim.typical_words(good) == (40, [93, 204, 165, 54])
-    for name, text in [("short.txt", "93 204 165 54\n"), ("text.txt", "40 a 204 165 54\n"),
-                       ("range.txt", "70 93 204 165 54\n"), ("empty.txt", "# nothing\n")]:
+    good.write_text("# X0 C0 C1 C2 C3\n40 372 816 660 216\n")
+    monkeypatch.setitem(trim.WORDS_TYPICAL, 3, good)
+    assert trim.typical_words(3) == (40, [372, 816, 660, 216])
+    for name, text in [("short.txt", "372 816 660 216\n"), ("text.txt", "40 a 816 660 216\n"),
+                       ("range.txt", "70 372 816 660 216\n"), ("empty.txt", "# nothing\n"),
+                       ("code.txt", "40 372 1024 660 216\n")]:
         (tmp_path / name).write_text(text)
+        monkeypatch.setitem(trim.WORDS_TYPICAL, 3, tmp_path / name)
         with pytest.raises(BenchError):
-            trim.typical_words(tmp_path / name)
+            trim.typical_words(3)
+    monkeypatch.setitem(trim.WORDS_TYPICAL, 3, tmp_path / "missing.txt")
     with pytest.raises(BenchError):
-        trim.typical_words(tmp_path / "missing.txt")
+        trim.typical_words(3)
+    monkeypatch.setitem(trim.WORDS_TYPICAL, 4, good)
+    with pytest.raises(BenchError, match="order 4 needs 5"):
+        trim.typical_words(4)
 
 
 # ============================================================================
@@ -195,17 +225,17 @@ def test_typical_words_read_and_bad_files_fail(tmp_path):
 # ============================================================================
 
 def test_spend_moves_largest_gain_first_and_clips():
-    gains = [4.7e-3, 1.0e-3, -4.6e-3, 1.4e-3]
-    codes = macro._spend([93, 204, 165, 54], -1.0, gains, reverse=True)
-    assert codes[0] == 0 and codes[2] == 255
-    reached = sum(gain * (new - old) for gain, new, old in zip(gains, codes, [93, 204, 165, 54]))
+    gains = [1.175e-3, 0.25e-3, -1.15e-3, 0.35e-3]
+    codes = macro._spend([372, 816, 660, 216], -1.0, gains, reverse=True)
+    assert codes[0] == 0 and codes[2] == 1023
+    reached = sum(gain * (new - old) for gain, new, old in zip(gains, codes, [372, 816, 660, 216]))
     assert reached == pytest.approx(-1.0, abs=1e-3)
 
 
 def test_spend_sign_follows_gain():
-    up = macro._spend([128, 128, 128, 128], 0.047, [4.7e-3, 0, 0, 0], reverse=True)
-    down = macro._spend([128, 128, 128, 128], 0.047, [-4.7e-3, 0, 0, 0], reverse=True)
-    assert up[0] == 138 and down[0] == 118
+    up = macro._spend([512] * 4, 0.047, [1.175e-3, 0, 0, 0], reverse=True)
+    down = macro._spend([512] * 4, 0.047, [-1.175e-3, 0, 0, 0], reverse=True)
+    assert up[0] == 552 and down[0] == 472
 
 
 def test_warm_start_at_the_first_temperature():
@@ -269,28 +299,27 @@ def solved_nodes(codes, x0=32, vdd=3.3):
     state = {"vctrl": 2.0, "xdut.xsummer.sum": 1.4}
     for pin, level in macro.word_bits(codes, x0).items():
         state[pin.lower()] = state[f"s{pin.lower()}"] = vdd * level
-        word, bit = pin.lower().split("_")
-        for ladder in loopgain.LADDERS.get(word, []):
-            state[f"xdut.xsummer.xladder_{ladder}.b{bit}n"] = vdd * (1 - level)
+    for (ladder, bit), level in macro.ladder_drives(codes).items():
+        state[f"xdut.xsummer.xladder_{ladder}.b{bit}n"] = vdd * (1 - level)
     return state
 
 
 def test_start_moves_pins_and_switch_drives_to_new_words():
-    state = solved_nodes([128, 204, 164, 52])
-    guess = loopgain.start_from(state, [0, 255, 164, 52], 32, 3.3)
-    assert guess["c0_7"] == 0 and guess["sc0_7"] == 0 and guess["xdut.xsummer.xladder_c0.b7n"] == 3.3
-    assert guess["c1_0"] == 3.3 and guess["xdut.xsummer.xladder_t1p.b0n"] == 0
+    state = solved_nodes([512, 816, 656, 208])
+    guess = loopgain.start_from(state, [0, 1023, 656, 208], 32, 3.3)
+    assert guess["c0_7"] == 0 and guess["sc0_7"] == 0 and guess["xdut.xsummer.xladder_c0.b9n"] == 3.3
+    assert guess["c1f_0"] == 3.3 and guess["xdut.xsummer.xladder_t1p.b0n"] == 0
     assert guess["xdut.xsummer.xladder_t1n.b0n"] == 0
     assert guess["x0_5"] == 3.3 and guess["vctrl"] == 2.0 and guess["xdut.xsummer.sum"] == 1.4
     assert state["c0_7"] == 3.3
-    assert guess == solved_nodes([0, 255, 164, 52])
+    assert guess == solved_nodes([0, 1023, 656, 208])
 
 
 def test_start_without_a_switch_drive_fails():
-    state = solved_nodes([128, 204, 164, 52])
+    state = solved_nodes([512, 816, 656, 208])
     del state["xdut.xsummer.xladder_t2n.b3n"]
     with pytest.raises(BenchError):
-        loopgain.start_from(state, [128, 204, 164, 52], 32, 3.3)
+        loopgain.start_from(state, [512, 816, 656, 208], 32, 3.3)
 
 
 def test_solved_state_keeps_named_nodes_only():

@@ -64,22 +64,31 @@ def test_term_fit_refuses_broken_input(broken):
         model.fit_terms(temperatures, values)
 
 
-def mid_response(drift):
-    """Response at nominal words of 128 whose nominal sweep carries drift."""
-    words = np.array([128.0, 128.0, 128.0, 128.0])
-    nominal = 2.1 + model.term_values(TEMPERATURES, TERMS) @ model.term_weight(words[1:]) + drift
-    gain = np.column_stack([np.full(len(TEMPERATURES), 0.00586), responses() / 128])
+def mid_response(drift, terms=TERMS):
+    """Response at mid-scale 10-bit words whose nominal sweep carries drift."""
+    words = np.full(1 + len(terms["gains"]), 512.0)
+    nominal = 2.1 + model.term_values(TEMPERATURES, terms) @ model.term_weight(words[1:]) + drift
+    gain = np.column_stack([np.full(len(TEMPERATURES), 0.001465), responses(terms) / 512])
     return chebfit.Response(TEMPERATURES, words, nominal, gain)
 
 
 @pytest.mark.parametrize("drift", [(0.002, -0.005, -0.004), (-0.004, 0.002, 0.005)])
 def test_static_parameters_recover_the_drift(drift):
     found = model.static_parameters(mid_response(model.drift_values(TEMPERATURES, TERMS, drift)))
-    assert found["c0_step"] == pytest.approx(0.00586, rel=1e-9)
+    assert found["c0_step"] == pytest.approx(0.001465, rel=1e-9)
     assert np.allclose(found["drift"], drift, rtol=0, atol=1e-9)
     assert found["v_mid"] == pytest.approx(2.1, abs=1e-9)
     assert found["drift_left"] < 1e-9
     assert found["terms"]["gains"][2] == pytest.approx(-0.73, abs=1e-6)
+
+
+def test_static_parameters_of_the_fourth_order_mode_recover_t4():
+    terms = dict(TERMS, gains=TERMS["gains"] + [0.15], offsets=TERMS["offsets"] + [-0.001])
+    drift = (0.002, -0.005, -0.004, 0.003)
+    found = model.static_parameters(mid_response(model.drift_values(TEMPERATURES, terms, drift), terms))
+    assert np.allclose(found["drift"], drift, rtol=0, atol=1e-9)
+    assert found["terms"]["gains"][3] == pytest.approx(0.15, abs=1e-6)
+    assert found["terms"]["offsets"][3] == pytest.approx(-0.001, abs=1e-6)
 
 
 def test_static_parameters_take_a_linear_drift_on_t1():
@@ -118,12 +127,12 @@ def test_static_parameters_refuse_a_broken_sweep():
 
 @pytest.mark.parametrize("drift", [(0.0, 0.0, 0.0), (0.002, -0.005, -0.004)])
 def test_x0_step_recovers_sign_and_size(drift):
-    words = np.array([128.0, 176.0, 128.0, 128.0])
+    words = np.array([512.0, 704.0, 512.0, 512.0])
     for step in (-1 / 64, 1 / 32):
         moved = dict(TERMS, shift=TERMS["shift"] + step * 16)
-        change = (model.static_vctrl(TEMPERATURES, words, 2.1, 0.00586, moved, drift=drift)
-                  - model.static_vctrl(TEMPERATURES, words, 2.1, 0.00586, TERMS, drift=drift))
-        found = model.x0_step(TEMPERATURES, words, change, (32, 48), 2.1, 0.00586, TERMS, drift)
+        change = (model.static_vctrl(TEMPERATURES, words, 2.1, 0.001465, moved, drift=drift)
+                  - model.static_vctrl(TEMPERATURES, words, 2.1, 0.001465, TERMS, drift=drift))
+        found = model.x0_step(TEMPERATURES, words, change, (32, 48), 2.1, 0.001465, TERMS, drift)
         assert found == pytest.approx(step, abs=1e-7)
 
 
@@ -131,15 +140,19 @@ def test_static_vctrl_drift_known_answer():
     # At x = 0.5, T1 = 0.5, T2 = -0.5 and T3 = -1, so the drift adds 3 mV + 2 mV - 3 mV
     temperature = (0.5 / 5.63 + 1) * 295.65 - 273.15
     terms = dict(TERMS, x_gain=1.0, shift=0.0)
-    words = np.array([128.0, 127.5, 127.5, 127.5])
-    found = model.static_vctrl([temperature], words, 2.1, 0.00586, terms, drift=(0.006, -0.004, 0.003))
+    words = np.array([512.0, 511.5, 511.5, 511.5])
+    found = model.static_vctrl([temperature], words, 2.1, 0.001465, terms, drift=(0.006, -0.004, 0.003))
     assert found[0] == pytest.approx(2.102, abs=1e-9)
 
 
+def test_chebyshev_columns_follow_the_recurrence():
+    assert np.allclose(model.chebyshev([0.5], 4), [[0.5, -0.5, -1.0, -0.5]])
+
+
 def test_x0_step_needs_two_codes():
-    words = np.array([128.0, 176.0, 128.0, 128.0])
+    words = np.array([512.0, 704.0, 512.0, 512.0])
     with pytest.raises(BenchError):
-        model.x0_step(TEMPERATURES, words, np.zeros(len(TEMPERATURES)), (32, 32), 2.1, 0.00586, TERMS)
+        model.x0_step(TEMPERATURES, words, np.zeros(len(TEMPERATURES)), (32, 32), 2.1, 0.001465, TERMS)
 
 
 # ============================================================================
@@ -270,21 +283,28 @@ def test_settle_time_known_answer():
 # Model in Icarus
 # ============================================================================
 
-def test_model_static_value_matches_its_equation(tmp_path):
-    temperatures = [-30.0, 22.5, 75.0]
-    codes = [140, 200, 170, 60]
-    (tmp_path / "model_tb.sv").write_text(model.testbench(temperatures, 40, codes, 1_000_000))
+def model_points(folder, temperatures, codes, parameters):
+    (folder / "model_tb.sv").write_text(model.testbench(temperatures, 40, codes, 1_000_000))
     subprocess.run(["iverilog", "-g2012", "-o", "model_tb.vvp", str(model.MODEL), "model_tb.sv"],
-                   cwd=tmp_path, check=True)
-    done = subprocess.run(["vvp", "-n", "model_tb.vvp", f"+abicheb_params={CASES / 'model_params.txt'}"],
-                          cwd=tmp_path, capture_output=True, text=True, check=True)
+                   cwd=folder, check=True)
+    return subprocess.run(["vvp", "-n", "model_tb.vvp", f"+abicheb_params={parameters}"],
+                          cwd=folder, capture_output=True, text=True)
+
+
+@pytest.mark.parametrize("case, codes", [("model_params.txt", [560, 803, 682, 241]),
+                                         ("model_params4.txt", [560, 803, 682, 241, 300])])
+def test_model_static_value_matches_its_equation(tmp_path, case, codes):
+    temperatures = [-30.0, 22.5, 75.0]
+    done = model_points(tmp_path, temperatures, codes, CASES / case)
+    assert done.returncode == 0, done.stdout + done.stderr
     found = model.read_points(done.stdout, temperatures)
 
-    values = model.read_parameters(CASES / "model_params.txt")
+    values = model.read_parameters(CASES / case)
+    count = len(codes) - 1
     terms = {"x_gain": values["x_gain"], "shift": values["x_offset"] + values["x0_step"] * (40 - 31.5),
-             "gains": [values[f"t{k}_gain"] for k in (1, 2, 3)],
-             "offsets": [values[f"t{k}_offset"] for k in (1, 2, 3)]}
-    drift = (values["drift_t1"], values["drift_t2"], values["drift_t3"])
+             "gains": [values[f"t{k}_gain"] for k in range(1, count + 1)],
+             "offsets": [values[f"t{k}_offset"] for k in range(1, count + 1)]}
+    drift = [values[f"drift_t{k}"] for k in range(1, count + 1)]
     expected = model.static_vctrl(temperatures, np.array(codes, dtype=float), values["v_mid"], values["c0_step"],
                                   terms, drift=drift)
     assert np.allclose(found, expected, atol=1e-6)
@@ -295,10 +315,18 @@ def test_model_static_value_matches_its_equation(tmp_path):
 @pytest.mark.parametrize("case, name", [("model_params_missing.txt", "c_hold"),
                                         ("model_params_no_drift.txt", "drift_t2")])
 def test_model_refuses_a_missing_name(tmp_path, case, name):
-    (tmp_path / "model_tb.sv").write_text(model.testbench([25.0], 32, [128, 128, 128, 128], 1000))
+    (tmp_path / "model_tb.sv").write_text(model.testbench([25.0], 32, [512, 512, 512, 512], 1000))
     subprocess.run(["iverilog", "-g2012", "-o", "model_tb.vvp", str(model.MODEL), "model_tb.sv"],
                    cwd=tmp_path, check=True)
     done = subprocess.run(["vvp", "-n", "model_tb.vvp", f"+abicheb_params={CASES / case}"],
                           cwd=tmp_path, capture_output=True, text=True)
     assert f"no value for '{name}'" in done.stdout + done.stderr
+    assert "point" not in done.stdout
+
+
+@pytest.mark.parametrize("case, codes", [("model_params.txt", [512, 512, 512, 512, 512]),
+                                         ("model_params4.txt", [512, 512, 512, 512])])
+def test_model_refuses_m4_against_the_order_of_its_parameters(tmp_path, case, codes):
+    done = model_points(tmp_path, [25.0], codes, CASES / case)
+    assert "parameters were taken at order" in done.stdout + done.stderr
     assert "point" not in done.stdout

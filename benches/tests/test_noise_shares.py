@@ -53,6 +53,6 @@ def test_command_prints_each_block(capsys):
 
 def test_noise_deck_runs_at_the_typical_codes():
     deck = (BENCHES / "noise.sp").read_text()
-    found = {name: int(value) for name, value in re.findall(r"\b(x0|c[0-3]) = (\d+)", deck)}
+    found = {name: int(value) for name, value in re.findall(r"\b(x0|c[0-4]|m4) = (\d+)", deck)}
     x0, words = trim.typical_words()
-    assert found == {"x0": x0, "c0": words[0], "c1": words[1], "c2": words[2], "c3": words[3]}
+    assert found == {"x0": x0, "c0": words[0], "c1": words[1], "c2": words[2], "c3": words[3], "c4": 512, "m4": 0}

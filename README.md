@@ -24,11 +24,15 @@ Icarus, and the sequencer goes through the kit's stock OpenROAD flow.
             | (4:32 npn)  |--+         +-------------+
             +-------------+  |  T1, T2 pairs  |
                  | T1 pair   +------->+---------------+
-                 |                    | t3_multiplier |
+                 |           |        | t3_multiplier |
+                 |           |        +---------------+
+                 |           |  T1, T2, T3 pairs  |
+                 |           +------->+---------------+
+                 |                    | t4_multiplier |<--- M4
                  |                    +---------------+
-                 v  T1      T2 pair        | T3 pair
+                 v  T1      T2, T3 pairs   | T4 pair
             +--------------------------------------------+
- C0..C3 --->| summer: 7 coef_ladder, sum_amp, ref_buffer |
+ C0..C4 --->| summer: 9 coef_ladder, sum_amp, ref_buffer |<--- M4 (C4 gate)
             +--------------------------------------------+
                                  | VSUM
                            +-----------+ hold switch, R_H +----------+
