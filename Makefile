@@ -5,6 +5,7 @@
 SHELL      := /bin/bash
 PYTHON     ?= python3
 CURVE      ?= table1
+ORDER      ?= 3
 CONFIG     := signoff/abicheb.toml
 BUILD      := build
 XSCHEMRC   := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
@@ -88,8 +89,9 @@ flow:
 # ============================================================================
 
 # CURVE names a CSV in tests/fixtures or tests/cases, or gives a path.
+# ORDER is 3 for the cubic mode and 4 for the fourth-order mode.
 fit:
-	$(PYTHON) fit/fit.py $(CURVE)
+	$(PYTHON) fit/fit.py $(CURVE) --order $(ORDER)
 
 # The trim runs on the schematic netlists here, and its sign-off bench keeps table1.
 typ: setup all

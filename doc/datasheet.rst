@@ -242,19 +242,76 @@ The typical X0 and words, fitted by the trim bench on the schematic, are 32,
 at every corner.
 
 A curve for another crystal is given by name to `make fit CURVE=NAME`, which
-fits its cubic and the words on the committed typical response, and to
-`make typ CURVE=NAME`, which trims the macro against it at typical on the
-schematic netlists. NAME.csv is taken from tests/fixtures, where curves typed
-in from elsewhere such as table1 are kept, or from tests/cases, where the
-project's own curves are kept. A curve is refused when it does not run from
--30 C to 75 C, when a point or its fitted cubic leaves the output range of
-1.10 V to 3.07 V, or when a word would need a code outside 0 to 255. That
-last refusal names the word, the code and Chebyshev coefficient it would
-need, and the span that its codes reach. A line of a curve, response or words
-file that cannot be read is refused with its file and line number. With a
-curve, `make typ` prints VCTRL against the target and then one line for each
-row that judges the trim at that corner, with the figure, the limit and the
-margin. The sign-off bench always trims against table1.
+fits its minimax cubic (ORDER=3, the default) or quartic (ORDER=4) and the
+words on the committed typical response, and to `make typ CURVE=NAME`, which
+trims the macro against it at typical on the schematic netlists. NAME.csv is
+taken from tests/fixtures, where curves typed in from elsewhere such as
+table1 are kept, or from tests/cases, where the project's own curves are
+kept. A curve is refused when it does not run from -30 C to 75 C, when a
+point or its fitted polynomial leaves the output range of 1.10 V to 3.07 V,
+or when a word would need a code outside its range. That last refusal names
+the word, the code and Chebyshev coefficient it would need, and the span that
+its codes reach. A line of a curve, response or words file that cannot be
+read is refused with its file and line number. With a curve, `make typ`
+prints VCTRL against the target and then one line for each row that judges
+the trim at that corner, with the figure, the limit and the margin. The
+sign-off bench always trims against table1.
+
+`make fit` works in 10-bit codes K = 4 Ck + CkF, where CkF holds the two fine
+bits that continue the R-2R ladder of word Ck, and it prints each word
+(word_c1) and its fine bits (fine_c1). The integer search tries every code
+within 3 of the continuous words in all words at once, 16807 candidates for
+five words, which takes about 10 ms. The committed response holds no C4 gain
+yet, so ORDER=4 gives C4 the 0.30 V design span on an ideal T4 shape and
+prints c4_gain = nominal.
+
+The table gives what `make fit CURVE=table1 ORDER=3` and ORDER=4 print.
+The figures come from the model, the affine response of the schematic at
+typical in fit/response_typ.csv, and the model error is the largest error
+that the response predicts at the integer words over the 22 sweep
+temperatures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ORDER=3
+     - ORDER=4
+   * - Target (V)
+     - 2.1035 + 0.9050 T1 + 0.1740 T2 - 0.4091 T3
+     - 2.0836 + 0.8493 T1 + 0.1334 T2 - 0.4364 T3 - 0.0319 T4
+   * - Error of the target against the curve
+     - 111.6 mV
+     - 102.0 mV
+   * - Target range
+     - 1.129 V to 3.035 V
+     - 1.154 V to 3.025 V
+   * - C0, C1, C2, C3, word (fine bits)
+     - 128 (2), 203 (3), 165 (0), 52 (2)
+     - 124 (2), 198 (2), 156 (0), 47 (2)
+   * - C4, word (fine bits)
+     -
+     - 101 (1)
+   * - Continuous-word residual
+     - 0.25 mV
+     - 0.06 mV
+   * - Model error at the integer words
+     - 1.08 mV
+     - 1.68 mV
+
+With 8-bit words alone (`python3 fit/fit.py table1 --bits 8`) the cubic
+mode predicts 6.51 mV on the same response, so the integer words lose
+6.26 mV over the continuous words, against 0.84 mV with the fine bits.
+
+The response file holds one row for each temperature with the temperature,
+the nominal VCTRL and the gain of each word in volts per code. Its comment
+lines give X0 (`# x0 32`), the code width (`# bits 10`) and the base words
+(`# words 512 512 512 512`). Four words mark the cubic mode and five the
+fourth-order mode (M4 = 1), and every row must hold two more numbers than
+there are words. A file without a bits line holds 8-bit words. A words file
+holds one line of X0 followed by each word and its fine bits
+(32 128 2 203 3 165 0 52 2), or of X0 and four 8-bit words, whose fine bits
+are then 0.
 
 5 Characteristics
 =================

@@ -702,6 +702,17 @@ added (words applied to that sample's final sweep by its block gains). The
 correction is still taken against the model (design review, R4), so a
 residual that no cubic removes is not doubled.
 
+4.15 An exchange that did not stop on an exact fit
+--------------------------------------------------
+
+The six-point exchange of the five-word trim, on an ideal response whose
+target lay exactly at integer 10-bit codes, ran its 100 iterations and
+refused the fit (fit test of the five-word trim, model). The fitted level
+was zero, and the stop test allowed only 1e-15 V above it, while the
+round-off of values near 2 V is a few times larger, so no reference passed.
+The four-word fits had passed only because their round-off happened to be
+smaller. The stop test now allows 1e-12 of the largest value above the level.
+
 5 Drawn core
 ============
 

@@ -105,7 +105,7 @@ Other targets are listed below.
 | `make seq` | the sequencer's self-checking bench in Verilator and Icarus, and its reset test |
 | `make flow` | the sequencer through the stock OpenROAD flow, with derated slack at the slow and fast corners |
 | `make plots` | runs the trim at every corner and the wake and noise benches at typical, then draws the datasheet's curves |
-| `make fit CURVE=table1` | fits the target cubic of a curve in tests/fixtures or tests/cases and the four words for fit/response_typ.csv, and refuses a curve that the macro cannot produce |
+| `make fit CURVE=table1 ORDER=3` | fits the minimax cubic (ORDER=3) or quartic (ORDER=4) of a curve in tests/fixtures or tests/cases and its words with their fine bits on fit/response_typ.csv, and refuses a curve that the macro cannot produce |
 | `make corners`, `make mc` | each bench at each corner, and the trim over ten mismatch samples |
 | `make vref`, `make crossings`, `make sensor-mc` | the trim at both ends of the reference's tolerance, the block benches at the crossings of the corners, and the spread of the zero of temperature over 30 samples |
 | `make x0-steps` | the steps of the X0 DAC at 22.5 C, nominal and over ten mismatch samples of the core alone |
