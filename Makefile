@@ -91,8 +91,9 @@ flow:
 # ============================================================================
 
 # CURVE names a CSV in tests/fixtures or tests/cases, or gives a path.
+# ORDER is 3 for the cubic mode and 4 for the fourth-order mode.
 fit:
-	$(PYTHON) fit/fit.py $(CURVE)
+	$(PYTHON) fit/fit.py $(CURVE) --order $(ORDER)
 
 # The trim runs on the schematic netlists here, and its sign-off bench keeps table1.
 # ORDER=4 runs the fourth-order mode.
