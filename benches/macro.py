@@ -36,9 +36,10 @@ RESPONSE = ROOT / "fit" / "response_typ.csv"
 # mode with M4 low, five the fourth-order mode with M4 high. In the cubic
 # mode C4's pins sit at mid-scale, so the gate in the summer must hold its
 # ladders at code 0.
-WORDS = ["C0", "C1", "C2", "C3", "C4"]
-WORD_BITS = 10
-WORD_MAX = 2 ** WORD_BITS - 1
+WORDS = chebfit.WORD_NAMES
+WORD_BITS = chebfit.CODE_BITS
+WORD_MAX = chebfit.CODE_MAX
+WORD_STEP = chebfit.WORD_STEP << chebfit.FINE_BITS
 C4_IDLE = 512
 
 # Ladders that each word steers, as the summer names them
@@ -393,13 +394,13 @@ def _voltage(plot, node):
 def target(order=3):
     """Chebyshev coefficients of the minimax cubic, or quartic, of the target curve."""
     temperature, vctrl = chebfit.read_curve(TABLE)
-    coefficients, _ = chebfit.target_polynomial(temperature, vctrl, order)
+    coefficients, _ = chebfit.target_fit(temperature, vctrl, order)
     return coefficients
 
 
 def target_at(temperature_c, order=3):
     """The target polynomial at the given temperatures, volts."""
-    return chebfit.evaluate(target(order), temperature_c)
+    return chebfit.evaluate_target(target(order), temperature_c)
 
 
 def report(name, value, digits=3):
@@ -452,7 +453,7 @@ def word_gains(corner, base, x0):
     chooses, and corrects them once.
     """
     try:
-        response = chebfit.read_response(RESPONSE)
+        response = chebfit.read_response(RESPONSE).coded(WORD_BITS)
     except chebfit.FitError as problem:
         raise BenchError(str(problem)) from None
     start = float(response.predict(base, corner.temp))
@@ -488,6 +489,6 @@ def _spend(codes, change, gains, reverse):
 
 def _moved(codes, word):
     moved = list(codes)
-    step = chebfit.WORD_STEP
+    step = WORD_STEP
     moved[word] = moved[word] + step if moved[word] + step <= WORD_MAX else moved[word] - step
     return moved

@@ -202,12 +202,12 @@ def test_next_x0_moves_against_the_offset_and_clips():
 
 def test_typical_words_read_and_bad_files_fail(tmp_path, monkeypatch):
     good = tmp_path / "good.txt"
-    good.write_text("# X0 C0 C1 C2 C3\n40 372 816 660 216\n")
+    good.write_text("# X0 C0 C0F C1 C1F C2 C2F C3 C3F\n40 93 0 204 0 165 0 54 0\n")
     monkeypatch.setitem(trim.WORDS_TYPICAL, 3, good)
     assert trim.typical_words(3) == (40, [372, 816, 660, 216])
-    for name, text in [("short.txt", "372 816 660 216\n"), ("text.txt", "40 a 816 660 216\n"),
-                       ("range.txt", "70 372 816 660 216\n"), ("empty.txt", "# nothing\n"),
-                       ("code.txt", "40 372 1024 660 216\n")]:
+    for name, text in [("short.txt", "93 0 204 0 165 0 54 0\n"), ("text.txt", "40 a 0 204 0 165 0 54 0\n"),
+                       ("range.txt", "70 93 0 204 0 165 0 54 0\n"), ("empty.txt", "# nothing\n"),
+                       ("fine.txt", "40 93 4 204 0 165 0 54 0\n")]:
         (tmp_path / name).write_text(text)
         monkeypatch.setitem(trim.WORDS_TYPICAL, 3, tmp_path / name)
         with pytest.raises(BenchError):

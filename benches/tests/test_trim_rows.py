@@ -36,7 +36,7 @@ def test_second_curve_becomes_the_target(table1):
     assert macro.TABLE == CASES / "varactor_low.csv"
     assert macro.target()[0] == pytest.approx(1.6483, abs=1e-4)
     words = trim.expected_words()
-    assert words[0] < 80 and words[1] > 128
+    assert words[0] < 320 and words[1] > 512
 
 
 def test_table1_and_no_curve_keep_the_target(table1):
@@ -67,7 +67,7 @@ def test_curve_off_the_sweep_points_fails(table1, tmp_path):
 
 def test_constant_out_of_reach_fails_before_any_run(table1):
     macro.TABLE = CASES / "curve_constant_high.csv"
-    with pytest.raises(BenchError, match=r"C0 would need code 2\d\d\.\d"):
+    with pytest.raises(BenchError, match=r"C0 would need code 1\d\d\d\.\d"):
         trim.expected_words()
 
 
