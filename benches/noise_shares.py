@@ -14,7 +14,7 @@ from pathlib import Path
 BLOCKS = [
     ("vref_host", re.compile(r"^rref(_|$)")),
     ("sensor",    re.compile(r"\.xtgen\.xsensor\.")),
-    ("cells",     re.compile(r"\.xtgen\.x(squarer|multiplier)\.")),
+    ("cells",     re.compile(r"\.xtgen\.x(squarer|multiplier|quartic)\.")),
     ("core",      re.compile(r"\.xtgen\.")),
     ("summer",    re.compile(r"\.xsummer\.")),
     ("buffer",    re.compile(r"\.xbuffer\.")),
