@@ -8,6 +8,7 @@ summer_loop: loop gain of the summing loop and the buffer at one range end
 .lib cornerCAP.lib cap_typ
 .temp 27
 .include ../build/xschem/coef_ladder.spice
+.include ../build/xschem/word_gate.spice
 .include ../build/xschem/sum_amp.spice
 .include ../build/xschem/ref_buffer.spice
 .include ../build/xschem/sh_buffer.spice
@@ -16,17 +17,22 @@ summer_loop: loop gain of the summing loop and the buffer at one range end
 .include word_source.spice
 
 * The control block sets x of the run's temperature, the level that VSUM
-* must reach and the words that put it there.
+* must reach and the words that put it there. m4 is the level of M4 and also
+* scales the T4 pair, which is off in the cubic mode.
 .param vdd  = 3.3
 .param vddd = 1.2
 .param vref = 1.2
 .param x    = 0
+.param m4   = 0
 .param c0   = 128
 .param c1   = 128
 .param c2   = 128
 .param c3   = 128
+.param c4   = 0
+.param c4f  = 0
 .param t2   = {2*x*x - 1}
 .param t3   = {4*x*x*x - 3*x}
+.param t4   = {8*x*x*x*x - 8*x*x + 1}
 
 * ============================================================================
 * Supplies and logic inputs
@@ -38,6 +44,8 @@ Ven    en_s   0 {vddd}
 Ren    en_s   en   1k
 Vhold  hold_s 0 0
 Rhold  hold_s hold 1k
+Vm4    m4_s   0 {m4*vdd}
+Rm4    m4_s   m4   10k
 Xshen  vddd vdda 0 en   ena   enab   level_shifter
 Xshho  vddd vdda 0 hold holda holdab level_shifter
 cw_ena   ena    0 30f
@@ -66,6 +74,8 @@ Ft2p  vgen   t2p Vrr {1.5*(1 + 0.32*t2)}
 Ft2n  vgen   t2n Vrr {1.5*(1 - 0.32*t2)}
 Ft3p  vgen   t3p Vrr {5.25 + 0.576*t3}
 Ft3n  vgen   t3n Vrr {5.25 - 0.576*t3}
+Ft4p  vgen   t4p Vrr {m4*(2.5 + 0.28*t4)}
+Ft4n  vgen   t4n Vrr {m4*(2.5 - 0.28*t4)}
 Rbias ibsum ret 20meg
 Ric0  ic0   ret 20meg
 Rt1p  t1p   ret 20meg
@@ -74,12 +84,16 @@ Rt2p  t2p   ret 20meg
 Rt2n  t2n   ret 20meg
 Rt3p  t3p   ret 20meg
 Rt3n  t3n   ret 20meg
+Rt4p  t4p   ret 20meg
+Rt4n  t4n   ret 20meg
 cw_t1p   t1p   0 20f
 cw_t1n   t1n   0 20f
 cw_t2p   t2p   0 20f
 cw_t2n   t2n   0 20f
 cw_t3p   t3p   0 20f
 cw_t3n   t3n   0 20f
+cw_t4p   t4p   0 20f
+cw_t4n   t4n   0 20f
 cw_ic0   ic0   0 20f
 cw_ibsum ibsum 0 20f
 
@@ -90,12 +104,16 @@ Xw0 c0_7 c0_6 c0_5 c0_4 c0_3 c0_2 c0_1 c0_0 word_source code={c0} level={vdd}
 Xw1 c1_7 c1_6 c1_5 c1_4 c1_3 c1_2 c1_1 c1_0 word_source code={c1} level={vdd}
 Xw2 c2_7 c2_6 c2_5 c2_4 c2_3 c2_2 c2_1 c2_0 word_source code={c2} level={vdd}
 Xw3 c3_7 c3_6 c3_5 c3_4 c3_3 c3_2 c3_1 c3_0 word_source code={c3} level={vdd}
+Xw4 c4_7 c4_6 c4_5 c4_4 c4_3 c4_2 c4_1 c4_0 word_source code={c4} level={vdd}
+Xf4 c4f_1 c4f_0 fine_source code={c4f} level={vdd}
 
-Xsummer vdda 0 vref ena enab ibsum t1p t1n t2p t2n t3p t3n ic0
-+ c0_7 c0_6 c0_5 c0_4 c0_3 c0_2 c0_1 c0_0
-+ c1_7 c1_6 c1_5 c1_4 c1_3 c1_2 c1_1 c1_0
-+ c2_7 c2_6 c2_5 c2_4 c2_3 c2_2 c2_1 c2_0
-+ c3_7 c3_6 c3_5 c3_4 c3_3 c3_2 c3_1 c3_0
+* Fine bits of C0 to C3 at code 0, C4's from Xf4
+Xsummer vdda 0 vref ena enab m4 ibsum t1p t1n t2p t2n t3p t3n t4p t4n ic0
++ c0_7 c0_6 c0_5 c0_4 c0_3 c0_2 c0_1 c0_0 0 0
++ c1_7 c1_6 c1_5 c1_4 c1_3 c1_2 c1_1 c1_0 0 0
++ c2_7 c2_6 c2_5 c2_4 c2_3 c2_2 c2_1 c2_0 0 0
++ c3_7 c3_6 c3_5 c3_4 c3_3 c3_2 c3_1 c3_0 0 0
++ c4_7 c4_6 c4_5 c4_4 c4_3 c4_2 c4_1 c4_0 c4f_1 c4f_0
 + vsum rfb dump dump summer
 cw_vsum vsum 0 30f
 
@@ -148,12 +166,14 @@ end
 if code0 < 0
   let code0 = 0
 end
+let code1 = 128
+let code2 = 128
 if word = 1
-  alterparam c1 = $&code
+  let code1 = code
 else
-  alterparam c2 = $&code
+  let code2 = code
 end
-alterparam c0 = $&code0
+set goal = ( "$&code0" "$&code1" "$&code2" )
 alterparam x = $&xv
 reset
 echo "words = $&code0 $&code word $&word"
@@ -161,28 +181,67 @@ echo "words = $&code0 $&code word $&word"
 * ============================================================================
 * Loop gains
 * ============================================================================
-op
-let vsum_v = v(vsum)
-echo "vsum_v = $&vsum_v"
+* The cubic mode first, then M4 high with C4 at the codes that load SUM least
+* (0, no leg between SUM and DUMP) and most (85 with fine code 1, 1.22/R for
+* each T4 ladder). The last two runs put every word at code 0, the least load
+* of all, once in each mode. The noise gain is the amplifier's gain over the
+* loop gain at 1 Hz.
+set mode = 0
+foreach prefix sum m4_least_sum m4_most_sum zero_sum m4_zero_sum
+  let level = $mode eq 1 or $mode eq 2 or $mode eq 4
+  let code = 85*($mode eq 2)
+  let fine = $mode eq 2
+  alterparam m4 = $&level
+  alterparam c4 = $&code
+  alterparam c4f = $&fine
+  alterparam c0 = $goal[1]
+  alterparam c1 = $goal[2]
+  alterparam c2 = $goal[3]
+  if $mode ge 3
+    alterparam c0 = 0
+    alterparam c1 = 0
+    alterparam c2 = 0
+    alterparam c3 = 0
+  end
+  reset
+  op
+  let vsum_v = v(vsum)
+  echo "{$prefix}_vsum_v = $&vsum_v"
 
-alter @vloop_sum[acmag] = 1
-ac dec 40 1 1g
-let gain = db(-v(vsum)/v(rfb))
-let phase = cph(-v(vsum)/v(rfb))*180/pi
-let amplifier = db(v(vsum)/(v(xsummer.sum) - v(dump)))
-let dc_gain = amplifier[0]
-let loop_low = gain[0]
-meas ac f_sum when gain=0 fall=1
-meas ac p_sum find phase at=f_sum
-if f_sum > 0
-  let sum_pm_deg = 180 + p_sum
-  let sum_crossing_khz = f_sum/1000
-  echo "sum_amp_dc_gain_db = $&dc_gain"
-  echo "sum_loop_gain_db = $&loop_low"
-  echo "sum_crossing_khz = $&sum_crossing_khz"
-  echo "sum_pm_deg = $&sum_pm_deg"
+  alter @vloop_sum[acmag] = 1
+  ac dec 40 1 1g
+  let gain = db(-v(vsum)/v(rfb))
+  let phase = cph(-v(vsum)/v(rfb))*180/pi
+  let amplifier = db(v(vsum)/(v(xsummer.sum) - v(dump)))
+  let beta = mag(v(rfb)/(v(xsummer.sum) - v(dump)))
+  let dc_gain = amplifier[0]
+  let loop_low = gain[0]
+  let noise_gain = beta[0]
+  let f_sum = -1
+  let p_sum = 0
+  meas ac f_sum when gain=0 fall=1
+  meas ac p_sum find phase at=f_sum
+  if f_sum > 0
+    let pm_deg = 180 + p_sum
+    let crossing_khz = f_sum/1000
+    echo "{$prefix}_amp_dc_gain_db = $&dc_gain"
+    echo "{$prefix}_loop_gain_db = $&loop_low"
+    echo "{$prefix}_noise_gain = $&noise_gain"
+    echo "{$prefix}_crossing_khz = $&crossing_khz"
+    echo "{$prefix}_pm_deg = $&pm_deg"
+  end
+  let next = $mode + 1
+  set mode = "$&next"
 end
-alter @vloop_sum[acmag] = 0
+alterparam m4 = 0
+alterparam c4 = 0
+alterparam c4f = 0
+alterparam c0 = $goal[1]
+alterparam c1 = $goal[2]
+alterparam c2 = $goal[3]
+alterparam c3 = 128
+reset
+op
 
 alter @vloop_buf[acmag] = 1
 ac dec 40 1 1g

@@ -8,6 +8,7 @@ summer_settle: wake-up of the summing path and buffer, release onto a held value
 .lib cornerCAP.lib cap_typ
 .temp 27
 .include ../build/xschem/coef_ladder.spice
+.include ../build/xschem/word_gate.spice
 .include ../build/xschem/sum_amp.spice
 .include ../build/xschem/ref_buffer.spice
 .include ../build/xschem/sh_buffer.spice
@@ -26,8 +27,11 @@ summer_settle: wake-up of the summing path and buffer, release onto a held value
 .param c1   = 128
 .param c2   = 128
 .param c3   = 128
+.param c4   = 0
+.param m4   = 0
 .param t2   = {2*x*x - 1}
 .param t3   = {4*x*x*x - 3*x}
+.param t4   = {8*x*x*x*x - 8*x*x + 1}
 
 * ============================================================================
 * Timing
@@ -49,6 +53,8 @@ Ven    en_s   0 pwl(0 {vddd} {toff} {vddd} {toff + 2n} 0 {ton} 0 {ton + 2n} {vdd
 Ren    en_s   en   1k
 Vhold  hold_s 0 pwl(0 0 {thold} 0 {thold + 2n} {vddd} {trel} {vddd} {trel + 2n} 0)
 Rhold  hold_s hold 1k
+Vm4    m4_s   0 {m4*vdd}
+Rm4    m4_s   m4   10k
 Xshen  vddd vdda 0 en   ena   enab   level_shifter
 Xshho  vddd vdda 0 hold holda holdab level_shifter
 cw_ena   ena    0 30f
@@ -78,6 +84,8 @@ Ft2p  vgen   t2p Vrr {1.5*(1 + 0.32*t2)}
 Ft2n  vgen   t2n Vrr {1.5*(1 - 0.32*t2)}
 Ft3p  vgen   t3p Vrr {5.25 + 0.576*t3}
 Ft3n  vgen   t3n Vrr {5.25 - 0.576*t3}
+Ft4p  vgen   t4p Vrr {m4*(2.5 + 0.28*t4)}
+Ft4n  vgen   t4n Vrr {m4*(2.5 - 0.28*t4)}
 Rbias ibsum ret 20meg
 Ric0  ic0   ret 20meg
 Rt1p  t1p   ret 20meg
@@ -86,12 +94,16 @@ Rt2p  t2p   ret 20meg
 Rt2n  t2n   ret 20meg
 Rt3p  t3p   ret 20meg
 Rt3n  t3n   ret 20meg
+Rt4p  t4p   ret 20meg
+Rt4n  t4n   ret 20meg
 cw_t1p   t1p   0 20f
 cw_t1n   t1n   0 20f
 cw_t2p   t2p   0 20f
 cw_t2n   t2n   0 20f
 cw_t3p   t3p   0 20f
 cw_t3n   t3n   0 20f
+cw_t4p   t4p   0 20f
+cw_t4n   t4n   0 20f
 cw_ic0   ic0   0 20f
 cw_ibsum ibsum 0 20f
 
@@ -102,12 +114,15 @@ Xw0 c0_7 c0_6 c0_5 c0_4 c0_3 c0_2 c0_1 c0_0 word_source code={c0} level={vdd}
 Xw1 c1_7 c1_6 c1_5 c1_4 c1_3 c1_2 c1_1 c1_0 word_source code={c1} level={vdd}
 Xw2 c2_7 c2_6 c2_5 c2_4 c2_3 c2_2 c2_1 c2_0 word_source code={c2} level={vdd}
 Xw3 c3_7 c3_6 c3_5 c3_4 c3_3 c3_2 c3_1 c3_0 word_source code={c3} level={vdd}
+Xw4 c4_7 c4_6 c4_5 c4_4 c4_3 c4_2 c4_1 c4_0 word_source code={c4} level={vdd}
 
-Xsummer vdda 0 vref ena enab ibsum t1p t1n t2p t2n t3p t3n ic0
-+ c0_7 c0_6 c0_5 c0_4 c0_3 c0_2 c0_1 c0_0
-+ c1_7 c1_6 c1_5 c1_4 c1_3 c1_2 c1_1 c1_0
-+ c2_7 c2_6 c2_5 c2_4 c2_3 c2_2 c2_1 c2_0
-+ c3_7 c3_6 c3_5 c3_4 c3_3 c3_2 c3_1 c3_0
+* Every fine bit at code 0
+Xsummer vdda 0 vref ena enab m4 ibsum t1p t1n t2p t2n t3p t3n t4p t4n ic0
++ c0_7 c0_6 c0_5 c0_4 c0_3 c0_2 c0_1 c0_0 0 0
++ c1_7 c1_6 c1_5 c1_4 c1_3 c1_2 c1_1 c1_0 0 0
++ c2_7 c2_6 c2_5 c2_4 c2_3 c2_2 c2_1 c2_0 0 0
++ c3_7 c3_6 c3_5 c3_4 c3_3 c3_2 c3_1 c3_0 0 0
++ c4_7 c4_6 c4_5 c4_4 c4_3 c4_2 c4_1 c4_0 0 0
 + vsum vsum dump dump summer
 cw_vsum vsum 0 30f
 

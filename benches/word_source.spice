@@ -1,5 +1,5 @@
 * ----------------------------------------------------------------------------
-* word_source.spice  Static 8-bit word pins from one parameter
+* word_source.spice  Static word pins from one parameter
 * ----------------------------------------------------------------------------
 
 * Bit j of code is floor(code/2^j) - 2 floor(code/2^(j+1)), each driven
@@ -22,3 +22,11 @@ r2 s2 B2 10k
 r1 s1 B1 10k
 r0 s0 B0 10k
 .ends word_source
+
+* Fine bits F1 and F0 of a 10-bit word, from code 0 to 3
+.subckt fine_source F1 F0 params: code=0 level=3.3
+v1 s1 0 {level*(floor(code/2) - 2*floor(code/4))}
+v0 s0 0 {level*(floor(code)   - 2*floor(code/2))}
+r1 s1 F1 10k
+r0 s0 F0 10k
+.ends fine_source

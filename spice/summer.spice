@@ -2,11 +2,12 @@
 * summer.spice  Summing path of ladders, amplifier and reference buffer
 * ----------------------------------------------------------------------------
 
-.subckt summer VDDA VSS VREF ENA ENAB IBSUM T1P T1N T2P T2N T3P T3N IC0
-+ C0_7 C0_6 C0_5 C0_4 C0_3 C0_2 C0_1 C0_0
-+ C1_7 C1_6 C1_5 C1_4 C1_3 C1_2 C1_1 C1_0
-+ C2_7 C2_6 C2_5 C2_4 C2_3 C2_2 C2_1 C2_0
-+ C3_7 C3_6 C3_5 C3_4 C3_3 C3_2 C3_1 C3_0
+.subckt summer VDDA VSS VREF ENA ENAB M4 IBSUM T1P T1N T2P T2N T3P T3N T4P T4N IC0
++ C0_7 C0_6 C0_5 C0_4 C0_3 C0_2 C0_1 C0_0 C0F_1 C0F_0
++ C1_7 C1_6 C1_5 C1_4 C1_3 C1_2 C1_1 C1_0 C1F_1 C1F_0
++ C2_7 C2_6 C2_5 C2_4 C2_3 C2_2 C2_1 C2_0 C2F_1 C2F_0
++ C3_7 C3_6 C3_5 C3_4 C3_3 C3_2 C3_1 C3_0 C3F_1 C3F_0
++ C4_7 C4_6 C4_5 C4_4 C4_3 C4_2 C4_1 C4_0 C4F_1 C4F_0
 + VOUT RFB DUMP SENSE
 
 * ============================================================================
@@ -36,6 +37,13 @@ xrt3n     ST3N  VSS   VSS   rppd w=1.365u l=20u b=15 m=1
 xmsink    SUM   IBSUM SSINK VSS sg13_hv_nmos w=28u   l=8u    ng=7 m=1
 xrsink    SSINK VSS   VSS   rppd w=4.2u  l=20u b=15 m=1
 
+* M4 switches a SUM sink for the T4 pair's common mode, which reaches SUM
+* whatever the C4 code. Only the rppd width of xrt4 sets its ratio: 1.255 um
+* sinks 2.50 I0, and each further 0.1 um adds about 0.145 I0.
+xmt4sw    SUM   M4    DT4   VSS sg13_hv_nmos w=2u    l=0.45u ng=1 m=1
+xmt4      DT4   IBSUM ST4   VSS sg13_hv_nmos w=12u   l=8u    ng=3 m=1
+xrt4      ST4   VSS   VSS   rppd w=1.255u l=20u b=15 m=1
+
 * ============================================================================
 * Coefficient ladders
 * ============================================================================
@@ -43,13 +51,20 @@ xrsink    SSINK VSS   VSS   rppd w=4.2u  l=20u b=15 m=1
 * is low and its terminating leg always does. A higher code then lowers the
 * current into SUM and raises VOUT.
 
-xladder_c0  VDDA VSS IC0 DUMP SUM C0_7 C0_6 C0_5 C0_4 C0_3 C0_2 C0_1 C0_0 coef_ladder
-xladder_t1p VDDA VSS T1P DUMP SUM C1_7 C1_6 C1_5 C1_4 C1_3 C1_2 C1_1 C1_0 coef_ladder
-xladder_t1n VDDA VSS T1N SUM DUMP C1_7 C1_6 C1_5 C1_4 C1_3 C1_2 C1_1 C1_0 coef_ladder
-xladder_t2p VDDA VSS T2P DUMP SUM C2_7 C2_6 C2_5 C2_4 C2_3 C2_2 C2_1 C2_0 coef_ladder
-xladder_t2n VDDA VSS T2N SUM DUMP C2_7 C2_6 C2_5 C2_4 C2_3 C2_2 C2_1 C2_0 coef_ladder
-xladder_t3p VDDA VSS T3P DUMP SUM C3_7 C3_6 C3_5 C3_4 C3_3 C3_2 C3_1 C3_0 coef_ladder
-xladder_t3n VDDA VSS T3N SUM DUMP C3_7 C3_6 C3_5 C3_4 C3_3 C3_2 C3_1 C3_0 coef_ladder
+xladder_c0  VDDA VSS IC0 DUMP SUM  C0_7 C0_6 C0_5 C0_4 C0_3 C0_2 C0_1 C0_0 C0F_1 C0F_0 coef_ladder
+xladder_t1p VDDA VSS T1P DUMP SUM  C1_7 C1_6 C1_5 C1_4 C1_3 C1_2 C1_1 C1_0 C1F_1 C1F_0 coef_ladder
+xladder_t1n VDDA VSS T1N SUM  DUMP C1_7 C1_6 C1_5 C1_4 C1_3 C1_2 C1_1 C1_0 C1F_1 C1F_0 coef_ladder
+xladder_t2p VDDA VSS T2P DUMP SUM  C2_7 C2_6 C2_5 C2_4 C2_3 C2_2 C2_1 C2_0 C2F_1 C2F_0 coef_ladder
+xladder_t2n VDDA VSS T2N SUM  DUMP C2_7 C2_6 C2_5 C2_4 C2_3 C2_2 C2_1 C2_0 C2F_1 C2F_0 coef_ladder
+xladder_t3p VDDA VSS T3P DUMP SUM  C3_7 C3_6 C3_5 C3_4 C3_3 C3_2 C3_1 C3_0 C3F_1 C3F_0 coef_ladder
+xladder_t3n VDDA VSS T3N SUM  DUMP C3_7 C3_6 C3_5 C3_4 C3_3 C3_2 C3_1 C3_0 C3F_1 C3F_0 coef_ladder
+
+* M4 low forces C4 to code 0, which puts every T4P leg on SUM and every T4N
+* leg on DUMP, so the T4 ladders put no load on SUM in the cubic mode.
+xgate_c4    VDDA VSS M4 C4_7 C4_6 C4_5 C4_4 C4_3 C4_2 C4_1 C4_0 C4F_1 C4F_0
++ G4_7 G4_6 G4_5 G4_4 G4_3 G4_2 G4_1 G4_0 G4F_1 G4F_0 word_gate
+xladder_t4p VDDA VSS T4P DUMP SUM  G4_7 G4_6 G4_5 G4_4 G4_3 G4_2 G4_1 G4_0 G4F_1 G4F_0 coef_ladder
+xladder_t4n VDDA VSS T4N SUM  DUMP G4_7 G4_6 G4_5 G4_4 G4_3 G4_2 G4_1 G4_0 G4F_1 G4F_0 coef_ladder
 
 * ============================================================================
 * Amplifier and reference buffer
@@ -59,7 +74,7 @@ xamp VDDA VSS ENA ENAB IBSUM DUMP SUM RFB VOUT sum_amp
 xref VDDA VSS ENA ENAB IBSUM VREF DUMP SENSE ref_buffer
 
 * Wire estimates
-cw_sum  SUM  VSS 30f
-cw_dump DUMP VSS 30f
+cw_sum  SUM  VSS 40f
+cw_dump DUMP VSS 40f
 
 .ends summer

@@ -31,7 +31,7 @@ T {gm 0.17 mS sets the output pole} 1760 440 0 0 0.2 0.2 {}
 T {moves the RHP zero out} 2130 140 0 0 0.2 0.2 {}
 T {0.45 pF, loop speed at a noise gain of 46} 2130 340 0 0 0.2 0.2 {}
 T {R_F, the geometry of R_R} 2430 140 0 0 0.2 0.2 {}
-T {0.5 pF, lead against the pole of the ladders at SUM for every word} 2630 340 0 0 0.2 0.2 {}
+T {0.6 pF, lead against the pole of the ladders at SUM for every word} 2630 340 0 0 0.2 0.2 {}
 T {wire estimate} 2730 140 0 0 0.2 0.2 {}
 T {wire estimate} 2930 140 0 0 0.2 0.2 {}
 T {wire estimate} 3130 140 0 0 0.2 0.2 {}
@@ -155,7 +155,7 @@ C {lab_pin.sym} 2100 330 0 1 {name=l82 lab=OUT1}
 C {sg13g2_pr/rppd.sym} 2400 100 0 0 {name=RF w=0.5e-6 l=20e-6 model=rppd body=VSS spiceprefix=X b=39 m=1}
 C {lab_pin.sym} 2400 70 0 1 {name=l83 lab=RFB}
 C {lab_pin.sym} 2400 130 0 1 {name=l84 lab=SUM}
-C {sg13g2_pr/cap_cmim.sym} 2600 300 0 0 {name=CF model=cap_cmim w=18.4e-6 l=18.4e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2600 300 0 0 {name=CF model=cap_cmim w=20.2e-6 l=20.2e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2600 270 0 1 {name=l97 lab=RFB}
 C {lab_pin.sym} 2600 330 0 1 {name=l98 lab=SUM}
 C {devices/capa.sym} 2700 100 0 0 {name=CW1 m=1 value=5f footprint=1206 device="wire estimate"}
