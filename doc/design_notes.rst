@@ -405,6 +405,39 @@ The reference buffer's loop sees the same ladders on DUMP and gives its
 least margin at the most-load words on fast, 60.2 degrees against 60.5 at
 1.10 V (signoff sim of loops, extracted core).
 
+3.14 Zero-load margin lost to the longer ladders
+------------------------------------------------
+
+The 10-bit ladders and the T4 pair cut the summing loop's margin at zero load
+(every word at code 0) from 55.5 to 53.8 degrees at typical, because every
+P-side ladder at code 0 hangs its resistors and switches on SUM and the T4P
+ladder now adds one more. The 10-bit ladders alone gave 54.9 degrees. Moving
+the switches' shared drain to SUM and DUMP gained less than 0.1 degree, so
+junction area was not the cause. CF was raised from 0.5 pF to 0.6 pF, which
+gives 57.8 degrees at typical and 62.2 degrees at slow at zero load, and
+81.6 degrees against 86.5 before at the words that put VSUM at 3.07 V
+(summer_loop bench, schematic, stand-in terms, typical and a copy with the
+slow corner's libraries at -30 C). The larger ladders and CF slow the
+summing node by about 0.5 us. At 3.07 V it now settles to 0.5 mV 10.0 us
+after EN at typical and 10.4 us at 61 C on slow, against 9.5 us and 9.9 us
+before and the 12 us of the wake-up budget (summer_settle bench, schematic,
+the slow run a copy with the slow corner's libraries).
+
+3.15 Fine steps short by the amplifier's offset
+-----------------------------------------------
+
+A fine step at code 128 came out well short of a quarter of the word's mean
+weight: 1.30 mV against 1.46 mV for C0, 0.80 mV against 1.12 mV for C2 and
+0.33 mV against 0.65 mV for C4 (summer_dc bench, schematic, typical). The
+ladder is not the cause. SUM sits 124 uV below DUMP, and a code change moves
+the conductance of each ladder between the two nodes, so each ladder adds
+R_F times the change of conductance times that offset. From fine code 0 to 3
+at code 128 that is 0.50/R for each ladder, 0.49 mV at VCTRL, which the three
+fine steps share. The same error was present at every 8-bit code, where it is
+a smaller part of the step. It is not yet fixed. The offset must fall, or the
+trim must judge its candidate words by simulation rather than by the affine
+model, before the fine bits give their full resolution.
+
 4 Whole macro
 =============
 
