@@ -46,12 +46,17 @@ Vhold hold_host 0 0
 Rhold hold_host hold 1k
 Vm4   m4_host   0 {m4*vdd}
 Rm4   m4_host   M4 10k
-xwx0 x0_9 x0_8 x0_7 x0_6 X0_5 X0_4 X0_3 X0_2 X0_1 X0_0 word_source code={x0} level={vdd}
-xw0 C0_7 C0_6 C0_5 C0_4 C0_3 C0_2 C0_1 C0_0 C0F_1 C0F_0 word_source code={c0} level={vdd}
-xw1 C1_7 C1_6 C1_5 C1_4 C1_3 C1_2 C1_1 C1_0 C1F_1 C1F_0 word_source code={c1} level={vdd}
-xw2 C2_7 C2_6 C2_5 C2_4 C2_3 C2_2 C2_1 C2_0 C2F_1 C2F_0 word_source code={c2} level={vdd}
-xw3 C3_7 C3_6 C3_5 C3_4 C3_3 C3_2 C3_1 C3_0 C3F_1 C3F_0 word_source code={c3} level={vdd}
-xw4 C4_7 C4_6 C4_5 C4_4 C4_3 C4_2 C4_1 C4_0 C4F_1 C4F_0 word_source code={c4} level={vdd}
+xwx0 x0_7 x0_6 X0_5 X0_4 X0_3 X0_2 X0_1 X0_0 word_source code={x0} level={vdd}
+xw0 C0_7 C0_6 C0_5 C0_4 C0_3 C0_2 C0_1 C0_0 word_source code={floor(c0/4)} level={vdd}
+xf0 C0F_1 C0F_0 fine_source code={c0 - 4*floor(c0/4)} level={vdd}
+xw1 C1_7 C1_6 C1_5 C1_4 C1_3 C1_2 C1_1 C1_0 word_source code={floor(c1/4)} level={vdd}
+xf1 C1F_1 C1F_0 fine_source code={c1 - 4*floor(c1/4)} level={vdd}
+xw2 C2_7 C2_6 C2_5 C2_4 C2_3 C2_2 C2_1 C2_0 word_source code={floor(c2/4)} level={vdd}
+xf2 C2F_1 C2F_0 fine_source code={c2 - 4*floor(c2/4)} level={vdd}
+xw3 C3_7 C3_6 C3_5 C3_4 C3_3 C3_2 C3_1 C3_0 word_source code={floor(c3/4)} level={vdd}
+xf3 C3F_1 C3F_0 fine_source code={c3 - 4*floor(c3/4)} level={vdd}
+xw4 C4_7 C4_6 C4_5 C4_4 C4_3 C4_2 C4_1 C4_0 word_source code={floor(c4/4)} level={vdd}
+xf4 C4F_1 C4F_0 fine_source code={c4 - 4*floor(c4/4)} level={vdd}
 
 * ============================================================================
 * Macro and varactor
