@@ -66,9 +66,9 @@ def sweeps(corner, name, word_sets, x0, analysis=SWEEP):
         deck = name if len(word_sets) == 1 else f"{name}_{index}"
         control = []
         body = macro.released(codes, x0=x0)
-        if not corner.start and list(codes) != MIDSCALE:
+        if not corner.start and list(codes) != midscale(len(codes) - 1):
             control += [warm_start(analysis), macro.alter_words(codes, corner.vdd, x0)]
-            body = macro.released(MIDSCALE, x0=x0)
+            body = macro.released(midscale(len(codes) - 1), x0=x0)
         control += [analysis, f"write {deck}.raw"]
         corner.start = macro.at_words(corner.start, codes, corner.vdd, x0)
         try:
@@ -378,7 +378,7 @@ def margin(value, low=None, high=None):
 
 def row_lines(rows, figures, corner_name, netlist):
     """One line for each row: figure, limit, margin, corner and netlist."""
-    lines = [f"{'row':<26} {'figure':<16} {'value':>9} {'limit':>16} {'unit':<4} {'margin':>9}  corner  netlist"]
+    lines = [f"{'row':<32} {'figure':<16} {'value':>9} {'limit':>16} {'unit':<4} {'margin':>9}  corner  netlist"]
     for spec in rows:
         figure = spec["figure"].partition(".")[2]
         if figure not in figures:
@@ -389,7 +389,7 @@ def row_lines(rows, figures, corner_name, netlist):
         else:
             limit = f"max {high:g}" if high is not None else f"min {low:g}"
         stretch = "  stretch" if spec.get("stretch") else ""
-        lines.append(f"{spec['name']:<26} {spec['figure']:<16} {value:9.4g} {limit:>16} {spec.get('unit', ''):<4} "
+        lines.append(f"{spec['name']:<32} {spec['figure']:<16} {value:9.4g} {limit:>16} {spec.get('unit', ''):<4} "
                      f"{margin(value, low, high):9.4g}  {corner_name:<6}  {netlist}{stretch}")
     return lines
 

@@ -97,14 +97,22 @@ The macro has the ports below. The words are static.
      - VDDA
      - sensor-zero word, offset binary, moves the zero of x by
        (code - 31.5)/64
-   * - C0_7 to C0_0
+   * - M4
      - input
      - VDDA
-     - constant word, unipolar
-   * - C1, C2, C3 (_7 to _0)
+     - 1 powers the T4 cell and its copies and passes C4 to its ladders
+       (fourth-order mode), 0 holds both T4 ladders at code 0
+   * - C0_7 to C0_0, C0F_1 and C0F_0
      - input
      - VDDA
-     - T1, T2 and T3 words, offset binary, weight (code - 127.5)/128
+     - constant word and its fine bits, unipolar 10-bit code
+       K = 4 C0 + C0F
+   * - C1 to C4 (_7 to _0), C1F to C4F (_1 and _0)
+     - input
+     - VDDA
+     - T1 to T4 words and their fine bits, offset binary, weight
+       (K - 511.5)/512 of the 10-bit code K = 4 Ck + CkF; C4 acts only
+       with M4 = 1
    * - VCTRL
      - output
      - 1.10 V to 3.07 V
