@@ -14,7 +14,7 @@ NETLISTS   := $(LEAVES:%=$(BUILD)/xschem/%.spice)
 SEQUENCER  := $(BUILD)/rtl/abicheb_seq.vvp
 LAYOUT     := $(BUILD)/layout
 MAGICRC    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-CORE       := ptat_sensor t2_squarer t3_multiplier
+CORE       := ptat_sensor t2_squarer t3_multiplier t4_multiplier
 
 export PDK := ihp-sg13g2
 

@@ -11,6 +11,7 @@ noise: output noise of VCTRL and of the buffer output, released, at the typical 
 .include ../build/xschem/ptat_sensor.spice
 .include ../build/xschem/t2_squarer.spice
 .include ../build/xschem/t3_multiplier.spice
+.include ../build/xschem/t4_multiplier.spice
 .include ../build/xschem/coef_ladder.spice
 .include ../build/xschem/sum_amp.spice
 .include ../build/xschem/ref_buffer.spice

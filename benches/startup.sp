@@ -10,6 +10,7 @@ startup: PTAT core current after a supply ramp from zero
 .include ../build/xschem/ptat_sensor.spice
 .include ../build/xschem/t2_squarer.spice
 .include ../build/xschem/t3_multiplier.spice
+.include ../build/xschem/t4_multiplier.spice
 .include ../spice/tgen_core.spice
 
 .param vdd   = 3.3
@@ -32,6 +33,9 @@ Vena   ena_ls    0 dc {vdd} pwl(0 0 {tramp} {vdd} 40u {vdd} 40.01u 0 60u 0 60.01
 Rena   ena_ls    ena 1k
 Venab  enab_ls   0 dc 0 pwl(0 0 40u 0 40.01u {vdd} 60u {vdd} 60.01u 0)
 Renab  enab_ls   enab 1k
+* M4 follows the ramp, so the T4 cell starts with the rest of the core.
+Vm4    m4_ls     0 dc {vdd} pwl(0 0 {tramp} {vdd})
+Rm4    m4_ls     m4 1k
 
 * X0 at code 32
 Rx5    vdda      x5 10k
@@ -45,8 +49,8 @@ Rx0    0         x0 10k
 * Generator and its loads
 * ============================================================================
 * The loop pairs are closed by wires, as in the macro.
-Xcore  vdda 0 vref ena enab x5 x4 x3 x2 x1 x0 t1p t1n t2p t2n t3p t3n ic0
-+      ibsum rtop rtop ptat ptat curv curv tgen_core
+Xcore  vdda 0 vref ena enab m4 x5 x4 x3 x2 x1 x0 t1p t1n t2p t2n t3p t3n t4p t4n
++      ic0 ibsum rtop rtop ptat ptat curv curv tgen_core
 
 Vret   ret    0 1.2
 Xlt1p  t1p    ret 0 rhigh w=2e-6 l=74e-6 b=0 m=1
@@ -55,6 +59,8 @@ Xlt2p  t2p    ret 0 rhigh w=2e-6 l=74e-6 b=0 m=1
 Xlt2n  t2n    ret 0 rhigh w=2e-6 l=74e-6 b=0 m=1
 Xlt3p  t3p    ret 0 rhigh w=2e-6 l=74e-6 b=0 m=1
 Xlt3n  t3n    ret 0 rhigh w=2e-6 l=74e-6 b=0 m=1
+Xlt4p  t4p    ret 0 rhigh w=2e-6 l=74e-6 b=0 m=1
+Xlt4n  t4n    ret 0 rhigh w=2e-6 l=74e-6 b=0 m=1
 Xlic0  ic0    ret 0 rhigh w=2e-6 l=74e-6 b=0 m=1
 Xbias  ibsum  ibsum 0 0 sg13_hv_nmos w=2u l=4u ng=1 m=1
 

@@ -10,6 +10,7 @@ x0_steps: steps of the sensor-zero DAC of tgen_core
 .include ../build/xschem/ptat_sensor.spice
 .include ../build/xschem/t2_squarer.spice
 .include ../build/xschem/t3_multiplier.spice
+.include ../build/xschem/t4_multiplier.spice
 .include ../spice/tgen_core.spice
 
 .param vdd  = 3.3
@@ -26,6 +27,8 @@ Vena   ena_ls    0 {vdd}
 Rena   ena_ls    ena 1k
 Venab  enab_ls   0 0
 Renab  enab_ls   enab 1k
+Vm4    m4_ls     0 0
+Rm4    m4_ls     m4 1k
 
 * ============================================================================
 * Generator
@@ -43,8 +46,8 @@ Rx3   sx3 x3 10k
 Rx2   sx2 x2 10k
 Rx1   sx1 x1 10k
 Rx0   sx0 x0 10k
-Xcore vdda 0 vref ena enab x5 x4 x3 x2 x1 x0 t1p t1n t2p t2n t3p t3n ic0 ibsum
-+     rtop rtop ptat ptat curv curv tgen_core
+Xcore vdda 0 vref ena enab m4 x5 x4 x3 x2 x1 x0 t1p t1n t2p t2n t3p t3n t4p t4n
++     ic0 ibsum rtop rtop ptat ptat curv curv tgen_core
 
 * ============================================================================
 * Ladder inputs and summer bias diode
@@ -58,6 +61,8 @@ Vt2p   t2p    t2p_l 0
 Vt2n   t2n    t2n_l 0
 Vt3p   t3p    t3p_l 0
 Vt3n   t3n    t3n_l 0
+Vt4p   t4p    t4p_l 0
+Vt4n   t4n    t4n_l 0
 Vic0   ic0    ic0_l 0
 Vibs   ibsum  ibsum_l 0
 Xlt1p  t1p_l  ret 0 rhigh w=2e-6 l=74e-6 b=0 m=1
@@ -66,6 +71,8 @@ Xlt2p  t2p_l  ret 0 rhigh w=2e-6 l=74e-6 b=0 m=1
 Xlt2n  t2n_l  ret 0 rhigh w=2e-6 l=74e-6 b=0 m=1
 Xlt3p  t3p_l  ret 0 rhigh w=2e-6 l=74e-6 b=0 m=1
 Xlt3n  t3n_l  ret 0 rhigh w=2e-6 l=74e-6 b=0 m=1
+Xlt4p  t4p_l  ret 0 rhigh w=2e-6 l=74e-6 b=0 m=1
+Xlt4n  t4n_l  ret 0 rhigh w=2e-6 l=74e-6 b=0 m=1
 Xlic0  ic0_l  ret 0 rhigh w=2e-6 l=74e-6 b=0 m=1
 Xbias  ibsum_l ibsum_l 0 0 sg13_hv_nmos w=2u l=4u ng=1 m=1
 

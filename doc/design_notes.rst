@@ -218,6 +218,43 @@ sim of the startup bench on the extracted core alone), and the faulty core
 stays off (ratio 1.2e-5 at typical, a manual run of the same deck on the
 faulty extracted netlist).
 
+1.20 Operating point lost with M4 low
+-------------------------------------
+
+With M4 low the first T4 cell stopped the terms bench at slow, where gmin
+and source stepping and the transient operating point all failed at 75 C.
+The fold nodes are pulled to VDDA while the cell is off, which leaves the
+internal node of each output mirror (x_p3, x_p5) between an off PMOS and its
+cascode with no DC path. A pull-up to VDDA converged but fed T4P through the
+cascode, whose gate VPC stays biased with M4 low, and the bench's VDDA
+current rose from 105.4 uA to 149.8 uA. An NMOS on E4B now pulls each of
+these nodes to VSS, which turns the cascode off, and the bench gives
+105.38 uA as before (terms bench, slow, M4 low).
+
+1.21 T4 pair with a T2 part
+---------------------------
+
+With the T2 share at a quarter of the squarer's fold diode and quad tails of
+I0, the T4 pair held 0.30 uA of T2 against 0.63 uA of T4 (least-squares
+parts of the terms bench's sweep, typical). The T4 cell's log diodes carry
+only about 11 % of T3, so the share had to be smaller than the plain ratio
+gives. Tails of 1.25 I0 and share copies 9.4 um long leave 0.01 uA of T2
+against 0.79 uA of T4, which is 0.275 I0 for each unit of T4.
+
+1.22 T4 quad collector during wake-up
+-------------------------------------
+
+With the cubic cells' base followers (1 um by 3 um on I0/2), a T4 quad
+transistor reached 0.95 V between collector and emitter about 3 us after EN
+on slow, against 0.92 V in the multiplier (an EN step on the core alone,
+schematic, M4 high, a transient that is not kept in the project). NGP
+overshoots to 3.2 V then, so the tails hold the emitters near VSS while vcg
+sits 1.18 V above the lower base. Narrower collector cascodes took off only
+13 mV. Followers of 2 um on I0/4 bring the peak to 0.77 V on slow and 0.72 V
+at typical, and the largest DC VBC of the core rises from 0.05 V to 0.13 V
+(terms bench, every corner). With narrower cascodes as well it was 0.27 V,
+so the cascodes kept the multiplier's size.
+
 2 Hold path
 ===========
 

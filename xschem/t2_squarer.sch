@@ -366,3 +366,46 @@ C {lab_pin.sym} 5060 670 0 1 {name=l2010 lab=vcg}
 C {lab_pin.sym} 5020 700 0 0 {name=l2011 lab=ENAB}
 C {lab_pin.sym} 5060 730 0 1 {name=l2012 lab=VSS}
 C {lab_pin.sym} 5060 700 0 1 {name=l2013 lab=VSS}
+T {T2 share for T4
+------------------------} -60 1400 0 0 0.3 0.3 {}
+T {About a fifth of each fold diode, sourced into the T4 fold nodes only while
+E4B is low. Its length of 9.4 um balances the T2 part of T4 = 2u T3 - T2.} -60 1470 0 0 0.2 0.2 {}
+T {copy of the T2P side} 150 1690 0 0 0.2 0.2 {}
+T {cascode} 150 1890 0 0 0.2 0.2 {}
+T {off with M4 low} 150 2090 0 0 0.2 0.2 {}
+T {copy of the T2N side} 710 1690 0 0 0.2 0.2 {}
+T {cascode} 710 1890 0 0 0.2 0.2 {}
+T {off with M4 low} 710 2090 0 0 0.2 0.2 {}
+C {opin.sym} -560 -250 0 0 {name=p18 lab=T2SP}
+C {opin.sym} -560 -220 0 0 {name=p19 lab=T2SN}
+C {ipin.sym} -560 -190 0 0 {name=p20 lab=E4B}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 1700 0 0 {name=MP9 l=9.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 1730 0 1 {name=l3000 lab=x_p9}
+C {lab_pin.sym} -20 1700 0 0 {name=l3001 lab=fp}
+C {lab_pin.sym} 20 1670 0 1 {name=l3002 lab=VDDA}
+C {lab_pin.sym} 20 1700 0 1 {name=l3003 lab=VDDA}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 1900 0 0 {name=MP9C l=2u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 1930 0 1 {name=l3004 lab=x_s1}
+C {lab_pin.sym} -20 1900 0 0 {name=l3005 lab=VPC}
+C {lab_pin.sym} 20 1870 0 1 {name=l3006 lab=x_p9}
+C {lab_pin.sym} 20 1900 0 1 {name=l3007 lab=VDDA}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 2100 0 0 {name=MS1 l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 2130 0 1 {name=l3008 lab=T2SP}
+C {lab_pin.sym} -20 2100 0 0 {name=l3009 lab=E4B}
+C {lab_pin.sym} 20 2070 0 1 {name=l3010 lab=x_s1}
+C {lab_pin.sym} 20 2100 0 1 {name=l3011 lab=VDDA}
+C {sg13g2_pr/sg13_hv_pmos.sym} 560 1700 0 0 {name=MP10 l=9.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 580 1730 0 1 {name=l3012 lab=x_p10}
+C {lab_pin.sym} 540 1700 0 0 {name=l3013 lab=fn}
+C {lab_pin.sym} 580 1670 0 1 {name=l3014 lab=VDDA}
+C {lab_pin.sym} 580 1700 0 1 {name=l3015 lab=VDDA}
+C {sg13g2_pr/sg13_hv_pmos.sym} 560 1900 0 0 {name=MP10C l=2u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 580 1930 0 1 {name=l3016 lab=x_s2}
+C {lab_pin.sym} 540 1900 0 0 {name=l3017 lab=VPC}
+C {lab_pin.sym} 580 1870 0 1 {name=l3018 lab=x_p10}
+C {lab_pin.sym} 580 1900 0 1 {name=l3019 lab=VDDA}
+C {sg13g2_pr/sg13_hv_pmos.sym} 560 2100 0 0 {name=MS2 l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 580 2130 0 1 {name=l3020 lab=T2SN}
+C {lab_pin.sym} 540 2100 0 0 {name=l3021 lab=E4B}
+C {lab_pin.sym} 580 2070 0 1 {name=l3022 lab=x_s2}
+C {lab_pin.sym} 580 2100 0 1 {name=l3023 lab=VDDA}

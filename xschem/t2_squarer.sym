@@ -5,7 +5,7 @@ template="name=x1"
 }
 T {@symname} -63 -6 0 0 0.3 0.3 {}
 T {@name} 135 -92 0 0 0.2 0.2 {}
-P 4 5 130 -80 -130 -80 -130 100 130 100 130 -80 {}
+P 4 5 130 -80 -130 -80 -130 120 130 120 130 -80 {}
 B 5 147.5 -72.5 152.5 -67.5 {name=VDDA dir=inout}
 L 7 130 -70 150 -70 {}
 T {VDDA} 125 -74 0 1 0.2 0.2 {}
@@ -57,3 +57,12 @@ T {CURV} 125 66 0 1 0.2 0.2 {}
 B 5 -152.5 87.5 -147.5 92.5 {name=ENAB dir=in}
 L 4 -150 90 -130 90 {}
 T {ENAB} -125 86 0 0 0.2 0.2 {}
+B 5 147.5 87.5 152.5 92.5 {name=T2SP dir=out}
+L 4 130 90 150 90 {}
+T {T2SP} 125 86 0 1 0.2 0.2 {}
+B 5 147.5 107.5 152.5 112.5 {name=T2SN dir=out}
+L 4 130 110 150 110 {}
+T {T2SN} 125 106 0 1 0.2 0.2 {}
+B 5 -152.5 107.5 -147.5 112.5 {name=E4B dir=in}
+L 4 -150 110 -130 110 {}
+T {E4B} -125 106 0 0 0.2 0.2 {}

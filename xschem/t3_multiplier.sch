@@ -324,3 +324,47 @@ C {lab_pin.sym} 3940 670 0 1 {name=l2010 lab=vcg}
 C {lab_pin.sym} 3900 700 0 0 {name=l2011 lab=ENAB}
 C {lab_pin.sym} 3940 730 0 1 {name=l2012 lab=VSS}
 C {lab_pin.sym} 3940 700 0 1 {name=l2013 lab=VSS}
+T {T3 copy pair for T4
+------------------------} -60 1400 0 0 0.3 0.3 {}
+T {Half of each fold diode, passed to the T4 log diodes only while E4 is high.
+The pass device is an NMOS because the diodes sit near 1 V, where a PMOS
+with its body on VDDA would not turn on.} -60 1470 0 0 0.2 0.2 {}
+T {copy of the T3P side} 150 1690 0 0 0.2 0.2 {}
+T {cascode, fingers as mirror} 150 1890 0 0 0.2 0.2 {}
+T {off with M4 low} 150 2090 0 0 0.2 0.2 {}
+T {copy of the T3N side} 710 1690 0 0 0.2 0.2 {}
+T {cascode, fingers as mirror} 710 1890 0 0 0.2 0.2 {}
+T {off with M4 low} 710 2090 0 0 0.2 0.2 {}
+C {opin.sym} -560 -370 0 0 {name=p14 lab=T3DP}
+C {opin.sym} -560 -340 0 0 {name=p15 lab=T3DN}
+C {ipin.sym} -560 -310 0 0 {name=p16 lab=E4}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 1700 0 0 {name=MP6 l=8u w=4u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 1730 0 1 {name=l3000 lab=x_p6}
+C {lab_pin.sym} -20 1700 0 0 {name=l3001 lab=fp}
+C {lab_pin.sym} 20 1670 0 1 {name=l3002 lab=VDDA}
+C {lab_pin.sym} 20 1700 0 1 {name=l3003 lab=VDDA}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 1900 0 0 {name=MP6C l=2u w=4u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 1930 0 1 {name=l3004 lab=x_s1}
+C {lab_pin.sym} -20 1900 0 0 {name=l3005 lab=VPC}
+C {lab_pin.sym} 20 1870 0 1 {name=l3006 lab=x_p6}
+C {lab_pin.sym} 20 1900 0 1 {name=l3007 lab=VDDA}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 2100 0 0 {name=MS1 l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 2070 0 1 {name=l3008 lab=x_s1}
+C {lab_pin.sym} -20 2100 0 0 {name=l3009 lab=E4}
+C {lab_pin.sym} 20 2130 0 1 {name=l3010 lab=T3DP}
+C {lab_pin.sym} 20 2100 0 1 {name=l3011 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 560 1700 0 0 {name=MP7 l=8u w=4u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 580 1730 0 1 {name=l3012 lab=x_p7}
+C {lab_pin.sym} 540 1700 0 0 {name=l3013 lab=fn}
+C {lab_pin.sym} 580 1670 0 1 {name=l3014 lab=VDDA}
+C {lab_pin.sym} 580 1700 0 1 {name=l3015 lab=VDDA}
+C {sg13g2_pr/sg13_hv_pmos.sym} 560 1900 0 0 {name=MP7C l=2u w=4u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 580 1930 0 1 {name=l3016 lab=x_s2}
+C {lab_pin.sym} 540 1900 0 0 {name=l3017 lab=VPC}
+C {lab_pin.sym} 580 1870 0 1 {name=l3018 lab=x_p7}
+C {lab_pin.sym} 580 1900 0 1 {name=l3019 lab=VDDA}
+C {sg13g2_pr/sg13_hv_nmos.sym} 560 2100 0 0 {name=MS2 l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 580 2070 0 1 {name=l3020 lab=x_s2}
+C {lab_pin.sym} 540 2100 0 0 {name=l3021 lab=E4}
+C {lab_pin.sym} 580 2130 0 1 {name=l3022 lab=T3DN}
+C {lab_pin.sym} 580 2100 0 1 {name=l3023 lab=VSS}

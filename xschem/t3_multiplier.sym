@@ -5,7 +5,7 @@ template="name=x1"
 }
 T {@symname} -76.5 -6 0 0 0.3 0.3 {}
 T {@name} 135 -92 0 0 0.2 0.2 {}
-P 4 5 130 -80 -130 -80 -130 100 130 100 130 -80 {}
+P 4 5 130 -80 -130 -80 -130 120 130 120 130 -80 {}
 B 5 147.5 -72.5 152.5 -67.5 {name=VDDA dir=inout}
 L 7 130 -70 150 -70 {}
 T {VDDA} 125 -74 0 1 0.2 0.2 {}
@@ -45,3 +45,12 @@ T {T3N} 125 -14 0 1 0.2 0.2 {}
 B 5 -152.5 87.5 -147.5 92.5 {name=ENAB dir=in}
 L 4 -150 90 -130 90 {}
 T {ENAB} -125 86 0 0 0.2 0.2 {}
+B 5 147.5 7.5 152.5 12.5 {name=T3DP dir=out}
+L 4 130 10 150 10 {}
+T {T3DP} 125 6 0 1 0.2 0.2 {}
+B 5 147.5 27.5 152.5 32.5 {name=T3DN dir=out}
+L 4 130 30 150 30 {}
+T {T3DN} 125 26 0 1 0.2 0.2 {}
+B 5 -152.5 107.5 -147.5 112.5 {name=E4 dir=in}
+L 4 -150 110 -130 110 {}
+T {E4} -125 106 0 0 0.2 0.2 {}
