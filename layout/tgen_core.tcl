@@ -25,6 +25,15 @@ set rows {
         xsensor/XMD5 xsensor/XMD4 xsensor/XMD3 xsensor/XMD2 xsensor/XMD1 xsensor/XMD0
         xsensor/XM3 xsensor/XM4 xsensor/XM11 xsensor/XM12 xsquarer/XM8 xsquarer/XM9
         xsquarer/XMF1 xsquarer/XMF2 xmultiplier/XMF1 xmultiplier/XMF2
+        xquartic/XM6 xquartic/XM7 xquartic/XMS1 xquartic/XML1 xquartic/XML2 xquartic/XML5
+        xsquarer/XMS1 xsquarer/XMS2 xquartic/XMF1 xquartic/XMF2
+    }}
+    {pmos_quartic {
+        xquartic/XMP3 xquartic/XMP3C xquartic/XMP2 xquartic/XMP2C
+        xquartic/XMP1 xquartic/XMP1C
+        xquartic/XMP4 xquartic/XMP4C xquartic/XMP5 xquartic/XMP5C
+        xmultiplier/XMP6 xmultiplier/XMP6C xmultiplier/XMP7 xmultiplier/XMP7C
+        xsquarer/XMP9 xsquarer/XMP9C xsquarer/XMP10 xsquarer/XMP10C
     }}
     {pmos_multiplier {
         xmultiplier/XMP3 xmultiplier/XMP3C xmultiplier/XMP2 xmultiplier/XMP2C
@@ -57,27 +66,33 @@ set rows {
         {dummy npn} {dummy npn} {dummy npn} {dummy npn} {dummy npn} {dummy npn} {dummy npn} {dummy npn}
         {dummy npn} {dummy npn} {dummy npn} {dummy npn} {dummy npn} {dummy npn} {dummy npn} {dummy npn}
         {dummy npn} {dummy npn} {dummy npn} {dummy npn} {dummy npn} {dummy npn} {dummy npn} {dummy npn}
-        {dummy npn} {dummy npn}
+        {dummy npn} {dummy npn} {dummy npn} {dummy npn} {dummy npn} {dummy npn} {dummy npn} {dummy npn}
+        {dummy npn} {dummy npn} {dummy npn} {dummy npn} {dummy npn} {dummy npn}
     }}
     {npn_quad {
         {dummy npn} xsquarer/XQ7a xsquarer/XQ5a xsquarer/XQ2a xsquarer/XQ4b xsquarer/XQ6b
         xsquarer/XQ1b xsquarer/XQ7c xsquarer/XQ5c xsquarer/XQ2c xsquarer/XQ4d xsquarer/XQ6d
         xsquarer/XQ1d xmultiplier/XQ1d xmultiplier/XQ6d xmultiplier/XQ4d xmultiplier/XQ2c xmultiplier/XQ5c
         xmultiplier/XQ7c xmultiplier/XQ1b xmultiplier/XQ6b xmultiplier/XQ4b xmultiplier/XQ2a xmultiplier/XQ5a
-        xmultiplier/XQ7a {dummy npn}
+        xmultiplier/XQ7a xquartic/XQ7a xquartic/XQ5a xquartic/XQ2a xquartic/XQ4b xquartic/XQ6b
+        xquartic/XQ1b xquartic/XQ7c xquartic/XQ5c xquartic/XQ2c xquartic/XQ4d xquartic/XQ6d
+        xquartic/XQ1d {dummy npn}
     }}
     {npn_quad {
         {dummy npn} xsquarer/XQ4a xsquarer/XQ6a xsquarer/XQ1a xsquarer/XQ7b xsquarer/XQ5b
         xsquarer/XQ2b xsquarer/XQ4c xsquarer/XQ6c xsquarer/XQ1c xsquarer/XQ7d xsquarer/XQ5d
         xsquarer/XQ2d xmultiplier/XQ2d xmultiplier/XQ5d xmultiplier/XQ7d xmultiplier/XQ1c xmultiplier/XQ6c
         xmultiplier/XQ4c xmultiplier/XQ2b xmultiplier/XQ5b xmultiplier/XQ7b xmultiplier/XQ1a xmultiplier/XQ6a
-        xmultiplier/XQ4a {dummy npn}
+        xmultiplier/XQ4a xquartic/XQ4a xquartic/XQ6a xquartic/XQ1a xquartic/XQ7b xquartic/XQ5b
+        xquartic/XQ2b xquartic/XQ4c xquartic/XQ6c xquartic/XQ1c xquartic/XQ7d xquartic/XQ5d
+        xquartic/XQ2d {dummy npn}
     }}
     {npn_ring {
         {dummy npn} {dummy npn} {dummy npn} {dummy npn} {dummy npn} {dummy npn} {dummy npn} {dummy npn}
         {dummy npn} {dummy npn} {dummy npn} {dummy npn} {dummy npn} {dummy npn} {dummy npn} {dummy npn}
         {dummy npn} {dummy npn} {dummy npn} {dummy npn} {dummy npn} {dummy npn} {dummy npn} {dummy npn}
-        {dummy npn} {dummy npn}
+        {dummy npn} {dummy npn} {dummy npn} {dummy npn} {dummy npn} {dummy npn} {dummy npn} {dummy npn}
+        {dummy npn} {dummy npn} {dummy npn} {dummy npn} {dummy npn} {dummy npn}
     }}
     {npn_sensor {
         {dummy npn} xsensor/XQ2_01 xsensor/XQ2_02 xsensor/XQ2_03
@@ -116,6 +131,12 @@ set rows {
         xsquarer/XM2 xsquarer/XM3 xmultiplier/XM2 xmultiplier/XM3
         xsensor/XM40
     }}
+    {nmos_quartic {
+        xquartic/XM2 xquartic/XM3 xquartic/XM4 xquartic/XM5
+        xquartic/XM10 xquartic/XM11 xquartic/XM12 xquartic/XM8 xquartic/XM9
+        xquartic/XM13 xquartic/XM14 xquartic/XML3 xquartic/XML4 xquartic/XML6
+        xmultiplier/XMS1 xmultiplier/XMS2
+    }}
     {nmos_cells {
         xsquarer/XM4 xsquarer/XM5 xmultiplier/XM4 xmultiplier/XM5
         xsquarer/XMN1 xsquarer/XMN1C xmultiplier/XMN1 xmultiplier/XMN1C
@@ -143,7 +164,7 @@ set rows {
     }}
     {resistors {
         {dummy rppd 0.5 20 23} xsensor/XR3 xsensor/XR3X {dummy rppd 0.5 20 23}
-        {dummy rppd 0.5 20 6} xsquarer/XR1 xmultiplier/XR1 {dummy rppd 0.5 20 6}
+        {dummy rppd 0.5 20 6} xsquarer/XR1 xmultiplier/XR1 xquartic/XR1 {dummy rppd 0.5 20 6}
         {dummy rppd 0.5 20 2} xsensor/XR2 {dummy rppd 0.5 20 2}
         xsensor/XC1
     }}
