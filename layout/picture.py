@@ -25,6 +25,7 @@ BLOCKS = (
     ("sensor", r"xsensor/", "tab:blue"),
     ("squarer", r"xsquarer/", "tab:green"),
     ("multiplier", r"xmultiplier/", "tab:orange"),
+    ("T4 multiplier", r"xquartic/", "tab:purple"),
     ("dummies", r"dummy$", "0.55"),
 )
 SCALE_UM = 100
