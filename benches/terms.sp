@@ -183,6 +183,9 @@ let vbc = (vbc + vbck + abs(vbc - vbck))/2
 let vbck = vecmax(v(xcore.t2dn) - v(xcore.xmultiplier.cp))
 let vbc = (vbc + vbck + abs(vbc - vbck))/2
 
+* ============================================================================
+* Report of the cubic mode
+* ============================================================================
 print i0_ua ic0_i0 i_vdda_ua x_gain x_offset
 print t1_span_ua t1_cm_ua t2_span_ua t2_cm_ua t3_span_ua t3_cm_ua
 print t1_resid_na t2_resid_na t3_resid_na
@@ -249,7 +252,7 @@ let vce_max_v = vce
 let vbc_max_v = vbc
 
 * ============================================================================
-* Report
+* Report of the fourth-order mode
 * ============================================================================
 print i_vdda_m4_ua t4_span_ua t4_span_i0 t4_cm_ua t4_cm_i0 t4_resid_na
 print vce_max_v vbc_max_v
