@@ -37,12 +37,13 @@ xrt3n     ST3N  VSS   VSS   rppd w=1.365u l=20u b=15 m=1
 xmsink    SUM   IBSUM SSINK VSS sg13_hv_nmos w=28u   l=8u    ng=7 m=1
 xrsink    SSINK VSS   VSS   rppd w=4.2u  l=20u b=15 m=1
 
-* M4 switches a SUM sink for the T4 pair's common mode of 2.01 I0, which
+* M4 switches a SUM sink for the T4 pair's common mode of 2.71 I0, which
 * reaches SUM whatever the C4 code. Only the rppd width of xrt4 sets its
-* ratio: 1.255 um sinks 2.50 I0, and each 0.1 um less takes about 0.145 I0.
+* ratio. 1.40 um puts VCTRL at mid-scale words within 10 mV of the cubic
+* mode's, and 0.1 um moves it by about 0.17 V.
 xmt4sw    SUM   M4    DT4   VSS sg13_hv_nmos w=2u    l=0.45u ng=1 m=1
 xmt4      DT4   IBSUM ST4   VSS sg13_hv_nmos w=12u   l=8u    ng=3 m=1
-xrt4      ST4   VSS   VSS   rppd w=0.92u  l=20u b=15 m=1
+xrt4      ST4   VSS   VSS   rppd w=1.40u  l=20u b=15 m=1
 
 * ============================================================================
 * Coefficient ladders
