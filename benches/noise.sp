@@ -28,7 +28,7 @@ noise: output noise of VCTRL and of the buffer output, released, at the typical 
 
 * Codes of fit/words_typical.txt, which a test holds equal. The fourth-order
 * mode is off and C4 sits at mid-scale behind its gate.
-.param x0 = 32 c0 = 512 c1 = 816 c2 = 660 c3 = 208 c4 = 512 m4 = 0
+.param x0 = 32 c0 = 516 c1 = 816 c2 = 661 c3 = 210 c4 = 512 m4 = 0
 .option reltol=1e-4 method=gear
 
 * ============================================================================

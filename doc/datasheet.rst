@@ -227,23 +227,32 @@ measures the step at each corner on the extracted core (section 10).
 
 The target is the minimax cubic of Table 1 of "CCII-based TCXO using a
 Thermistor Network", 2.1035 + 0.9050 T1 + 0.1740 T2 - 0.4091 T3 volts, which
-spans 1.129 V to 3.035 V and lies up to 111.6 mV from the table. The trim
-runs at each corner and mismatch sample.
+spans 1.129 V to 3.035 V and lies up to 111.6 mV from the table. In the
+fourth-order mode it is the minimax quartic of the same table, 2.0836 +
+0.8493 T1 + 0.1334 T2 - 0.4364 T3 - 0.0319 T4 volts, 1.154 V to 3.025 V and
+102.0 mV from the table. The trim runs at each corner and mismatch sample.
 
 1. Temperature is swept in DC from 75 C to -30 C at mid-scale words, and
-   with C0 and with C1 stepped by 48 codes, at X0 code 32.
+   with C0 and with C1 stepped by 48 codes of the 8-bit word, at X0 code 32.
 2. The C1 step alone gives the T1 term, whose zero Tz sets the offset of x
    as 5.63 (295.65 K / Tz - 1). X0 moves by that offset in steps of 1/64,
    and a second pair at the new code confirms the offset within 0.008, with
    up to three passes. The code with the smallest offset is kept.
-3. The C2 and C3 sweeps follow at that code, each word stepped alone.
-4. The five-point exchange fits the four words at the table's fourteen
-   temperatures, and a search over the neighbouring integer words minimises
-   the largest error.
-5. C0 is corrected at 25 C by the measured value less the affine model's
-   prediction, and the search runs again.
-6. The final sweep from -30 C to 75 C in 5 K steps gives the synthesis
+3. The C2 and C3 sweeps follow at that code, each word stepped alone, and
+   in the fourth-order mode the C4 sweep.
+4. The exchange (five points for the cubic, six for the quartic) fits the
+   words in 10-bit codes at the 22 temperatures of the sweep, and a search
+   over every code within 3 of the fitted ones minimises the largest
    error.
+5. The final sweep from -30 C to 75 C in 5 K steps runs at those words.
+   The affine model is then moved onto it at every temperature, which makes
+   the model exact at those words, and the search runs again. Where it
+   finds other words, a second final sweep runs, and the sweep with the
+   smaller error is kept. Its error is the synthesis error.
+
+The trim prints both parts of what the integer words lose against the
+continuous words of the moved model: the lattice loss, which the search
+predicts, and the model loss, which the final sweep adds to it.
 
 The typical X0 and words, fitted by the trim bench on the schematic, are 32,
 128, 204, 164 and 52 (fit/words_typical.txt). The untrimmed error uses them

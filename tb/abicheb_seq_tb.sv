@@ -18,10 +18,10 @@ module abicheb_seq_tb;
 
     // Typical words of the trim, 10-bit codes of word and fine bits, cubic mode
     localparam logic [5:0] X0_WORD = 6'd32;
-    localparam logic [9:0] C0_WORD = 10'd512;
+    localparam logic [9:0] C0_WORD = 10'd516;
     localparam logic [9:0] C1_WORD = 10'd816;
-    localparam logic [9:0] C2_WORD = 10'd660;
-    localparam logic [9:0] C3_WORD = 10'd208;
+    localparam logic [9:0] C2_WORD = 10'd661;
+    localparam logic [9:0] C3_WORD = 10'd210;
     localparam logic [9:0] C4_WORD = 10'd512;
 
     localparam bit RST_N = 1'b0;

@@ -163,12 +163,18 @@ def test_cubics_of_other_crystals_give_words_in_range(constant):
     assert np.all((words >= 0) & (words <= chebfit.WORD_MAX)) and error < 0.01
 
 
-@pytest.mark.parametrize("constant", [1.35, 2.75])
+# With the table's shape C0 reaches 1.352 V at typical, so a constant of
+# 1.35 V needs code -1.2. The 8-bit words rounded that code, -0.3, into
+# range, and the 10-bit codes do not (listed miss, c0_span in signoff/pending).
+@pytest.mark.parametrize("constant", [
+    pytest.param(1.35, marks=pytest.mark.xfail(strict=True, raises=chebfit.FitError,
+                                               reason="C0 reaches 1.352 V at typical with the table's shape")),
+    2.75])
 def test_committed_typical_response_reaches_cubics_of_other_crystals(constant):
     response = chebfit.read_response(FIT / "response_typ.csv")
     target = chebfit.evaluate_cubic([constant, *TABLE1_SHAPE], response.temperature_c)
     words, error, _ = chebfit.trim(response, target)
-    assert np.all((words >= 0) & (words <= chebfit.WORD_MAX)) and error < 0.03
+    assert np.all((words >= 0) & (words <= response.code_max)) and error < 0.03
 
 
 def test_words_out_of_range_fail():
@@ -378,7 +384,7 @@ def test_committed_response_loses_less_with_fine_bits():
     coefficients, _ = chebfit.target_fit(temperature, vctrl)
     response = chebfit.read_response(FIT / "response_typ.csv").at(temperature)
     target = chebfit.evaluate_target(coefficients, temperature)
-    _, coarse, residual = chebfit.trim(response, target)
+    _, coarse, residual = chebfit.trim(response.coded(chebfit.WORD_BITS), target)
     _, fine, _ = chebfit.trim(response.coded(chebfit.CODE_BITS), target)
     assert 5e-3 < coarse - residual < 8e-3 and fine - residual < 2e-3
 
@@ -485,7 +491,7 @@ def test_second_curve_gives_words_in_range_from_the_committed_response():
     _, _, coefficients, _ = chebfit.curve_target(CASES / "varactor_low.csv")
     response = chebfit.read_response(FIT / "response_typ.csv")
     words, error, _ = chebfit.trim(response, chebfit.evaluate_cubic(coefficients, response.temperature_c))
-    assert words[0] < 80 and np.all((words >= 0) & (words <= chebfit.WORD_MAX)) and error < 0.012
+    assert words[0] < 320 and np.all((words >= 0) & (words <= response.code_max)) and error < 0.012
 
 
 @pytest.mark.parametrize("case, message", [
@@ -545,7 +551,7 @@ def test_quartic_that_overshoots_the_output_range_fails():
 
 def test_committed_response_reads_with_its_words():
     response = chebfit.read_response(FIT / "response_typ.csv")
-    assert list(response.words) == [128, 128, 128, 128]
+    assert response.bits == 10 and list(response.words) == [512, 512, 512, 512]
     assert response.temperature_c[0] == -30 and response.temperature_c[-1] == 75
     assert response.gain.shape == (len(response.temperature_c), 4)
 
@@ -570,8 +576,10 @@ def test_bad_responses_fail(case, message):
 
 
 def test_words_file_reads_and_garbled_line_fails():
-    x0, words = chebfit.read_words(FIT / "words_typical.txt")
+    x0, words = chebfit.read_words(FIT / "words_typical.txt", bits=chebfit.CODE_BITS)
     assert 0 <= x0 <= chebfit.X0_MAX and len(words) == 4
+    x0, words = chebfit.read_words(FIT / "words_typical4.txt", bits=chebfit.CODE_BITS)
+    assert 0 <= x0 <= chebfit.X0_MAX and len(words) == 5
     with pytest.raises(chebfit.FitError, match="words_garbled.txt:3: '32 128 2O4 164 52' is not X0 from 0 to 63"):
         chebfit.read_words(CASES / "words_garbled.txt")
 
@@ -607,8 +615,8 @@ def test_words_with_fine_bits_read_as_10_bit_codes():
     assert x0 == 32 and codes == [498, 794, 624, 190, 405]
     with pytest.raises(chebfit.FitError, match=r"words_quartic.txt:3: fine bits \[2, 2, 0, 2, 1\] set"):
         chebfit.read_words(CASES / "words_quartic.txt")
-    x0, codes = chebfit.read_words(FIT / "words_typical.txt", bits=10)
-    assert codes == [4 * word for word in chebfit.read_words(FIT / "words_typical.txt")[1]]
+    x0, codes = chebfit.read_words(CASES / "words_eight_bit.txt", bits=10)
+    assert codes == [4 * word for word in chebfit.read_words(CASES / "words_eight_bit.txt")[1]]
 
 
 def test_words_written_and_read_again_are_the_same(tmp_path):
