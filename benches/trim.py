@@ -44,6 +44,12 @@ X0_PASSES = 3
 # them, because they make every sweep about 2.5 times slower.
 ITERATIONS = ".option itl1=400 itl2=400"
 
+# Largest distance of VCTRL from VSUM in a DC solution, volts
+FALSE_STATE_V = 0.05
+
+# Final sweeps of the trim, each after the model has followed the last one
+FINAL_SWEEPS = 3
+
 # Full-scale spans of the words at VCTRL, volts, used only to re-centre C0
 SPANS = np.array([1.2, 2.88, 1.152, 1.382, 0.3])
 
@@ -60,6 +66,12 @@ def sweeps(corner, name, word_sets, x0, analysis=SWEEP):
     bench's first deck has none, so it solves mid-scale words first at that
     temperature, because the extracted core found no operating point from
     scratch at the trimmed words.
+
+    A start moved far from its solution can settle the buffer in a false
+    state with VCTRL away from VSUM, as one mismatch sample of the
+    fourth-order mode did at 75 C. Such a deck runs again from the last
+    solution at its own words, with the words altered before the sweep, and
+    fails the bench if the state stays false.
     """
     plots = []
     for index, codes in enumerate(word_sets):
@@ -70,15 +82,40 @@ def sweeps(corner, name, word_sets, x0, analysis=SWEEP):
             control += [warm_start(analysis), macro.alter_words(codes, corner.vdd, x0)]
             body = macro.released(midscale(len(codes) - 1), x0=x0)
         control += [analysis, f"write {deck}.raw"]
+        previous, solved = corner.start, getattr(corner, "solved", None)
         corner.start = macro.at_words(corner.start, codes, corner.vdd, x0)
         try:
             macro.run(corner, deck, body, "\n".join(control))
         except BenchError:
             macro.run(corner, deck, body + "\n" + ITERATIONS, "\n".join(control))
         plot = macro.read_raw(corner.folder / f"{deck}.raw")[0]
+        if false_state(plot) is not None and solved is not None:
+            corner.start = previous
+            control = [warm_start(analysis), macro.alter_words(codes, corner.vdd, x0), analysis, f"write {deck}.raw"]
+            macro.run(corner, deck, macro.released(solved[0], x0=solved[1]), "\n".join(control))
+            plot = macro.read_raw(corner.folder / f"{deck}.raw")[0]
+        where = false_state(plot)
+        if where is not None:
+            raise BenchError(f"{deck}: VCTRL lies {1e3 * where[1]:.0f} mV from VSUM at {where[0]:g} C, "
+                             "a false operating point of the buffer")
         macro.remember(corner, plot, 0)
+        corner.solved = (list(codes), x0)
         plots.append(rising(plot))
     return plots, macro.npn_nodes(corner.folder / f"{deck}.sp")
+
+
+def false_state(plot, limit=FALSE_STATE_V):
+    """(temperature, distance) of the first point whose VCTRL lies more than limit from VSUM, or None.
+
+    In DC the buffer follows VSUM within its offset of a few millivolts and
+    no current flows through R_H, so VCTRL equals the buffer output.
+    """
+    distance = np.abs(vctrl(plot) - macro.node_voltage(plot, "xdut.vsum"))
+    beyond = np.flatnonzero(distance > limit)
+    if not len(beyond):
+        return None
+    temperature = plot.get("temp-sweep", np.full(len(distance), np.nan))
+    return float(temperature[beyond[0]]), float(distance[beyond[0]])
 
 
 def warm_start(analysis):
@@ -185,9 +222,10 @@ def trim(corner, towards):
     """X0, block runs, fit, search and final sweeps. Returns X0, the words and the figures of the trim.
 
     Four words in towards run the cubic mode, five the fourth-order mode.
-    The final sweep at the searched words then moves the model onto what it
+    Each final sweep at the searched words moves the model onto what it
     measured at every temperature, and where the search on that model finds
-    other words, a second final sweep runs and the better of the two is kept.
+    other words, another final sweep runs, up to FINAL_SWEEPS. The sweep with
+    the smallest error is kept.
     """
     nominal = midscale(len(towards) - 1)
     sets, steps, recentre = stepped_sets(nominal, towards)
@@ -237,31 +275,38 @@ def trim(corner, towards):
 
     # Fit and search at every temperature of the final sweep
     target = macro.target_at(TEMPERATURES, len(nominal) - 1)
-    words, _, residual = fit_words(response, target)
-    final = final_sweep(corner, "final_0", code, words)
-    every_plot.append(final)
-    kept = {"words": words, "plot": final, "error": error_of(final, target)}
+    words, predicted, continuous = fit_words(response, target)
+    residual = continuous
 
-    # Model moved onto the final sweep, then the search again
+    # Final sweeps, the model moved onto each before the search runs again.
+    # Each entry keeps the continuous residual and the prediction of the
+    # model that chose its words.
     followed = copy.deepcopy(response)
-    try:
-        moved_words, predicted, continuous = chebfit.follow_sweep(followed, words, TEMPERATURES, vctrl(final), target)
-    except chebfit.FitError as problem:
-        raise BenchError(f"the search on the final sweep: {problem}") from None
-    if list(moved_words) != list(words):
-        second = final_sweep(corner, "final_1", code, moved_words)
-        every_plot.append(second)
-        if error_of(second, target) < kept["error"]:
-            kept = {"words": moved_words, "plot": second, "error": error_of(second, target)}
-    kept_predicted = predicted if list(kept["words"]) == list(moved_words) else kept["error"]
-    shutil.copy(corner.folder / ("final_1.raw" if kept["plot"] is not final else "final_0.raw"),
-                corner.folder / "final.raw")
+    finals, stopped = [], None
+    for index in range(FINAL_SWEEPS):
+        plot = final_sweep(corner, f"final_{index}", code, words)
+        every_plot.append(plot)
+        finals.append({"words": list(words), "plot": plot, "error": error_of(plot, target),
+                       "predicted": predicted, "continuous": continuous, "name": f"final_{index}"})
+        if index + 1 == FINAL_SWEEPS:
+            break
+        try:
+            moved, predicted, continuous = chebfit.follow_sweep(followed, words, TEMPERATURES, vctrl(plot), target)
+        except chebfit.FitError as problem:
+            stopped = str(problem)
+            break
+        if list(moved) == list(words):
+            break
+        words = moved
+    kept = min(finals, key=lambda entry: entry["error"])
+    shutil.copy(corner.folder / f"{kept['name']}.raw", corner.folder / "final.raw")
 
     extremes = [macro.junction_extremes(plot, nodes) for plot in every_plot]
     return code, [int(word) for word in kept["words"]], {
-        "fit_residual": residual, "continuous": continuous, "predicted": kept_predicted,
-        "error": kept["error"], "final": kept["plot"], "response": response, "followed": followed,
-        "x_offset": offset, "x0_passes": len(passes), "first_offset": passes[0][1], "final_sweeps": 1 + (list(moved_words) != list(words)),
+        "fit_residual": residual, "continuous": kept["continuous"], "predicted": kept["predicted"],
+        "error": kept["error"], "final": kept["plot"], "response": response, "final_sweeps": len(finals),
+        "follow_stopped": stopped,
+        "x_offset": offset, "x0_passes": len(passes), "first_offset": passes[0][1],
         "vce": max(vce for vce, _ in extremes), "vbc": max(vbc for _, vbc in extremes), "nodes": nodes}
 
 
@@ -469,6 +514,9 @@ def main(argv=None):
     report("model_loss_mv", model_part, 2)
     report("quantisation_loss_mv", lattice + model_part, 2)
     print(f"final_sweeps = {fit['final_sweeps']}")
+    if fit["follow_stopped"]:
+        print(f"The search on the last final sweep found no words in range, so the trim kept its best sweep: "
+              f"{fit['follow_stopped']}")
     report("vce_max_v", vce)
     report("vbc_max_v", vbc)
     if own_curve:
