@@ -22,6 +22,7 @@ TEMPERATURES = np.arange(-30.0, 75.1, 5.0)
 # The sweep runs downwards, because the operating point converges far more
 # easily at 75 C and each colder point then starts from its neighbour.
 SWEEP = "dc temp 75 -30 -5"
+REVERSED = "dc temp -30 75 5"
 RANGE = (1.10, 3.07)
 MARGIN = 0.1
 MIDSCALE = 512
@@ -67,11 +68,12 @@ def sweeps(corner, name, word_sets, x0, analysis=SWEEP):
     temperature, because the extracted core found no operating point from
     scratch at the trimmed words.
 
-    A start moved far from its solution can settle the buffer in a false
-    state with VCTRL away from VSUM, as one mismatch sample of the
-    fourth-order mode did at 75 C. Such a deck runs again from the last
-    solution at its own words, with the words altered before the sweep, and
-    fails the bench if the state stays false.
+    A start moved far from its solution can settle in a false state with
+    VCTRL away from VSUM, as one mismatch sample of the fourth-order mode did
+    at 75 C, where 2.2 uA left VCTRL through R_H. Such a deck runs again from
+    the last solution at its own words, with the words altered before the
+    sweep, then once more swept upwards from -30 C, and fails the bench if
+    the state stays false.
     """
     plots = []
     for index, codes in enumerate(word_sets):
@@ -94,11 +96,16 @@ def sweeps(corner, name, word_sets, x0, analysis=SWEEP):
             control = [warm_start(analysis), macro.alter_words(codes, corner.vdd, x0), analysis, f"write {deck}.raw"]
             macro.run(corner, deck, macro.released(solved[0], x0=solved[1]), "\n".join(control))
             plot = macro.read_raw(corner.folder / f"{deck}.raw")[0]
+        if false_state(plot) is not None and analysis == SWEEP:
+            corner.start = macro.at_words(previous, codes, corner.vdd, x0)
+            macro.run(corner, deck, body, "\n".join([REVERSED, f"write {deck}.raw"]))
+            plot = macro.read_raw(corner.folder / f"{deck}.raw")[0]
         where = false_state(plot)
         if where is not None:
             raise BenchError(f"{deck}: VCTRL lies {1e3 * where[1]:.0f} mV from VSUM at {where[0]:g} C, "
                              "a false operating point of the buffer")
-        macro.remember(corner, plot, 0)
+        # The next deck starts at the sweep's first temperature, whichever way this one ran
+        macro.remember(corner, plot, int(np.argmax(plot["temp-sweep"])) if "temp-sweep" in plot else 0)
         corner.solved = (list(codes), x0)
         plots.append(rising(plot))
     return plots, macro.npn_nodes(corner.folder / f"{deck}.sp")
@@ -290,6 +297,10 @@ def trim(corner, towards):
                        "predicted": predicted, "continuous": continuous, "name": f"final_{index}"})
         if index + 1 == FINAL_SWEEPS:
             break
+        if index:
+            before = finals[-2]
+            followed.gain = secant_update(followed.gain, np.subtract(words, before["words"]),
+                                          vctrl(plot) - vctrl(before["plot"]))
         try:
             moved, predicted, continuous = chebfit.follow_sweep(followed, words, TEMPERATURES, vctrl(plot), target)
         except chebfit.FitError as problem:
@@ -308,6 +319,26 @@ def trim(corner, towards):
         "follow_stopped": stopped,
         "x_offset": offset, "x0_passes": len(passes), "first_offset": passes[0][1],
         "vce": max(vce for vce, _ in extremes), "vbc": max(vbc for _, vbc in extremes), "nodes": nodes}
+
+
+def secant_update(gain, step, change):
+    """Word gains corrected so that they reproduce a measured change between two final sweeps.
+
+    Broyden's rank-one update: the gains change only along the step of the
+    words, by what the measured change of VCTRL at each temperature missed.
+    In mismatch samples of the fourth-order mode the affine gains of the
+    block runs missed the moves of the final sweeps by up to a third, and the
+    model that only followed each sweep took three sweeps to settle.
+    """
+    gain = np.asarray(gain, dtype=float)
+    step = np.asarray(step, dtype=float)
+    change = np.asarray(change, dtype=float)
+    if gain.shape != (len(change), len(step)) or not np.all(np.isfinite(change)):
+        raise BenchError("a secant update needs a finite change at every temperature and a step of every word")
+    size = float(step @ step)
+    if size == 0:
+        return gain
+    return gain + np.outer(change - gain @ step, step) / size
 
 
 def error_of(plot, target):

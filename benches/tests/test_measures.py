@@ -354,3 +354,30 @@ def test_warm_start_sets_nodes_and_flags_every_bipolar_off():
     assert control.splitlines() == ["alter @q.a[off] = 1", "alter @q.b[off] = 1"]
     with pytest.raises(BenchError):
         loopgain.warm((nodes, []), [0, 204, 164, 52], 32, 3.3)
+
+
+# ============================================================================
+# Secant update of the word gains
+# ============================================================================
+
+def test_secant_update_reproduces_the_measured_change():
+    gain = np.array([[1.0, 2.0], [0.5, -1.0], [0.0, 3.0]])
+    truth = np.array([[1.2, 2.0], [0.5, -1.5], [0.3, 3.0]])
+    step = np.array([2.0, -1.0])
+    updated = trim.secant_update(gain, step, truth @ step)
+    assert np.allclose(updated @ step, truth @ step)
+    across = np.array([1.0, 2.0])
+    assert np.allclose(updated @ across, gain @ across)
+
+
+def test_secant_update_sign_and_size_follow_the_miss():
+    gain = np.zeros((1, 2))
+    updated = trim.secant_update(gain, [1.0, 0.0], [-0.004])
+    assert updated[0, 0] == pytest.approx(-0.004) and updated[0, 1] == 0.0
+    assert np.array_equal(trim.secant_update(gain, [0.0, 0.0], [1.0]), gain)
+
+
+@pytest.mark.parametrize("step, change", [([1.0], [0.1]), ([1.0, 0.0], [np.nan]), ([1.0, 0.0], [0.1, 0.2])])
+def test_secant_update_refuses_garbled_input(step, change):
+    with pytest.raises(BenchError):
+        trim.secant_update(np.zeros((1, 2)), step, change)
