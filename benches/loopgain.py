@@ -113,16 +113,23 @@ def operating_point(corner, name, x0, codes, solution=None):
 
     The analysis starts from solution when one is given.
     """
-    if solution:
-        lines, control = warm(solution, codes, x0, corner.vdd)
-    else:
-        # Each iteration of the failing direct attempt reorders the whole
-        # matrix, so a cold start goes straight to gmin stepping.
-        lines, control = ".option noopiter", ""
-    macro.run(corner, name, body(x0, codes) + "\n" + lines, f"{control}\nop\nwrite {name}.raw")
-    plot = macro.read_raw(corner.folder / f"{name}.raw")[0]
-    vctrl, nodes = solved_state(plot, name)
-    return vctrl, (nodes, macro.bipolars(plot))
+    # A start from far-away words settled once in a false state with VCTRL
+    # near 0.3 V, away from the summing output, and such a point is solved
+    # again from scratch.
+    for start in ([solution] if solution else []) + [None]:
+        if start:
+            lines, control = warm(start, codes, x0, corner.vdd)
+        else:
+            # Each iteration of the failing direct attempt reorders the whole
+            # matrix, so a cold start goes straight to gmin stepping.
+            lines, control = ".option noopiter", ""
+        macro.run(corner, name, body(x0, codes) + "\n" + lines, f"{control}\nop\nwrite {name}.raw")
+        plot = macro.read_raw(corner.folder / f"{name}.raw")[0]
+        vctrl, nodes = solved_state(plot, name)
+        if abs(vctrl - nodes.get("sum_out", vctrl)) <= trim.FALSE_STATE_V:
+            return vctrl, (nodes, macro.bipolars(plot))
+    raise BenchError(f"{name}: VCTRL at {vctrl:.3f} V lies away from the summing output at "
+                     f"{nodes.get('sum_out', float('nan')):.3f} V, a false operating point")
 
 
 def nearest(solved, vctrl):
@@ -149,12 +156,15 @@ def word_sets(corner, x0, base, loaded):
     if max(abs(gain) for gain in gains) < 1e-4:
         raise BenchError("no word moves VCTRL by 0.1 mV per code")
 
-    # Level words get one correction with the finest word that has room
+    # Level words get one correction with the finest word that has room.
+    # C4 keeps its code, because its span is a tenth of the others' and a
+    # correction by C4 alone overshot the top of the range on slow.
     sets = {}
+    spending = gains[:4] + [0.0] * (len(gains) - 4)
     for level, goal in LEVELS.items():
-        codes = macro._spend(list(base), goal - start, gains, reverse=True)
+        codes = macro._spend(list(base), goal - start, spending, reverse=True)
         reached, near = operating_point(corner, f"level_{level}", x0, codes, nearest(solved, goal))
-        sets[level] = (macro._spend(codes, goal - reached, gains, reverse=False), near)
+        sets[level] = (macro._spend(codes, goal - reached, spending, reverse=False), near)
 
     if loaded:
         extremes = sum_load.word_extremes(start, gains, base, RANGE[0] + MARGIN, RANGE[1] - MARGIN)
