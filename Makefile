@@ -144,14 +144,16 @@ corners: all
 mc: all
 	signoff sim $(CONFIG) trim --corner typ --samples 10
 
-# The fourth-order mode's ten fixed seeds, with their row
+# The fourth-order mode's ten fixed seeds, with their row, outside CI
+MISMATCH := benches/mismatch.toml
+
 mc4: all
-	signoff sim $(CONFIG) trim4 --corner typ --samples 10 --out $(BUILD)/mc4
+	signoff sim $(MISMATCH) trim4 --corner typ --samples 10 --out $(BUILD)/mc4
 
 # Both modes over DRAWS mismatch draws other than the fixed seeds, outside CI.
 # make modes then records every draw, failures and time-outs too.
 mc-wide: all
-	signoff sim $(CONFIG) trim trim4 --corner typ --samples $(DRAWS) --seed $(SEED) --out $(BUILD)/mc_wide \
+	signoff sim $(MISMATCH) trim trim4 --corner typ --samples $(DRAWS) --seed $(SEED) --out $(BUILD)/mc_wide \
 	    || echo "mc-wide: some draws missed a row or failed, see $(BUILD)/mc_wide"
 
 # Datasheet tables of both modes from the last sign-off run and make mc-wide

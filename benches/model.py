@@ -552,7 +552,7 @@ def track_error(model, transistors):
 def extract(corner, order):
     """Trim, final sweep, block parameters, timing. Returns the parameters, X0, words and the final sweep."""
     towards = trim.typical_words(order)[1]
-    code, words, fit = trim.trim(corner, towards)
+    code, words, fit = trim.trim(corner, towards, final_sweeps=1)
     final = trim.vctrl(fit["final"])
 
     response = fit["response"]

@@ -225,14 +225,15 @@ def next_x0(code, offset):
     return int(np.clip(code + round(offset / X0_WEIGHT), 0, macro.X0_MAX))
 
 
-def trim(corner, towards):
+def trim(corner, towards, final_sweeps=FINAL_SWEEPS):
     """X0, block runs, fit, search and final sweeps. Returns X0, the words and the figures of the trim.
 
     Four words in towards run the cubic mode, five the fourth-order mode.
     Each final sweep at the searched words moves the model onto what it
     measured at every temperature, and where the search on that model finds
-    other words, another final sweep runs, up to FINAL_SWEEPS. The sweep with
-    the smallest error is kept.
+    other words, another final sweep runs, up to final_sweeps. The sweep with
+    the smallest error is kept. Benches that only need trimmed words and no
+    synthesis error run one.
     """
     nominal = midscale(len(towards) - 1)
     sets, steps, recentre = stepped_sets(nominal, towards)
@@ -290,12 +291,12 @@ def trim(corner, towards):
     # model that chose its words.
     followed = copy.deepcopy(response)
     finals, stopped = [], None
-    for index in range(FINAL_SWEEPS):
+    for index in range(final_sweeps):
         plot = final_sweep(corner, f"final_{index}", code, words)
         every_plot.append(plot)
         finals.append({"words": list(words), "plot": plot, "error": error_of(plot, target),
                        "predicted": predicted, "continuous": continuous, "name": f"final_{index}"})
-        if index + 1 == FINAL_SWEEPS:
+        if index + 1 == final_sweeps:
             break
         if index:
             before = finals[-2]
@@ -359,7 +360,7 @@ def fit_words(response, target):
         raise BenchError(f"the fit at this corner: {problem}") from None
 
 
-def final_sweeps(corner, word_sets):
+def untrimmed_sweeps(corner, word_sets):
     """Sweeps of other words against the cubic target, each word set a pair (X0, words)."""
     target = macro.target_at(TEMPERATURES)
     plots, errors, extremes = [], [], []
@@ -511,7 +512,7 @@ def main(argv=None):
         # The untrimmed error is a row of the cubic mode at the corners. A
         # mismatch sample judges no row of it, so its sweep is left out.
         untrimmed = order == 3 and not (writing or own_curve or corner.seed)
-        _, errors, extremes = final_sweeps(corner, [typical_words(order)]) if untrimmed else (None, [], [])
+        _, errors, extremes = untrimmed_sweeps(corner, [typical_words(order)]) if untrimmed else (None, [], [])
     except (BenchError, chebfit.FitError) as problem:
         print(f"trim: {problem}", file=sys.stderr)
         return 1

@@ -202,7 +202,7 @@ def main(argv=None):
 
     try:
         corner = macro.Corner(arguments.corner, "wake4" if arguments.order == 4 else None)
-        x0, words, fit = trim.trim(corner, trim.typical_words(arguments.order)[1])
+        x0, words, fit = trim.trim(corner, trim.typical_words(arguments.order)[1], final_sweeps=1)
         nodes = fit["nodes"]
         plot = transient(corner, x0, words, nodes)
         figures = measure(plot, corner.vddd, corner.temp, arguments.order)
