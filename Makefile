@@ -158,7 +158,7 @@ mc-wide: all
 
 # Datasheet tables of both modes from the last sign-off run and make mc-wide
 modes:
-	$(PYTHON) doc/mode_tables.py $(BUILD)/signoff/abicheb doc/modes.rst --draws $(BUILD)/mc_wide --seed $(SEED)
+	$(PYTHON) doc/mode_tables.py $(BUILD)/signoff/abicheb $(BUILD)/mc4 doc/modes.rst --draws $(BUILD)/mc_wide --seed $(SEED)
 
 # Block benches at the crossings of the corners, failures recorded and not fatal.
 # The level shifter also runs at its own weakest case, slow_cold_high.

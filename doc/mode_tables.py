@@ -176,20 +176,21 @@ def draw_table(cubic, quartic):
     return list_table(header, rows)
 
 
-def document(signoff_folder, draws_folder, seed):
+def document(signoff_folder, seeds_folder, draws_folder, seed):
     parts = [HEADER]
     parts += ["The table below gives both modes at the corners of the sign-off run, extracted core.", "",
               corner_table(signoff_folder), ""]
     fixed = [("cubic, fixed seeds", draws(signoff_folder, "trim")),
-             ("fourth-order, fixed seeds", draws(signoff_folder, "trim4"))]
+             ("fourth-order, fixed seeds (make mc4)", draws(seeds_folder, "trim4"))]
     groups = fixed
     wide = None
     if draws_folder is not None:
         wide = (draws(draws_folder, "trim"), draws(draws_folder, "trim4"))
         groups = fixed + [(f"cubic, make mc-wide seed {seed}", wide[0]),
                           (f"fourth-order, make mc-wide seed {seed}", wide[1])]
-    parts += ["The table below gives the spread over the ten fixed seeds of the sign-off run and over the "
-              "draws of make mc-wide, extracted core.", "", summary_table(groups), ""]
+    parts += ["The table below gives the spread over the ten fixed seeds, of the sign-off run in the cubic "
+              "mode and of make mc4 in the fourth-order mode, and over the draws of make mc-wide, extracted "
+              "core.", "", summary_table(groups), ""]
     if wide is not None:
         parts += [f"The table below gives every draw of make mc-wide (seed {seed}), failures with the last "
                   "line of their log.", "", draw_table(*wide)]
@@ -199,12 +200,14 @@ def document(signoff_folder, draws_folder, seed):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Tables of the cubic and fourth-order modes from run folders.")
     parser.add_argument("signoff", help="folder of a whole sign-off run, such as build/signoff/abicheb")
+    parser.add_argument("seeds", help="folder of a make mc4 run, the fourth-order mode's fixed seeds")
     parser.add_argument("output", help="RST file to write")
     parser.add_argument("--draws", help="folder of a make mc-wide run")
     parser.add_argument("--seed", type=int, default=0, help="seed of the make mc-wide run")
     arguments = parser.parse_args(argv)
     try:
-        text = document(Path(arguments.signoff), arguments.draws and Path(arguments.draws), arguments.seed)
+        text = document(Path(arguments.signoff), Path(arguments.seeds), arguments.draws and Path(arguments.draws),
+                        arguments.seed)
     except TableError as problem:
         print(f"mode_tables: {problem}", file=sys.stderr)
         return 1

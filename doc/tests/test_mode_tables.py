@@ -99,3 +99,19 @@ def test_corner_table_needs_every_run(tmp_path):
     rows = cells(mode_tables.corner_table(tmp_path))
     assert rows[0] == ["cubic", "typ", "6.00", "0.50", "5.50"]
     assert rows[-1] == ["fourth-order", "typ", "current", "226.5 uA", ""]
+
+
+def test_document_takes_the_quartic_seeds_from_their_own_run(tmp_path):
+    signoff, seeds = tmp_path / "signoff", tmp_path / "mc4"
+    for bench in ("trim", "trim4"):
+        for corner in ("typ", "slow", "fast"):
+            log(signoff / "spec" / bench / corner, trim_log(6.0, 0.5, 5.5))
+    log(signoff / "spec" / "wake" / "typ", "i_active_ua = 199.0\n")
+    log(signoff / "spec" / "wake4" / "typ", "i_active_ua = 226.5\n")
+    log(signoff / "spec" / "trim" / "typ_sample_1", trim_log(12.0, 6.0, 6.0))
+    with pytest.raises(TableError, match="mc4"):
+        mode_tables.document(signoff, seeds, None, 0)
+    log(seeds / "spec" / "trim4" / "typ_sample_1", trim_log(4.0, 2.0, 2.0))
+    rows = cells(mode_tables.summary_table([("x", mode_tables.draws(seeds, "trim4"))]))
+    assert rows == [["x", "1", "0", "0", "4.00", "0.00", "4.00", "2.00", "2.00"]]
+    assert "fourth-order, fixed seeds (make mc4)" in mode_tables.document(signoff, seeds, None, 0)
