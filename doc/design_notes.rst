@@ -1051,3 +1051,88 @@ at typ, on the merged netlist, and none was kept.
   20 ns edges the run took 26,406 points against 28,548. The step ceiling
   was raised from 50 ns to 250 ns instead (22,650 points, 1 us gave 22,618),
   which left every figure of the wake bench within 0.01 us and 0.01 mV.
+
+8 Fourth-order mode and word loss
+=================================
+
+The fourth-order mode adds the T4 cell (notes 1.20 to 1.23), C4 with two
+T4 ladders behind an M4 gate and a SUM sink switched by M4 (notes 3.14 and
+3.15). Every word gained two fine bits. The trim fits the words in 10-bit
+codes at the 22 temperatures of the sweep and runs up to three final
+sweeps, each followed by the model (datasheet section 4). The figures below
+name their runs. "Signoff run 15b218d" is a whole run of
+signoff/abicheb.toml on the merged extracted core at that commit, with other
+runs sharing the machine.
+
+8.1 Word loss of the 8-bit words
+--------------------------------
+
+The trim lost 6.86 mV against the 0.20 mV of continuous words at typical,
+and 39.7 mV against 21.3 mV at the worst of 23 further mismatch draws. On
+fit/response_typ.csv the search over the integer words, with every code
+within 3 of the continuous ones, leaves 6.5 mV at typical, and over 40
+random positions of the target against the lattice the loss runs from
+1.1 mV to 8.0 mV with a median of 5.1 mV (model only, the committed
+response, no simulation). Its floor is set by every word, not by C1 alone.
+C0's step alone is 5.9 mV of constant, which no other word can trade
+against.
+
+8.2 Attempt 1: two fine bits on C1
+----------------------------------
+
+Two more LSB sections on C1's ladder cut C1's step from 11.2 mV to 2.8 mV
+at the ends of x. On the same response the loss at typical falls only from
+6.5 mV to 4.9 mV, and over the 40 positions to a median of 3.6 mV and a
+largest of 5.4 mV (model only). One more bit on C0 as well gives 3.8 mV at
+typical and 4.4 mV at the worst position. This attempt was analysed and
+not built.
+
+8.3 Attempt 2: two fine bits on every word, fit at every sweep temperature
+--------------------------------------------------------------------------
+
+Every ladder gained two LSB sections, and each word its fine bits CkF. The
+model predicts 0.84 mV of loss at typical, and 1.1 mV median and 1.9 mV
+largest over the 40 positions. The fit now runs at the 22 temperatures of
+the final sweep, on which the error is judged, instead of the table's 14.
+The offset between SUM and DUMP makes a fine step short by up to half
+(note 3.15), which the model does not hold. The trim at typical then gave
+2.05 mV, 0.18 mV of it from continuous words, 1.56 mV of lattice loss and
+0.30 mV of model loss on the schematic, with one final sweep followed once
+(trim bench, commit 937d801, typical). Signoff run 15b218d gave 2.05 mV,
+2.11 mV and 1.50 mV at typ, slow and fast in the cubic mode, losses of
+1.86 mV, 1.89 mV and 1.11 mV, and 0.99 mV, 0.90 mV and 2.36 mV in the
+fourth-order mode, losses of 0.94 mV, 0.83 mV and 2.31 mV. Over the ten
+fixed seeds the cubic mode lost 0.45 mV to 5.77 mV, and the fourth-order
+mode lost up to 10.48 mV at seed 3, where the first final sweep lay 20 mV
+below the target almost everywhere and the model, once moved onto it,
+still missed by 9.5 mV.
+
+8.4 Attempt 3: up to three final sweeps and a secant update
+-----------------------------------------------------------
+
+In mismatch samples of the fourth-order mode the affine gains of the block
+runs missed the moves that the final sweeps made, so a model moved onto
+one sweep put the next one 12 mV to 20 mV from its prediction. The trim now
+runs up to three final sweeps. Before each search the model is moved onto
+the last sweep, and between two sweeps the word gains take Broyden's
+rank-one update along the step of the words, so that the model reproduces
+both sweeps. With the follow alone and three sweeps, seeds 1 to 5 and 7 of
+the fourth-order mode lost 1.15 mV to 6.8 mV, seed 3 still 6.8 mV (signoff
+sim of trim4 over seven seeds, commit 8cb1d09 without the secant update).
+The figures with the secant update are in the datasheet's tables of both
+modes (section 14).
+
+8.5 A false operating point of the hold node
+--------------------------------------------
+
+At seed 6 of the fourth-order mode the first final sweep solved 75 C with
+VCTRL at 0.44 V while the buffer output stood at 2.65 V, so 2.2 uA ran
+through R_H into a hold node that has no DC path, and the bench failed in
+its next fit (signoff run 15b218d). The loop-gain bench of the same mode
+found the same state at slow, with VCTRL at 0.29 V against 3.03 V at the
+summing output. Both started from nodesets of a solution at other words.
+A DC point now counts as false when VCTRL lies more than 50 mV from VSUM.
+The trim then runs the deck again from the last solution at its own words,
+with the words altered before the sweep, and then swept upwards from
+-30 C. The loop-gain bench solves such a point again from scratch. A state
+that stays false fails the bench.
