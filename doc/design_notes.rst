@@ -1117,8 +1117,8 @@ runs up to three final sweeps. Before each search the model is moved onto
 the last sweep, and between two sweeps the word gains take Broyden's
 rank-one update along the step of the words, so that the model reproduces
 both sweeps. With the follow alone and three sweeps, seeds 1 to 5 and 7 of
-the fourth-order mode lost 1.15 mV to 6.8 mV, seed 3 still 6.8 mV (signoff
-sim of trim4 over seven seeds, commit 8cb1d09 without the secant update).
+the fourth-order mode lost 0.77 mV to 6.8 mV, seed 3 still 6.8 mV (signoff
+sim of trim4 over seven seeds, commit 568ea1a, before the secant update).
 The figures with the secant update are in the datasheet's tables of both
 modes (section 14).
 
