@@ -1219,7 +1219,72 @@ separate these causes.
 
 .. include:: signoff_figures.rst
 
-14 Open items
+14 Fourth-order mode
+====================
+
+With M4 = 1 the T4 cell forms T4 = 2x T3 - T2 by the Chebyshev recurrence,
+one order above the T3 cell. Its log diodes carry a copy of the T3 pair,
+its quad tails the T1 pair, and a copy of the T2 pair is sourced into its
+fold. The T4 pair drives two more ladders, and C4 weights it. With M4 = 0
+the T4 cell, the T3 copy pair and the T2 share carry no current, the T4
+tails' gates are cut from the NGP and NGN lines (design notes 1.23), and a
+gate in the summer holds both T4 ladders at code 0, which puts no leg of
+theirs between SUM and DUMP. Every row of the specification is judged in
+that mode. A sink switched by M4 takes the T4 pair's common mode of 2.71 I0
+from SUM, so that mid-scale words give the same VCTRL in both modes within
+10 mV.
+
+The target of the fourth-order mode is the minimax quartic of the curve,
+2.0836 + 0.8493 T1 + 0.1334 T2 - 0.4364 T3 - 0.0319 T4 volts for Table 1
+(section 4). `make fit CURVE=NAME ORDER=4` prints it and the five words, and
+`make typ ORDER=4` trims the macro against it at typical. The table gives
+the full-scale span of each word at VCTRL, as the Chebyshev coefficient of
+its term over the 1024 codes, and its fine step at x = +1 (fit/response_typ4.csv,
+trim bench on the schematic at typical).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Word
+     - Term
+     - Span at VCTRL
+     - Fine step at x = +1
+   * - C0
+     - constant
+     - 1.50 V
+     - 1.46 mV
+   * - C1
+     - T1
+     - 2.88 V
+     - 2.80 mV
+   * - C2
+     - T2
+     - 1.16 V
+     - 1.06 mV
+   * - C3
+     - T3
+     - 1.39 V
+     - 1.14 mV
+   * - C4
+     - T4
+     - 0.33 V
+     - 0.25 mV
+
+The rows of the fourth-order mode are project rows in
+signoff/abicheb.toml (trim4, wake4, pm_sum4 and model4 run the benches of
+the cubic mode with M4 = 1). The ten fixed seeds of that mode run as
+`make mc4`, outside CI, because with them .ci/run would not fit its
+30 minutes on 8 cores (signoff/pending), and `make mc-wide` runs both modes
+over 50 further draws. `make modes` writes the tables below from the folders
+of a sign-off run, of make mc4 and of make mc-wide. "Continuous words" is
+the error of the best real-valued words on the model that chose the kept
+words, the shape error that no integer word removes. "Word loss" is the
+synthesis error less that, the lattice loss of the search and the model
+loss of the final sweep together.
+
+.. include:: modes.rst
+
+15 Open items
 =============
 
 signoff/pending lists every row and item that is not met or not built, with

@@ -338,18 +338,25 @@ README's commands tried in a fresh clone. The table gives the findings.
        39.7 mV at one draw, one trim did not finish in its 40 minutes, and
        one draw left the x offset at 0.0081.
      - high
-     - The fourth-order mode, decks that converge on their first try, and a
-       recorded run over 50 further draws in both modes.
-     - not built yet: the fourth-order mode and make mc-wide are listed in
-       signoff/pending (fourth_order_term)
+     - The fourth-order mode, a trim that solves a false operating point
+       again instead of fitting to it (design notes 8.5), and a recorded run
+       over 50 further draws in both modes.
+     - make mc-wide (both modes over 50 draws outside the fixed seeds) and
+       make mc4 (the fourth-order mode's ten seeds), every draw recorded in
+       datasheet section 14, failures too
    * - R29
      - The trim leaves 6.86 mV at typical where continuous words leave
        0.20 mV, because C1's step sets the lattice and the affine model
        departs from the final sweep.
      - medium
-     - More resolution on C1 and a model that follows the final sweep, with
-       both parts of the loss printed.
-     - not built yet: listed in signoff/pending (fourth_order_term)
+     - Two fine bits on every word, since C1's alone leave 4.9 mV (design
+       notes 8.1 and 8.2), a fit at every temperature of the sweep, and up
+       to three final sweeps that the model follows with a secant update of
+       its gains (notes 8.3 and 8.4). The trim prints the lattice loss and
+       the model loss.
+     - the trim bench's lattice_loss_mv, model_loss_mv and
+       quantisation_loss_mv in both modes, at every corner and over the
+       seeds and draws (datasheet section 14)
 
 6 Review of the fourth-order and quiet modes
 ============================================
@@ -400,9 +407,13 @@ the design as built. The table gives the findings.
      - T4 ladders at C4 = 127 raised the cubic mode's noise gain, and the
        quartic mode's loops, wake-up and transient VCE went unjudged.
      - medium
-     - M4 gates the C4 bits to code 0 inside the macro, pm_sum4 and wake4
+     - M4 gates the C4 bits to code 0 inside the macro (word_gate), which
+       hangs no leg of the T4 ladders between SUM and DUMP, and cuts the T4
+       tails' gates from NGP and NGN (design notes 1.23). pm_sum4 and wake4
        judge the quartic mode.
-     - not built yet: listed in signoff/pending (fourth_order_term)
+     - pm_summing_quartic at the C4 codes of least and most load at every
+       corner, hbt_vce_wake_quartic at typ and slow, and every row of the
+       cubic mode with C4 at mid-scale behind its gate
    * - R27
      - The step between two refreshes was taken from a band that starts at
        10 Hz, although flicker noise below it counts.
