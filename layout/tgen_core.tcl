@@ -132,6 +132,7 @@ set rows {
         xsensor/XM40
     }}
     {nmos_quartic {
+        xquartic/XMS2 xquartic/XMS3 xquartic/XM15 xquartic/XM16
         xquartic/XM2 xquartic/XM3 xquartic/XM4 xquartic/XM5
         xquartic/XM10 xquartic/XM11 xquartic/XM12 xquartic/XM8 xquartic/XM9
         xquartic/XM13 xquartic/XM14 xquartic/XML3 xquartic/XML4 xquartic/XML6

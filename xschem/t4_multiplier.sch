@@ -32,6 +32,15 @@ T {quad, unit a} 1270 290 0 0 0.2 0.2 {}
 T {quad, unit a} 1270 490 0 0 0.2 0.2 {}
 T {tail 1.25 I0 (1+u)} 1270 690 0 0 0.2 0.2 {}
 T {tail 1.25 I0 (1-u)} 1270 890 0 0 0.2 0.2 {}
+T {tail gate pass, on with E4} 1270 1090 0 0 0.2 0.2 {}
+T {tail gate pass, on with E4} 1270 1290 0 0 0.2 0.2 {}
+T {tail gate to VSS} 1270 1490 0 0 0.2 0.2 {}
+T {tail gate to VSS} 1270 1690 0 0 0.2 0.2 {}
+T {With M4 low the tail gates are cut from NGP and NGN and held at VSS,
+so the cubic mode's wake-up no longer charges their 1.5 pF on each line.
+The passes carry no DC current and add no error with M4 high. At 1u/0.5u
+they charge the gates within a few ns, and only an NMOS on E4 is needed
+because NGP and NGN settle below 1 V.} 1060 1850 0 0 0.2 0.2 {}
 T {collector cascodes
 ------------------------} 1620 -300 0 0 0.3 0.3 {}
 T {collector cascode} 1830 -110 0 0 0.2 0.2 {}
@@ -150,12 +159,12 @@ C {lab_pin.sym} 1140 530 0 1 {name=l45 lab=e2}
 C {lab_pin.sym} 1140 500 0 1 {name=l46 lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1120 700 0 0 {name=M2 l=16u w=40u ng=5 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1140 670 0 1 {name=l47 lab=e1}
-C {lab_pin.sym} 1100 700 0 0 {name=l48 lab=NGP}
+C {lab_pin.sym} 1100 700 0 0 {name=l48 lab=ngp4}
 C {lab_pin.sym} 1140 730 0 1 {name=l49 lab=VSS}
 C {lab_pin.sym} 1140 700 0 1 {name=l50 lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1120 900 0 0 {name=M3 l=16u w=40u ng=5 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1140 870 0 1 {name=l51 lab=e2}
-C {lab_pin.sym} 1100 900 0 0 {name=l52 lab=NGN}
+C {lab_pin.sym} 1100 900 0 0 {name=l52 lab=ngn4}
 C {lab_pin.sym} 1140 930 0 1 {name=l53 lab=VSS}
 C {lab_pin.sym} 1140 900 0 1 {name=l54 lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1680 -100 0 0 {name=M4 l=2u w=8u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -373,3 +382,23 @@ C {lab_pin.sym} 6740 470 0 1 {name=l223 lab=cp}
 C {lab_pin.sym} 6700 500 0 0 {name=l224 lab=T3DN}
 C {lab_pin.sym} 6740 530 0 1 {name=l225 lab=e2}
 C {lab_pin.sym} 6740 500 0 1 {name=l226 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1120 1100 0 0 {name=MS2 l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1140 1070 0 1 {name=l300 lab=NGP}
+C {lab_pin.sym} 1100 1100 0 0 {name=l301 lab=E4}
+C {lab_pin.sym} 1140 1130 0 1 {name=l302 lab=ngp4}
+C {lab_pin.sym} 1140 1100 0 1 {name=l303 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1120 1300 0 0 {name=MS3 l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1140 1270 0 1 {name=l304 lab=NGN}
+C {lab_pin.sym} 1100 1300 0 0 {name=l305 lab=E4}
+C {lab_pin.sym} 1140 1330 0 1 {name=l306 lab=ngn4}
+C {lab_pin.sym} 1140 1300 0 1 {name=l307 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1120 1500 0 0 {name=M15 l=0.5u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1140 1470 0 1 {name=l308 lab=ngp4}
+C {lab_pin.sym} 1100 1500 0 0 {name=l309 lab=E4B}
+C {lab_pin.sym} 1140 1530 0 1 {name=l310 lab=VSS}
+C {lab_pin.sym} 1140 1500 0 1 {name=l311 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1120 1700 0 0 {name=M16 l=0.5u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1140 1670 0 1 {name=l312 lab=ngn4}
+C {lab_pin.sym} 1100 1700 0 0 {name=l313 lab=E4B}
+C {lab_pin.sym} 1140 1730 0 1 {name=l314 lab=VSS}
+C {lab_pin.sym} 1140 1700 0 1 {name=l315 lab=VSS}
