@@ -1039,8 +1039,8 @@ writes, at nominal wiring RC.
 =========
 
 The drawn core tgen_core holds the sensor and the three Gilbert cells in
-228,990 um2 (463.0 um by 494.6 um) with 17.5 pF of wiring capacitance
-(signoff run of signoff/tgen_core.toml on commit 60d3e68). The cubic core
+229,503 um2 (463.0 um by 495.7 um) with 17.6 pF of wiring capacitance
+(signoff run of signoff/tgen_core.toml on commit 0fad498). The cubic core
 took 196,250 um2 with 12.6 pF on commit 8d747ad, and 186,671 um2 with
 11.9 pF before the X0 DAC change of design notes 4.5.6. The 4 Q1 units sit
 in common centroid among the 32 Q2 units of a 6 x 6 array, ringed by
@@ -1049,14 +1049,14 @@ dummies at the ends, so that the four units of each quad pair share one
 centroid, inside a ring of dummies. The X0 DAC sits beside the V-to-I
 resistor, its 65 equal fingers spread over four rows, and the matched rppd
 pairs between dummies. The same signoff run gives zero DRC errors in the
-kit's deck, an LVS match of 263 devices and 28 ports, and a start-up ratio
+kit's deck, an LVS match of 327 devices and 28 ports, and a start-up ratio
 of 1.000 at typ, slow and fast for the extracted core alone, on Magic's own
-extraction. Magic extracts 808 devices: 583 MOS fingers (234 NMOS,
+extraction. Magic extracts 812 devices: 587 MOS fingers (238 NMOS,
 349 PMOS), 208 npn13G2 units of which 100 are dummies with every terminal
 on VSS, 16 rppd and one cap_cmim. The LVS count is smaller, because
 parallel fingers and series segments are merged and shorted dummies dropped
 before the compare. The macro's configuration simulates the same extraction
-with each device's fingers merged back into the schematic's 206 MOS devices
+with each device's fingers merged back into the schematic's 210 MOS devices
 and the shorted dummies left out (layout/merge_fingers.py, design notes
 7.1), which signoff matches against the schematic in every run. `make layout` draws, checks and
 extracts it. The picture is drawn by layout/picture.py (`make picture`)

@@ -255,6 +255,40 @@ at typical, and the largest DC VBC of the core rises from 0.05 V to 0.13 V
 (terms bench, every corner). With narrower cascodes as well it was 0.27 V,
 so the cascodes kept the multiplier's size.
 
+1.23 Cubic wake-up slowed by the T4 tails
+-----------------------------------------
+
+With the T4 cell in the extracted core, the summing node settled far later
+after EN in the cubic mode. At the hold release VSUM was 7.9 mV from final
+at typical and 11.1 mV at fast, against 0.15 mV and 0.74 mV before the cell.
+It came within 0.5 mV of final 19.0 us after EN at fast, and wake_us rose to
+17.7 us at typical and 19.9 us at fast (signoff run of the whole
+configuration on commit 15b218d, extracted core). The T4 quad tails
+(40 um by 16 um each) took their gates straight from NGP and NGN, so with
+M4 low every enable still charged about 1.5 pF more on each line. With these
+two gates tied to VSS in a scratch copy of the extracted netlists, the fast
+corner gave 0.15 mV at the release and 16.5 us of wake_us (signoff sim of the
+wake bench, fast, 75 C). Each tail gate now reaches its line through an NMOS
+pass on E4 (1 um by 0.5 um) and is held at VSS by an NMOS on E4B, so with M4
+low NGP and NGN see only a pass junction. No DC current flows in a gate
+line, so the passes add no error with M4 high. An NMOS pass is enough
+because both lines settle below 1 V. The fast corner now gives the figures
+below (signoff sim of the wake bench on the extracted core, commit 0fad498).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - wake_us
+     - vsum_release_mv
+     - VSUM within 0.5 mV
+     - vce_max_v
+   * - fast, 75 C
+     - 16.5 us
+     - 0.13 mV
+     - 14.0 us after EN
+     - 1.054 V
+
 2 Hold path
 ===========
 
