@@ -272,8 +272,9 @@ wake bench, fast, 75 C). Each tail gate now reaches its line through an NMOS
 pass on E4 (1 um by 0.5 um) and is held at VSS by an NMOS on E4B, so with M4
 low NGP and NGN see only a pass junction. No DC current flows in a gate
 line, so the passes add no error with M4 high. An NMOS pass is enough
-because both lines settle below 1 V. The fast corner now gives the figures
-below (signoff sim of the wake bench on the extracted core, commit 0fad498).
+because both lines settle below 1 V. The table gives the wake bench after
+the change (signoff sim of the wake bench at each corner temperature,
+extracted core, commit 0fad498).
 
 .. list-table::
    :header-rows: 1
@@ -288,6 +289,17 @@ below (signoff sim of the wake bench on the extracted core, commit 0fad498).
      - 0.13 mV
      - 14.0 us after EN
      - 1.054 V
+   * - slow, -30 C
+     - 18.9 us
+     - 14.7 mV
+     - 17.9 us after EN
+     - 1.203 V
+
+The fast corner is back to its wake_us of 16.5 us before the T4 cell. The
+slow corner gave 18.0 us before the cell and still settles late, and a
+squarer quad (cn to e1) reaches 1.203 V of VCE there about 8 us after the
+first EN, above the 1.2 V of the hbt_vce_wake row. Neither has been traced
+yet, and both are open.
 
 2 Hold path
 ===========
