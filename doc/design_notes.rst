@@ -296,10 +296,11 @@ extracted core, commit 0fad498).
      - 1.203 V
 
 The fast corner is back to its wake_us of 16.5 us before the T4 cell. The
-slow corner gave 18.0 us before the cell and still settles late, and a
-squarer quad (cn to e1) reaches 1.203 V of VCE there about 8 us after the
-first EN, above the 1.2 V of the hbt_vce_wake row. Neither has been traced
-yet, and both are open.
+slow corner gave 18.0 us before the cell and still settles late, although
+every saved core node is within 1 mV of final 12.6 us after EN there, so
+the rest of the delay lies in the summing path. A squarer quad (cn to e1)
+also reaches 1.203 V of VCE on slow about 8 us after the first EN, above the
+1.2 V of the hbt_vce_wake row. Both are open.
 
 2 Hold path
 ===========
