@@ -37,7 +37,7 @@ T {tail gate pass, on with E4} 1270 1290 0 0 0.2 0.2 {}
 T {tail gate to VSS} 1270 1490 0 0 0.2 0.2 {}
 T {tail gate to VSS} 1270 1690 0 0 0.2 0.2 {}
 T {With M4 low the tail gates are cut from NGP and NGN and held at VSS,
-so the cubic mode's wake-up no longer charges their 1.5 pF on each line.
+so a wake-up in the cubic mode does not charge their 1.5 pF on NGP and NGN.
 The passes carry no DC current and add no error with M4 high. At 1u/0.5u
 they charge the gates within a few ns, and only an NMOS on E4 is needed
 because NGP and NGN settle below 1 V.} 1060 1850 0 0 0.2 0.2 {}
