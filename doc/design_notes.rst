@@ -300,7 +300,10 @@ slow corner gave 18.0 us before the cell and still settles late, although
 every saved core node is within 1 mV of final 12.6 us after EN there, so
 the rest of the delay lies in the summing path. A squarer quad (cn to e1)
 also reaches 1.203 V of VCE on slow about 8 us after the first EN, above the
-1.2 V of the hbt_vce_wake row. Both are open.
+1.2 V of the hbt_vce_wake row. Both are open. The wake4 bench at slow
+(M4 high) stopped on an error of the Icarus shim of d_cosim (time reversal
+at 0.5 us, while the sequencer is still in reset), so the
+hbt_vce_wake_quartic row has no figure after this change.
 
 2 Hold path
 ===========
