@@ -18,7 +18,7 @@ T {mirror at unit density} 260 240 0 0 0.2 0.2 {}
 T {mirror at unit density} 560 240 0 0 0.2 0.2 {}
 T {power-down pull-down} 860 240 0 0 0.2 0.2 {}
 T {sinks up to 35 uA at 0.8 V gate} 1160 240 0 0 0.2 0.2 {}
-T {moves the RHP zero out} 1530 140 0 0 0.2 0.2 {}
+T {15.5 kOhm, LHP zero near 6 MHz against the DUMP pole} 1530 140 0 0 0.2 0.2 {}
 T {2.4 pF, crossover near 1.5 MHz} 1530 340 0 0 0.2 0.2 {}
 T {wire estimate} 1830 140 0 0 0.2 0.2 {}
 T {wire estimate} 2030 140 0 0 0.2 0.2 {}
@@ -84,7 +84,7 @@ C {lab_pin.sym} 1220 170 0 1 {name=l39 lab=DUMP}
 C {lab_pin.sym} 1180 200 0 0 {name=l40 lab=GATE}
 C {lab_pin.sym} 1220 230 0 1 {name=l41 lab=VSS}
 C {lab_pin.sym} 1220 200 0 1 {name=l42 lab=VSS}
-C {sg13g2_pr/rppd.sym} 1500 100 0 0 {name=RZ w=1e-6 l=10e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1500 100 0 0 {name=RZ w=1e-6 l=60e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1500 70 0 1 {name=l43 lab=DUMP}
 C {lab_pin.sym} 1500 130 0 1 {name=l44 lab=ZERO}
 C {sg13g2_pr/cap_cmim.sym} 1500 300 0 0 {name=CC model=cap_cmim w=40e-6 l=40e-6 m=1 spiceprefix=X}
