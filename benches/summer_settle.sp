@@ -203,18 +203,21 @@ let tfinal = te - 1u
 * the report refuses.
 let none = -1e9
 let vs_final = none
+let dump_final = none
 let vs_12 = none
 let vs_before = none
 let out_final = none
 let out_14 = none
 let held = none
 let t_vsum = none
+let t_dump = none
 let t_out = none
 let glitch = none
 let step_max = none
 let step_min = none
 let idd = none
 meas tran vs_final find v(vsum) at=$&tfinal
+meas tran dump_final find v(dump) at=$&tfinal
 meas tran vs_12 find v(vsum) at=$&t12
 meas tran vs_before find v(vsum) at=5u
 meas tran out_final find v(out) at=$&tfinal
@@ -223,7 +226,9 @@ meas tran held find v(vctrl) at=$&t14
 let vsum_err = v(vsum) - vs_final
 let out_err = abs(v(out) - out_final)
 let vsum_abs = abs(vsum_err)
+let dump_abs = abs(v(dump) - dump_final)
 meas tran t_vsum when vsum_abs=0.5m fall=last from=$&tz to=$&tr
+meas tran t_dump when dump_abs=0.5m fall=last from=$&tz to=$&tr
 meas tran t_out when out_err=2m fall=last from=$&tz to=$&t14
 meas tran glitch max out_err from=$&tr to=$&tr2
 let step = v(vctrl) - held
@@ -238,12 +243,14 @@ meas tran idd avg i(vdda) from=$&t_idd to=$&te
 let found = vs_final gt none and vs_12 gt none and vs_before gt none and out_final gt none
 let found = found and out_14 gt none and held gt none and t_vsum gt none
 let found = found and t_out gt none and glitch gt none
+let found = found and dump_final gt none and t_dump gt none
 let found = found and step_max gt none and step_min gt none and idd gt none
 if found
   let vsum_v = vs_final
   let vsum_error_12us_mv = 1000*(vs_12 - vs_final)
   let vsum_op_mv = 1000*(vs_before - vs_final)
   let vsum_settle_us = 1e6*(t_vsum - tz)
+  let dump_settle_us = 1e6*(t_dump - tz)
   let out_error_14us_mv = 1000*(out_14 - out_final)
   let out_settle_us = 1e6*(t_out - tz)
   let out_release_glitch_mv = 1000*glitch
@@ -251,6 +258,7 @@ if found
   echo "vsum_v = $&vsum_v"
   echo "vsum_error_12us_mv = $&vsum_error_12us_mv"
   echo "vsum_settle_0p5mv_us = $&vsum_settle_us"
+  echo "dump_settle_0p5mv_us = $&dump_settle_us"
   echo "vsum_op_offset_mv = $&vsum_op_mv"
   echo "out_error_14us_mv = $&out_error_14us_mv"
   echo "out_settle_2mv_us = $&out_settle_us"

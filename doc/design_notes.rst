@@ -475,6 +475,61 @@ a smaller part of the step. It is not yet fixed. The offset must fall, or the
 trim must judge its candidate words by simulation rather than by the affine
 model, before the fine bits give their full resolution.
 
+3.16 Reference loop margin lost to the DUMP load
+------------------------------------------------
+
+With the 10-bit ladders the reference buffer's loop fell to 53.0 degrees at
+the most-load words (8.56/R) and 53.6 degrees at the 1.10 V words on fast,
+against 60.2 degrees with the 8-bit ladders (note 3.13, signoff sim of
+loops, fast, extracted core). The buffer's Miller loop crosses over near
+1.5 MHz, set by the input pair and CC (2.4 pF), and its second pole is MD's
+transconductance over the load on DUMP. An AC probe of DUMP with the buffer replaced by an ideal hold (not
+kept in the project, fast, extracted core) gives 12.2 pF at 1 MHz at the
+most-load words, 11.4 pF at the 1.10 V words and 7.5 pF at the least-load
+words. That load is the ladders' switches and resistors behind DUMP, and in
+the cubic mode the T4N ladder adds all its legs. MD carries 17.8 uA there
+with 0.20 mS, so the pole sat near 2.7 MHz. RZ was 2.6 kOhm, below MD's
+1/gm of about 5 kOhm, so its zero was still in the right half plane.
+
+RZ is now an rppd of 1 um by 60 um (15.5 kOhm at typical, 13.9 kOhm to
+17.0 kOhm over the resistor corners), which puts a left-half-plane zero
+near 6 MHz. CC, MD and the bias are unchanged, and the crossover moves by
+less than 0.1 MHz. The table gives the reference loop's margin at each word
+set before and after (signoff sim of loops at each corner, extracted core).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Word set
+     - slow
+     - typ
+     - fast
+   * - VCTRL 1.10 V
+     - 60.3 to 78.4 deg
+     - 57.5 to 72.8 deg
+     - 53.6 to 66.8 deg
+   * - VCTRL 3.07 V
+     - 64.2 to 82.6 deg
+     - 60.3 to 76.0 deg
+     - 57.0 to 70.6 deg
+   * - Least load
+     - 70.0 to 89.8 deg
+     - 66.9 to 83.9 deg
+     - 60.8 to 75.2 deg
+   * - Most load
+     - 61.7 to 79.9 deg
+     - 58.1 to 73.5 deg
+     - 53.0 to 66.2 deg
+
+The fourth-order mode gives 72.1 degrees at least, at its most-load words
+of 11.0/R (loopgain.py loops --order 4, fast, schematic). Nothing else
+moved. The summing loop's worst margin goes from 62.1 to 63.0 degrees on
+fast and from 57.7 to 57.8 degrees on typical (signoff sim of pm_sum,
+extracted core), and the summer_loop bench gives 83.1 degrees against 81.6
+at 3.07 V and 57.9 against 57.8 at zero load (schematic, typical). In the
+summer_settle bench (schematic, typical), VSUM settles to 0.5 mV 10.02 us
+after EN as before, and DUMP settles to 0.5 mV in 3.12 us against 3.15 us.
+
 4 Whole macro
 =============
 
