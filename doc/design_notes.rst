@@ -273,7 +273,7 @@ pass on E4 (1 um by 0.5 um) and is held at VSS by an NMOS on E4B, so with M4
 low NGP and NGN see only a pass junction. No DC current flows in a gate
 line, so the passes add no error with M4 high. An NMOS pass is enough
 because both lines settle below 1 V. The table gives the wake bench after
-the change (signoff sim of the wake bench at each corner temperature,
+the change (signoff sim of the wake bench, one run for each temperature,
 extracted core, commit 0fad498).
 
 .. list-table::
@@ -294,11 +294,21 @@ extracted core, commit 0fad498).
      - 14.7 mV
      - 17.9 us after EN
      - 1.203 V
+   * - slow, -9 C
+     - 16.5 us
+     - 1.6 mV
+     - 14.9 us after EN
+     - 1.152 V
+   * - slow, 61 C
+     - 19.4 us
+     - 32.4 mV
+     - 18.0 us after EN
+     - 0.999 V
 
 The fast corner is back to its wake_us of 16.5 us before the T4 cell. The
-slow corner gave 18.0 us before the cell and still settles late, although
-every saved core node is within 1 mV of final 12.6 us after EN there, so
-the rest of the delay lies in the summing path. A squarer quad (cn to e1)
+slow corner and its 61 C range end (18.0 us before the cell) still settle
+late, although at -30 C every saved core node is within 1 mV of final
+12.6 us after EN, so the rest of the delay lies in the summing path. A squarer quad (cn to e1)
 also reaches 1.203 V of VCE on slow about 8 us after the first EN, above the
 1.2 V of the hbt_vce_wake row. Both are open. The wake4 bench at slow
 (M4 high) stopped on an error of the Icarus shim of d_cosim (time reversal
