@@ -308,9 +308,9 @@ extracted core, commit 0fad498).
 The fast corner is back to its wake_us of 16.5 us before the T4 cell. The
 slow corner and its 61 C range end (18.0 us before the cell) still settle
 late, although at -30 C every saved core node is within 1 mV of final
-12.6 us after EN, so the rest of the delay lies in the summing path. A squarer quad (cn to e1)
-also reaches 1.203 V of VCE on slow about 8 us after the first EN, above the
-1.2 V of the hbt_vce_wake row. Both are open. The wake4 bench at slow
+12.6 us after EN, so the rest of the delay lies in the summing path. A
+squarer quad (cn to e1) also reaches 1.203 V of VCE at -30 C on slow about
+8 us after the first EN, above the 1.2 V of the hbt_vce_wake row. Both are open. The wake4 bench at slow
 (M4 high) stopped on an error of the Icarus shim of d_cosim (time reversal
 at 0.5 us, while the sequencer is still in reset), so the
 hbt_vce_wake_quartic row has no figure after this change.
