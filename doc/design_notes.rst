@@ -315,6 +315,21 @@ squarer quad (cn to e1) also reaches 1.203 V of VCE at -30 C on slow about
 at 0.5 us, while the sequencer is still in reset), so the
 hbt_vce_wake_quartic row has no figure after this change.
 
+1.24 Squarer quad over 1.2 V in the first wake on slow
+-----------------------------------------------------
+
+With the T4 cell in the core, a squarer quad (cn to e1) reached 1.202 V of
+VCE on slow about 8 us after the first EN, against 1.17 V before (wake
+bench, signoff run 15b218d, extracted core), and 1.203 V after note 1.23.
+Its tail starts later than its cascode gate, which the followers MF1 and
+MF2 hold one PMOS gate-source voltage above the log diodes' bases, so the
+collector rises with the gate while the emitter still sits low. The
+followers were widened from 1 um to 2 um at the same current, which lowers
+the cascode gate by about 0.1 V. The quad's largest VCE over the wake
+transient on slow fell to 1.088 V, and wake-up there is 18.9 us, 16.5 us at
+-9 C and 19.2 us at 61 C (signoff sim of the wake bench at slow and its
+range ends, extracted core, with this change on 7768d7b).
+
 2 Hold path
 ===========
 

@@ -15,6 +15,7 @@ T {shared emitter lift, about 0.42 V} 150 290 0 0 0.2 0.2 {}
 T {cascode gate
 ------------------------} 500 -300 0 0 0.3 0.3 {}
 T {I0/2 into the followers} 710 -110 0 0 0.2 0.2 {}
+T {follower, 2 um wide, keeps the quad VCE under 1.2 V in the first wake on slow} 150 390 0 0 0.2 0.2 {}
 T {cascode, fingers as mirror} 710 90 0 0 0.2 0.2 {}
 T {quad and tails
 ------------------------} 1060 -300 0 0 0.3 0.3 {}
@@ -251,12 +252,12 @@ C {lab_pin.sym} 5060 130 0 1 {name=l147 lab=fn}
 C {lab_pin.sym} 5020 100 0 0 {name=l148 lab=ENA}
 C {lab_pin.sym} 5060 70 0 1 {name=l149 lab=VDDA}
 C {lab_pin.sym} 5060 100 0 1 {name=l150 lab=VDDA}
-C {sg13g2_pr/sg13_hv_pmos.sym} 560 300 0 0 {name=MF1 l=3u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 560 300 0 0 {name=MF1 l=3u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 580 330 0 1 {name=l1001 lab=lift}
 C {lab_pin.sym} 540 300 0 0 {name=l1002 lab=T1DP}
 C {lab_pin.sym} 580 270 0 1 {name=l1003 lab=vcg}
 C {lab_pin.sym} 580 300 0 1 {name=l1004 lab=vcg}
-C {sg13g2_pr/sg13_hv_pmos.sym} 560 500 0 0 {name=MF2 l=3u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 560 500 0 0 {name=MF2 l=3u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 580 530 0 1 {name=l1005 lab=lift}
 C {lab_pin.sym} 540 500 0 0 {name=l1006 lab=T1DN}
 C {lab_pin.sym} 580 470 0 1 {name=l1007 lab=vcg}

@@ -110,11 +110,15 @@ Other targets are listed below.
 | `make flow` | the sequencer through the stock OpenROAD flow, with derated slack at the slow and fast corners |
 | `make plots` | runs the trim at every corner and the wake and noise benches at typical, then draws the datasheet's curves |
 | `make fit CURVE=table1 ORDER=3` | fits the minimax cubic (ORDER=3) or quartic (ORDER=4) of a curve in tests/fixtures or tests/cases and its words with their fine bits on fit/response_typ.csv, and refuses a curve that the macro cannot produce |
+| `make typ ORDER=4` | the whole macro at typical in the fourth-order mode (M4 = 1), trimmed against the target quartic |
 | `make corners`, `make mc` | each bench at each corner, and the trim over ten mismatch samples |
+| `make mc4` | the fourth-order mode's trim over its ten fixed seeds, outside CI (benches/mismatch.toml) |
+| `make mc-wide` | the trim in both modes over 50 mismatch draws other than the fixed seeds (SEED, DRAWS) |
+| `make modes` | the datasheet's tables of both modes from the last sign-off run, make mc4 and make mc-wide |
 | `make vref`, `make crossings`, `make sensor-mc` | the trim at both ends of the reference's tolerance, the block benches at the crossings of the corners, and the spread of the zero of temperature over 30 samples |
 | `make x0-steps` | the steps of the X0 DAC at 22.5 C, nominal and over ten mismatch samples of the core alone |
 | `make blocks` | the block benches at typical |
-| `make words`, `make responses` | regenerate the committed typical words and response |
+| `make words`, `make responses` | regenerate the committed typical words and response (ORDER=4 for the fourth-order mode's) |
 
 ## Layout of the project
 
