@@ -21,7 +21,7 @@ SEQUENCER = macro.ROOT / "build" / "rtl" / "abicheb_seq.vvp"
 # while the buffer charges the hold capacitor through R_H.
 RAMP = 1e-6
 RESET_END = 2e-6
-CLOCK_START = 2.5e-6
+CLOCK_START = 1.5e-6
 WAKE_1 = (5e-6, 440e-6)
 WAKE_2 = 540e-6
 RESET_RELEASED = 590e-6
@@ -54,9 +54,10 @@ def body(x0, codes):
         macro.ramped_supplies(RAMP),
         macro.word_sources(codes, x0),
 
-        "* Host clock, reset and wake through their source resistance. The clock",
-        "* starts after the supply ramp, because a step that ngspice rejected at its",
-        "* first edge inside the ramp sent the Icarus co-simulation back in time.",
+        "* Host clock, reset and wake through their source resistance. The first",
+        "* clock edge comes after the supply ramp, because a step that ngspice",
+        "* rejected at an edge inside the ramp sent the Icarus co-simulation back",
+        "* in time, and still inside the reset, which only an edge applies.",
         f"vclk clk_source 0 pulse(0 {{vddd}} {CLOCK_START} {edge} {edge} 0.495u 1u)",
         "rclk clk_source clk 200",
         f"vrst rst_source 0 {reset}",
