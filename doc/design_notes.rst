@@ -1266,3 +1266,20 @@ The trim then runs the deck again from the last solution at its own words,
 with the words altered before the sweep, and then swept upwards from
 -30 C. The loop-gain bench solves such a point again from scratch. A state
 that stays false fails the bench.
+
+8.6 Draws outside the fixed seeds
+---------------------------------
+
+make mc-wide ran the trim in both modes over 50 mismatch draws other than
+the ten fixed seeds (seed 101, benches/mismatch.toml at commit cdfea20,
+before the squarer followers of note 1.24, extracted core). Every cubic
+draw finished, with at most 23.9 mV of synthesis error against the 30 mV
+row, where one draw had needed 39.7 mV before (design review R28). Of the
+fourth-order draws, two stopped when a final sweep found no operating point
+at 75 C after its retry with more iterations, and one when the fourth-order
+mode's mid-scale output lay so low that the block sweep with C0 stepped came
+within 0.1 V of the bottom of the range. Both causes are open
+(signoff/pending) and every draw is in datasheet section 14. The word loss
+stayed within 3 mV at the corners in both modes but reached about 5 mV at
+a few draws of each mode, where the continuous words themselves left up to
+23.3 mV (cubic) and 6.9 mV (fourth-order) of shape error.
