@@ -333,6 +333,12 @@ are then 0.
 5 Characteristics
 =================
 
+The figures and the plot of this section come from the signoff run of
+commit 8d747ad, before the fourth-order mode. The same rows on the current
+design, with the T4 cell, the 10-bit ladders and the trim's final sweeps,
+are in the after column of the table in section 13.1, from the .ci/run of
+commit 89d2f1f, and README.md gives their worst corners.
+
 The figure shows VCTRL of the trimmed macro at each corner against the
 target cubic and Table 1, with the synthesis error and the 30 mV limits of
 its row below it. It comes from the final sweeps of the trim bench at the
@@ -1289,7 +1295,7 @@ loss of the final sweep together.
 
 signoff/pending lists every row and item that is not met or not built, with
 its reason and best figure. The table gives them in short (figures from the
-signoff run of commit 8d747ad unless named).
+.ci/run of commit 89d2f1f unless named).
 
 .. list-table::
    :header-rows: 1
@@ -1298,20 +1304,31 @@ signoff run of commit 8d747ad unless named).
      - Best figure
      - Target
    * - VSUM 12 us after EN, slow
-     - 4.2 mV at the release, 10.4 mV at 61 C
+     - 14.4 mV at the release, 31.2 mV at 61 C (signoff sim, 4d58abc)
      - 0.5 mV
    * - Noise at the buffer output, typ
-     - 3.17 mV rms
+     - 1.44 mV rms at VCTRL, 3.16 mV rms at the buffer output
      - 1.0 mV rms
    * - Sampled line of the release step
      - 6.1 mV at three sigma
      - 1.1 mV
    * - C0 range over the crossings
-     - moves by 25 mV (make crossings, earlier revision)
+     - moves by 25 mV (make crossings, earlier revision); reaches 1.352 V at
+       typical with the table's shape
      - 1.3 V to 2.8 V at every corner
    * - Fit test of the C0 correction
      - 13.6 mV
      - 12.9 mV
-   * - Fourth-order term and quiet mode
+   * - Word loss over mismatch
+     - 5.3 mV over the cubic seeds, 5.1 mV and 5.0 mV over the draws of
+       make mc-wide
+     - 3 mV
+   * - Fourth-order trim at every draw
+     - 45 of 50 draws of make mc-wide finished
+     - every draw
+   * - Fourth-order seeds in CI
+     - run as make mc4
+     - in .ci/run within 30 minutes on 8 cores
+   * - Quiet mode
      - not built
-     - sections 5, 6 and 8 of the plan
+     - sections 4 and 8 of the plan

@@ -44,43 +44,55 @@ Icarus, and the sequencer goes through the kit's stock OpenROAD flow.
 ## Results
 
 The table gives the figures of `signoff run signoff/abicheb.toml` in a clean
-clone of commit 8d747ad (.ci/run), with each figure's bench. They come from
+clone of commit 89d2f1f (.ci/run), with each figure's bench. They come from
 ngspice with tgen_core extracted from its layout, its parallel fingers merged
 back into the schematic's devices, and every other block on its schematic
 netlist with estimated wire loads. The drawn core is also judged alone by
 `signoff run signoff/tgen_core.toml` on Magic's own extraction (zero DRC
-errors, LVS match, start-up 1.000 at every corner, 196,250 um2).
+errors, LVS match, start-up 1.000 at every corner, 229,500 um2).
 doc/datasheet.rst gives the figures at each corner and the runs outside CI,
 and signoff/pending lists every row and item that is not met or not built,
-with its reason.
+with its reason. The rows of the cubic mode (M4 = 0) are the specification's.
 
 | Row | Limit | Worst of typ, slow, fast | Bench |
 |---|---|---|---|
-| Synthesis error after trim | 30 mV | 7.07 mV (fast) | trim |
-| Synthesis error, stretch at typ | 12.5 mV | 6.83 mV | trim |
-| Synthesis error over 10 mismatch samples | 30 mV | 22.65 mV | trim |
-| Offset of x after X0, corners and 10 samples | 0.008 | 0.0049 (fast), 0.0068 | trim |
-| Untrimmed error, typical words | reported | 41.3 mV (slow) | trim |
-| Settled VCTRL with the sequencer acting | 30 mV | 7.05 mV (fast) | wake |
-| Largest VCE of an npn13G2, DC and wake transient | 1.2 V | 0.79 V (fast), 1.17 V (slow) | trim, wake |
-| Wake-up, corners and both ends of the VCTRL range | 20 us | 17.5 us (slow), 18.0 us (slow, 61 C) | wake |
-| Release step | 3 mV | 1.51 mV (slow) | wake |
+| Synthesis error after trim | 30 mV | 1.84 mV (typ) | trim |
+| Synthesis error, stretch at typ | 12.5 mV | 1.84 mV | trim |
+| Synthesis error over 10 mismatch samples | 30 mV | 15.68 mV | trim |
+| Offset of x after X0, corners and 10 samples | 0.008 | 0.0049 (fast), 0.0066 | trim |
+| Untrimmed error, typical words | reported | 48.0 mV (slow) | trim |
+| Settled VCTRL with the sequencer acting | 30 mV | 11.4 mV (fast) | wake |
+| Largest VCE of an npn13G2, DC and wake transient | 1.2 V | 0.78 V (fast), 1.09 V (slow) | trim, wake |
+| Wake-up, corners and both ends of the VCTRL range | 20 us | 18.9 us (slow), @WAKE61@ (slow, 61 C) | wake |
+| Release step | 3 mV | 1.45 mV (slow) | wake |
 | Hold droop over 1 ms, fast | 10 mV | 0.38 mV | droop |
-| Phase margin, summing loop, four word sets | 55 deg | 55.4 deg (typ, least load) | pm_sum |
+| Phase margin, summing loop, four word sets | 55 deg | 57.8 deg (typ, least load) | pm_sum |
 | Phase margin, buffer into R_H and 40 pF | 55 deg | 129.3 deg (fast) | pm_buf |
-| Phase margin, other loops, four word sets | 55 deg | 59.7 deg (fast) | loops |
+| Phase margin, other loops, four word sets | 55 deg | 66.2 deg (fast) | loops |
 | Start-up, PTAT current over its operating point | 0.99 to 1.01 | 1.000 | startup |
 | Active current at typ | 300 uA | 199 uA | wake |
 | Power-down current at typ | 200 nA | 0.67 nA | wake |
-| Model against transistors at typ | 10 mV | 3.53 mV | model |
+| Model against transistors at typ | 10 mV | 6.60 mV | model |
 | Sequencer bench, Verilator and Icarus, reset test | 0 | 0, 0, 0 | seq |
 | Sequencer flow: route violations, setup and hold slack | 0, 0 ns, 0 ns | 0, 798.8 ns, 0.127 ns | flow |
-| Output noise 10 Hz to 100 kHz at typ | reported | 1.43 mV rms | noise |
+| Output noise 10 Hz to 100 kHz at typ | reported | 1.44 mV rms | noise |
 
-That .ci/run took 1564 s of wall time on 8 cores and 127 processor minutes,
-against 5797 s and 394 minutes before the sign-off time work, and the same
-benches took 973 s and 79 minutes on a clean clone of 7746d40 (datasheet
-section 13.1).
+The fourth-order mode (M4 = 1) is judged by rows of the project in the same
+run. Its ten fixed seeds ran as `make mc4` outside CI (signoff/pending).
+
+| Row | Limit | Worst of typ, slow, fast | Bench |
+|---|---|---|---|
+| Synthesis error against the fitted quartic | 30 mV | 0.93 mV (fast) | trim4 |
+| The same, stretch at typ | 12.5 mV | 0.67 mV | trim4 |
+| The same over the 10 fixed seeds (make mc4) | 30 mV | @SEEDS4@ | trim4 |
+| Largest VCE of an npn13G2, DC | 1.2 V | 0.78 V (fast) | trim4 |
+| Largest VCE over the wake transient, typ and slow | 1.2 V | @VCE4@ | wake4 |
+| Active current at typ | 300 uA | @I4@ | wake4 |
+| Settled VCTRL with the sequencer acting, typ | 30 mV | @F4@ | wake4 |
+| Phase margin, summing loop, C4 at least and most load | 55 deg | @PM4@ | pm_sum4 |
+| Model against transistors at typ | 10 mV | @M4@ | model4 |
+
+@TIMING@
 
 ## Tools
 
