@@ -1183,6 +1183,11 @@ two hours that CI allows. The table below gives both whole runs.
      - 79 min
      - 715 s
      - SIGNOFF PASS, both
+   * - .ci/run on a clean clone of 89d2f1f (fourth-order mode)
+     - @WALL@ s
+     - @CPU@ min
+     - @SPEC@
+     - @VERDICT@
 
 Both ran with 8 cores, the shared folder beside the clone and an empty HOME.
 The processor time is the last line of `times` in .ci/run, user and system
@@ -1195,11 +1200,14 @@ revision with the benches' time lines added. Commits 8d747ad, 0594a97 and
 tests and the table generators. Their three runs took 973 s to 1564 s and
 79 to 127 processor minutes on the same kind of machine, a spread that
 follows the load of the host and that the runs themselves do not explain.
-The tables below come from the run of 8d747ad.
+The run of 89d2f1f adds the fourth-order mode's benches (trim4 at every
+corner, wake4 at typ and slow, pm_sum4 and model4), runs up to three final
+sweeps in every trim, and @LOAD@. The tables below compare the run of
+59183f4, the last of the cubic mode alone, with the run of 89d2f1f.
 
 The table gives the processor and wall minutes of each bench run of the
-macro's spec check, before and after the changes of design notes 7.1 to
-7.4, from the run folders of the two signoff runs named above. A command
+macro's spec check in the runs of 59183f4 (before) and 89d2f1f (after),
+from their run folders. A command
 bench prints its own processor time, children included, and a deck prints
 ngspice's elapsed time, which stands for both. The wall minutes of a run
 include the time it waited for a shared core, so they are longer than its
@@ -1208,20 +1216,16 @@ with other simulations for most of its length.
 
 .. include:: signoff_time.rst
 
-Every figure of the macro's spec check is compared below, before and after
-the same changes, from the spec/values.csv of both signoff runs. The phase
-margin of the summing loop falls from 102 to 109 degrees to 55 to 63
-degrees, and that of the other loops at fast from 60.5 to 59.7 degrees,
-because the benches now also run the word sets of least and most load on
-SUM (design notes 3.13). The untrimmed error moves because the typical words
-were regenerated on the current netlists (C2 from 164 to 165). The mismatch
-seeds draw other values on the merged netlist, and seed 8 gained from the
-trim's new fit after the C0 correction (section 6). The other figures move
-by little, the wake-up on slow from 17.26 us to 17.50 us and at 61 C from
-17.81 us to 18.00 us. They moved with the merged netlist, which gives each
-device the kit's junction areas for its w and ng where Magic gave each
-finger the areas it drew, and with the trim's changes. The two runs do not
-separate these causes.
+Every figure of the macro's spec check is compared below, from the
+spec/values.csv of the runs of 59183f4 (before) and 89d2f1f (after). The
+synthesis error falls from 3.7 mV to 7.1 mV to 0.8 mV to 1.8 mV at the
+corners and its worst seed from 22.7 mV to 15.7 mV, with the fine bits and
+the trim's final sweeps (design notes 8.1 to 8.4). The untrimmed error moves
+because the typical words were regenerated in 10-bit codes. The other loops'
+margin rises with the reference buffer's zero resistor (note 3.16), and the
+wake-up and the transient VCE on slow move with the T4 cell, its tail-gate
+passes and the squarer's followers (notes 1.23 and 1.24). Rows of the
+fourth-order mode appear in the after column only.
 
 .. include:: signoff_figures.rst
 

@@ -1275,10 +1275,11 @@ the ten fixed seeds (seed 101, benches/mismatch.toml at commit cdfea20,
 before the squarer followers of note 1.24, extracted core). Every cubic
 draw finished, with at most 23.9 mV of synthesis error against the 30 mV
 row, where one draw had needed 39.7 mV before (design review R28). Of the
-fourth-order draws, two stopped when a final sweep found no operating point
-at 75 C after its retry with more iterations, and one when the fourth-order
-mode's mid-scale output lay so low that the block sweep with C0 stepped came
-within 0.1 V of the bottom of the range. Both causes are open
+fourth-order draws, 45 finished. Two stopped when a final sweep found no
+operating point at 75 C after its retry with more iterations, one when the
+fourth-order mode's mid-scale output lay so low that the block sweep with C0
+stepped came within 0.1 V of the bottom of the range, and two ended with an
+empty log that the tool counts among the failed runs. These causes are open
 (signoff/pending) and every draw is in datasheet section 14. The word loss
 stayed within 3 mV at the corners in both modes but reached about 5 mV at
 a few draws of each mode, where the continuous words themselves left up to
