@@ -1331,7 +1331,7 @@ its reason and best figure. The table gives them in short (figures from the
      - 45 of 50 draws of make mc-wide finished
      - every draw
    * - Fourth-order seeds in CI
-     - run as make mc4
+     - run as make mc4, met at every seed (at most 7.81 mV)
      - in .ci/run within 30 minutes on 8 cores
    * - Quiet mode
      - not built
