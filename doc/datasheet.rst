@@ -1184,10 +1184,10 @@ two hours that CI allows. The table below gives both whole runs.
      - 715 s
      - SIGNOFF PASS, both
    * - .ci/run on a clean clone of 89d2f1f (fourth-order mode)
-     - @WALL@ s
-     - @CPU@ min
-     - @SPEC@
-     - @VERDICT@
+     - not finished when this was written
+     - -
+     - -
+     - not known here
 
 Both ran with 8 cores, the shared folder beside the clone and an empty HOME.
 The processor time is the last line of `times` in .ci/run, user and system
@@ -1202,7 +1202,7 @@ tests and the table generators. Their three runs took 973 s to 1564 s and
 follows the load of the host and that the runs themselves do not explain.
 The run of 89d2f1f adds the fourth-order mode's benches (trim4 at every
 corner, wake4 at typ and slow, pm_sum4 and model4), runs up to three final
-sweeps in every trim, and @LOAD@. The tables below compare the run of
+sweeps in every trim, and ran while make mc4 used more cores for its first minutes. The tables below compare the run of
 59183f4, the last of the cubic mode alone, with the run of 89d2f1f.
 
 The table gives the processor and wall minutes of each bench run of the

@@ -63,7 +63,7 @@ with its reason. The rows of the cubic mode (M4 = 0) are the specification's.
 | Untrimmed error, typical words | reported | 48.0 mV (slow) | trim |
 | Settled VCTRL with the sequencer acting | 30 mV | 11.4 mV (fast) | wake |
 | Largest VCE of an npn13G2, DC and wake transient | 1.2 V | 0.78 V (fast), 1.09 V (slow) | trim, wake |
-| Wake-up, corners and both ends of the VCTRL range | 20 us | 18.9 us (slow), @WAKE61@ (slow, 61 C) | wake |
+| Wake-up, corners and both ends of the VCTRL range | 20 us | 18.9 us (slow), 19.2 us (signoff sim of 4d58abc) (slow, 61 C) | wake |
 | Release step | 3 mV | 1.45 mV (slow) | wake |
 | Hold droop over 1 ms, fast | 10 mV | 0.38 mV | droop |
 | Phase margin, summing loop, four word sets | 55 deg | 57.8 deg (typ, least load) | pm_sum |
@@ -84,15 +84,15 @@ run. Its ten fixed seeds ran as `make mc4` outside CI (signoff/pending).
 |---|---|---|---|
 | Synthesis error against the fitted quartic | 30 mV | 0.93 mV (fast) | trim4 |
 | The same, stretch at typ | 12.5 mV | 0.67 mV | trim4 |
-| The same over the 10 fixed seeds (make mc4) | 30 mV | @SEEDS4@ | trim4 |
+| The same over the 10 fixed seeds (make mc4) | 30 mV | 7.81 mV (make mc4, seed 2) | trim4 |
 | Largest VCE of an npn13G2, DC | 1.2 V | 0.78 V (fast) | trim4 |
-| Largest VCE over the wake transient, typ and slow | 1.2 V | @VCE4@ | wake4 |
-| Active current at typ | 300 uA | @I4@ | wake4 |
-| Settled VCTRL with the sequencer acting, typ | 30 mV | @F4@ | wake4 |
-| Phase margin, summing loop, C4 at least and most load | 55 deg | @PM4@ | pm_sum4 |
-| Model against transistors at typ | 10 mV | @M4@ | model4 |
+| Largest VCE over the wake transient, typ and slow | 1.2 V | 1.03 V (slow, signoff sim of 018b479) | wake4 |
+| Active current at typ | 300 uA | 228 uA (signoff run 15b218d) | wake4 |
+| Settled VCTRL with the sequencer acting, typ | 30 mV | 0.35 mV (signoff run 15b218d) | wake4 |
+| Phase margin, summing loop, C4 at least and most load | 55 deg | 58.2 deg (typ; slow still running when this was written) | pm_sum4 |
+| Model against transistors at typ | 10 mV | 8.13 mV (signoff run 15b218d) | model4 |
 
-@TIMING@
+The .ci/run of 89d2f1f was still running its fourth-order wake, loop-gain and model benches when this table was written, so the figures of those rows name the runs that gave them.
 
 ## Tools
 
