@@ -336,8 +336,8 @@ are then 0.
 The figures and the plot of this section come from the signoff run of
 commit 8d747ad, before the fourth-order mode. The same rows on the current
 design, with the T4 cell, the 10-bit ladders and the trim's final sweeps,
-are in the after column of the table in section 13.1, from the .ci/run of
-commit 89d2f1f, and README.md gives their worst corners.
+are given at their worst corners in README.md, from the .ci/run of commit
+018b479, which was stopped before its fourth-order benches.
 
 The figure shows VCTRL of the trimmed macro at each corner against the
 target cubic and Table 1, with the synthesis error and the 30 mV limits of
@@ -1202,11 +1202,12 @@ tests and the table generators. Their three runs took 973 s to 1564 s and
 follows the load of the host and that the runs themselves do not explain.
 The run of 89d2f1f adds the fourth-order mode's benches (trim4 at every
 corner, wake4 at typ and slow, pm_sum4 and model4), runs up to three final
-sweeps in every trim, and ran while make mc4 used more cores for its first minutes. The tables below compare the run of
-59183f4, the last of the cubic mode alone, with the run of 89d2f1f.
+sweeps in every trim, and ran while make mc4 used more cores for its first minutes. It had not finished
+when this was written, so the two tables below still compare the runs of
+4ce3f3a and 8d747ad.
 
 The table gives the processor and wall minutes of each bench run of the
-macro's spec check in the runs of 59183f4 (before) and 89d2f1f (after),
+macro's spec check in the runs of 4ce3f3a (before) and 8d747ad (after),
 from their run folders. A command
 bench prints its own processor time, children included, and a deck prints
 ngspice's elapsed time, which stands for both. The wall minutes of a run
@@ -1217,15 +1218,16 @@ with other simulations for most of its length.
 .. include:: signoff_time.rst
 
 Every figure of the macro's spec check is compared below, from the
-spec/values.csv of the runs of 59183f4 (before) and 89d2f1f (after). The
-synthesis error falls from 3.7 mV to 7.1 mV to 0.8 mV to 1.8 mV at the
+spec/values.csv of the runs of 4ce3f3a (before) and 8d747ad (after). On
+the current design, in the .ci/run of 018b479 that was stopped before its
+fourth-order benches (the same circuits and benches as 89d2f1f), against
+the run of 59183f4, the synthesis error falls from 3.7 mV to 7.1 mV to 0.8 mV to 1.8 mV at the
 corners and its worst seed from 22.7 mV to 15.7 mV, with the fine bits and
 the trim's final sweeps (design notes 8.1 to 8.4). The untrimmed error moves
 because the typical words were regenerated in 10-bit codes. The other loops'
 margin rises with the reference buffer's zero resistor (note 3.16), and the
 wake-up and the transient VCE on slow move with the T4 cell, its tail-gate
-passes and the squarer's followers (notes 1.23 and 1.24). Rows of the
-fourth-order mode appear in the after column only.
+passes and the squarer's followers (notes 1.23 and 1.24).
 
 .. include:: signoff_figures.rst
 
@@ -1299,7 +1301,7 @@ loss of the final sweep together.
 
 signoff/pending lists every row and item that is not met or not built, with
 its reason and best figure. The table gives them in short (figures from the
-.ci/run of commit 89d2f1f unless named).
+.ci/run of commit 018b479 unless named).
 
 .. list-table::
    :header-rows: 1

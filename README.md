@@ -44,7 +44,9 @@ Icarus, and the sequencer goes through the kit's stock OpenROAD flow.
 ## Results
 
 The table gives the figures of `signoff run signoff/abicheb.toml` in a clean
-clone of commit 89d2f1f (.ci/run), with each figure's bench. They come from
+clone of commit 018b479 (.ci/run, stopped by hand before its fourth-order
+benches; 89d2f1f runs the same circuits and benches), with each figure's
+bench. They come from
 ngspice with tgen_core extracted from its layout, its parallel fingers merged
 back into the schematic's devices, and every other block on its schematic
 netlist with estimated wire loads. The drawn core is also judged alone by
