@@ -1294,7 +1294,20 @@ words, the shape error that no integer word removes. "Word loss" is the
 synthesis error less that, the lattice loss of the search and the model
 loss of the final sweep together.
 
-.. include:: modes.rst
+doc/modes.rst was not written yet, because make modes needs a finished
+sign-off run with the fourth-order benches. The figures below are from the
+runs named. At the corners the cubic mode gave 1.84, 0.78 and 1.52 mV
+(typ, slow, fast) with word losses of 1.66, 0.57 and 1.14 mV, and the
+fourth-order mode 0.67, 0.91 and 0.93 mV with 0.61, 0.84 and 0.88 mV
+(.ci/run of 018b479). Over the ten fixed seeds the cubic mode gave at most
+15.68 mV (same run) and the fourth-order mode at most 7.81 mV (make mc4,
+netlists of 89d2f1f). Over the 50 draws of make mc-wide (seed 101, commit
+cdfea20) the cubic mode finished every draw with at most 23.91 mV and a mean
+of 8.28 mV, and the fourth-order mode finished 45 draws with at most
+10.58 mV and a mean of 4.25 mV. Its five failures are listed in
+signoff/pending (trim4_every_draw). Continuous words left at most 23.30 mV
+(cubic) and 6.92 mV (fourth-order) over the draws, and the word loss
+reached 5.06 mV and 4.95 mV.
 
 15 Open items
 =============
