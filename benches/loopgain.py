@@ -23,6 +23,12 @@ RANGE = trim.RANGE
 # inside the range.
 MARGIN = 0.02
 
+# Power-up transient that starts the operating point of far-away words: the
+# supplies' ramp, the run and its step ceiling
+POWER_UP_RAMP = 1e-6
+POWER_UP = 30e-6
+POWER_UP_STEP = 250e-9
+
 # Loop pairs of abicheb_core, output node then sense node
 PAIRS = {
     "summing":   ("sum_out", "sum_rfb"),
@@ -51,10 +57,10 @@ AC = "ac dec 20 1 1g"
 # Deck
 # ============================================================================
 
-def body(x0, codes):
+def body(x0, codes, supply=None):
     """abicheb_core with every loop closed by a 0 V source that can inject."""
     pins = " ".join(f"{output} {sense}" for output, sense in PAIRS.values())
-    lines = [macro.released(codes, "abicheb_core", pins, x0)]
+    lines = [macro.released(codes, "abicheb_core", pins, x0, supply)]
     lines += [f"vloop_{name} {sense} {output} dc 0 ac 0" for name, (output, sense) in PAIRS.items()]
     return "\n".join(lines)
 
@@ -62,36 +68,36 @@ def body(x0, codes):
 # ============================================================================
 # Operating points
 # ============================================================================
-# Every analysis, each AC run included, starts every npn13G2 at its critical
-# base-emitter voltage, which sends the extracted core's direct Newton
-# attempt to NaN, and dynamic gmin stepping then takes about 2,500
-# iterations. Only the first operating point of a bench is solved that way.
-# Every later analysis starts from .nodeset values of a solution, with the
-# word pins and the ladders' switch drives set to its own bits and every
-# npn13G2 flagged off, and converges in about 15 iterations. The flag only
-# sets the first guess.
-
-def start_from(nodes, codes, x0, vdd):
-    """Solved node voltages with the word pins and ladder switch drives moved to codes."""
-    guess = dict(nodes)
-    moved = {}
-    for pin, level in macro.word_bits(codes, x0).items():
-        moved[pin.lower()] = moved[f"s{pin.lower()}"] = vdd * level
-    for (ladder, bit), level in macro.ladder_drives(codes).items():
-        moved[f"xdut.xsummer.xladder_{ladder}.b{bit}n"] = vdd * (1 - level)
-    for node, volts in moved.items():
-        if node not in guess:
-            raise BenchError(f"the solution has no node {node}, so its nodesets cannot follow the words")
-        guess[node] = volts
-    return guess
+# The first operating point of a bench is solved from scratch: every npn13G2
+# starts at its critical base-emitter voltage, which sends the extracted
+# core's direct Newton attempt to NaN, and dynamic gmin stepping then takes
+# about 2,500 iterations. Every later analysis starts from .nodeset values of
+# a solution, with the word pins and the ladders' switch drives moved to its
+# own bits. At typ and fast every npn13G2 is also flagged off, which sets
+# only the first guess of its junctions, and the point takes about 15
+# iterations; without the flags a step of one word fell to gmin stepping at
+# fast (65 s against 6 s). At slow it is the other way round: flagged, a
+# point at other words ran in gmin stepping for minutes and once ended in a
+# false state, unflagged it took 5 s (design notes 7.5). The flags are set
+# at or above this temperature.
+FLAG_FROM_C = 0.0
 
 
-def warm(solution, codes, x0, vdd):
-    """Deck lines and control lines that start an analysis at codes from a solution."""
-    nodes, bipolars = solution
-    if not bipolars:
+def flag_lines(corner, plot):
+    """Control lines that flag every npn13G2 of a solved plot off, at the corners that gain by it."""
+    if corner.temp < FLAG_FROM_C:
+        return ""
+    devices = macro.bipolars(plot)
+    if not devices:
         raise BenchError("the solution names no npn13G2 to start off")
-    return macro.nodesets(start_from(nodes, codes, x0, vdd)), "\n".join(f"alter @{device}[off] = 1" for device in bipolars)
+    return "\n".join(f"alter @{device}[off] = 1" for device in devices)
+
+
+def warm(nodes, codes, x0, vdd):
+    """.nodeset lines that start an analysis at codes from a solution."""
+    if not nodes:
+        raise BenchError("no solution to start from")
+    return macro.nodesets(macro.at_words(nodes, codes, vdd, x0))
 
 
 def solved_state(plot, name):
@@ -103,13 +109,14 @@ def solved_state(plot, name):
             if len(values) != 1:
                 raise BenchError(f"{name} holds {len(values)} points, not one operating point")
             nodes[match.group(1)] = float(values[0])
-    if "vctrl" not in nodes:
-        raise BenchError(f"{name} saved no VCTRL")
+    for node in ("vctrl", "sum_out"):
+        if node not in nodes:
+            raise BenchError(f"{name} saved no {node}")
     return nodes["vctrl"], nodes
 
 
 def operating_point(corner, name, x0, codes, solution=None):
-    """VCTRL and the solution (nodes, bipolar devices) of the released core at codes.
+    """VCTRL and the solution {node: volts} of the released core at codes.
 
     The analysis starts from solution when one is given.
     """
@@ -117,19 +124,38 @@ def operating_point(corner, name, x0, codes, solution=None):
     # near 0.3 V, away from the summing output, and such a point is solved
     # again from scratch.
     for start in ([solution] if solution else []) + [None]:
-        if start:
-            lines, control = warm(start, codes, x0, corner.vdd)
-        else:
-            # Each iteration of the failing direct attempt reorders the whole
-            # matrix, so a cold start goes straight to gmin stepping.
-            lines, control = ".option noopiter", ""
+        # Each iteration of a failing direct attempt reorders the whole
+        # matrix, so a cold start goes straight to gmin stepping.
+        lines = warm(start, codes, x0, corner.vdd) if start else ".option noopiter"
+        control = corner.flags if start else ""
         macro.run(corner, name, body(x0, codes) + "\n" + lines, f"{control}\nop\nwrite {name}.raw")
         plot = macro.read_raw(corner.folder / f"{name}.raw")[0]
         vctrl, nodes = solved_state(plot, name)
-        if abs(vctrl - nodes.get("sum_out", vctrl)) <= trim.FALSE_STATE_V:
-            return vctrl, (nodes, macro.bipolars(plot))
+        if not start and not hasattr(corner, "flags"):
+            corner.flags = flag_lines(corner, plot)
+        if not false_state(vctrl, nodes["sum_out"]):
+            return vctrl, nodes
     raise BenchError(f"{name}: VCTRL at {vctrl:.3f} V lies away from the summing output at "
-                     f"{nodes.get('sum_out', float('nan')):.3f} V, a false operating point")
+                     f"{nodes['sum_out']:.3f} V, a false operating point")
+
+
+def powered_up(corner, name, x0, codes):
+    """Node voltages at the end of a power-up transient at codes, a start for their operating point.
+
+    The summing output settles within about 20 us of the supply ramp at slow;
+    VCTRL, still charging its varactor through R_H, need not.
+    """
+    control = f"tran 10n {POWER_UP} 0 {POWER_UP_STEP} uic\nwrite {name}.raw"
+    macro.run(corner, name, body(x0, codes, macro.ramped_supplies(POWER_UP_RAMP)), control, start=False)
+    plot = macro.read_raw(corner.folder / f"{name}.raw")[0]
+    if plot["time"][-1] < POWER_UP * 0.999:
+        raise BenchError(f"{name}: the power-up transient stopped at {plot['time'][-1] * 1e6:.1f} us")
+    return macro.solution(plot)
+
+
+def false_state(vctrl, summing):
+    """True when VCTRL lies away from the summing output it follows."""
+    return abs(vctrl - summing) > trim.FALSE_STATE_V
 
 
 def nearest(solved, vctrl):
@@ -166,11 +192,20 @@ def word_sets(corner, x0, base, loaded):
         reached, near = operating_point(corner, f"level_{level}", x0, codes, nearest(solved, goal))
         sets[level] = (macro._spend(codes, goal - reached, spending, reverse=False), near)
 
+    # The words of least and most SUM load lie far from every solved set.
+    # Where the flags serve, the nearest set starts their deck. At slow in the
+    # fourth-order mode their operating point ran in dynamic gmin stepping for
+    # more than ten minutes, from the nearest set as from scratch, so there
+    # each starts from the end of a power-up transient.
     if loaded:
         extremes = sum_load.word_extremes(start, gains, base, RANGE[0] + MARGIN, RANGE[1] - MARGIN)
         for name, codes in extremes.items():
-            guess = start + sum(gain * (code - old) for gain, code, old in zip(gains, codes, base))
-            sets[name] = (codes, nearest(solved, guess))
+            if corner.flags:
+                guess = start + sum(gain * (code - old) for gain, code, old in zip(gains, codes, base))
+                sets[name] = (codes, nearest(solved, guess))
+            else:
+                rise = powered_up(corner, f"rise_{name}", x0, codes)
+                sets[name] = (codes, operating_point(corner, f"op_{name}", x0, codes, rise)[1])
     return sets
 
 
@@ -208,16 +243,18 @@ def loop_gain(corner, name, x0, codes, loops, solution):
             "end",
             f"alter @vloop_{loop}[acmag] = 0",
         ]
-    control.append("print op1.v(vctrl)")
+    control += ["print op1.v(vctrl)", "print op1.v(sum_out)"]
 
     # keepopinfo keeps the operating point of the first AC run as plot op1
-    lines, alters = warm(solution, codes, x0, corner.vdd)
-    deck = "\n".join([body(x0, codes), lines, ".option keepopinfo"])
-    log = macro.run(corner, f"loops_{name}", deck, "\n".join([alters] + control))
+    deck = "\n".join([body(x0, codes), warm(solution, codes, x0, corner.vdd), ".option keepopinfo"])
+    log = macro.run(corner, f"loops_{name}", deck, "\n".join([corner.flags] + control))
     found = {loop: read_result(log, loop, name) for loop in loops}
-    vctrl = re.search(r"(?m)^op1\.v\(vctrl\) = (\S+)", log)
-    if not vctrl:
-        raise BenchError(f"the operating point at the {name} words printed no VCTRL")
+    vctrl, summing = (re.search(rf"(?m)^op1\.v\({node}\) = (\S+)", log) for node in ("vctrl", "sum_out"))
+    if not vctrl or not summing:
+        raise BenchError(f"the operating point at the {name} words printed no VCTRL or summing output")
+    if false_state(float(vctrl[1]), float(summing[1])):
+        raise BenchError(f"the loops at the {name} words were measured in a false operating point, VCTRL at "
+                         f"{float(vctrl[1]):.3f} V and the summing output at {float(summing[1]):.3f} V")
     return found, float(vctrl[1])
 
 

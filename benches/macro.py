@@ -411,10 +411,13 @@ def report(name, value, digits=3):
 # Output levels
 # ============================================================================
 
-def released(codes, top="abicheb", extra="", x0=None):
-    """The macro enabled and released with static words, VCTRL into the varactor."""
+def released(codes, top="abicheb", extra="", x0=None, supply=None):
+    """The macro enabled and released with static words, VCTRL into the varactor.
+
+    supply takes the place of the static supplies, ramped ones for a power-up.
+    """
     return "\n".join([
-        supplies(),
+        supply or supplies(),
         word_sources(codes, x0),
         "ven en_source 0 {vddd}",
         "ren en_source en 1k",

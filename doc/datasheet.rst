@@ -1183,11 +1183,11 @@ two hours that CI allows. The table below gives both whole runs.
      - 79 min
      - 715 s
      - SIGNOFF PASS, both
-   * - .ci/run on a clean clone of 89d2f1f (fourth-order mode)
-     - not finished when this was written
-     - -
-     - -
-     - not known here
+   * - CI of 89d2f1f (fourth-order mode), on the CI machine
+     - 4033 s
+     - 249 min
+     - not printed
+     - SIGNOFF FAIL, abicheb, spec (design notes 7.5)
 
 Both ran with 8 cores, the shared folder beside the clone and an empty HOME.
 The processor time is the last line of `times` in .ci/run, user and system
@@ -1201,10 +1201,12 @@ tests and the table generators. Their three runs took 973 s to 1564 s and
 79 to 127 processor minutes on the same kind of machine, a spread that
 follows the load of the host and that the runs themselves do not explain.
 The run of 89d2f1f adds the fourth-order mode's benches (trim4 at every
-corner, wake4 at typ and slow, pm_sum4 and model4), runs up to three final
-sweeps in every trim, and ran while make mc4 used more cores for its first minutes. It had not finished
-when this was written, so the two tables below still compare the runs of
-4ce3f3a and 8d747ad.
+corner, wake4 at typ and slow, pm_sum4 and model4) and runs up to three
+final sweeps in every trim. Its CI run failed the macro's spec check; the
+part of its output on record does not name the item, and run again here,
+pm_sum4 at slow hung in one operating point for more than its 40-minute
+limit allows (design notes 7.5). The two tables below still compare the
+runs of 4ce3f3a and 8d747ad.
 
 The table gives the processor and wall minutes of each bench run of the
 macro's spec check in the runs of 4ce3f3a (before) and 8d747ad (after),

@@ -1151,7 +1151,9 @@ typ and fast (datasheet section 13.1). On the extracted core with one device
 for each finger the benches fell from 16.0, 5.7 and 5.2 processor minutes
 (pm_sum at slow, typ and fast) to 2.1, 1.7 and 1.7 (signoff sim of each
 bench with the least- and most-load word sets added), and the margins at
-the range ends stayed within 0.1 degree.
+the range ends stayed within 0.1 degree. Note 7.5 drops the flags from these
+benches again and starts the least- and most-load words from a power-up
+transient.
 
 7.4 Levers that did not pay
 ---------------------------
@@ -1181,6 +1183,45 @@ at typ, on the merged netlist, and none was kept.
   20 ns edges the run took 26,406 points against 28,548. The step ceiling
   was raised from 50 ns to 250 ns instead (22,650 points, 1 us gave 22,618),
   which left every figure of the wake bench within 0.01 us and 0.01 mV.
+- The host clock as a digital d_source in the wake transient, so that its
+  edges set no analog breakpoints. Over the first 100 us at typ it took
+  2,978 points against 5,235 and 92 s of processor time against 130 s, but
+  the Icarus co-simulation reported time reversals at the first clock edge,
+  when ngspice rejected a step after the edge, as an analog edge inside the
+  supply ramp had done before the first edge was moved after the ramp. With
+  a step ceiling of 1 us the hold line itself took another sequence.
+
+7.5 A loop-gain bench that ran out of time at slow
+-------------------------------------------------
+
+The CI run of 89d2f1f failed the macro's spec check, and the part of its
+output on record does not name the item. Run again here with signoff sim,
+pm_sum4 at slow had not finished its top-of-range deck after 9 minutes,
+and was stopped. That deck started from the nodesets of the level point at
+other words, with every npn13G2 flagged off as in note 7.3. Its operating
+point alone, run by hand, took 9 minutes of dynamic gmin stepping and ended
+in the false state of note 8.5 (VCTRL 0.29 V, summing output 3.03 V), which
+the AC deck did not check. The flags were the cause at slow: from the same
+nodesets without them the point took 4.9 s and landed on the true state
+(VCTRL 3.0699 V), and the gain and level decks of the bench converged in 5 s
+to 6 s to within 10 nV of their flagged solutions. At fast the flags are
+needed: without them each gain and level deck of the cubic loops bench fell
+to gmin stepping and took about 65 s against 6 s. At typ the top-of-range
+deck took 4.7 s either way. The trim's decks also need the flags at slow:
+without them each deck took about 105 s against 11 s. So macro.run keeps
+the flags, and the loop-gain benches set them at or above 0 C, which
+leaves them off at slow only. signoff sim loops at slow without them
+printed every figure as before, in 2.2 processor minutes against 15.8.
+
+The words of least and most SUM load lie far from every solved set. At
+slow in the fourth-order mode their point still ran in dynamic gmin
+stepping for more than ten minutes without the flags, from the nearest set
+and from scratch alike. At slow each now starts from the end of a 30 us
+power-up transient at its own words (about 40 s), after which its
+operating point takes 5 s; at typ and fast they start from the nearest set
+with the flags, as before. The AC deck prints the summing output beside VCTRL and
+fails in a false state instead of measuring it. signoff sim pm_sum4 at slow
+then gave 62.6 degrees in 3.5 processor minutes.
 
 8 Fourth-order mode and word loss
 =================================

@@ -130,18 +130,25 @@ def list_table(header, rows):
 
 
 def corner_table(run_folder, corners=("typ", "slow", "fast")):
-    """Each mode at each corner: error, continuous words, word loss, and the current at typical."""
+    """Each mode at each corner: error, continuous words, word loss, and the active current.
+
+    The current comes from the wake run of the mode at typ, which must exist,
+    and at the other corners where the run holds one.
+    """
     rows = []
-    for bench, mode in (("trim", "cubic"), ("trim4", "fourth-order")):
+    for trim_bench, wake_bench, mode in (("trim", "wake", "cubic"), ("trim4", "wake4", "fourth-order")):
         for corner in corners:
-            figures = corner_figures(run_folder, bench, corner)
-            rows.append([mode, corner] + [cell(figures.get(name)) for name, _ in TRIM_FIGURES])
-    for bench, mode in (("wake", "cubic"), ("wake4", "fourth-order")):
-        figures = corner_figures(run_folder, bench, "typ")
-        if "i_active_ua" not in figures:
-            raise TableError(f"the {bench} run at typ printed no i_active_ua")
-        rows.append([mode, "typ", "current", f"{figures['i_active_ua']:.1f} uA", ""])
-    return list_table(["Mode", "Corner"] + [title + ", mV" for _, title in TRIM_FIGURES], rows)
+            figures = corner_figures(run_folder, trim_bench, corner)
+            try:
+                current = corner_figures(run_folder, wake_bench, corner).get("i_active_ua")
+            except TableError:
+                current = None
+            if corner == "typ" and current is None:
+                raise TableError(f"the {wake_bench} run at typ printed no i_active_ua")
+            rows.append([mode, corner] + [cell(figures.get(name)) for name, _ in TRIM_FIGURES]
+                        + [cell(current, 1) if current is not None else "not run"])
+    return list_table(["Mode", "Corner"] + [title + ", mV" for _, title in TRIM_FIGURES] + ["Active current, uA"],
+                      rows)
 
 
 def summary_table(groups):

@@ -304,33 +304,17 @@ def solved_nodes(codes, x0=32, vdd=3.3):
     return state
 
 
-def test_start_moves_pins_and_switch_drives_to_new_words():
-    state = solved_nodes([512, 816, 656, 208])
-    guess = loopgain.start_from(state, [0, 1023, 656, 208], 32, 3.3)
-    assert guess["c0_7"] == 0 and guess["sc0_7"] == 0 and guess["xdut.xsummer.xladder_c0.b9n"] == 3.3
-    assert guess["c1f_0"] == 3.3 and guess["xdut.xsummer.xladder_t1p.b0n"] == 0
-    assert guess["xdut.xsummer.xladder_t1n.b0n"] == 0
-    assert guess["x0_5"] == 3.3 and guess["vctrl"] == 2.0 and guess["xdut.xsummer.sum"] == 1.4
-    assert state["c0_7"] == 3.3
-    assert guess == solved_nodes([0, 1023, 656, 208])
-
-
-def test_start_without_a_switch_drive_fails():
-    state = solved_nodes([512, 816, 656, 208])
-    del state["xdut.xsummer.xladder_t2n.b3n"]
-    with pytest.raises(BenchError):
-        loopgain.start_from(state, [512, 816, 656, 208], 32, 3.3)
-
-
 def test_solved_state_keeps_named_nodes_only():
-    plot = {"v(vctrl)": np.array([2.5]), "v(xdut.xsummer.sum)": np.array([1.4]),
+    plot = {"v(vctrl)": np.array([2.5]), "v(sum_out)": np.array([2.6]),
             "v(n.xdut.xm1.nsg13_hv_nmos#bi)": np.array([0.1]), "i(vdda)": np.array([-1e-4])}
     vctrl, state = loopgain.solved_state(plot, "start")
-    assert vctrl == 2.5 and state == {"vctrl": 2.5, "xdut.xsummer.sum": 1.4}
+    assert vctrl == 2.5 and state == {"vctrl": 2.5, "sum_out": 2.6}
     with pytest.raises(BenchError):
         loopgain.solved_state({"v(vctrl)": np.array([2.5, 2.6])}, "start")
     with pytest.raises(BenchError):
-        loopgain.solved_state({"v(xdut.xsummer.sum)": np.array([1.4])}, "start")
+        loopgain.solved_state({"v(sum_out)": np.array([1.4])}, "start")
+    with pytest.raises(BenchError):
+        loopgain.solved_state({"v(vctrl)": np.array([1.4])}, "start")
 
 
 def test_nearest_state_in_either_order():
@@ -340,20 +324,42 @@ def test_nearest_state_in_either_order():
         assert loopgain.nearest(order, 3.07)["name"] == "c0"
 
 
+def test_false_state_in_either_sense():
+    assert loopgain.false_state(0.294, 3.033) and loopgain.false_state(3.033, 0.294)
+    assert not loopgain.false_state(3.0699, 3.0700)
+
+
+def test_warm_start_moves_the_nodesets_to_the_words():
+    nodes = solved_nodes([128, 204, 164, 52])
+    lines = loopgain.warm(nodes, [0, 204, 164, 52], 32, 3.3)
+    assert ".nodeset v(c0_7)=0\n" in lines and ".nodeset v(vctrl)=2\n" in lines
+    assert ".nodeset v(xdut.xsummer.xladder_c0.b9n)=3.3\n" in lines
+    with pytest.raises(BenchError):
+        loopgain.warm({}, [0, 204, 164, 52], 32, 3.3)
+
+
+def test_flags_only_at_and_above_zero_celsius():
+    plot = {"v(q.xdut.x1.qnpn13g2#bi)": np.array([0.7]), "v(q.xdut.x2.qnpn13g2#bi)": np.array([0.7]),
+            "v(vctrl)": np.array([2.0])}
+
+    class Corner:
+        temp = 27.0
+    assert loopgain.flag_lines(Corner(), plot).splitlines() == [
+        "alter @q.xdut.x1.qnpn13g2[off] = 1", "alter @q.xdut.x2.qnpn13g2[off] = 1"]
+    Corner.temp = 0.0
+    assert len(loopgain.flag_lines(Corner(), plot).splitlines()) == 2
+    Corner.temp = -30.0
+    assert loopgain.flag_lines(Corner(), plot) == ""
+    Corner.temp = 75.0
+    with pytest.raises(BenchError):
+        loopgain.flag_lines(Corner(), {"v(vctrl)": np.array([2.0])})
+
+
 def test_bipolars_from_inner_nodes():
     plot = {"v(q.xdut.x1.qnpn13g2#bi)": np.array([0.7]), "v(q.xdut.x1.qnpn13g2#ei)": np.array([0.0]),
             "v(q.xdut.x2.qnpn13g2#bi)": np.array([0.7]), "v(n.xdut.xm1.nsg13_hv_nmos#bi)": np.array([0.1]),
             "v(vctrl)": np.array([2.0])}
     assert macro.bipolars(plot) == ["q.xdut.x1.qnpn13g2", "q.xdut.x2.qnpn13g2"]
-
-
-def test_warm_start_sets_nodes_and_flags_every_bipolar_off():
-    nodes = solved_nodes([128, 204, 164, 52])
-    lines, control = loopgain.warm((nodes, ["q.a", "q.b"]), [0, 204, 164, 52], 32, 3.3)
-    assert ".nodeset v(c0_7)=0\n" in lines and ".nodeset v(vctrl)=2\n" in lines
-    assert control.splitlines() == ["alter @q.a[off] = 1", "alter @q.b[off] = 1"]
-    with pytest.raises(BenchError):
-        loopgain.warm((nodes, []), [0, 204, 164, 52], 32, 3.3)
 
 
 # ============================================================================

@@ -96,9 +96,12 @@ def test_corner_table_needs_every_run(tmp_path):
     with pytest.raises(TableError, match="wake4"):
         mode_tables.corner_table(tmp_path)
     log(tmp_path / "spec" / "wake4" / "typ", "i_active_ua = 226.5\n")
+    log(tmp_path / "spec" / "wake4" / "slow", "i_active_ua = 201.0\n")
     rows = cells(mode_tables.corner_table(tmp_path))
-    assert rows[0] == ["cubic", "typ", "6.00", "0.50", "5.50"]
-    assert rows[-1] == ["fourth-order", "typ", "current", "226.5 uA", ""]
+    assert rows[0] == ["cubic", "typ", "6.00", "0.50", "5.50", "199.0"]
+    assert rows[1] == ["cubic", "slow", "6.00", "0.50", "5.50", "not run"]
+    assert rows[3] == ["fourth-order", "typ", "6.00", "0.50", "5.50", "226.5"]
+    assert rows[4] == ["fourth-order", "slow", "6.00", "0.50", "5.50", "201.0"]
 
 
 def test_document_takes_the_quartic_seeds_from_their_own_run(tmp_path):
