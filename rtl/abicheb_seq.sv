@@ -5,25 +5,29 @@
 `timescale 1ns / 1ps
 
 module abicheb_seq #(
-    parameter int SETTLE_CYCLES = 14,
-    parameter int FIRST_CYCLES  = 400
+    parameter int SETTLE_CYCLES  = 14,
+    parameter int FIRST_CYCLES   = 400,
+    parameter int REFRESH_CYCLES = 200
 ) (
     input  logic clk,
     input  logic rst_n,
     input  logic wake,
+    input  logic quiet,
     output logic en,
     output logic hold,
     output logic ready
 );
 
-    localparam int LONGEST    = FIRST_CYCLES > SETTLE_CYCLES ? FIRST_CYCLES : SETTLE_CYCLES;
+    localparam int LONGER     = FIRST_CYCLES > SETTLE_CYCLES ? FIRST_CYCLES : SETTLE_CYCLES;
+    localparam int LONGEST    = REFRESH_CYCLES > LONGER ? REFRESH_CYCLES : LONGER;
     localparam int COUNT_BITS = $clog2(LONGEST + 1);
 
-    typedef enum logic [1:0] {
+    typedef enum logic [2:0] {
         OFF,
         SETTLE,
         ON,
-        STOP
+        STOP,
+        HELD
     } state_t;
 
     state_t                state;
@@ -42,6 +46,12 @@ module abicheb_seq #(
     // first ready releases together with en and charges it through R_H while
     // the rest settles, and ready waits FIRST_CYCLES for that charge. An
     // aborted burst sets hold one cycle before en falls.
+    //
+    // With quiet set, the first burst sets hold on the same edge as ready,
+    // because FIRST_CYCLES of charge through R_H already settle VCTRL further
+    // than a refresh of REFRESH_CYCLES would. A later burst sets hold
+    // REFRESH_CYCLES after its release. HELD clears en and keeps ready until
+    // wake falls.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             state <= OFF;
@@ -66,8 +76,14 @@ module abicheb_seq #(
                         state <= STOP;
                         hold  <= 1'b1;
                     end else if (count == COUNT_BITS'((empty ? FIRST_CYCLES : SETTLE_CYCLES) - 1)) begin
-                        state <= ON;
-                        hold  <= 1'b0;
+                        if (quiet && empty) begin
+                            state <= HELD;
+                            hold  <= 1'b1;
+                        end else begin
+                            state <= ON;
+                            hold  <= 1'b0;
+                        end
+                        count <= '0;
                         ready <= 1'b1;
                         empty <= 1'b0;
                     end else begin
@@ -79,6 +95,21 @@ module abicheb_seq #(
                     if (!wake_sync[1]) begin
                         state <= STOP;
                         hold  <= 1'b1;
+                        ready <= 1'b0;
+                    end else if (quiet) begin
+                        if (count == COUNT_BITS'(REFRESH_CYCLES - 1)) begin
+                            state <= HELD;
+                            hold  <= 1'b1;
+                        end else begin
+                            count <= count + 1'b1;
+                        end
+                    end
+                end
+
+                HELD: begin
+                    en <= 1'b0;
+                    if (!wake_sync[1]) begin
+                        state <= OFF;
                         ready <= 1'b0;
                     end
                 end

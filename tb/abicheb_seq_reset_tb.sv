@@ -8,11 +8,12 @@ module abicheb_seq_reset_tb;
 
     localparam real PERIOD_NS = 1000.0;
     localparam real SAMPLE_NS = 100.0;
-    localparam int  CYCLES    = 1000;
+    localparam int  CYCLES    = 2300;
 
     logic clk;
     logic rst_n;
     logic wake;
+    logic quiet;
     logic en;
     logic hold;
     logic ready;
@@ -21,6 +22,7 @@ module abicheb_seq_reset_tb;
         .clk   (clk),
         .rst_n (rst_n),
         .wake  (wake),
+        .quiet (quiet),
         .en    (en),
         .hold  (hold),
         .ready (ready)
@@ -46,7 +48,8 @@ module abicheb_seq_reset_tb;
     bit reset_seen = 1'b0;
 
     initial begin
-        wake = 1'b0;
+        wake  = 1'b0;
+        quiet = 1'b0;
 
         // Power-on, clock still
         at(0.1);    rst_n = 1'b0;  reset_seen = 1'b1;
@@ -73,6 +76,29 @@ module abicheb_seq_reset_tb;
         // Reset shorter than a cycle, between two edges
         at(970.2);  rst_n = 1'b0;
         at(970.4);  rst_n = 1'b1;
+
+        // Quiet mode, set inside a reset
+        at(1000.3); rst_n = 1'b0;
+        at(1000.6); quiet = 1'b1;
+        at(1003.2); rst_n = 1'b1;
+
+        // Reset in the count of the first burst, whose hold comes at 1506 us
+        at(1010.3); wake  = 1'b1;
+        at(1100.7); rst_n = 1'b0;
+        at(1103.2); rst_n = 1'b1;
+        at(1550.1); wake  = 1'b0;
+
+        // Reset in the refresh of a later burst, released at 1617 us
+        at(1600.3); wake  = 1'b1;
+        at(1700.6); rst_n = 1'b0;
+        at(1701.5); wake  = 1'b0;
+        at(1702.9); rst_n = 1'b1;
+
+        // Reset in HELD, entered at 2123 us
+        at(1720.3); wake  = 1'b1;
+        at(2200.4); rst_n = 1'b0;
+        at(2201.7); rst_n = 1'b1;
+        at(2210.2); wake  = 1'b0;
     end
 
     // ========================================================================

@@ -10,7 +10,7 @@ module abicheb_seq_tb;
     // Settings
     // ========================================================================
 
-    localparam int  CYCLES      = 2170;
+    localparam int  CYCLES      = 5600;
     localparam int  EVENTS      = 64;
     localparam real PERIOD_NS   = 1000.0;
     localparam real TOLERANCE_V = 2e-3;
@@ -24,8 +24,9 @@ module abicheb_seq_tb;
     localparam logic [9:0] C3_WORD = 10'd210;
     localparam logic [9:0] C4_WORD = 10'd512;
 
-    localparam bit RST_N = 1'b0;
-    localparam bit WAKE  = 1'b1;
+    localparam int RST_N = 0;
+    localparam int WAKE  = 1;
+    localparam int QUIET = 2;
 
     // ========================================================================
     // Sequencer and model
@@ -34,6 +35,7 @@ module abicheb_seq_tb;
     logic clk;
     logic rst_n;
     logic wake;
+    logic quiet;
     logic en;
     logic hold;
     logic ready;
@@ -49,6 +51,7 @@ module abicheb_seq_tb;
         .clk   (clk),
         .rst_n (rst_n),
         .wake  (wake),
+        .quiet (quiet),
         .en    (en),
         .hold  (hold),
         .ready (ready)
@@ -153,10 +156,10 @@ module abicheb_seq_tb;
     // Inputs change between edges, never on one, so the two synchroniser
     // stages always take three edges from a wake change to en or hold. Each
     // expected row holds from its cycle on, sampled half a cycle after the
-    // rising edge of that cycle.
+    // rising edge of that cycle. quiet changes only inside a reset.
 
     real event_time  [EVENTS];
-    bit  event_input [EVENTS];
+    int  event_input [EVENTS];
     bit  event_value [EVENTS];
     int  events = 0;
 
@@ -164,7 +167,7 @@ module abicheb_seq_tb;
     bit  expect_hold  [CYCLES];
     bit  expect_ready [CYCLES];
 
-    task automatic drive(int cycle, int phase_ns, bit input_name, bit value);
+    task automatic drive(int cycle, int phase_ns, int input_name, bit value);
         if (phase_ns <= 0 || phase_ns >= 1000 || phase_ns == 500 || events == EVENTS)
             $fatal(1, "bad event at cycle %0d, %0d ns", cycle, phase_ns);
         event_time[events]  = cycle * PERIOD_NS + phase_ns;
@@ -284,6 +287,109 @@ module abicheb_seq_tb;
         drive(2150, 650, WAKE, 1'b0);
         expect_from(2153, 1'b1, 1'b1, 1'b0);
         expect_from(2154, 1'b0, 1'b1, 1'b0);
+
+        // Quiet mode from here on, set inside a reset
+        drive(2200, 300, RST_N, 1'b0);
+        drive(2201, 400, QUIET, 1'b1);
+        drive(2204, 250, RST_N, 1'b1);
+
+        // Quiet first burst: hold with ready, en one cycle later
+        drive(2210, 370, WAKE, 1'b1);
+        expect_from(2213, 1'b1, 1'b0, 1'b0);
+        expect_from(2613, 1'b1, 1'b1, 1'b1);
+        expect_from(2614, 1'b0, 1'b1, 1'b1);
+        drive(2650, 820, WAKE, 1'b0);
+        expect_from(2653, 1'b0, 1'b1, 1'b0);
+
+        // Quiet later burst: hold REFRESH_CYCLES after the release
+        drive(2700, 610, WAKE, 1'b1);
+        expect_from(2703, 1'b1, 1'b1, 1'b0);
+        expect_from(2717, 1'b1, 1'b0, 1'b1);
+        expect_from(2917, 1'b1, 1'b1, 1'b1);
+        expect_from(2918, 1'b0, 1'b1, 1'b1);
+        drive(2950, 130, WAKE, 1'b0);
+        expect_from(2953, 1'b0, 1'b1, 1'b0);
+
+        // Wake falls during the refresh
+        drive(3000, 910, WAKE, 1'b1);
+        expect_from(3003, 1'b1, 1'b1, 1'b0);
+        expect_from(3017, 1'b1, 1'b0, 1'b1);
+        drive(3100, 450, WAKE, 1'b0);
+        expect_from(3103, 1'b1, 1'b1, 1'b0);
+        expect_from(3104, 1'b0, 1'b1, 1'b0);
+
+        // Wake seen low on the last edge of the refresh, which ends the burst
+        drive(3300, 220, WAKE, 1'b1);
+        expect_from(3303, 1'b1, 1'b1, 1'b0);
+        expect_from(3317, 1'b1, 1'b0, 1'b1);
+        drive(3514, 300, WAKE, 1'b0);
+        expect_from(3517, 1'b1, 1'b1, 1'b0);
+        expect_from(3518, 1'b0, 1'b1, 1'b0);
+
+        // Wake seen low on the edge after the hold: en and ready fall together
+        drive(3600, 50, WAKE, 1'b1);
+        expect_from(3603, 1'b1, 1'b1, 1'b0);
+        expect_from(3617, 1'b1, 1'b0, 1'b1);
+        expect_from(3817, 1'b1, 1'b1, 1'b1);
+        drive(3815, 600, WAKE, 1'b0);
+        expect_from(3818, 1'b0, 1'b1, 1'b0);
+
+        // Wake back during STOP, then a whole refresh
+        drive(3900, 400, WAKE, 1'b1);
+        expect_from(3903, 1'b1, 1'b1, 1'b0);
+        expect_from(3917, 1'b1, 1'b0, 1'b1);
+        drive(3940, 300, WAKE, 1'b0);
+        drive(3942, 600, WAKE, 1'b1);
+        expect_from(3943, 1'b1, 1'b1, 1'b0);
+        expect_from(3944, 1'b0, 1'b1, 1'b0);
+        expect_from(3945, 1'b1, 1'b1, 1'b0);
+        expect_from(3959, 1'b1, 1'b0, 1'b1);
+        expect_from(4159, 1'b1, 1'b1, 1'b1);
+        expect_from(4160, 1'b0, 1'b1, 1'b1);
+        drive(4180, 150, WAKE, 1'b0);
+        expect_from(4183, 1'b0, 1'b1, 1'b0);
+
+        // Wake low for one sampled edge in HELD: OFF, then a new burst at once
+        drive(4200, 800, WAKE, 1'b1);
+        expect_from(4203, 1'b1, 1'b1, 1'b0);
+        expect_from(4217, 1'b1, 1'b0, 1'b1);
+        expect_from(4417, 1'b1, 1'b1, 1'b1);
+        expect_from(4418, 1'b0, 1'b1, 1'b1);
+        drive(4450, 150, WAKE, 1'b0);
+        drive(4451, 600, WAKE, 1'b1);
+        expect_from(4453, 1'b0, 1'b1, 1'b0);
+        expect_from(4454, 1'b1, 1'b1, 1'b0);
+        expect_from(4468, 1'b1, 1'b0, 1'b1);
+        drive(4500, 350, WAKE, 1'b0);
+        expect_from(4503, 1'b1, 1'b1, 1'b0);
+        expect_from(4504, 1'b0, 1'b1, 1'b0);
+
+        // Reset during the refresh, wake still high through it
+        drive(4600, 330, WAKE, 1'b1);
+        expect_from(4603, 1'b1, 1'b1, 1'b0);
+        expect_from(4617, 1'b1, 1'b0, 1'b1);
+        drive(4700, 200, RST_N, 1'b0);
+        expect_from(4700, 1'b0, 1'b1, 1'b0);
+        drive(4705, 700, RST_N, 1'b1);
+        expect_from(4708, 1'b1, 1'b0, 1'b0);
+        expect_from(5108, 1'b1, 1'b1, 1'b1);
+        expect_from(5109, 1'b0, 1'b1, 1'b1);
+        drive(5150, 100, WAKE, 1'b0);
+        expect_from(5153, 1'b0, 1'b1, 1'b0);
+
+        // Reset in HELD, then an aborted first burst
+        drive(5200, 250, WAKE, 1'b1);
+        expect_from(5203, 1'b1, 1'b1, 1'b0);
+        expect_from(5217, 1'b1, 1'b0, 1'b1);
+        expect_from(5417, 1'b1, 1'b1, 1'b1);
+        expect_from(5418, 1'b0, 1'b1, 1'b1);
+        drive(5450, 400, RST_N, 1'b0);
+        expect_from(5450, 1'b0, 1'b1, 1'b0);
+        drive(5452, 600, RST_N, 1'b1);
+        expect_from(5455, 1'b1, 1'b0, 1'b0);
+        drive(5500, 600, WAKE, 1'b0);
+        expect_from(5503, 1'b1, 1'b1, 1'b0);
+        expect_from(5504, 1'b0, 1'b1, 1'b0);
     endtask
 
     // ========================================================================
@@ -293,6 +399,7 @@ module abicheb_seq_tb;
     initial begin
         rst_n = 1'b1;
         wake  = 1'b0;
+        quiet = 1'b0;
         build_schedule();
         for (int index = 0; index < events; index++) begin
             if (event_time[index] < $realtime)
@@ -300,8 +407,11 @@ module abicheb_seq_tb;
             /* verilator lint_off ZERODLY */
             #(event_time[index] - $realtime);
             /* verilator lint_on ZERODLY */
-            if (event_input[index] == WAKE) wake  = event_value[index];
-            else                            rst_n = event_value[index];
+            case (event_input[index])
+                WAKE:    wake  = event_value[index];
+                QUIET:   quiet = event_value[index];
+                default: rst_n = event_value[index];
+            endcase
         end
     end
 
@@ -311,6 +421,7 @@ module abicheb_seq_tb;
 
     int  failures = 0;
     int  releases = 0;
+    int  refreshes = 0;
     real worst_mv = 0.0;
     real last_vctrl;
 
@@ -328,9 +439,11 @@ module abicheb_seq_tb;
 
     initial begin
         logic last_ready;
+        logic last_hold;
 
         read_static();
         last_ready = 1'b0;
+        last_hold  = 1'b1;
         #(PERIOD_NS / 2);
         for (int cycle = 0; cycle < CYCLES; cycle++) begin
             if (en !== expect_en[cycle] || hold !== expect_hold[cycle] || ready !== expect_ready[cycle]) begin
@@ -339,20 +452,26 @@ module abicheb_seq_tb;
                 failures++;
             end
 
-            // VCTRL as ready rises and on its last cycle
+            // VCTRL as ready rises, as a refresh ends and on the last cycle of ready
             if (ready === 1'b1 && last_ready !== 1'b1) begin
                 check_vctrl(cycle, vctrl, "at ready");
                 releases++;
             end
+            if (hold === 1'b1 && last_hold !== 1'b1 && ready === 1'b1 && last_ready === 1'b1) begin
+                check_vctrl(cycle, vctrl, "as the refresh ends");
+                refreshes++;
+            end
             if (ready !== 1'b1 && last_ready === 1'b1)
                 check_vctrl(cycle - 1, last_vctrl, "on the last cycle of ready");
             last_ready = ready;
+            last_hold  = hold;
             last_vctrl = vctrl;
 
             #(PERIOD_NS);
         end
 
-        $display("VCTRL checked at %0d releases, at most %.3f mV from static", releases, worst_mv);
+        $display("VCTRL checked at %0d releases and %0d refreshes, at most %.3f mV from static",
+                 releases, refreshes, worst_mv);
         $display("failures = %0d", failures);
         $finish;
     end
