@@ -14,9 +14,10 @@ set_load         0.01 [all_outputs]
 
 # Host inputs
 # rst_n asserts at any time, but this loose delay keeps its recovery and
-# removal timed for a host that releases it from clk.
-set_input_delay  -clock clk -max $io_delay [get_ports {rst_n wake}]
-set_input_delay  -clock clk -min 0         [get_ports {rst_n wake}]
+# removal timed for a host that releases it from clk. quiet is static and
+# gets the same budget.
+set_input_delay  -clock clk -max $io_delay [get_ports {rst_n wake quiet}]
+set_input_delay  -clock clk -min 0         [get_ports {rst_n wake quiet}]
 
 # wake is asynchronous to clk and enters through the two-stage synchroniser,
 # so no path from it is timed.
