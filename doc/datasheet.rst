@@ -135,6 +135,9 @@ The sequencer abicheb_seq runs from VDDD. Its ports are listed below.
    * - wake
      - input
      - burst request, asynchronous, synchronised in two stages
+   * - quiet
+     - input
+     - static, 1 selects the quiet mode of section 3.1, read only while en is high
    * - en
      - output
      - to EN
@@ -190,6 +193,54 @@ request at the sequencer's input.
    * - en falls after wake falls
      - one cycle after hold
      - one cycle after hold
+
+3.1 Quiet mode
+--------------
+
+With quiet high the sequencer refreshes VCTRL at the start of each burst and
+then powers the macro down for the rest of it, so VCTRL carries only the
+noise of the hold node while the radio uses the crystal. A later burst
+releases as in the continuous mode, sets hold REFRESH_CYCLES (200) after the
+release and clears en one cycle later. ready stays high until wake falls,
+and then falls on the next edge while en stays low and hold high. The first
+burst after reset sets hold on the edge at which ready rises, because its
+FIRST_CYCLES of charge through R_H settle VCTRL further than a refresh would.
+quiet is read only while en is high, so it should change only while en or
+rst_n is low.
+
+The table gives the clock edge at which each output moves, counted from the
+edge at which en rises (edge 0), at 1 MHz. These edges are checked cycle by
+cycle in the seq bench.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Event
+     - Later burst
+     - First burst after reset
+   * - en rises (2 us to 3 us after wake rises)
+     - 0
+     - 0
+   * - hold falls
+     - 14
+     - 0
+   * - ready rises
+     - 14
+     - 400
+   * - hold rises
+     - 214
+     - 400
+   * - en falls
+     - 215
+     - 401
+   * - ready falls
+     - third edge after wake falls
+     - third edge after wake falls
+
+A wake request that falls before the hold edge ends the burst as in the
+continuous mode. hold rises on the third edge after wake falls, ready falls
+with it if it was high, and en falls one cycle later. A reset at any point drives en low and
+hold high at once.
 
 4 Words, X0 and trim
 ====================
@@ -982,13 +1033,18 @@ reset change between clock edges. A table of expected en, hold and ready
 values is compared on every cycle through reset, the first burst with its
 400-cycle count, later bursts with their 14-cycle count, hold set one cycle
 before en falls, a wake pulse shorter than the count, the aborted first
-burst, wake during STOP and a reset in the released state. At every ready
+burst, wake during STOP and a reset in the released state. A second part
+runs the quiet mode through a first and a later burst, wake falling during
+the refresh and on its last edge, wake low for one sampled edge after the
+hold, wake during STOP, and resets during the refresh and after the hold.
+At every ready, at the end of every refresh and on the last cycle of ready
 the model's VCTRL must lie within 2 mV of its static value. The model runs
 there with bench values (tests/cases/seq_model_params.txt), not with
 measured parameters. A separate Icarus test (tb/abicheb_seq_reset_tb.sv)
 samples the outputs every 100 ns from a power-on reset and through resets
-in every state, and counts unknown values. The table gives the figures of
-the seq bench (signoff run of commit 8d747ad).
+in every state of both modes, and counts unknown values. The table gives
+the figures of the seq bench (`signoff sim signoff/abicheb.toml seq` on
+commit 3675c1e).
 
 .. list-table::
    :header-rows: 1
@@ -1006,16 +1062,18 @@ the seq bench (signoff run of commit 8d747ad).
      - 0
      - 0
 
-At every release the model's VCTRL lies within 0.11 mV of its static value.
+At the 21 releases and 5 refreshes the model's VCTRL lies within 0.11 mV of
+its static value.
 
 The sequencer is taken through the kit's stock OpenROAD flow for ihp-sg13g2
-by flow/flow.py (`make flow`). It places 106 standard cells of the 1.2 V
-library, 1725.5 um2 of cell area, in a 57.6 um by 56.7 um core. The routed
+by flow/flow.py (`make flow`). It places 135 standard cells of the 1.2 V
+library, 2073.9 um2 of cell area, in a 57.6 um by 56.7 um core. The routed
 design is timed at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty
 corners one at a time, with a 5 % derate on cells and nets, at the 1 MHz
 clock with 200 ns input and output budgets. The wake input enters through
-the two-stage synchroniser and is not timed. The table gives the flow bench's
-figures (signoff run of commit 8d747ad).
+the two-stage synchroniser and is not timed. The static quiet input is timed
+with the same budget as rst_n. The table gives the flow bench's figures
+(`signoff sim signoff/abicheb.toml flow` on commit 3675c1e).
 
 .. list-table::
    :header-rows: 1
@@ -1030,12 +1088,12 @@ figures (signoff run of commit 8d747ad).
      - 0
    * - Worst setup slack
      - 0 ns
-     - 798.83 ns
-     - 799.50 ns
+     - 798.21 ns
+     - 799.24 ns
    * - Worst hold slack
      - 0 ns
-     - 0.300 ns
-     - 0.127 ns
+     - 0.275 ns
+     - 0.116 ns
 
 The setup slack is mostly unused period, because the data paths take about
 1 ns of the 1 us cycle. Both corners use the one extraction that the flow

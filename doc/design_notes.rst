@@ -1064,6 +1064,31 @@ the reset test passed with it (a trial patch on a copy, not kept). The
 sequencer keeps its synchroniser in reset, and the reset test cannot see
 this slip.
 
+6.6 Quiet mode, and a state that Icarus would not assign
+--------------------------------------------------------
+
+The quiet input adds the state HELD to the sequencer. In the quiet mode a
+later burst sets hold REFRESH_CYCLES (200) after its release and enters
+HELD, which clears en one cycle later and keeps ready until wake falls. The
+first burst after reset sets hold on the edge at which ready rises, because
+its FIRST_CYCLES of charge through R_H settle VCTRL further than a refresh
+would, and 200 more cycles would only add active current. With quiet low
+the outputs match the previous sequencer on every cycle over 2 million
+random input changes and about 207,000 releases with shortened counts (a
+trial comparison in Icarus, not kept). The flow now places 135 cells
+against 106 and still meets its rows (datasheet section 11).
+
+The first version chose between HELD and ON with a conditional expression.
+Verilator took it, but Icarus refused to assign it to the enumerated state
+without a cast, so the seq bench stopped in its Icarus build. Both branches
+are now written out with if and else.
+
+A trial copy that passed through STOP on its way from HELD to OFF met every
+quiet case of the first schedule, because each case kept wake low for at
+least two sampled edges, so the extra cycle never delayed a new burst. The
+bench now holds wake low for one sampled edge after a hold, and the next
+burst must raise en on the edge after ready falls.
+
 7 Continuous integration
 ========================
 

@@ -76,7 +76,7 @@ with its reason. The rows of the cubic mode (M4 = 0) are the specification's.
 | Power-down current at typ | 200 nA | 0.67 nA | wake |
 | Model against transistors at typ | 10 mV | 6.60 mV | model |
 | Sequencer bench, Verilator and Icarus, reset test | 0 | 0, 0, 0 | seq |
-| Sequencer flow: route violations, setup and hold slack | 0, 0 ns, 0 ns | 0, 798.8 ns, 0.127 ns | flow |
+| Sequencer flow: route violations, setup and hold slack | 0, 0 ns, 0 ns | 0, 798.2 ns, 0.116 ns (signoff sim of 3675c1e) | flow |
 | Output noise 10 Hz to 100 kHz at typ | reported | 1.44 mV rms | noise |
 
 The fourth-order mode (M4 = 1) is judged by rows of the project in the same
