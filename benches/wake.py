@@ -43,30 +43,31 @@ SUMMING = "xdut.vsum"
 # Deck
 # ============================================================================
 
-def body(x0, codes):
-    """Macro, sequencer in d_cosim, and the host's clock, reset and wake."""
-    edge = "5n"
-    wake = (f"pwl(0 0 {WAKE_1[0]} 0 {WAKE_1[0] + 5e-9} {{vddd}} {WAKE_1[1]} {{vddd}} {WAKE_1[1] + 5e-9} 0 "
-            f"{WAKE_2} 0 {WAKE_2 + 5e-9} {{vddd}})")
-    reset = (f"pwl(0 0 {RESET_END} 0 {RESET_END + 5e-9} {{vddd}} {RESET_RELEASED} {{vddd}} "
-             f"{RESET_RELEASED + 5e-9} 0)")
-    return "\n".join([
-        macro.ramped_supplies(RAMP),
-        macro.word_sources(codes, x0),
+def pwl_steps(*edges):
+    """PWL of a VDDD-level line from 0 that toggles at each edge time with 5 ns edges."""
+    points, level = ["0 0"], 0
+    for time in edges:
+        points += [f"{time} {'{vddd}' if level else 0}", f"{time + 5e-9} {0 if level else '{vddd}'}"]
+        level = 1 - level
+    return f"pwl({' '.join(points)})"
 
+
+def host(wake, reset, quiet=False):
+    """The host's clock, reset, wake and quiet lines, and the sequencer in d_cosim."""
+    return "\n".join([
         "* Host clock, reset and wake through their source resistance. The first",
         "* clock edge comes after the supply ramp, because a step that ngspice",
         "* rejected at an edge inside the ramp sent the Icarus co-simulation back",
         "* in time, and still inside the reset, which only an edge applies.",
-        f"vclk clk_source 0 pulse(0 {{vddd}} {CLOCK_START} {edge} {edge} 0.495u 1u)",
+        f"vclk clk_source 0 pulse(0 {{vddd}} {CLOCK_START} 5n 5n 0.495u 1u)",
         "rclk clk_source clk 200",
         f"vrst rst_source 0 {reset}",
         "rrst rst_source rst_n 200",
         f"vwake wake_source 0 {wake}",
         "rwake wake_source wake 200",
 
-        "* Sequencer in the continuous mode, quiet tied low",
-        "vquiet quiet 0 0",
+        f"* Sequencer in the {'quiet' if quiet else 'continuous'} mode",
+        f"vquiet quiet 0 {'{vddd}' if quiet else 0}",
         "ainputs [clk rst_n wake quiet] [clk_d rst_n_d wake_d quiet_d] logic_in",
         ".model logic_in adc_bridge in_low={vddd/2} in_high={vddd/2}",
         "asequencer [clk_d rst_n_d wake_d quiet_d] [en_d hold_d ready_d] sequencer",
@@ -79,20 +80,32 @@ def body(x0, codes):
         "rhold_out hold_o hold 2k",
         "rready_out ready_o ready 2k",
         "cready ready 0 20f",
+    ])
 
+
+def body(x0, codes):
+    """Macro, sequencer in d_cosim, and the host's clock, reset and wake."""
+    return "\n".join([
+        macro.ramped_supplies(RAMP),
+        macro.word_sources(codes, x0),
+        host(pwl_steps(WAKE_1[0], WAKE_1[1], WAKE_2), pwl_steps(RESET_END, RESET_RELEASED)),
         "* Macro and varactor",
         f"xdut vdda vddd 0 vref en hold {macro.word_pins()} vctrl abicheb",
         "cvaractor vctrl 0 20p",
     ])
 
 
-def transient(corner, x0, codes, nodes):
-    # ngspice lowers the case of a path in sim_args, so the model is linked into the run folder
+def link_sequencer(corner):
+    """The sequencer's model in the run folder, because ngspice lowers the case of a path in sim_args."""
     if not SEQUENCER.is_file():
         raise BenchError(f"{SEQUENCER.relative_to(macro.ROOT)} is missing; 'make rtl' builds it")
     link = corner.folder / "sequencer.vvp"
     link.unlink(missing_ok=True)
     link.symlink_to(SEQUENCER)
+
+
+def transient(corner, x0, codes, nodes):
+    link_sequencer(corner)
     saved = ["v(vctrl)", "v(wake)", "v(hold)", "v(en)", "v(ready)", f"v({BUFFER})", f"v({SUMMING})", "i(vdda)"]
     saved += sorted({f"v({node})" for triple in nodes for node in triple if node != "0"})
     # The clock's edges set the step through most of the run, so a step
