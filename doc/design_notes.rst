@@ -316,7 +316,7 @@ at 0.5 us, while the sequencer is still in reset), so the
 hbt_vce_wake_quartic row has no figure after this change.
 
 1.24 Squarer quad over 1.2 V in the first wake on slow
------------------------------------------------------
+------------------------------------------------------
 
 With the T4 cell in the core, a squarer quad (cn to e1) reached 1.202 V of
 VCE on slow about 8 us after the first EN, against 1.17 V before (wake
@@ -1192,7 +1192,7 @@ at typ, on the merged netlist, and none was kept.
   a step ceiling of 1 us the hold line itself took another sequence.
 
 7.5 A loop-gain bench that ran out of time at slow
--------------------------------------------------
+--------------------------------------------------
 
 The CI run of 89d2f1f failed the macro's spec check, and the part of its
 output on record does not name the item. Run again here with signoff sim,
