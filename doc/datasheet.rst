@@ -1188,6 +1188,11 @@ two hours that CI allows. The table below gives both whole runs.
      - 249 min
      - not printed
      - SIGNOFF FAIL, abicheb, spec (design notes 7.5)
+   * - .ci/run on a clean clone of 5728b00 (fourth-order mode)
+     - 2409 s
+     - 203 min
+     - 180 min in the bench runs
+     - SIGNOFF PASS, both
 
 Both ran with 8 cores, the shared folder beside the clone and an empty HOME.
 The processor time is the last line of `times` in .ci/run, user and system
@@ -1205,8 +1210,15 @@ corner, wake4 at typ and slow, pm_sum4 and model4) and runs up to three
 final sweeps in every trim. Its CI run failed the macro's spec check; the
 part of its output on record does not name the item, and run again here,
 pm_sum4 at slow hung in one operating point for more than its 40-minute
-limit allows (design notes 7.5). The two tables below still compare the
-runs of 4ce3f3a and 8d747ad.
+limit allows (design notes 7.5). With the loop-gain benches' starts mended,
+the run of 5728b00 passed both configurations in 2409 s and 203 processor
+minutes on 8 cores, while two other processes edited and simulated beside
+it. Its bench runs took 180 processor minutes, 77 of them in the seven wake
+transients (cubic at three corners and at the two range ends on slow, and
+the fourth-order mode at typ and slow). The 203 minutes lie 3 minutes above
+the aim, so a 2-core machine would need about 102 minutes of the 120 that CI
+allows (signoff/pending). The two tables below still compare the runs of
+4ce3f3a and 8d747ad.
 
 The table gives the processor and wall minutes of each bench run of the
 macro's spec check in the runs of 4ce3f3a (before) and 8d747ad (after),
@@ -1296,20 +1308,18 @@ words, the shape error that no integer word removes. "Word loss" is the
 synthesis error less that, the lattice loss of the search and the model
 loss of the final sweep together.
 
-doc/modes.rst was not written yet, because make modes needs a finished
-sign-off run with the fourth-order benches. The figures below are from the
-runs named. At the corners the cubic mode gave 1.84, 0.78 and 1.52 mV
-(typ, slow, fast) with word losses of 1.66, 0.57 and 1.14 mV, and the
-fourth-order mode 0.67, 0.91 and 0.93 mV with 0.61, 0.84 and 0.88 mV
-(.ci/run of 018b479). Over the ten fixed seeds the cubic mode gave at most
-15.68 mV (same run) and the fourth-order mode at most 7.81 mV (make mc4,
-netlists of 89d2f1f). Over the 50 draws of make mc-wide (seed 101, commit
-cdfea20) the cubic mode finished every draw with at most 23.91 mV and a mean
-of 8.28 mV, and the fourth-order mode finished 45 draws with at most
-10.58 mV and a mean of 4.25 mV. Its five failures are listed in
-signoff/pending (trim4_every_draw). Continuous words left at most 23.30 mV
-(cubic) and 6.92 mV (fourth-order) over the draws, and the word loss
-reached 5.06 mV and 4.95 mV.
+The tables below were written by `make modes` from the .ci/run of a clean
+clone of 5728b00 (both modes at the corners, and the cubic mode's fixed
+seeds), from make mc4 on the netlists of 89d2f1f (the fourth-order mode's
+fixed seeds) and from make mc-wide at commit cdfea20 with seed 101 (the 50
+draws of each mode). The circuits of 89d2f1f and 5728b00 are the same.
+The draws of cdfea20 predate the squarer followers of design notes 1.24. A
+fourth-order draw that failed is listed with the last line of its log, and
+the causes are in signoff/pending (trim4_every_draw). The active current
+comes from the wake bench of each mode, which runs the fourth-order mode at
+typ and slow only. Every figure is from the extracted core.
+
+.. include:: modes.rst
 
 15 Open items
 =============

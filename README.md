@@ -43,9 +43,8 @@ Icarus, and the sequencer goes through the kit's stock OpenROAD flow.
 
 ## Results
 
-The table gives the figures of `signoff run signoff/abicheb.toml` in a clean
-clone of commit 018b479 (.ci/run, stopped by hand before its fourth-order
-benches; 89d2f1f runs the same circuits and benches), with each figure's
+The table gives the figures of `signoff run signoff/abicheb.toml` in the
+.ci/run of a clean clone of commit 5728b00, with each figure's
 bench. They come from
 ngspice with tgen_core extracted from its layout, its parallel fingers merged
 back into the schematic's devices, and every other block on its schematic
@@ -65,7 +64,7 @@ with its reason. The rows of the cubic mode (M4 = 0) are the specification's.
 | Untrimmed error, typical words | reported | 48.0 mV (slow) | trim |
 | Settled VCTRL with the sequencer acting | 30 mV | 11.4 mV (fast) | wake |
 | Largest VCE of an npn13G2, DC and wake transient | 1.2 V | 0.78 V (fast), 1.09 V (slow) | trim, wake |
-| Wake-up, corners and both ends of the VCTRL range | 20 us | 18.9 us (slow), 19.2 us (signoff sim of 4d58abc) (slow, 61 C) | wake |
+| Wake-up, corners and both ends of the VCTRL range | 20 us | 19.2 us (slow, 61 C) | wake |
 | Release step | 3 mV | 1.45 mV (slow) | wake |
 | Hold droop over 1 ms, fast | 10 mV | 0.38 mV | droop |
 | Phase margin, summing loop, four word sets | 55 deg | 57.8 deg (typ, least load) | pm_sum |
@@ -88,13 +87,12 @@ run. Its ten fixed seeds ran as `make mc4` outside CI (signoff/pending).
 | The same, stretch at typ | 12.5 mV | 0.67 mV | trim4 |
 | The same over the 10 fixed seeds (make mc4) | 30 mV | 7.81 mV (make mc4, seed 2) | trim4 |
 | Largest VCE of an npn13G2, DC | 1.2 V | 0.78 V (fast) | trim4 |
-| Largest VCE over the wake transient, typ and slow | 1.2 V | 1.03 V (slow, signoff sim of 018b479) | wake4 |
-| Active current at typ | 300 uA | 228 uA (.ci/run of 89d2f1f) | wake4 |
-| Settled VCTRL with the sequencer acting, typ | 30 mV | 4.20 mV (.ci/run of 89d2f1f) | wake4 |
-| Phase margin, summing loop, C4 at least and most load | 55 deg | 58.2 deg (typ; slow still running when this was written) | pm_sum4 |
-| Model against transistors at typ | 10 mV | 9.83 mV (.ci/run of 89d2f1f) | model4 |
+| Largest VCE over the wake transient, typ and slow | 1.2 V | 1.03 V (slow) | wake4 |
+| Active current at typ | 300 uA | 228 uA | wake4 |
+| Settled VCTRL with the sequencer acting, typ | 30 mV | 4.20 mV | wake4 |
+| Phase margin, summing loop, C4 at least and most load | 55 deg | 58.2 deg (typ) | pm_sum4 |
+| Model against transistors at typ | 10 mV | 9.83 mV | model4 |
 
-The .ci/run of 89d2f1f was still running its fourth-order wake, loop-gain and model benches when this table was written, so the figures of those rows name the runs that gave them.
 
 ## Tools
 
