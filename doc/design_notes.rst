@@ -16,6 +16,158 @@ says so.
 1 Temperature-term generator
 ============================
 
+1.0 As built
+------------
+
+tgen_core contains the sensor ptat_sensor and three Gilbert cells, and
+sources the term pairs T1 to T4, the constant IC0 (1.25 I0) and the summing
+path's bias IBSUM (I0) from VDDA. A unit-current loop forces VREF across
+R_R, so I0 = VREF/R_R, about 2.85 uA at typical. The delta-VBE core of 4
+against 32 npn13G2 units carries VT ln 8 over R_P, about 0.6 I0, and 21
+PTAT quarter fingers and a fraction, less 10 quarters of I0, form the T1
+pair 1.5 I0 (1 +/- u) with u = 0.8 x. The X0 DAC steers code/64 of a 0.6 I0
+sink out of NGP to move the zero of x. The squarer forms T2 from two copies
+of T1, the T3 cell multiplies T2 by T1 and takes off a T1 share, and the T4
+cell multiplies T3 by T1 and takes off a T2 share from the squarer, so that
+T4 = 2x T3 - T2.
+
+Every log diode and quad device is four npn13G2 units. The collector
+cascodes of each cell take their gate vcg from PMOS followers one
+gate-source voltage above the lower log-diode base, and the folds are PMOS
+mirrors with cascodes on VPC. The T4 cell and the copies that feed it run
+only while E4 (ENA and M4) is high. In power-down every bias line, every
+collector node and vcg are pulled to a rail. The table gives the main
+devices and their bias (schematics of the cells).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Part
+     - Devices
+     - Bias
+   * - ptat_sensor
+     - R_R and unit-current loop
+     - rppd w 0.5 um, l 20 um, b 39; NMOS pair 10 um by 2 um
+     - I0, 2.85 uA at typ
+   * - ptat_sensor
+     - Q1, Q2 and R_P
+     - 4 and 32 npn13G2 units; rppd of three unit segments
+     - about 0.6 I0
+   * - ptat_sensor
+     - PMOS mirrors
+     - 2 um fingers 8 um long, cascodes 2 um long on VPC
+     - VPC about 1.6 V below VDDA
+   * - ptat_sensor
+     - NMOS copies on NGP and NGN
+     - 8 um fingers 16 um long, cascodes 2 um long on VNC
+     - mirror VDS about 0.36 V
+   * - ptat_sensor
+     - X0 DAC
+     - 65 NMOS fingers 1 um by 16 um on vncx, switches 1 um by 0.5 um
+     - 0.6 I0, 0.0154 in x per code at typ
+   * - ptat_sensor
+     - start-up
+     - M10 senses the Q1 branch, M11 0.5 um by 40 um on ENAB
+     - off once the core runs
+   * - t2_squarer
+     - quad tails M2, M3
+     - NMOS 24 um by 16 um, 3 fingers
+     - 0.75 I0 (1 +/- u)
+   * - t2_squarer
+     - followers MF1, MF2
+     - PMOS 2 um by 3 um
+     - I0/2
+   * - t2_squarer
+     - outputs
+     - T2 at a fold gain of 2, a copy for T3, 1/20 of the fold to CURV, T2
+       share 1 um by 9.4 um for T4
+     - 1.5 I0 (1 +/- 0.32 T2)
+   * - t3_multiplier
+     - quad tails M2, M3
+     - NMOS 48 um by 16 um, 6 fingers
+     - 1.5 I0 (1 +/- u)
+   * - t3_multiplier
+     - followers MF1, MF2
+     - PMOS 1 um by 3 um
+     - I0/2
+   * - t3_multiplier
+     - outputs
+     - fold gain 3, T1 share of 1/6 of the tails taken crosswise
+     -
+   * - t4_multiplier
+     - quad tails M2, M3
+     - NMOS 40 um by 16 um, 5 fingers, gates through NMOS passes 1 um by
+       0.5 um on E4
+     - 1.25 I0 (1 +/- u)
+   * - t4_multiplier
+     - followers MF1, MF2
+     - PMOS 2 um by 3 um
+     - I0/4
+   * - t4_multiplier
+     - outputs
+     - fold gain 2.5
+     - 0.275 I0 per unit of T4
+   * - every cell
+     - emitter lift
+     - rppd w 0.5 um, l 20 um, b 6
+     - about 0.42 V, 0.45 V in t4_multiplier
+
+The core's own figures in the .ci/run of 5728b00 (extracted core, every
+other block on its schematic) are given below. The PTAT loop and the
+curvature loop stay below unity gain, so they are judged by their gain
+margin.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - typ
+     - slow
+     - fast
+     - Bench
+   * - Core current after a supply ramp, over its operating point
+     - 1.000
+     - 1.000
+     - 1.000
+     - startup
+   * - Unit-current loop, phase margin and crossover
+     - 69.4 deg, 721 kHz
+     - 70.5 deg, 618 kHz
+     - 67.9 deg, 837 kHz
+     - loops
+   * - PTAT loop, gain margin
+     - 9.7 dB
+     - 9.7 dB
+     - 9.7 dB
+     - loops
+   * - Curvature loop, gain margin
+     - 20.2 dB
+     - 19.5 dB
+     - 19.5 dB
+     - loops
+   * - x at 22.5 C after X0
+     - -0.0048
+     - +0.0010
+     - -0.0049
+     - trim
+   * - Largest VCE of an npn13G2, DC sweep
+     - 0.767 V
+     - 0.766 V
+     - 0.775 V
+     - trim
+   * - Largest VCE of an npn13G2, wake transient
+     - 0.966 V
+     - 1.088 V
+     - 0.959 V
+     - wake
+
+The block benches terms.sp, startup.sp and x0_steps.sp run the core alone,
+and datasheet section 9 gives their figures at the crossings of the
+corners. Most of the output noise comes from the core, whose copies run at
+a few microamps without degeneration, and the noise budget is open (note
+4.9).
+
 1.1 Sensor offset of 0.13 in x
 ------------------------------
 
@@ -82,6 +234,7 @@ After the same change the T1 pair kept 186 nA after the best cubic at
 -30 C. The sinks into NGP and their cascodes left saturation where the NGP
 current is small. VNC was lowered from 1.43 V to 1.18 V and the NGP and NGN
 degeneration cut from 11 to 6 segments (terms bench).
+The 16 uA core was set aside (note 1.11).
 
 1.8 Enable deck that lost its VREF filter
 -----------------------------------------
@@ -89,7 +242,8 @@ degeneration cut from 11 to 6 segments (terms bench).
 A transient from a powered-down operating point did not converge, and a
 start with uic emptied the VREF filter through the internal node of its
 cap_cmim. The enable deck of that redesign, which is not kept, started
-enabled and cycled EN.
+enabled and cycled EN. The 16 uA core was set aside
+(note 1.11).
 
 1.9 Charge kick into the filtered VREF
 --------------------------------------
@@ -98,7 +252,7 @@ The I0 loop crept by 0.04 % with the 25 us time constant of the VREF filter
 after each enable, because the gates on the filtered line took charge from
 its capacitor (an enable transient of the core alone, typical). The VPC bias
 gate was moved to the raw VREF and the opamp's input pair made smaller, which
-left 0.014 %.
+left 0.014 %. The 16 uA core was set aside (note 1.11).
 
 1.10 NGP overshoot at enable
 ----------------------------
@@ -111,6 +265,7 @@ enable transient of the core alone, typical). Taking the opamp's tail and VNC
 from PMOS copies on VPC, and the start-up pull-up's gate from PG0, made I0
 lead the core and removed the overshoot. With the VREF filter cut to about 2 us, the outputs
 reached 0.02 % of final 11.7 us to 13.9 us after enable at the corners.
+The 16 uA core was set aside (note 1.11).
 
 1.11 One cascode bias for two lines
 -----------------------------------
@@ -313,7 +468,8 @@ squarer quad (cn to e1) also reaches 1.203 V of VCE at -30 C on slow about
 8 us after the first EN, above the 1.2 V of the hbt_vce_wake row. Both are open. The wake4 bench at slow
 (M4 high) stopped on an error of the Icarus shim of d_cosim (time reversal
 at 0.5 us, while the sequencer is still in reset), so the
-hbt_vce_wake_quartic row has no figure after this change.
+hbt_vce_wake_quartic row has no figure after this change. Note 1.24 brings
+the squarer quad below 1.2 V.
 
 1.24 Squarer quad over 1.2 V in the first wake on slow
 ------------------------------------------------------
