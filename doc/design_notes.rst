@@ -489,6 +489,94 @@ range ends, extracted core, with this change on 7768d7b).
 2 Hold path
 ===========
 
+2.0 As built
+------------
+
+sh_buffer is an NMOS-input two-stage Miller amplifier, closed to unity gain
+at the top level from OUT to FB, that drives VCTRL through the hold switch
+and R_H. VCTRL is held on a 20 pF cap_cmim in the cell and the 20 pF
+varactor, so R_H sees about 40 pF. The buffer takes its bias from VREF
+through its own resistor, not from the core. A static NOR of ENA and HOLDAB
+drives PD, which removes the bias and pulls the output down only while EN
+is low and HOLD is high, so the switch is always open before the buffer
+loses bias. Two level_shifter cells bring EN and HOLD from VDDD to VDDA.
+Each is a cross-coupled pair whose NMOS pull-downs win against long PMOS
+loads at a VDDD of 1.08 V on ss at -30 C. The table gives the main devices
+and their bias (schematics of the cells).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Devices
+     - Bias or value
+   * - Input pair M1, M2
+     - NMOS 10 um by 1 um, weak inversion
+     - tail 4 uA
+   * - Mirror M3, M4
+     - PMOS 10 um by 1 um
+     -
+   * - Output stage M6, M7
+     - PMOS 15 x 10 um by 1 um, NMOS sink 15 x 4 um by 2 um
+     - 30 uA
+   * - Bias MB1, RB
+     - NMOS 10 um by 2 um on VREF, rppd 208 kOhm
+     - 2 uA
+   * - Compensation RZ, CC
+     - rppd 20 kOhm, cap_cmim 4 pF
+     - crossover near 2 MHz
+   * - Hold switch MS1, MS2
+     - NMOS 1 um by 0.45 um on HOLDAB, PMOS 2 um by 0.45 um on HOLDA
+     -
+   * - R_H
+     - four rhigh units 1 um by 170 um in series
+     - 1.006 MOhm, 4 kHz with 40 pF
+   * - Hold capacitor CH
+     - four cap_cmim 57.7 um square
+     - 20 pF, 18 pF on bcs
+   * - level_shifter
+     - NMOS pull-downs 4 um by 0.45 um, PMOS loads 0.5 um by 2 um
+     - no static current
+
+The hold path's figures in the .ci/run of 5728b00 (extracted core, every
+other block on its schematic) are given below. The buffer's loop gain is
+76.1 dB at 3.07 V and 88.3 dB at 1.10 V at typical (pm_buf).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - typ
+     - slow
+     - fast
+     - Bench
+   * - Buffer loop into R_H and 40 pF, phase margin and crossover
+     - 130.8 deg, 2.2 MHz
+     - 132.8 deg, 1.9 MHz
+     - 129.3 deg, 2.6 MHz
+     - pm_buf
+   * - Release step
+     - 0.065 mV
+     - 1.451 mV
+     - 0.029 mV
+     - wake
+   * - Release step at -9 C and 61 C
+     -
+     - 0.628 mV, 0.617 mV
+     -
+     - wake
+   * - Hold droop over 1 ms at 3.07 V
+     -
+     -
+     - 0.377 mV
+     - droop
+
+The quiet mode's rows hold_step and refresh_error come from the refresh
+bench, which the .ci/run of 5728b00 did not yet hold. The block bench
+sh_step.sp runs the buffer with its level shifters, and level_shift.sp
+gives the shifters' delay and VDDD margin at the crossings (datasheet
+section 9).
+
 2.1 Operating point that did not converge
 -----------------------------------------
 
