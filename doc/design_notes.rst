@@ -613,6 +613,122 @@ Body effect raised the VGS of the VREF-driven bias device to 0.77 V, giving
 3 Summing path
 ==============
 
+3.0 As built
+------------
+
+The summer level (spice/summer.spice) contains nine coef_ladder cells, the
+word_gate of C4, the summing amplifier sum_amp, the reference buffer
+ref_buffer and the common-mode sinks. Each term pair drives two ladders,
+the P-side one with SUM and DUMP swapped, so that a higher code lowers the
+current into SUM and raises VOUT, and IC0 drives the C0 ladder. A ladder is
+a 10-bit R-2R current divider (eight bits and two fine bits) of rhigh
+units, whose legs are steered to SUM or to DUMP. ref_buffer holds DUMP at
+VREF and sinks the dumped current, and sum_amp holds SUM at DUMP and turns
+the current into SUM into VOUT across R_F. R_F has the geometry of R_R, so
+the output scale is VREF times a resistor ratio. The sinks copy IBSUM, each
+a 4 um by 8 um unit over an rppd that drops 0.48 V, and take the term
+pairs' common mode off SUM and off the T3 lines. With M4 low, word_gate
+forces C4 to code 0, which leaves the T4 ladders off SUM, and the T4 sink
+is off. The table gives the main devices and their bias (schematics of the
+cells and the summer level).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Part
+     - Devices
+     - Bias or value
+   * - coef_ladder
+     - R unit
+     - rhigh 2 um by 74 um
+     - 52 kOhm
+   * - coef_ladder
+     - steering switches
+     - NMOS 20 um by 0.45 um, 2 fingers
+     - 115 Ohm on
+   * - summer
+     - SUM sink
+     - 7 units
+     - 6.98 I0
+   * - summer
+     - T3 sinks
+     - 3 units on each line
+     - 2.6 I0 each
+   * - summer
+     - T4 sink, on with M4
+     - 3 units, rppd 1.40 um wide
+     - 2.71 I0
+   * - sum_amp
+     - input pair MP1, MP2
+     - PMOS 80 um by 2 um, 8 fingers, weak inversion
+     - tail 3 I0
+   * - sum_amp
+     - mirror MN7, MN8
+     - NMOS 4 um by 16 um, cascodes on CASN
+     -
+   * - sum_amp
+     - second stage MN11, MP12
+     - NMOS 12 um by 1 um, PMOS load
+     - 6 I0
+   * - sum_amp
+     - Miller CC, RZ
+     - cap_cmim 0.45 pF, rppd 1 um by 10 um
+     -
+   * - sum_amp
+     - feedback R_F, CF
+     - rppd as R_R, cap_cmim 0.6 pF
+     -
+   * - ref_buffer
+     - pair MP1, MP2
+     - PMOS 10 um by 2 um
+     - tail 2 I0
+   * - ref_buffer
+     - sink MD
+     - NMOS 20 um by 1 um, 2 fingers
+     - up to 35 uA
+   * - ref_buffer
+     - Miller CC, RZ
+     - cap_cmim 2.4 pF, rppd 1 um by 60 um
+     - RZ 15.5 kOhm at typ
+
+VCTRL spans 1.10 V to 3.07 V, and datasheet section 4 gives each word's
+span. Both loops are judged at four word sets: the words for 1.10 V and for
+3.07 V, and the words of least and most load on SUM (note 3.13). The table
+gives the least margin of each loop over those sets in the .ci/run of
+5728b00 (extracted core, every other block on its schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Loop
+     - typ
+     - slow
+     - fast
+     - Bench
+   * - Summing loop, cubic mode
+     - 57.8 deg, 1.74 MHz
+     - 62.2 deg, 1.84 MHz
+     - 63.0 deg, 1.62 MHz
+     - pm_sum
+   * - Summing loop, fourth-order mode
+     - 58.2 deg
+     - 62.6 deg
+     - 63.9 deg
+     - pm_sum4
+   * - Reference loop
+     - 72.8 deg, 1.10 V words
+     - 78.4 deg, 1.10 V words
+     - 66.2 deg, most load
+     - loops
+
+The summing loop's least margin lies at the least-load words at every
+corner. Two items are open: the offset between SUM and DUMP shortens the
+fine steps (note 3.15), and VSUM settles late on slow (note 4.13,
+signoff/pending). The block benches summer_dc.sp, summer_loop.sp,
+summer_settle.sp and summer_noise.sp run the summer with stand-in term
+currents.
+
 3.1 Mid-scale output at 3.06 V
 ------------------------------
 
@@ -626,7 +742,8 @@ currents (summer_dc bench).
 
 The T3 pair fed 20.6 uA into a 52.5 kOhm ladder, which put its input at
 2.28 V at typical and about 2.5 V at slow (summer_dc bench). A sink on each T3 line ahead of the
-ladders takes part of the common mode.
+ladders takes part of the common mode. Note 4.1 sizes these sinks
+at 2.6 I0.
 
 3.3 Output noise of the summer
 ------------------------------
@@ -673,6 +790,7 @@ to 0.6 V and the CASN margin cut to 0.18 V.
 A first Miller capacitor of 3.75 pF put the crossover at 49 kHz (summing
 loop-gain block deck, replaced), too slow for the 10 us settling budget. It
 was cut to 0.75 pF, which gave 198 kHz at typical in the pm_sum bench.
+Note 3.9 cuts it to 0.45 pF.
 
 3.9 Summing node still moving at the release
 --------------------------------------------
@@ -696,6 +814,7 @@ words but left 19 to 46 degrees at other valid words, since the noise gain
 runs from about 3 to 48 with the words. CF is 0.5 pF, which gives 55 to
 79 degrees at the extreme word sets on slow and fast, and raises the slowest
 closed-loop time constant at the typical words from 0.49 us to 0.66 us.
+Note 3.14 raises CF to 0.6 pF.
 
 3.11 Hold resistor without an operating point
 ---------------------------------------------
@@ -759,7 +878,8 @@ Every corner holds the 55 degree row, so the compensation of note 3.10 was
 left as it is, but the typical corner keeps only 0.4 degree at zero load.
 The reference buffer's loop sees the same ladders on DUMP and gives its
 least margin at the most-load words on fast, 60.2 degrees against 60.5 at
-1.10 V (signoff sim of loops, extracted core).
+1.10 V (signoff sim of loops, extracted core). The 10-bit ladders
+cut both margins, which notes 3.14 and 3.16 restore.
 
 3.14 Zero-load margin lost to the longer ladders
 ------------------------------------------------
