@@ -972,6 +972,77 @@ after EN as before, and DUMP settles to 0.5 mV in 3.12 us against 3.15 us.
 4 Whole macro
 =============
 
+4.0 As built
+------------
+
+abicheb (spice/abicheb.spice) joins the two level shifters, tgen_core, the
+summer and sh_buffer, with estimated wire loads between them. abicheb_core
+brings each of the six feedback loops out as an output and a sense pin,
+which abicheb joins by wires, so that a loop-gain bench can open one loop
+at a time. Every macro bench simulates tgen_core as extracted, with its
+fingers merged back (note 7.1), and every other block on its schematic. The
+trim runs at each corner and mismatch sample: block sweeps from 75 C down
+(note 4.2), X0 passes, the exchange fit in 10-bit codes and up to three
+final sweeps (note 8.4). The wake bench runs the macro with the sequencer in
+d_cosim over two bursts and a reset.
+
+The main figures of the macro in the .ci/run of 5728b00 (extracted core,
+cubic mode unless stated) are given below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - typ
+     - slow
+     - fast
+     - Bench
+   * - Synthesis error after trim
+     - 1.84 mV
+     - 0.78 mV
+     - 1.52 mV
+     - trim
+   * - Synthesis error, worst of ten mismatch samples
+     - 15.68 mV
+     -
+     -
+     - trim
+   * - Settled VCTRL with the sequencer acting
+     - 1.27 mV
+     - 0.96 mV
+     - 11.41 mV
+     - wake
+   * - Wake-up
+     - 16.53 us
+     - 18.91 us
+     - 16.52 us
+     - wake
+   * - Wake-up at -9 C and 61 C
+     -
+     - 16.54 us, 19.21 us
+     -
+     - wake
+   * - VDDA current, active
+     - 199.3 uA
+     -
+     -
+     - wake
+   * - VDDA current, active, M4 high
+     - 227.6 uA
+     -
+     -
+     - wake4
+   * - VDDA current, power-down
+     - 0.67 nA
+     -
+     -
+     - wake
+   * - Output noise, 10 Hz to 100 kHz
+     - 1.44 mV rms
+     -
+     -
+     - noise
+
 4.1 T3 common mode lower than planned
 -------------------------------------
 
@@ -1005,7 +1076,9 @@ transient from zero, as a real power-up does.
 The wake bench at typical shows 1.44 V across a quad transistor of the
 squarer (collector cn, emitter e1) for about 1 us, 6 us after EN rises,
 while the tails are still coming up and the collector cascode is already
-biased. Every DC figure stays below 0.83 V. This is listed as open.
+biased. Every DC figure stays below 0.83 V. This is listed as open. The row
+hbt_vce_wake judges it now, and the .ci/run of 5728b00 gives at most
+1.09 V (slow, extracted core).
 
 4.5 Synthesis error over mismatch, first attempt
 ------------------------------------------------
@@ -1021,7 +1094,7 @@ it. MOS mismatch alone moved x by less than 0.05. The fix needs larger or
 parallel quad devices, or a sensor whose ratio does not rest on single
 transistors, and the trim's block runs must follow an offset x. This is the
 first of the attempts that the row needs before it can be called out of
-reach.
+reach. The third attempt (note 4.5.5) meets the row.
 
 4.5.1 Synthesis error over mismatch, second attempt
 ---------------------------------------------------
@@ -1037,7 +1110,7 @@ samples gave 11.4 mV to 29.4 mV. The error that is left comes from the
 Gilbert quads, which are still single devices: a quad offset multiplies
 (1 - w^2), which is quartic in x. The next attempt builds the quads from unit
 instances. Without X0 the same seeds give 235 mV to 713 mV with the typical
-words (untrimmed_error_mv).
+words (untrimmed_error_mv). Note 4.5.5 gives that attempt.
 
 4.5.2 A correction point that did not converge
 ----------------------------------------------
@@ -1047,6 +1120,8 @@ operating point at 75 C, and after the fix below the C0 correction point at
 25 C ran into the bench's time limit in one mismatch sample. Each trim deck
 that starts away from mid-scale words now solves the mid-scale point first at
 the temperature where its analysis starts, and moves the words from there.
+Note 7.2 replaces this warm start with nodesets of the bench's last
+solution.
 
 4.5.3 Misses outside CI
 -----------------------
@@ -1095,7 +1170,8 @@ which is listed. In the next whole run the same sample found no operating
 point for the C0 correction point when it started at 25 C, twice. That point
 is now reached by a short sweep down from 75 C, and the sample gives
 22.8 mV after trim (a rerun of the trim in that sample's run folder). The ten
-seeds then lie between 6.0 mV and 27.2 mV.
+seeds then lie between 6.0 mV and 27.2 mV. Note 4.5.6 meets the
+x_offset_mismatch row with an X0 DAC of equal fingers.
 
 4.5.6 X0 DAC steps
 ------------------
