@@ -1356,6 +1356,47 @@ smaller. The stop test now allows 1e-12 of the largest value above the level.
 5 Drawn core
 ============
 
+5.0 As built
+------------
+
+layout/tgen_core.tcl draws tgen_core in Magic from the joined schematic
+netlist, so every size and net comes from the schematics. The MOS devices
+come from Magic's generator and the rppd and cap_cmim from the kit's
+PCells. Devices sit in rows from the bottom up, and each row has a routing
+channel of its own below it. Straps run vertically on Metal2, tracks
+horizontally on Metal3, and the risers that join a net's channels run on
+Metal4 in a spine left of the rows, where every row starts. The 4 Q1 units
+sit in common centroid among the 32 Q2 units of a 6 x 6 array. The Gilbert
+cells' units sit in two cross-coupled rows with dummies at the ends, and
+the X0 DAC's 65 equal fingers are spread over four rows beside R_R.
+Every dummy npn13G2 has all its terminals on VSS.
+
+The core's figures in the .ci/run of 5728b00 (signoff/tgen_core.toml on
+Magic's own extraction) are given below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - Area
+     - 229,503 um2, 463.0 um by 495.7 um
+   * - Wiring capacitance
+     - 17.6 pF
+   * - DRC in the kit's deck
+     - no violation
+   * - LVS
+     - 327 devices and 28 ports match
+   * - Start-up ratio, typ, slow and fast
+     - 1.000
+   * - Planted fault layout_unlabelled_stripe
+     - caught by LVS
+
+Magic extracts 812 devices, 587 of them MOS fingers and 100 of them dummy
+npn13G2 units (datasheet section 12). The macro's configuration simulates
+that extraction with each device's fingers merged back into the
+schematic's devices and the shorted dummies left out (note 7.1).
+
 5.1 Last stripe without a strap
 -------------------------------
 
