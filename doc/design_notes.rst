@@ -1503,6 +1503,52 @@ no such floating piece, so they are left as they are.
 6 Model, sequencer bench and flow
 =================================
 
+6.0 As built
+------------
+
+abicheb_seq (rtl/abicheb_seq.sv) is a five-state machine (OFF, SETTLE, ON,
+STOP and HELD) on a 1 MHz clock, with a two-stage wake synchroniser and
+outputs en, hold and ready. A later burst releases the hold SETTLE_CYCLES
+(14) after en rises, and the first burst after reset releases with en and
+sets ready after FIRST_CYCLES (400), while the buffer charges the hold node
+through R_H. With quiet high a burst sets hold REFRESH_CYCLES (200) after
+its release and then powers the macro down in HELD. abicheb_model
+(rtl/abicheb_model.sv) gives VCTRL as an affine function of the words on
+Chebyshev terms of one affine x, with drift terms for the pairs' common
+mode, first-order settling of the summing node and the buffer, and R_H into
+the hold capacitor. The model bench takes every parameter at its corner
+from the transistor runs, and the seq bench runs the sequencer with the
+model in Verilator and Icarus. flow/flow.py takes the sequencer through
+the kit's stock OpenROAD flow and times it at the slow and fast Liberty
+corners with a 5 % derate.
+
+The figures of these benches are given below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Run
+   * - Model against the transistors, typ
+     - 6.60 mV
+     - model, .ci/run of 5728b00, extracted core
+   * - The same at slow and fast, reported
+     - 3.51 mV, 12.09 mV
+     - model, .ci/run of 5728b00, extracted core
+   * - The same with M4 high, typ
+     - 9.83 mV
+     - model4, .ci/run of 5728b00, extracted core
+   * - Bench failures in Verilator and Icarus, unknown outputs after reset
+     - 0, 0, 0
+     - seq, signoff sim of 3675c1e
+   * - Cells placed, route violations
+     - 135, 0
+     - flow, signoff sim of 3675c1e
+   * - Worst setup and hold slack, slow and fast
+     - 798.2 ns, 0.116 ns
+     - flow, signoff sim of 3675c1e
+
 6.1 Model that missed the word-independent drift
 ------------------------------------------------
 
