@@ -1619,6 +1619,38 @@ burst must raise en on the edge after ready falls.
 7 Continuous integration
 ========================
 
+7.0 As built
+------------
+
+.ci/run installs the Python packages of requirements.txt, checks that
+every tool is present, builds the netlists, the layout and the logic with
+make all, and runs make test. That runs the tests of the fit, the benches,
+the layout scripts and the document tables, then signoff run on
+signoff/tgen_core.toml and signoff/abicheb.toml. Four measures keep the
+macro's spec check short. Its benches simulate the merged extraction of
+the core (note 7.1). Every deck after a bench's first starts from nodesets
+of a solved state with the npn13G2 units flagged off (notes 7.2 and 7.3),
+except the loop-gain decks at slow (note 7.5). The wake transient runs
+with a step ceiling of 250 ns (note 7.4). The last whole run is given
+below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Wall time
+     - Processor time
+     - Verdict
+   * - .ci/run on a clean clone of 5728b00, 8 cores
+     - 2409 s
+     - 203 min, 180 of them in the bench runs
+     - SIGNOFF PASS, both configurations
+
+The seven wake transients take 77 of the 180 processor minutes. The run
+is 3 minutes over the 200 processor minutes at which it is aimed, which is
+listed in signoff/pending.
+
+Earlier runs took longer.
 With the schematic core, the whole of .ci/run on a clean clone, with the
 shared folder beside it and an empty HOME, took 1491 s on 8 cores, 1359 s of
 it in the spec check of the macro. With the extracted core in every macro
