@@ -1810,14 +1810,65 @@ then gave 62.6 degrees in 3.5 processor minutes.
 8 Fourth-order mode and word loss
 =================================
 
+8.0 As built
+------------
+
 The fourth-order mode adds the T4 cell (notes 1.20 to 1.23), C4 with two
 T4 ladders behind an M4 gate and a SUM sink switched by M4 (notes 3.14 and
 3.15). Every word gained two fine bits. The trim fits the words in 10-bit
 codes at the 22 temperatures of the sweep and runs up to three final
-sweeps, each followed by the model (datasheet section 4). The figures below
-name their runs. "Signoff run 15b218d" is a whole run of
-signoff/abicheb.toml on the merged extracted core at that commit, with other
-runs sharing the machine.
+sweeps, each followed by the model (datasheet section 4). The rows of the
+fourth-order mode in the .ci/run of 5728b00 (extracted core) are given
+below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - typ
+     - slow
+     - fast
+     - Bench
+   * - Synthesis error against the fitted quartic
+     - 0.67 mV
+     - 0.91 mV
+     - 0.93 mV
+     - trim4
+   * - Largest VCE of an npn13G2, DC sweep
+     - 0.767 V
+     - 0.766 V
+     - 0.775 V
+     - trim4
+   * - Largest VCE of an npn13G2, wake transient
+     - 0.962 V
+     - 1.032 V
+     -
+     - wake4
+   * - Settled VCTRL with the sequencer acting
+     - 4.20 mV
+     -
+     -
+     - wake4
+   * - VDDA current, active
+     - 227.6 uA
+     -
+     -
+     - wake4
+   * - Summing loop, least phase margin
+     - 58.2 deg
+     - 62.6 deg
+     - 63.9 deg
+     - pm_sum4
+   * - Model against the transistors
+     - 9.83 mV
+     -
+     -
+     - model4
+
+The ten fixed seeds run outside CI (make mc4, on the netlists of 89d2f1f)
+and give at most 7.81 mV (seed 2). The notes below name their runs.
+"Signoff run 15b218d" is a whole run of signoff/abicheb.toml on the merged
+extracted core at that commit, with other runs sharing the machine.
 
 8.1 Word loss of the 8-bit words
 --------------------------------
@@ -1840,7 +1891,7 @@ at the ends of x. On the same response the loss at typical falls only from
 6.5 mV to 4.9 mV, and over the 40 positions to a median of 3.6 mV and a
 largest of 5.4 mV (model only). One more bit on C0 as well gives 3.8 mV at
 typical and 4.4 mV at the worst position. This attempt was analysed and
-not built.
+not built. Note 8.3 puts two fine bits on every word instead.
 
 8.3 Attempt 2: two fine bits on every word, fit at every sweep temperature
 --------------------------------------------------------------------------
@@ -1860,7 +1911,8 @@ fourth-order mode, losses of 0.94 mV, 0.83 mV and 2.31 mV. Over the ten
 fixed seeds the cubic mode lost 0.45 mV to 5.77 mV, and the fourth-order
 mode lost up to 10.48 mV at seed 3, where the first final sweep lay 20 mV
 below the target almost everywhere and the model, once moved onto it,
-still missed by 9.5 mV.
+still missed by 9.5 mV. Note 8.4 replaces the single final sweep with up to
+three and a secant update.
 
 8.4 Attempt 3: up to three final sweeps and a secant update
 -----------------------------------------------------------
