@@ -1326,7 +1326,7 @@ The fix belongs to the next revision of the core, and no circuit has been
 changed for it.
 
 4.14 A C0 correction that the search could not follow
-------------------------------------------------------
+-----------------------------------------------------
 
 With the merged netlist of note 7.1, mismatch sample 8 of the ten fixed
 seeds gave 33.77 mV after trim against the 30 mV row, with the error below
