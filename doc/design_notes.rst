@@ -11,7 +11,8 @@ figure comes from ngspice on the schematic netlists unless the note says
 extracted, and each note names the bench that gave it. Block benches marked
 as replaced were design decks with stand-in sources that the whole-macro
 benches have since replaced, and a transient that is not kept in the project
-says so.
+says so. Each chapter opens with its block as built, and its notes
+follow in the order in which they were written.
 
 1 Temperature-term generator
 ============================
