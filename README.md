@@ -147,3 +147,29 @@ Other targets are listed below.
 | signoff/ | configurations, locked limits and the pending list |
 | doc/ | datasheet, design notes, design review and plots |
 | tests/ | test inputs written here (cases), typed in from elsewhere (fixtures), planted faults |
+
+Each block is listed below with its source, the benches and rows that judge
+it, and the datasheet section and design-notes chapter that describe it.
+
+| Block | Source | Benches | Rows | Datasheet section | Design-notes chapter |
+|---|---|---|---|---|---|
+| ptat_sensor | xschem/ptat_sensor.sch | terms.sp, x0_steps.sp; startup, trim, loops | startup, x_offset, x_offset_mismatch, pm_other_loops, core_start, sensor_offset_spread, x0_dnl | 1, 4, 9 | 1 |
+| t2_squarer | xschem/t2_squarer.sch | terms.sp; trim, wake | hbt_vce, hbt_vce_wake, synthesis_error | 1, 9 | 1 |
+| t3_multiplier | xschem/t3_multiplier.sch | terms.sp; trim, wake | hbt_vce, hbt_vce_wake, synthesis_error | 1, 9 | 1 |
+| t4_multiplier | xschem/t4_multiplier.sch | terms.sp; trim4, wake4 | synthesis_error_quartic, hbt_vce_quartic, hbt_vce_wake_quartic | 14 | 1, 8 |
+| tgen_core (drawn core) | spice/tgen_core.spice, layout/tgen_core.tcl | startup in signoff/tgen_core.toml; every macro bench | startup_core, core_area, DRC, LVS, fault layout_unlabelled_stripe | 12 | 5 |
+| coef_ladder | xschem/coef_ladder.sch | summer_dc.sp; trim, model | synthesis_error, model_tracking | 4 | 3 |
+| word_gate | xschem/word_gate.sch | summer_dc.sp; trim4, pm_sum4 | synthesis_error_quartic, pm_summing_quartic | 14 | 3, 8 |
+| sum_amp | xschem/sum_amp.sch | summer_loop.sp, summer_settle.sp, summer_noise.sp; pm_sum, pm_sum4 | pm_summing, pm_summing_quartic | 5 | 3 |
+| ref_buffer | xschem/ref_buffer.sch | summer_dc.sp; loops | pm_other_loops | 5 | 3 |
+| summer | spice/summer.spice | summer_dc.sp; trim | synthesis_error, untrimmed_error | 4 | 3 |
+| sh_buffer, hold switch and R_H | xschem/sh_buffer.sch | sh_step.sp; pm_buf, wake, droop, refresh | pm_buffer, release_step, release_step_range_ends, hold_droop, hold_step, refresh_error | 7 | 2 |
+| level_shifter | xschem/level_shifter.sch | level_shift.sp; wake | level_shift_delay, level_shift_levels, level_shift_margin | 9 | 2 |
+| abicheb (top) | spice/abicheb.spice | trim, wake, droop, noise, trim4, wake4 | synthesis_error, synthesis_error_mismatch, synthesis_error_stretch, function, function_typical, wake_up, wake_up_range_ends, current_active, current_power_down, output_noise, function_quartic, current_active_quartic | 5, 6, 7, 8, 14 | 4 |
+| abicheb_seq (sequencer) | rtl/abicheb_seq.sv | seq, flow; wake | sequencer_bench_verilator, sequencer_bench_icarus, sequencer_reset, flow_route, flow_setup, flow_hold | 3, 11 | 6 |
+| abicheb_model | rtl/abicheb_model.sv | model, model4; seq | model_tracking, model_tracking_corners, model_tracking_quartic | 10 | 6 |
+
+A name ending in .sp is a block deck in benches/, run by hand, by `make
+blocks` or through benches/blocks.toml, outside CI. The other benches are
+those of signoff/abicheb.toml, and every row carries the name that its
+configuration gives it.
