@@ -49,11 +49,11 @@ devices and their bias (schematics of the cells).
      - Bias
    * - ptat_sensor
      - R_R and unit-current loop
-     - rppd w 0.5 um, l 20 um, b 39; NMOS pair 10 um by 2 um
+     - rppd w 0.5 um, l 20 um, b 39, NMOS pair 10 um by 2 um
      - I0, 2.85 uA at typ
    * - ptat_sensor
      - Q1, Q2 and R_P
-     - 4 and 32 npn13G2 units; rppd of three unit segments
+     - 4 and 32 npn13G2 units, R_P of three rppd unit segments
      - about 0.6 I0
    * - ptat_sensor
      - PMOS mirrors
@@ -70,7 +70,7 @@ devices and their bias (schematics of the cells).
    * - ptat_sensor
      - start-up
      - M10 senses the Q1 branch, M11 0.5 um by 40 um on ENAB
-     - off once the core runs
+     - M10 holds sux low once the core runs
    * - t2_squarer
      - quad tails M2, M3
      - NMOS 24 um by 16 um, 3 fingers
