@@ -17,11 +17,11 @@ import wake  # noqa: E402
 from macro import BenchError  # noqa: E402
 
 # Timeline, seconds. One burst after reset in the quiet mode: the buffer
-# charges the hold capacitor through R_H for FIRST_CYCLES, then the sequencer
-# opens the switch with the buffer still driving and powers the macro down
-# one cycle later.
+# charges the hold capacitor through R_H for FIRST_CYCLES and REFRESH_CYCLES,
+# then the sequencer opens the switch with the buffer still driving and
+# powers the macro down one cycle later.
 WAKE = 5e-6
-STOP = 425e-6
+STOP = 625e-6
 MAX_STEP = 250e-9
 BEFORE = 10e-9
 HOLD_WINDOW = 10e-6

@@ -203,8 +203,8 @@ noise of the hold node while the radio uses the crystal. A later burst
 releases as in the continuous mode, sets hold REFRESH_CYCLES (200) after the
 release and clears en one cycle later. ready stays high until wake falls,
 and then falls on the next edge while en stays low and hold high. The first
-burst after reset sets hold on the edge at which ready rises, because its
-FIRST_CYCLES of charge through R_H settle VCTRL further than a refresh would.
+burst after reset, released with en, does the same REFRESH_CYCLES after its
+FIRST_CYCLES count has set ready.
 quiet is read only while en is high, so it should change only while en or
 rst_n is low.
 
@@ -229,10 +229,10 @@ cycle in the seq bench.
      - 400
    * - hold rises
      - 214
-     - 400
+     - 600
    * - en falls
      - 215
-     - 401
+     - 601
    * - ready falls
      - third edge after wake falls
      - third edge after wake falls

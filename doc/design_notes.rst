@@ -573,7 +573,7 @@ other block on its schematic) are given below. The buffer's loop gain is
      - droop
 
 The quiet mode's rows hold_step and refresh_error come from the refresh
-bench, which the .ci/run of 5728b00 did not yet hold. The block bench
+bench (design notes 6.6), which the .ci/run of 5728b00 did not yet hold. The block bench
 sh_step.sp runs the buffer with its level shifters, and level_shift.sp
 gives the shifters' delay and VDDD margin at the crossings (datasheet
 section 9).
@@ -1513,7 +1513,8 @@ outputs en, hold and ready. A later burst releases the hold SETTLE_CYCLES
 (14) after en rises, and the first burst after reset releases with en and
 sets ready after FIRST_CYCLES (400), while the buffer charges the hold node
 through R_H. With quiet high a burst sets hold REFRESH_CYCLES (200) after
-its release and then powers the macro down in HELD. abicheb_model
+ready and then powers the macro down in HELD, the first burst after reset
+included. abicheb_model
 (rtl/abicheb_model.sv) gives VCTRL as an affine function of the words on
 Chebyshev terms of one affine x, with drift terms for the pairs' common
 mode, first-order settling of the summing node and the buffer, and R_H into
@@ -1596,11 +1597,12 @@ this slip.
 --------------------------------------------------------
 
 The quiet input adds the state HELD to the sequencer. In the quiet mode a
-later burst sets hold REFRESH_CYCLES (200) after its release and enters
-HELD, which clears en one cycle later and keeps ready until wake falls. The
-first burst after reset sets hold on the edge at which ready rises, because
-its FIRST_CYCLES of charge through R_H settle VCTRL further than a refresh
-would, and 200 more cycles would only add active current. With quiet low
+burst sets hold REFRESH_CYCLES (200) after ready and enters HELD, which
+clears en one cycle later and keeps ready until wake falls. The first burst
+after reset does the same once its FIRST_CYCLES count has set ready. A first
+version held that burst on the ready edge itself, but the refresh bench then
+found VCTRL 2.58 mV short of the buffer output on slow, where R_H and the
+hold capacitor are slowest (0.12 mV at typ), against the 0.5 mV row. With quiet low
 the outputs match the previous sequencer on every cycle over 2 million
 random input changes and about 207,000 releases with shortened counts (a
 trial comparison in Icarus, not kept). The flow now places 135 cells

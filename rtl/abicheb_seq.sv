@@ -47,11 +47,10 @@ module abicheb_seq #(
     // the rest settles, and ready waits FIRST_CYCLES for that charge. An
     // aborted burst sets hold one cycle before en falls.
     //
-    // With quiet set, the first burst sets hold on the same edge as ready,
-    // because FIRST_CYCLES of charge through R_H already settle VCTRL further
-    // than a refresh of REFRESH_CYCLES would. A later burst sets hold
-    // REFRESH_CYCLES after its release. HELD clears en and keeps ready until
-    // wake falls.
+    // With quiet set, every burst sets hold REFRESH_CYCLES after ready, the
+    // first one after reset too: FIRST_CYCLES alone leave VCTRL 2.6 mV short
+    // of the buffer on slow, where R_H and the hold capacitor are slowest.
+    // HELD clears en and keeps ready until wake falls.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             state <= OFF;
@@ -76,13 +75,8 @@ module abicheb_seq #(
                         state <= STOP;
                         hold  <= 1'b1;
                     end else if (count == COUNT_BITS'((empty ? FIRST_CYCLES : SETTLE_CYCLES) - 1)) begin
-                        if (quiet && empty) begin
-                            state <= HELD;
-                            hold  <= 1'b1;
-                        end else begin
-                            state <= ON;
-                            hold  <= 1'b0;
-                        end
+                        state <= ON;
+                        hold  <= 1'b0;
                         count <= '0;
                         ready <= 1'b1;
                         empty <= 1'b0;

@@ -10,7 +10,7 @@ module abicheb_seq_tb;
     // Settings
     // ========================================================================
 
-    localparam int  CYCLES      = 5600;
+    localparam int  CYCLES      = 5900;
     localparam int  EVENTS      = 64;
     localparam real PERIOD_NS   = 1000.0;
     localparam real TOLERANCE_V = 2e-3;
@@ -293,103 +293,104 @@ module abicheb_seq_tb;
         drive(2201, 400, QUIET, 1'b1);
         drive(2204, 250, RST_N, 1'b1);
 
-        // Quiet first burst: hold with ready, en one cycle later
+        // Quiet first burst: ready after FIRST_CYCLES, hold REFRESH_CYCLES later
         drive(2210, 370, WAKE, 1'b1);
         expect_from(2213, 1'b1, 1'b0, 1'b0);
-        expect_from(2613, 1'b1, 1'b1, 1'b1);
-        expect_from(2614, 1'b0, 1'b1, 1'b1);
-        drive(2650, 820, WAKE, 1'b0);
-        expect_from(2653, 1'b0, 1'b1, 1'b0);
-
-        // Quiet later burst: hold REFRESH_CYCLES after the release
-        drive(2700, 610, WAKE, 1'b1);
-        expect_from(2703, 1'b1, 1'b1, 1'b0);
-        expect_from(2717, 1'b1, 1'b0, 1'b1);
-        expect_from(2917, 1'b1, 1'b1, 1'b1);
-        expect_from(2918, 1'b0, 1'b1, 1'b1);
-        drive(2950, 130, WAKE, 1'b0);
+        expect_from(2613, 1'b1, 1'b0, 1'b1);
+        expect_from(2813, 1'b1, 1'b1, 1'b1);
+        expect_from(2814, 1'b0, 1'b1, 1'b1);
+        drive(2950, 820, WAKE, 1'b0);
         expect_from(2953, 1'b0, 1'b1, 1'b0);
 
-        // Wake falls during the refresh
-        drive(3000, 910, WAKE, 1'b1);
+        // Quiet later burst: hold REFRESH_CYCLES after the release
+        drive(3000, 610, WAKE, 1'b1);
         expect_from(3003, 1'b1, 1'b1, 1'b0);
         expect_from(3017, 1'b1, 1'b0, 1'b1);
-        drive(3100, 450, WAKE, 1'b0);
-        expect_from(3103, 1'b1, 1'b1, 1'b0);
-        expect_from(3104, 1'b0, 1'b1, 1'b0);
+        expect_from(3217, 1'b1, 1'b1, 1'b1);
+        expect_from(3218, 1'b0, 1'b1, 1'b1);
+        drive(3250, 130, WAKE, 1'b0);
+        expect_from(3253, 1'b0, 1'b1, 1'b0);
 
-        // Wake seen low on the last edge of the refresh, which ends the burst
-        drive(3300, 220, WAKE, 1'b1);
+        // Wake falls during the refresh
+        drive(3300, 910, WAKE, 1'b1);
         expect_from(3303, 1'b1, 1'b1, 1'b0);
         expect_from(3317, 1'b1, 1'b0, 1'b1);
-        drive(3514, 300, WAKE, 1'b0);
-        expect_from(3517, 1'b1, 1'b1, 1'b0);
-        expect_from(3518, 1'b0, 1'b1, 1'b0);
+        drive(3400, 450, WAKE, 1'b0);
+        expect_from(3403, 1'b1, 1'b1, 1'b0);
+        expect_from(3404, 1'b0, 1'b1, 1'b0);
 
-        // Wake seen low on the edge after the hold: en and ready fall together
-        drive(3600, 50, WAKE, 1'b1);
+        // Wake seen low on the last edge of the refresh, which ends the burst
+        drive(3600, 220, WAKE, 1'b1);
         expect_from(3603, 1'b1, 1'b1, 1'b0);
         expect_from(3617, 1'b1, 1'b0, 1'b1);
-        expect_from(3817, 1'b1, 1'b1, 1'b1);
-        drive(3815, 600, WAKE, 1'b0);
+        drive(3814, 300, WAKE, 1'b0);
+        expect_from(3817, 1'b1, 1'b1, 1'b0);
         expect_from(3818, 1'b0, 1'b1, 1'b0);
 
-        // Wake back during STOP, then a whole refresh
-        drive(3900, 400, WAKE, 1'b1);
+        // Wake seen low on the edge after the hold: en and ready fall together
+        drive(3900, 50, WAKE, 1'b1);
         expect_from(3903, 1'b1, 1'b1, 1'b0);
         expect_from(3917, 1'b1, 1'b0, 1'b1);
-        drive(3940, 300, WAKE, 1'b0);
-        drive(3942, 600, WAKE, 1'b1);
-        expect_from(3943, 1'b1, 1'b1, 1'b0);
-        expect_from(3944, 1'b0, 1'b1, 1'b0);
-        expect_from(3945, 1'b1, 1'b1, 1'b0);
-        expect_from(3959, 1'b1, 1'b0, 1'b1);
-        expect_from(4159, 1'b1, 1'b1, 1'b1);
-        expect_from(4160, 1'b0, 1'b1, 1'b1);
-        drive(4180, 150, WAKE, 1'b0);
-        expect_from(4183, 1'b0, 1'b1, 1'b0);
+        expect_from(4117, 1'b1, 1'b1, 1'b1);
+        drive(4115, 600, WAKE, 1'b0);
+        expect_from(4118, 1'b0, 1'b1, 1'b0);
 
-        // Wake low for one sampled edge in HELD: OFF, then a new burst at once
-        drive(4200, 800, WAKE, 1'b1);
+        // Wake back during STOP, then a whole refresh
+        drive(4200, 400, WAKE, 1'b1);
         expect_from(4203, 1'b1, 1'b1, 1'b0);
         expect_from(4217, 1'b1, 1'b0, 1'b1);
-        expect_from(4417, 1'b1, 1'b1, 1'b1);
-        expect_from(4418, 1'b0, 1'b1, 1'b1);
-        drive(4450, 150, WAKE, 1'b0);
-        drive(4451, 600, WAKE, 1'b1);
-        expect_from(4453, 1'b0, 1'b1, 1'b0);
-        expect_from(4454, 1'b1, 1'b1, 1'b0);
-        expect_from(4468, 1'b1, 1'b0, 1'b1);
-        drive(4500, 350, WAKE, 1'b0);
+        drive(4240, 300, WAKE, 1'b0);
+        drive(4242, 600, WAKE, 1'b1);
+        expect_from(4243, 1'b1, 1'b1, 1'b0);
+        expect_from(4244, 1'b0, 1'b1, 1'b0);
+        expect_from(4245, 1'b1, 1'b1, 1'b0);
+        expect_from(4259, 1'b1, 1'b0, 1'b1);
+        expect_from(4459, 1'b1, 1'b1, 1'b1);
+        expect_from(4460, 1'b0, 1'b1, 1'b1);
+        drive(4480, 150, WAKE, 1'b0);
+        expect_from(4483, 1'b0, 1'b1, 1'b0);
+
+        // Wake low for one sampled edge in HELD: OFF, then a new burst at once
+        drive(4500, 800, WAKE, 1'b1);
         expect_from(4503, 1'b1, 1'b1, 1'b0);
-        expect_from(4504, 1'b0, 1'b1, 1'b0);
+        expect_from(4517, 1'b1, 1'b0, 1'b1);
+        expect_from(4717, 1'b1, 1'b1, 1'b1);
+        expect_from(4718, 1'b0, 1'b1, 1'b1);
+        drive(4750, 150, WAKE, 1'b0);
+        drive(4751, 600, WAKE, 1'b1);
+        expect_from(4753, 1'b0, 1'b1, 1'b0);
+        expect_from(4754, 1'b1, 1'b1, 1'b0);
+        expect_from(4768, 1'b1, 1'b0, 1'b1);
+        drive(4800, 350, WAKE, 1'b0);
+        expect_from(4803, 1'b1, 1'b1, 1'b0);
+        expect_from(4804, 1'b0, 1'b1, 1'b0);
 
         // Reset during the refresh, wake still high through it
-        drive(4600, 330, WAKE, 1'b1);
-        expect_from(4603, 1'b1, 1'b1, 1'b0);
-        expect_from(4617, 1'b1, 1'b0, 1'b1);
-        drive(4700, 200, RST_N, 1'b0);
-        expect_from(4700, 1'b0, 1'b1, 1'b0);
-        drive(4705, 700, RST_N, 1'b1);
-        expect_from(4708, 1'b1, 1'b0, 1'b0);
-        expect_from(5108, 1'b1, 1'b1, 1'b1);
-        expect_from(5109, 1'b0, 1'b1, 1'b1);
-        drive(5150, 100, WAKE, 1'b0);
-        expect_from(5153, 1'b0, 1'b1, 1'b0);
+        drive(4900, 330, WAKE, 1'b1);
+        expect_from(4903, 1'b1, 1'b1, 1'b0);
+        expect_from(4917, 1'b1, 1'b0, 1'b1);
+        drive(5000, 200, RST_N, 1'b0);
+        expect_from(5000, 1'b0, 1'b1, 1'b0);
+        drive(5005, 700, RST_N, 1'b1);
+        expect_from(5008, 1'b1, 1'b0, 1'b0);
+        expect_from(5408, 1'b1, 1'b0, 1'b1);
+        drive(5450, 100, WAKE, 1'b0);
+        expect_from(5453, 1'b1, 1'b1, 1'b0);
+        expect_from(5454, 1'b0, 1'b1, 1'b0);
 
         // Reset in HELD, then an aborted first burst
-        drive(5200, 250, WAKE, 1'b1);
-        expect_from(5203, 1'b1, 1'b1, 1'b0);
-        expect_from(5217, 1'b1, 1'b0, 1'b1);
-        expect_from(5417, 1'b1, 1'b1, 1'b1);
-        expect_from(5418, 1'b0, 1'b1, 1'b1);
-        drive(5450, 400, RST_N, 1'b0);
-        expect_from(5450, 1'b0, 1'b1, 1'b0);
-        drive(5452, 600, RST_N, 1'b1);
-        expect_from(5455, 1'b1, 1'b0, 1'b0);
-        drive(5500, 600, WAKE, 1'b0);
+        drive(5500, 250, WAKE, 1'b1);
         expect_from(5503, 1'b1, 1'b1, 1'b0);
-        expect_from(5504, 1'b0, 1'b1, 1'b0);
+        expect_from(5517, 1'b1, 1'b0, 1'b1);
+        expect_from(5717, 1'b1, 1'b1, 1'b1);
+        expect_from(5718, 1'b0, 1'b1, 1'b1);
+        drive(5750, 400, RST_N, 1'b0);
+        expect_from(5750, 1'b0, 1'b1, 1'b0);
+        drive(5752, 600, RST_N, 1'b1);
+        expect_from(5755, 1'b1, 1'b0, 1'b0);
+        drive(5800, 600, WAKE, 1'b0);
+        expect_from(5803, 1'b1, 1'b1, 1'b0);
+        expect_from(5804, 1'b0, 1'b1, 1'b0);
     endtask
 
     // ========================================================================

@@ -13,7 +13,7 @@ import refresh  # noqa: E402
 from macro import BenchError  # noqa: E402
 
 VDDD = 1.2
-OPENED = 400e-6
+OPENED = 600e-6
 SETTLED = 2.0
 
 
@@ -57,6 +57,6 @@ def test_missing_or_short_runs_fail():
     plot["v(hold)"] = np.zeros_like(plot["time"])
     with pytest.raises(BenchError):
         refresh.measure(plot, VDDD)
-    short = {name: values[:40000] for name, values in burst(0.0, 0.0).items()}
+    short = {name: values[:55000] for name, values in burst(0.0, 0.0).items()}
     with pytest.raises(BenchError):
         refresh.measure(short, VDDD)
