@@ -692,6 +692,33 @@ sets for 1.10 V and 3.07 V, and it falls by 0.09 mV and 0.38 mV. The
 power-down current is 0.67 nA at typical and 4.9 nA at fast (wake bench,
 average over 20 us of power-down, signoff run of commit 8d747ad).
 
+7.1 Refresh in the quiet mode
+-----------------------------
+
+The refresh bench runs one burst of the quiet mode after reset with the
+sequencer in d_cosim and the typical words. The buffer charges VCTRL
+through R_H for FIRST_CYCLES and REFRESH_CYCLES, and the switch opens
+602.5 us after the wake request with the buffer still driving. The
+refresh error is VCTRL's distance from the buffer output, the value it
+settles to, at that instant, and the hold step is VCTRL's largest departure
+from it over the next 10 us, which take in the power-down one cycle later.
+The table gives both at slow (signoff sim of the refresh bench at commit
+5209503, extracted core), the corner where R_H and the hold capacitor are
+slowest.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - Slow
+   * - Refresh error
+     - 0.5 mV
+     - 0.093 mV
+   * - Hold step
+     - 1 mV
+     - 0.025 mV
+
 8 Noise
 =======
 
