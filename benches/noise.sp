@@ -1,4 +1,4 @@
-noise: output noise of VCTRL and of the buffer output, released, at the typical words
+noise: output noise of VCTRL and of the buffer output, released and held, at the typical words
 * ----------------------------------------------------------------------------
 * noise.sp  Output noise of the whole macro from .noise
 * ----------------------------------------------------------------------------
@@ -30,6 +30,11 @@ noise: output noise of VCTRL and of the buffer output, released, at the typical 
 * mode is off and C4 sits at mid-scale behind its gate.
 .param x0 = 32 c0 = 516 c1 = 816 c2 = 661 c3 = 210 c4 = 512 m4 = 0
 .option reltol=1e-4 method=gear
+
+* Powered down, the ladders' inner nodes and R_H have no DC path, and the
+* held operating point fails on a singular matrix. A 1 TOhm shunt on every
+* node gives them one, far above the impedance of every driven node.
+.option rshunt=1e12
 
 * ============================================================================
 * Supplies, host inputs and words
@@ -72,6 +77,32 @@ xdut vdda vddd 0 vref en hold M4
 Cvaractor vctrl 0 20p
 
 * ============================================================================
+* Varactor leakage and hold source
+* ============================================================================
+* Junction leakage about doubles every 10 C, so the 100 pA that the port
+* table allows at 75 C is near 4 pA at 27 C. Every corner takes 100 pA.
+.param ileak = 100p
+
+* A reverse-biased diode carries the leakage with its shot noise, and Fleak
+* copies both onto VCTRL. The diode's own temperature is fixed, so the
+* current stays at ileak at every corner.
+.subckt varactor_leakage vctrl params: current=100p
+.model leakage_junction d is={current}
+Vbias  bias  0 -0.5
+Dleak  bias  sense leakage_junction temp=27
+Vsense sense 0 0
+Fleak  vctrl 0 Vsense -1
+.ends varactor_leakage
+
+* Ireturn gives the mean current back, so VCTRL keeps its value and only the
+* shot noise is left. The droop bench carries the mean. Rheld ties the held
+* node to Vheld, and stays at 1e15 ohm while the macro is released.
+xleak   vctrl varactor_leakage current={ileak}
+Ireturn 0 vctrl dc {ileak}
+Vheld   held_host 0 0
+Rheld   held_host vctrl 1e15 noisy=0
+
+* ============================================================================
 * Resistor noise check
 * ============================================================================
 * The r3_cmc resistors must show thermal noise, or every figure here is low.
@@ -88,8 +119,11 @@ Cri    ri 0 1f
 set num_threads=1
 op
 let vctrl_v = v(vctrl)
+let vddd_v = v(vddd)
 let rppd_ohm = v(rn)/2.75e-6
 print vctrl_v
+set released = "$&vctrl_v"
+set high = "$&vddd_v"
 alter rideal = $&rppd_ohm
 
 * ============================================================================
@@ -97,7 +131,7 @@ alter rideal = $&rppd_ohm
 * ============================================================================
 * Each noise run leaves its integrated plot current, so each total is read
 * right after its run. The shares go to a file for noise_shares.py, and the
-* densities to files for the datasheet's plot.
+* densities to files for phase_noise.py and the datasheet's plot.
 noise v(vctrl) Vref dec 20 10 100k 1
 let vn_uvrms = 1e6*onoise_total
 print vn_uvrms
@@ -123,6 +157,27 @@ set rppd_total = "$&onoise_total"
 noise v(ri) Iideal dec 1 1k 10k
 let rppd_noise_ratio = $rppd_total/onoise_total
 print rppd_noise_ratio
+
+* ============================================================================
+* Held state
+* ============================================================================
+* EN low and HOLD high, with VCTRL tied to its released value through a
+* noiseless 1 GOhm. A 1e15 ohm tie loses the node to the switch's leakage and
+* the shunts. The tie's 4 Hz pole leaves the 1 kHz density alone, and Vheld
+* is corrected once for the drop across it.
+alter ven dc = 0
+alter vhold dc = $high
+alter rheld resistance = 1e9
+alter vheld dc = $released
+op
+let vheld_v = 2*$released - v(vctrl)
+alter vheld dc = $&vheld_v
+op
+let vctrl_held_v = v(vctrl)
+print vctrl_held_v
+noise v(vctrl) Vref dec 10 100 10k
+setplot previous
+wrdata noise_held_density.txt onoise_spectrum
 
 * Elapsed time of this run, for the table of sign-off time
 rusage
