@@ -22,6 +22,9 @@ DISABLE_AT = SETTLE + 1e-6
 POWER_DOWN = 1e-3
 STOP = DISABLE_AT + POWER_DOWN
 
+# The varactor's leakage bound at 75 C, the droop row's temperature
+LEAKAGE = 100e-12
+
 
 def body(x0, codes):
     """Settled and released, then held and powered down as the sequencer does."""
@@ -35,6 +38,7 @@ def body(x0, codes):
         "rhold hold_source hold 1k",
         f"xdut vdda vddd 0 vref en hold {macro.word_pins()} vctrl abicheb",
         "cvaractor vctrl 0 20p",
+        f"ileak vctrl 0 {LEAKAGE:g}",
     ])
 
 
