@@ -116,7 +116,8 @@ The macro has the ports below. The words are static.
    * - VCTRL
      - output
      - 1.10 V to 3.07 V
-     - varactor control voltage into 20 pF, through R_H
+     - varactor control voltage into 20 pF, through R_H, with varactor
+       leakage below 100 pA at 75 C
 
 The sequencer abicheb_seq runs from VDDD. Its ports are listed below.
 
@@ -637,9 +638,17 @@ the signoff run of commit 8d747ad.
 
 In power-down the switch holds VCTRL on 20 pF of cap_cmim and the varactor.
 The droop bench holds VCTRL for 1 ms at 75 C on the fast corner with word
-sets for 1.10 V and 3.07 V, and it falls by 0.09 mV and 0.38 mV. The
-power-down current is 0.67 nA at typical and 4.9 nA at fast (wake bench,
-average over 20 us of power-down, signoff run of commit 8d747ad).
+sets for 1.10 V and 3.07 V, with the varactor's leakage bound of 100 pA
+drawn from VCTRL, and it falls by 2.71 mV and 3.00 mV (signoff sim of the
+droop bench at fast on commit adbd30f, extracted core). The switch alone
+gave 0.38 mV at 3.07 V in the signoff run of commit 89d2f1f, so the
+varactor sets the droop. The leakage hardly changes while VCTRL moves by millivolts, so the
+droop grows in proportion to the hold time, and the longest hold for 3 mV of
+droop at 75 C on fast is 1 ms times 3 mV / 3.00 mV, or 1.0 ms. The quiet
+mode therefore suits bursts up to 1.0 ms, and longer bursts use the
+continuous mode. The power-down current is 0.67 nA at typical and 4.9 nA at
+fast (wake bench, average over 20 us of power-down, signoff run of commit
+8d747ad).
 
 8 Noise
 =======
@@ -687,6 +696,64 @@ a value held from an earlier burst can step by more than the 3 mV row once
 noise is counted, although the noiseless wake bench gives at most 1.5 mV.
 Both are listed in signoff/pending. rppd and rhigh make thermal noise in the
 same run (rppd_noise_ratio of 1.01 against an ideal resistor).
+
+8.1 Phase noise
+---------------
+
+A varactor voltage density Sv(f) gives the crystal's single-sideband phase
+noise L(f) = 20 log10(K Sv(f) / (sqrt(2) f)), with a pulling slope K of
+160 Hz/V for the 16 MHz crystal of Table 1 near 25 C. benches/phase_noise.py
+reads the densities that the noise bench writes, straight between listed
+points on log scales. In the released state VCTRL carries the density of the
+figure above. In the held state the hold switch is open and the macro is
+powered down (EN low, HOLD high), and VCTRL is tied to its released value
+through a noiseless 1 GOhm from a bench source, whose 4 Hz pole leaves the
+1 kHz density alone. The held VCTRL is 2.1150 V against 2.1154 V released.
+Every figure of this section comes from signoff sim of the noise bench at
+typ on commit 43112fe, with the extracted core.
+
+The table gives L in both states. The TCXO IC of "Precision Crystal
+Oscillator Design" (section 9.4) measured about -94 dBc/Hz at 10 Hz for the
+whole oscillator.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Offset
+     - Released, dBc/Hz
+     - Held, dBc/Hz
+     - Whole oscillator of section 9.4, dBc/Hz
+   * - 10 Hz
+     - -53.25
+     - -
+     - about -94
+   * - 100 Hz
+     - -84.34
+     - -
+     - -
+   * - 1 kHz
+     - -114.44
+     - -171.88 (row phase_noise_held, at most -150)
+     - -
+   * - 10 kHz
+     - -147.67
+     - -
+     - -
+
+The released state lies 41 dB above that oscillator at 10 Hz, because of the
+core's flicker noise (section 8). In the quiet mode VCTRL is held for the
+rest of each burst, so offsets above the inverse of the burst length see
+only the held state. Its 22.5 nV per root hertz at 1 kHz is nearly all the
+shot noise of the 100 pA leakage bound on about 40 pF, and it meets the row
+by 22 dB.
+
+Offsets below the burst rate see the refreshed samples as steps. Two
+refreshes dt apart differ by the released density weighted by
+2(1 - cos 2 pi f dt) and integrated from 0.01 Hz, because flicker noise below
+the bench's 10 Hz counts too. Below 10 Hz the density is extended along the
+slope of its lowest listed decade. For refreshes 1 s apart the step is
+8.82 mV at three sigma (refresh_step_1s_mv), against the 1.1 mV sampled line
+of the release-step budget (signoff/pending).
 
 9 Crossings, reference limits and sensor spread
 ===============================================
@@ -1094,7 +1161,8 @@ below.
        and a reset in the released state
    * - droop
      - command
-     - 1 ms of power-down at word sets for 1.10 V and 3.07 V
+     - 1 ms of power-down at word sets for 1.10 V and 3.07 V, with the
+       varactor's 100 pA leakage bound
    * - pm_sum, pm_buf, loops
      - command
      - loop gain by injection at word sets for 1.10 V and 3.07 V, on
@@ -1106,7 +1174,9 @@ below.
    * - noise
      - deck
      - .noise of VCTRL and of the buffer output from 10 Hz to 100 kHz, the
-       share of each block, and a check that rppd makes thermal noise
+       share of each block, a check that rppd makes thermal noise, .noise
+       of the held VCTRL with the macro powered down, and the phase noise
+       and refresh step from those densities
    * - model
      - command
      - trim, model parameters from its block runs and two transients, the
@@ -1331,7 +1401,8 @@ its reason and best figure. The table gives them in short (figures from the
      - 1.44 mV rms at VCTRL, 3.16 mV rms at the buffer output
      - 1.0 mV rms
    * - Sampled line of the release step
-     - 6.1 mV at three sigma
+     - 8.82 mV at three sigma for refreshes 1 s apart (signoff sim,
+       43112fe)
      - 1.1 mV
    * - C0 range over the crossings
      - moves by 25 mV (make crossings, earlier revision); reaches 1.352 V at
@@ -1351,5 +1422,6 @@ its reason and best figure. The table gives them in short (figures from the
      - run as make mc4, met at every seed (at most 7.81 mV)
      - in .ci/run within 30 minutes on 8 cores
    * - Quiet mode
-     - not built
+     - sequencer input and refresh deck not built, held-state noise built
+       (section 8.1)
      - sections 4 and 8 of the plan

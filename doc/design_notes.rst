@@ -366,6 +366,36 @@ Body effect raised the VGS of the VREF-driven bias device to 0.77 V, giving
 1.4 uA instead of 2 uA (sh_step bench). The bias resistor was cut from
 312 kOhm to 208 kOhm.
 
+2.5 Held noise run without an operating point
+---------------------------------------------
+
+The held-state .noise run powers the whole macro down with the switch open
+(EN low, HOLD high), and its operating point failed. Dynamic and true gmin
+stepping, source stepping and the transient operating point all gave up,
+with a singular matrix at inner nodes of the powered-down ladders and of
+R_H, and Newton then sent an npn13G2 of the extracted core to NaN. Starting
+every npn13G2 off did not help (a stand-in deck of the noise bench, not
+kept). The noise deck now sets rshunt=1e12, which gives every node 1 pS to
+ground, and the held operating point converges in seconds. The shunt moves
+the released VCTRL by 0.67 mV and the released totals by less than 0.01 %
+(vn_uvrms of 1438.60 uV in signoff sim of the noise bench at typ, against
+1438.62 uV in the signoff run of commit 89d2f1f, both on the extracted
+core), and the deck's elapsed time falls from 190 s to 140 s.
+
+2.6 Held node lost through a 1e15 ohm tie
+-----------------------------------------
+
+VCTRL was to be held at its released value through a noiseless 1e15 ohm from
+a bench source. With the switch open, VCTRL instead settled at -42 mV, near
+the buffer's grounded output, because the switch and R_H leak about 0.56 pA
+at typical, which would need 560 V across the tie (the sample-and-hold alone
+in a stand-in deck, not kept). The shunts of note 2.5 add about 30 pA more
+on the nodes of R_H. The tie is now a noiseless 1 GOhm (noisy=0), whose pole
+with 40 pF lies at 4 Hz, so at 1 kHz its admittance is 0.4 % of the
+capacitor's, and Vheld is corrected once for the drop across the tie. The
+held VCTRL is 2.1150 V against 2.1154 V released (signoff sim of the noise
+bench at typ, extracted core).
+
 3 Summing path
 ==============
 

@@ -389,20 +389,33 @@ the design as built. The table gives the findings.
      - the processor and wall time that .ci/run prints, and the table of
        datasheet section 13.1 from the run folders of two sign-off runs
    * - R24
-     - The held-state phase-noise row looked at 10 Hz, which no burst
-       shows, and left out the varactor's leakage.
+     - The held-state phase-noise row looked at 10 Hz. That offset needs
+       100 ms of hold, over which VCTRL droops 38 mV at 75 C on fast, while
+       bursts faster than 20 Hz refresh the sample and carry the released
+       -53.5 dBc/Hz. A varactor leaking 1 nA gives 7.1 uV per root hertz at
+       10 Hz on 40 pF (-82 dBc/Hz), which the benches' ideal 20 pF hid.
      - high
-     - The held state is judged at 1 kHz, the datasheet gives the longest
-       hold from the droop, and the varactor's leakage is limited to
-       100 pA at 75 C.
-     - not built yet: quiet mode, listed in signoff/pending (quiet_mode)
+     - The held state is judged at 1 kHz, the inverse of a 1 ms burst, at
+       -150 dBc/Hz. The VCTRL port limits the varactor's leakage to 100 pA
+       at 75 C, and the noise and droop benches draw that current from
+       VCTRL, the noise bench with its shot noise. The datasheet gives the
+       longest hold for 3 mV of droop, 1.0 ms at 75 C on fast.
+     - phase_noise_held (-171.88 dBc/Hz at typ) and hold_droop (3.00 mV at
+       fast), signoff sim of the noise and droop benches on commits 43112fe
+       and adbd30f, extracted core
    * - R25
      - The held-state .noise run had no operating point, because VCTRL has
-       no DC path with EN low and HOLD high.
+       no DC path with EN low and HOLD high. Where gmin stepping converged,
+       VCTRL settled near the buffer's grounded output.
      - medium
-     - VCTRL is held through a 1e15 ohm noiseless resistor from a bench
-       source, and the deck prints its DC VCTRL.
-     - not built yet: listed in signoff/pending (quiet_mode)
+     - VCTRL is tied to its released value through a noiseless resistor
+       (noisy=0) from a bench source, and the deck prints its DC VCTRL. As
+       built the tie is 1 GOhm, because a 1e15 ohm tie lost the node to the
+       switch's leakage, and every node of the deck has a 1 TOhm shunt,
+       without which the powered-down macro has no operating point (design
+       notes 2.5 and 2.6).
+     - held-state run of the noise bench, which prints vctrl_held_v
+       (2.1150 V against 2.1154 V released at typ, commit 43112fe)
    * - R26
      - T4 ladders at C4 = 127 raised the cubic mode's noise gain, and the
        quartic mode's loops, wake-up and transient VCE went unjudged.
@@ -416,8 +429,14 @@ the design as built. The table gives the findings.
        cubic mode with C4 at mid-scale behind its gate
    * - R27
      - The step between two refreshes was taken from a band that starts at
-       10 Hz, although flicker noise below it counts.
+       10 Hz, although flicker noise below it counts. With the released
+       density falling as f^-0.56 from 200 uV per root hertz at 10 Hz, three
+       sigma of the step is 6.1 mV from the 10 Hz band but 9.0 mV for
+       refreshes 1 s apart.
      - medium
-     - The step is integrated with the weight 2(1 - cos 2 pi f dt) from
-       0.01 Hz for a stated spacing.
-     - not built yet: listed in signoff/pending (quiet_mode)
+     - benches/phase_noise.py integrates the released density with the
+       weight 2(1 - cos 2 pi f dt) from 0.01 Hz for a 1 s spacing, and
+       extends it below 10 Hz along the slope of its lowest decade.
+     - refresh_step_1s_mv of the noise bench (8.82 mV at typ, commit
+       43112fe, listed in signoff/pending as release_noise), and the
+       closed-form cases of benches/tests/test_phase_noise.py
