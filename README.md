@@ -67,7 +67,7 @@ with its reason. The rows of the cubic mode (M4 = 0) are the specification's.
 | Largest VCE of an npn13G2, DC and wake transient | 1.2 V | 0.78 V (fast), 1.09 V (slow) | trim, wake |
 | Wake-up, corners and both ends of the VCTRL range | 20 us | 18.9 us (slow), 19.2 us (signoff sim of 4d58abc) (slow, 61 C) | wake |
 | Release step | 3 mV | 1.45 mV (slow) | wake |
-| Hold droop over 1 ms, fast | 10 mV | 0.38 mV | droop |
+| Hold droop over 1 ms, fast, 100 pA varactor leakage | 10 mV | 3.00 mV (signoff sim of adbd30f) | droop |
 | Phase margin, summing loop, four word sets | 55 deg | 57.8 deg (typ, least load) | pm_sum |
 | Phase margin, buffer into R_H and 40 pF | 55 deg | 129.3 deg (fast) | pm_buf |
 | Phase margin, other loops, four word sets | 55 deg | 66.2 deg (fast) | loops |
@@ -95,6 +95,8 @@ run. Its ten fixed seeds ran as `make mc4` outside CI (signoff/pending).
 | Model against transistors at typ | 10 mV | 9.83 mV (.ci/run of 89d2f1f) | model4 |
 
 The .ci/run of 89d2f1f was still running its fourth-order wake, loop-gain and model benches when this table was written, so the figures of those rows name the runs that gave them.
+
+The quiet mode's held state is judged by the project row phase_noise_held, at most -150 dBc/Hz at 1 kHz at typ. The noise bench gives -171.88 dBc/Hz with the macro powered down and the switch open (signoff sim at typ of 43112fe, extracted core), and datasheet section 8.1 gives the phase noise of both states.
 
 ## Tools
 
