@@ -488,12 +488,12 @@ from the signoff run of signoff/abicheb.toml in a clean clone of commit
      - 0.06 mV
      -
      - wake
-   * - Hold droop over 1 ms
+   * - Hold droop over 1 ms, 100 pA varactor leakage (.ci/run of fcbd134)
      - 10 mV
      -
      -
-     - 0.38 mV
-     - 9.6 mV
+     - 3.00 mV
+     - 7.0 mV
      - droop
    * - Active current
      - 300 uA
@@ -711,22 +711,28 @@ through R_H for FIRST_CYCLES and REFRESH_CYCLES, and the switch opens
 refresh error is VCTRL's distance from the buffer output, the value it
 settles to, at that instant, and the hold step is VCTRL's largest departure
 from it over the next 10 us, which take in the power-down one cycle later.
-The table gives both at slow (signoff sim of the refresh bench at commit
-5209503, extracted core), the corner where R_H and the hold capacitor are
-slowest.
+The table gives both at every corner (.ci/run of a clean clone of fcbd134,
+extracted core). Slow, where R_H and the hold capacitor are slowest, has the
+largest refresh error.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
      - Limit
-     - Slow
+     - typ
+     - slow
+     - fast
    * - Refresh error
      - 0.5 mV
+     - 0.001 mV
      - 0.093 mV
+     - 0.000 mV
    * - Hold step
      - 1 mV
+     - 0.015 mV
      - 0.025 mV
+     - 0.062 mV
 
 8 Noise
 =======
@@ -1137,8 +1143,7 @@ there with bench values (tests/cases/seq_model_params.txt), not with
 measured parameters. A separate Icarus test (tb/abicheb_seq_reset_tb.sv)
 samples the outputs every 100 ns from a power-on reset and through resets
 in every state of both modes, and counts unknown values. The table gives
-the figures of the seq bench (`signoff sim signoff/abicheb.toml seq` on
-commit 3675c1e).
+the figures of the seq bench (.ci/run of a clean clone of fcbd134).
 
 .. list-table::
    :header-rows: 1
@@ -1160,14 +1165,14 @@ At the 21 releases and 5 refreshes the model's VCTRL lies within 0.11 mV of
 its static value.
 
 The sequencer is taken through the kit's stock OpenROAD flow for ihp-sg13g2
-by flow/flow.py (`make flow`). It places 135 standard cells of the 1.2 V
-library, 2073.9 um2 of cell area, in a 57.6 um by 56.7 um core. The routed
+by flow/flow.py (`make flow`). It places 132 standard cells of the 1.2 V
+library, 2035.8 um2 of cell area, in a 57.6 um by 56.7 um core. The routed
 design is timed at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty
 corners one at a time, with a 5 % derate on cells and nets, at the 1 MHz
 clock with 200 ns input and output budgets. The wake input enters through
 the two-stage synchroniser and is not timed. The static quiet input is timed
 with the same budget as rst_n. The table gives the flow bench's figures
-(`signoff sim signoff/abicheb.toml flow` on commit 3675c1e).
+(.ci/run of a clean clone of fcbd134).
 
 .. list-table::
    :header-rows: 1
@@ -1182,12 +1187,12 @@ with the same budget as rst_n. The table gives the flow bench's figures
      - 0
    * - Worst setup slack
      - 0 ns
-     - 798.21 ns
-     - 799.24 ns
+     - 798.30 ns
+     - 799.29 ns
    * - Worst hold slack
      - 0 ns
-     - 0.275 ns
-     - 0.116 ns
+     - 0.298 ns
+     - 0.126 ns
 
 The setup slack is mostly unused period, because the data paths take about
 1 ns of the 1 us cycle. Both corners use the one extraction that the flow
@@ -1348,6 +1353,11 @@ two hours that CI allows. The table below gives both whole runs.
      - 203 min
      - 180 min in the bench runs
      - SIGNOFF PASS, both
+   * - .ci/run on a clean clone of fcbd134 (quiet mode)
+     - 2024 s
+     - 203 min
+     - 184 min in the bench runs
+     - SIGNOFF PASS, both
 
 Both ran with 8 cores, the shared folder beside the clone and an empty HOME.
 The processor time is the last line of `times` in .ci/run, user and system
@@ -1372,7 +1382,11 @@ it. Its bench runs took 180 processor minutes, 77 of them in the seven wake
 transients (cubic at three corners and at the two range ends on slow, and
 the fourth-order mode at typ and slow). The 203 minutes lie 3 minutes above
 the aim, so a 2-core machine would need about 102 minutes of the 120 that CI
-allows (signoff/pending). The two tables below still compare the runs of
+allows (signoff/pending). The run of fcbd134 adds the refresh bench (20.6
+processor minutes at three corners) and the held-state noise run, and
+took 2024 s and 203 processor minutes with nothing else on the machine.
+Its seven wake transients took 68 processor minutes against 77 in the
+shared run of 5728b00. The two tables below still compare the runs of
 4ce3f3a and 8d747ad.
 
 The table gives the processor and wall minutes of each bench run of the

@@ -1573,13 +1573,13 @@ The figures of these benches are given below.
      - model4, .ci/run of 5728b00, extracted core
    * - Bench failures in Verilator and Icarus, unknown outputs after reset
      - 0, 0, 0
-     - seq, signoff sim of 3675c1e
+     - seq, .ci/run of fcbd134
    * - Cells placed, route violations
-     - 135, 0
-     - flow, signoff sim of 3675c1e
+     - 132, 0
+     - flow, .ci/run of fcbd134
    * - Worst setup and hold slack, slow and fast
-     - 798.2 ns, 0.116 ns
-     - flow, signoff sim of 3675c1e
+     - 798.3 ns, 0.126 ns
+     - flow, .ci/run of fcbd134
 
 6.1 Model that missed the word-independent drift
 ------------------------------------------------
@@ -1632,10 +1632,12 @@ clears en one cycle later and keeps ready until wake falls. The first burst
 after reset does the same once its FIRST_CYCLES count has set ready. A first
 version held that burst on the ready edge itself, but the refresh bench then
 found VCTRL 2.58 mV short of the buffer output on slow, where R_H and the
-hold capacitor are slowest (0.12 mV at typ), against the 0.5 mV row. With quiet low
+hold capacitor are slowest (0.12 mV at typ), against the 0.5 mV row
+(signoff sim of the refresh bench at commit 53c7aca, extracted core). With
+the refresh after ready it is 0.093 mV on slow (.ci/run of fcbd134). With quiet low
 the outputs match the previous sequencer on every cycle over 2 million
 random input changes and about 207,000 releases with shortened counts (a
-trial comparison in Icarus, not kept). The flow now places 135 cells
+trial comparison in Icarus, not kept). The flow now places 132 cells
 against 106 and still meets its rows (datasheet section 11).
 
 The first version chose between HELD and ON with a conditional expression.

@@ -10,7 +10,10 @@ and the three terms through rhigh R-2R ladders into one summing amplifier,
 and a sample-and-hold buffer drives the varactor through a hold switch and
 a 1 MOhm rhigh resistor R_H, holding VCTRL on a cap_cmim capacitor while a
 duty-cycled radio powers the macro down. A SystemVerilog sequencer enables
-the bias, waits for the buffer to settle and then releases the hold. The
+the bias, waits for the buffer to settle and then releases the hold. In its
+quiet mode it refreshes VCTRL at the start of each burst and then holds it
+with the macro powered down, so that VCTRL carries only the hold node's
+noise while the radio uses the crystal. The
 sensor and both Gilbert cells form the drawn core tgen_core, which every
 macro bench simulates as extracted from its layout. A real-number model of
 the macro runs with the sequencer's self-checking bench in Verilator and
@@ -38,13 +41,13 @@ Icarus, and the sequencer goes through the kit's stock OpenROAD flow.
                            +-----------+ hold switch, R_H +----------+
                            | sh_buffer |------------------| 20 pF    |--> VCTRL
                            +-----------+                  | cap_cmim |
- wake, clk --> abicheb_seq --> level_shifter (EN, HOLD)     +----------+
+ wake, clk, quiet --> abicheb_seq --> level_shifter (EN, HOLD)     +----------+
 ```
 
 ## Results
 
 The table gives the figures of `signoff run signoff/abicheb.toml` in the
-.ci/run of a clean clone of commit 5728b00, with each figure's
+.ci/run of a clean clone of commit fcbd134, with each figure's
 bench. They come from
 ngspice with tgen_core extracted from its layout, its parallel fingers merged
 back into the schematic's devices, and every other block on its schematic
@@ -66,7 +69,7 @@ with its reason. The rows of the cubic mode (M4 = 0) are the specification's.
 | Largest VCE of an npn13G2, DC and wake transient | 1.2 V | 0.78 V (fast), 1.09 V (slow) | trim, wake |
 | Wake-up, corners and both ends of the VCTRL range | 20 us | 19.2 us (slow, 61 C) | wake |
 | Release step | 3 mV | 1.45 mV (slow) | wake |
-| Hold droop over 1 ms, fast, 100 pA varactor leakage | 10 mV | 3.00 mV (signoff sim of adbd30f) | droop |
+| Hold droop over 1 ms, fast, 100 pA varactor leakage | 10 mV | 3.00 mV | droop |
 | Phase margin, summing loop, four word sets | 55 deg | 57.8 deg (typ, least load) | pm_sum |
 | Phase margin, buffer into R_H and 40 pF | 55 deg | 129.3 deg (fast) | pm_buf |
 | Phase margin, other loops, four word sets | 55 deg | 66.2 deg (fast) | loops |
@@ -75,7 +78,7 @@ with its reason. The rows of the cubic mode (M4 = 0) are the specification's.
 | Power-down current at typ | 200 nA | 0.67 nA | wake |
 | Model against transistors at typ | 10 mV | 6.60 mV | model |
 | Sequencer bench, Verilator and Icarus, reset test | 0 | 0, 0, 0 | seq |
-| Sequencer flow: route violations, setup and hold slack | 0, 0 ns, 0 ns | 0, 798.2 ns, 0.116 ns (signoff sim of 3675c1e) | flow |
+| Sequencer flow: route violations, setup and hold slack | 0, 0 ns, 0 ns | 0, 798.3 ns, 0.126 ns | flow |
 | Output noise 10 Hz to 100 kHz at typ | reported | 1.44 mV rms | noise |
 
 The fourth-order mode (M4 = 1) is judged by rows of the project in the same
@@ -94,7 +97,18 @@ run. Its ten fixed seeds ran as `make mc4` outside CI (signoff/pending).
 | Model against transistors at typ | 10 mV | 9.83 mV | model4 |
 
 
-The quiet mode's held state is judged by the project row phase_noise_held, at most -150 dBc/Hz at 1 kHz at typ. The noise bench gives -171.88 dBc/Hz with the macro powered down and the switch open (signoff sim at typ of 43112fe, extracted core), and datasheet section 8.1 gives the phase noise of both states.
+The quiet mode (quiet = 1) is judged by rows of the project in the same
+run. The phase noise is that of the 16 MHz crystal of Table 1 pulled by
+160 Hz/V, released and with the macro powered down and VCTRL held.
+
+| Row or figure | Limit | Worst of typ, slow, fast | Bench |
+|---|---|---|---|
+| VCTRL against the buffer when the switch opens after a refresh | 0.5 mV | 0.093 mV (slow) | refresh |
+| VCTRL step when the switch opens after a refresh | 1 mV | 0.062 mV (fast) | refresh |
+| Phase noise at 1 kHz, held, typ | -150 dBc/Hz | -171.9 dBc/Hz | noise |
+| Phase noise at 10 Hz, 100 Hz, 1 kHz, 10 kHz, released, typ | reported | -53.3, -84.3, -114.4, -147.7 dBc/Hz | noise |
+| Step between two refreshes 1 s apart, 3 sigma, typ | 1.1 mV budget line | 8.82 mV (signoff/pending) | noise |
+| Longest hold for 3 mV of droop at 75 C, fast | reported | 1.0 ms | droop |
 
 ## Tools
 
