@@ -487,6 +487,63 @@ transient on slow fell to 1.088 V, and wake-up there is 18.9 us, 16.5 us at
 -9 C and 19.2 us at 61 C (signoff sim of the wake bench at slow and its
 range ends, extracted core, with this change on 7768d7b).
 
+1.25 Sources of the output noise at 10 Hz
+-----------------------------------------
+
+The noise bench gives 192 uV per root hertz at VCTRL at 10 Hz, the density
+behind the released phase noise of -53 dBc/Hz there. Run on the schematic
+core, whose
+device names survive, with each device's density at 10 Hz written out
+(signoff sim of the noise bench at typ on commit e2ba1bf with --schematic
+and one more write line in the deck, not kept), the sensor gives 92 % of the
+noise power, the summer 5 % and the T3 cell 2.5 %. The table gives the
+devices with more than 5 %, all flicker noise of the sensor's mirrors.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Part
+     - Size (W/L, fingers)
+     - Density at VCTRL
+     - Share of power
+   * - MP2
+     - core mirror, Q2 side
+     - 8 um / 8 um, 4
+     - 109 uV/rtHz
+     - 32 %
+   * - MP15
+     - I0 output copy
+     - 8 um / 8 um, 4
+     - 64 uV/rtHz
+     - 11 %
+   * - MP0
+     - I0 reference mirror
+     - 8 um / 8 um, 4
+     - 61 uV/rtHz
+     - 10 %
+   * - MP7
+     - 1.5 I0 copy
+     - 12 um / 8 um, 6
+     - 58 uV/rtHz
+     - 9 %
+   * - MN0
+     - I0/4 NMOS copy
+     - 8 um / 8 um, 4
+     - 58 uV/rtHz
+     - 9 %
+   * - MP5
+     - I0 copy
+     - 8 um / 8 um, 4
+     - 52 uV/rtHz
+     - 7 %
+
+The summing amplifier's input pair (MP1 and MP2 of sum_amp, 80 um / 2 um)
+gives 25 uV per root hertz each. An eightfold cut of the density therefore needs the
+sensor's mirrors, the core mirror first, to lose most of their flicker
+noise through larger area and rppd degeneration, as the plan's noise budget
+assumed.
+
 2 Hold path
 ===========
 
