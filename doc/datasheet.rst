@@ -22,9 +22,12 @@ Gilbert cells is four npn13G2 unit instances. Each pair drives two rhigh
 R-2R ladders steered by a coefficient word, a constant current of 1.25 I0
 drives a third ladder, and the summing amplifier turns the current into SUM
 into a voltage across R_F. R_F and R_R are one rppd geometry, so the output
-scale is VREF times a resistor ratio and is flat in temperature. An
-NMOS-input buffer drives VCTRL through a hold switch and R_H, a 1 MOhm rhigh
-resistor, and a 20 pF cap_cmim holds VCTRL while the macro is powered down.
+scale is VREF times a resistor ratio and is flat in temperature. VREF also
+sets the zero of x, which moves by 5.63 times a relative change of VREF, so
+the words hold only for the VREF at which they were trimmed. A change of
+0.1 % moves x by 0.0056. An NMOS-input buffer drives VCTRL through a hold
+switch and R_H, a 1 MOhm rhigh resistor, and a 20 pF cap_cmim holds VCTRL
+while the macro is powered down.
 The wake-up sequencer abicheb_seq enables the bias, waits for the buffer to
 settle and then releases the hold.
 
@@ -82,7 +85,8 @@ The macro has the ports below. The words are static.
      - ground and substrate
    * - VREF
      - input
-     - 1.2 V +/- 1 %
+     - 1.2 V +/- 1 % at trim, then held there, flat in temperature and
+       steady over time
      - reference from the host, drives gates only
    * - EN
      - input
@@ -154,9 +158,10 @@ The sequencer abicheb_seq runs from VDDD. Its ports are listed below.
 
 The sequencer rests with en low and hold high. When wake rises it sets en,
 counts SETTLE_CYCLES (14) clock cycles, then clears hold and sets ready.
-When wake falls it sets hold on the next edge and clears en one cycle later,
-so the switch opens before the buffer loses bias. A burst that ends before
-the count returns to rest with hold set.
+When wake falls it sets hold on the third clock edge, after the two-stage
+synchroniser, and clears en one cycle later, so the switch opens before the
+buffer loses bias. A burst that ends before the count returns to rest with
+hold set.
 
 The hold capacitor holds nothing useful after reset. Every burst until the
 first ready therefore clears hold together with en, so the buffer charges
@@ -189,8 +194,8 @@ request at the sequencer's input.
      - 14 cycles after en
      - 400 cycles after en
    * - hold rises after wake falls
-     - next edge
-     - next edge
+     - third edge
+     - third edge
    * - en falls after wake falls
      - one cycle after hold
      - one cycle after hold
@@ -203,9 +208,9 @@ then powers the macro down for the rest of it, so VCTRL carries only the
 noise of the hold node while the radio uses the crystal. A later burst
 releases as in the continuous mode, sets hold REFRESH_CYCLES (200) after the
 release and clears en one cycle later. ready stays high until wake falls,
-and then falls on the next edge while en stays low and hold high. The first
-burst after reset, released with en, does the same REFRESH_CYCLES after its
-FIRST_CYCLES count has set ready.
+and then falls on the third edge after it while en stays low and hold high.
+The first burst after reset, released with en, does the same REFRESH_CYCLES
+after its FIRST_CYCLES count has set ready.
 quiet is read only while en is high, so it should change only while en or
 rst_n is low.
 
@@ -299,8 +304,10 @@ fourth-order mode it is the minimax quartic of the same table, 2.0836 +
 5. The final sweep from -30 C to 75 C in 5 K steps runs at those words.
    The affine model is then moved onto it at every temperature, which makes
    the model exact at those words, and the search runs again. Where it
-   finds other words, a second final sweep runs, and the sweep with the
-   smaller error is kept. Its error is the synthesis error.
+   finds other words, another final sweep runs, up to three in all, the
+   third on word gains corrected by the change measured between the first
+   two. The sweep with the smallest error is kept, and its error is the
+   synthesis error.
 
 The trim prints both parts of what the integer words lose against the
 continuous words of the moved model: the lattice loss, which the search
@@ -676,13 +683,18 @@ the core and is left to its next revision.
 
 The first burst after reset releases the hold with en, so VCTRL charges
 through R_H while the rest settles, and ready comes 402.5 us after the wake
-request with VCTRL within 0.07 mV of its final value at typical and 1.1 mV
-on slow. A later burst releases onto the held value 14 cycles after en. The
-summing node is within 0.15 mV of its final value at the release at
-typical, 0.74 mV at fast and 4.2 mV on slow, where the extracted core still
-settles about 13 us after EN (signoff/pending). At the ends of the VCTRL range
-on slow, the wake bench gives a wake-up of 16.5 us and 18.0 us and a release
-step of 0.67 mV and 0.45 mV at -9 C and 61 C (own rows wake_up_range_ends and
+request with VCTRL within 0.12 mV of its final value, the buffer output that
+it settles to, at typical and about 2.6 mV short of it on slow, where R_H
+and the hold capacitor are slowest (2.58 mV; signoff sim of the refresh
+bench at commit 53c7aca, whose sequencer held the first burst on its ready
+edge, extracted core; design notes 6.6). A first burst ended at ready holds
+VCTRL that far short of its final value. A later burst releases onto the
+held value 14 cycles after en. The summing node is within 0.15 mV of its
+final value at the release at typical, 0.74 mV at fast and 4.2 mV on slow,
+where the extracted core still settles about 13 us after EN
+(signoff/pending). At the ends of the VCTRL range on slow, the wake bench
+gives a wake-up of 16.5 us and 18.0 us and a release step of 0.67 mV and
+0.45 mV at -9 C and 61 C (own rows wake_up_range_ends and
 release_step_range_ends). The worst wake-up of every run is therefore
 18.0 us, at 61 C on slow, against the 20 us row. These figures come from
 the signoff run of commit 8d747ad.
