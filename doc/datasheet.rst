@@ -1370,6 +1370,11 @@ two hours that CI allows. The table below gives both whole runs.
      - 203 min
      - 184 min in the bench runs
      - SIGNOFF PASS, both
+   * - .ci/run on a clean clone of c00e737 (documents only)
+     - 2027 s
+     - 203 min
+     - 188 min in the bench runs
+     - SIGNOFF PASS, both
 
 Both ran with 8 cores, the shared folder beside the clone and an empty HOME.
 The processor time is the last line of `times` in .ci/run, user and system
@@ -1398,8 +1403,9 @@ allows (signoff/pending). The run of fcbd134 adds the refresh bench (20.6
 processor minutes at three corners) and the held-state noise run, and
 took 2024 s and 203 processor minutes with nothing else on the machine.
 Its seven wake transients took 68 processor minutes against 77 in the
-shared run of 5728b00. The two tables below still compare the runs of
-4ce3f3a and 8d747ad.
+shared run of 5728b00. The run of c00e737 changes documents alone; its
+seven wake transients took 69 and its refresh bench 19 processor minutes.
+The two tables below still compare the runs of 4ce3f3a and 8d747ad.
 
 The table gives the processor and wall minutes of each bench run of the
 macro's spec check in the runs of 4ce3f3a (before) and 8d747ad (after),
